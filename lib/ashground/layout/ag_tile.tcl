@@ -1,0 +1,107 @@
+# ag_tile: ROWS x COLS ag_bitcell array (rows mirrored in pairs that share VDD), one ag_footswitch and
+# one ag_clamp per pair of rows in the left column, VDD/VSS met2 straps between. Called by layout.tcl.
+# Top-cell labels: every pin, vxgnd<p>, and q_p<p>/qb_p<p> of the probed cell (row 2p, far column) (DR-4).
+
+namespace eval ::ag::tile {}
+
+# the probed cell of pair P: row 2p, the far column
+proc ::ag::tile::probe_cell {spec p} {
+    return [list [expr {2 * $p}] [expr {[dict get $spec cols] - 1}]]
+}
+
+# place CELL with its origin at (x, y); flipped ("v") cells keep their footprint [y, y + h]
+proc ::ag::tile::place {cell x y {orient ""} {h 0}} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [::ag::draw::u $x] [::ag::draw::u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [::ag::draw::u $x] [::ag::draw::u [expr {$y + $h}]]
+    }
+}
+
+proc ::ag::tile::draw {spec sizes bitg perg} {
+    namespace import -force ::ag::draw::*
+    set rows [dict get $spec rows]; set cols [dict get $spec cols]
+    set W [dict get $bitg w]; set H [dict get $bitg h]
+    set wp [dict get $perg w]
+    set vdd_x {-0.70 -0.30}
+    set vss_x {-1.30 -0.90}
+    set xp [expr {-1.60 - $wp}]
+    set xr [expr {$cols * $W}]
+    set ytop [expr {$rows * $H}]
+    newcell ag_tile
+    # -- array: row r at y = r H, odd rows flipped so that each pair shares its VDD rail
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$r % 2} { place ag_bitcell [expr {$c * $W}] [expr {$r * $H}] v $H } else { place ag_bitcell [expr {$c * $W}] [expr {$r * $H}] }
+            identify xr${r}c${c}
+        }
+    }
+    # -- periphery column: footswitch in the lower half of each pair, clamp in the upper half
+    for {set p 0} {$p < $rows / 2} {incr p} {
+        place ag_footswitch $xp [expr {2 * $p * $H}]
+        identify xfs$p
+        place ag_clamp $xp [expr {(2 * $p + 1) * $H}]
+        identify xcl$p
+    }
+    # -- straps and rail extensions in the top cell
+    rect m2 {*}[lindex $vdd_x 0] 0 [lindex $vdd_x 1] $ytop
+    rect m2 [lindex $vss_x 0] 0 [lindex $vss_x 1] $ytop
+    set vxc [expr {[lindex $vss_x 0] - 0.30}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y0 [expr {$r * $H}]
+        # cell-relative {y1 y2} -> tile y for row r
+        foreach key {vx_y vss_y vdd_y wl_y} {
+            lassign [dict get $bitg $key] a b
+            if {$r % 2} { set ab [list [expr {$y0 + $H - $b}] [expr {$y0 + $H - $a}]] } else { set ab [list [expr {$y0 + $a}] [expr {$y0 + $b}]] }
+            set Y($key) $ab
+        }
+        lassign $Y(vx_y) a b;  rect m1 [expr {$xp + $wp}] $a 0 $b
+        lassign $Y(vdd_y) a b; rect m1 [lindex $vdd_x 0] $a 0 $b
+        lassign $Y(vss_y) a b; rect m1 [expr {$xp + $wp}] $a 0 $b
+    }
+    # one via per merged rail: VDD at the middle of each pair, VSS on each pair boundary
+    set xvdd [expr {([lindex $vdd_x 0] + [lindex $vdd_x 1]) / 2.0}]
+    set xvss [expr {([lindex $vss_x 0] + [lindex $vss_x 1]) / 2.0}]
+    set vssh [expr {[lindex [dict get $bitg vss_y] 1] / 2.0}]
+    for {set p 0} {$p <= $rows / 2} {incr p} {
+        if {$p < $rows / 2} { cut via1 $xvdd [expr {(2 * $p + 1) * $H}] }
+        set y [expr {2 * $p * $H}]
+        if {$p == 0} { set y $vssh } elseif {$p == $rows / 2} { set y [expr {$ytop - $vssh}] }
+        cut via1 $xvss $y
+    }
+    # -- labels: pins in port order BL0 BLB0 .. WL0 .. FS0 .. VDD VSS VSSA, then inner nets
+    set idx 1
+    for {set c 0} {$c < $cols} {incr c} {
+        lassign [dict get $bitg bl_x] a b
+        pin BL$c m2 [expr {$c * $W + $a}] [expr {$ytop - 0.40}] [expr {$c * $W + $b}] $ytop $idx; incr idx
+        lassign [dict get $bitg blb_x] a b
+        pin BLB$c m2 [expr {$c * $W + $a}] [expr {$ytop - 0.40}] [expr {$c * $W + $b}] $ytop $idx; incr idx
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        lassign [dict get $bitg wl_y] a b
+        set y0 [expr {$r * $H}]
+        if {$r % 2} { set ab [list [expr {$y0 + $H - $b}] [expr {$y0 + $H - $a}]] } else { set ab [list [expr {$y0 + $a}] [expr {$y0 + $b}]] }
+        pin WL$r m1 [expr {$xr - 0.40}] [lindex $ab 0] $xr [lindex $ab 1] $idx; incr idx
+    }
+    lassign [dict get $perg fs_y] a b
+    for {set p 0} {$p < $rows / 2} {incr p} {
+        pin FS$p m1 $xp [expr {2 * $p * $H + $a}] [expr {$xp + 0.30}] [expr {2 * $p * $H + $b}] $idx; incr idx
+    }
+    pin VDD m2 {*}[lindex $vdd_x 0] [expr {$ytop - 0.40}] [lindex $vdd_x 1] $ytop $idx; incr idx
+    pin VSS m2 [lindex $vss_x 0] [expr {$ytop - 0.40}] [lindex $vss_x 1] $ytop $idx; incr idx
+    lassign [dict get $perg vssa_x] a b
+    pin VSSA m2 [expr {$xp + $a}] [expr {$ytop - 0.40}] [expr {$xp + $b}] $ytop $idx; incr idx
+    lassign [dict get $perg bus_x] a b
+    for {set p 0} {$p < $rows / 2} {incr p} {
+        set yc [expr {(2 * $p + 1) * $H}]
+        pin vxgnd$p m1 [expr {$xp + $a}] [expr {$yc - 0.10}] [expr {$xp + $b}] [expr {$yc + 0.10}]
+        lassign [probe_cell $spec $p] r c
+        foreach {name key} {q_p q_li qb_p qb_li} {
+            lassign [dict get $bitg $key] x1 y1 x2 y2
+            pin $name$p li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
+            rect li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
+        }
+    }
+    return [dict create w [expr {$xr - $xp}] h $ytop xp $xp]
+}
