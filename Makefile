@@ -15,6 +15,7 @@ all:
 
 # the tool runs size before the named stages; `make layout netlist` is one run with both
 netlist layout: stages
+	@:
 
 stages:
 	$(TOOL) $(SPEC) --out $(OUT) $(addprefix --stage ,$(STAGES))
