@@ -23,8 +23,11 @@ stages:
 unit:
 	tclsh tests/all.tcl
 
+# the README's test command: unit tests, then sign-off of the default spec, then the open items
 test: unit
 	$(MAKE) signoff
 
-signoff:
-	signoff run signoff/ashground.toml
+# signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict
+signoff: all
+	signoff run signoff/ashground.toml; rc=$$?; \
+	echo "---- signoff/pending (not built or not met) ----"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$rc

@@ -1,0 +1,89 @@
+# Unit tests of the SPICE writer (lib/ashground/netlist.tcl) against hand-written subcircuits.
+# Run by tests/all.tcl (make unit). AD/AS/PD/PS expected here are the values Magic's extraction of the
+# drawn ag_bitcell reported (signoff extract, default spec), not the writer's own arithmetic.
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+
+set ::sizes0 [::ashground::size::sizes [::ashground::spec::load $::defaultspec]]
+set ::g0 [::ag::bitcell::geometry $::sizes0]
+set ::spec1 [dict create name tile16x16 rows 16 cols 16]
+
+# the device lines of a subcircuit, without comments, in the order written
+proc body {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        lappend out [regsub -all {\s+} [string trim $line] " "]
+    }
+    return $out
+}
+
+test netlist-bitcell-1 {ag_bitcell: ports, devices, sizes and diffusion as drawn} -body {
+    body [::ashground::netlist::bitcell $::spec1 $::sizes0 $::g0]
+} -result [list \
+    {.subckt ag_bitcell BL BLB WL VDD VXGND VSS} \
+    {Xma1 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1019 ps=1.12} \
+    {Xma2 BLB WL QB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1019 ps=1.12} \
+    {Xmn1 Q QB VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1019 pd=1.12 as=0.2016 ps=1.32} \
+    {Xmn2 QB Q VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1019 pd=1.12 as=0.2016 ps=1.32} \
+    {Xmp1 Q QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1197 pd=1.41 as=0.1008 ps=0.9} \
+    {Xmp2 QB Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1197 pd=1.41 as=0.1008 ps=0.9} \
+    {.ends ag_bitcell}]
+
+test netlist-footswitch-1 {ag_footswitch: one device per finger, VSSA on the end rows} -body {
+    body [::ashground::netlist::footswitch $::spec1 $::sizes0]
+} -result [list \
+    {.subckt ag_footswitch VXGND VSSA FS VSS} \
+    {Xmx0 VXGND FS VSSA VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
+    {Xmx1 VXGND FS VSSA VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.28 pd=2.28 as=0.28 ps=2.28} \
+    {Xmx2 VXGND FS VSSA VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.28 pd=2.28 as=0.28 ps=2.28} \
+    {Xmx3 VXGND FS VSSA VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
+    {.ends ag_footswitch}]
+
+test netlist-clamp-1 {ag_clamp: diode-connected pfet, body on VXGND} -body {
+    body [::ashground::netlist::clamp $::spec1 $::sizes0]
+} -result [list \
+    {.subckt ag_clamp VXGND VSSA} \
+    {Xmy0 VSSA VSSA VXGND VXGND sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
+    {Xmy1 VSSA VSSA VXGND VXGND sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
+    {.ends ag_clamp}]
+
+test netlist-tile-1 {ag_tile of 2 x 2: instances, the probed cell flat with q_p0/qb_p0, children after} -body {
+    body [::ashground::netlist::tile [dict create name t rows 2 cols 2] $::sizes0 $::g0]
+} -match glob -result [list \
+    {.subckt ag_tile BL0 BLB0 BL1 BLB1 WL0 WL1 FS0 VDD VSS VSSA} \
+    {Xr0c0 BL0 BLB0 WL0 VDD vxgnd0 VSS ag_bitcell} \
+    {Xr0c1_ma1 BL1 WL0 q_p0 VSS *} \
+    {Xr0c1_ma2 BLB1 WL0 qb_p0 VSS *} \
+    {Xr0c1_mn1 q_p0 qb_p0 vxgnd0 VSS *} \
+    {Xr0c1_mn2 qb_p0 q_p0 vxgnd0 VSS *} \
+    {Xr0c1_mp1 q_p0 qb_p0 VDD VDD *} \
+    {Xr0c1_mp2 qb_p0 q_p0 VDD VDD *} \
+    {Xr1c0 BL0 BLB0 WL1 VDD vxgnd0 VSS ag_bitcell} \
+    {Xr1c1 BL1 BLB1 WL1 VDD vxgnd0 VSS ag_bitcell} \
+    {Xfs0 vxgnd0 VSSA FS0 VSS ag_footswitch} \
+    {Xcl0 vxgnd0 VSSA ag_clamp} \
+    {.ends ag_tile} \
+    {.subckt ag_bitcell *} * * * * * * {.ends ag_bitcell} \
+    {.subckt ag_footswitch *} * * * * {.ends ag_footswitch} \
+    {.subckt ag_clamp *} * * {.ends ag_clamp}]
+
+test netlist-geometry-1 {a pull-up too long for the strip stops with the key named} -body {
+    set s $::sizes0
+    dict set s pullup l 1.5
+    ::ag::bitcell::geometry $s
+} -returnCodes error -match glob -result {*pullup.l*1.5*}
+
+test netlist-geometry-2 {an access wider than the pull-down stops with the key named} -body {
+    set s $::sizes0
+    dict set s access w 1.0
+    ::ag::bitcell::geometry $s
+} -returnCodes error -match glob -result {*access.w*1.0*}
+
+test netlist-geometry-3 {two fingers in a cell device stop with the key named} -body {
+    set s $::sizes0
+    dict set s pulldown nf 2
+    ::ag::bitcell::geometry $s
+} -returnCodes error -match glob -result {*pulldown.nf*2*}
+
+finish

@@ -1,0 +1,67 @@
+# ashground-sizer
+
+An equation-driven Tcl tool that sizes, draws and characterises raised-array-ground SRAM tiles on SKY130
+(sky130A, transistor level), for retention RAM with low standby leakage. Each pair of rows has its own array
+ground VXGND<p>, switched to VSSA by a footswitch M_X and held in standby by a clamp M_y (the reference design,
+"Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array Ground Potential", sections III
+and IV). Plan: ../shared/architecture.md; review: ../shared/design-review.md; findings: docs/review.md.
+
+## Commands
+- `make` : the main job on the default spec `spec/tile16x16.tcl`: prints the sizes, writes the SPICE netlists
+  and draws the layout (Magic) into `build/tile16x16/` (`netlist/`, `mag/`, `gds/`).
+- `make test` : the unit tests (tcltest, closing on "N passed, N failed"), then `make` and
+  `signoff run signoff/ashground.toml`, then prints `signoff/pending`. `.ci/run` installs what is missing,
+  sets HOME to an empty folder and calls it.
+
+The tool itself: `bin/ashground-sizer SPEC [--out DIR] [--stage size|netlist|layout ...]` (stages fit and views
+are not built yet and stop the run with that message). A run writes into `DIR.tmp.<pid>` and renames it over
+DIR only when every stage succeeded; a failed run leaves the last good DIR untouched.
+
+## Tools it needs
+- tclsh 8.6 with tcltest (Debian `tcl`), tcllib, GNU make.
+- Magic 8.3 (layout, `magic -dnull -noconsole` with the kit's magicrc), netgen, KLayout, ngspice 45.
+- The sky130A kit at `$PDK_ROOT` (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`).
+- `signoff`: the project's sign-off (DRC in Magic and KLayout, netgen LVS, Magic RC extraction, the
+  specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
+  SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+## What is built (issue 2)
+| cell | what | sizes (spec starting values) |
+|---|---|---|
+| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 0.84/0.15 um, pull-up pfet_01v8_lvt 0.42/0.35 um |
+| ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
+| ag_clamp | M_y, diode-connected pfet from VXGND<p> to VSSA, own nwell tied to VXGND<p> | pfet_01v8_lvt 2 x 2.00/0.35 um |
+| ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, q_p0..7, qb_p0..7 (row 2p, far column) |
+
+The footswitch control is one gate pin per pair (FS<p>); the retention logic (RET, row selects) comes with the
+row periphery. Nothing of the sense amplifier, periphery, replica, controller or views is built:
+`signoff/pending` lists every row, cell and fault not built or not met.
+
+## Layout of the repository
+`bin/` the entry point; `lib/ashground/` the package (spec.tcl, size.tcl, netlist.tcl, layout/*.tcl);
+`spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
+signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
+files; `docs/` the review table.
+
+## Run log
+Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock from
+`/usr/bin/time -v`, measured on 2026-12-24 at commit 0c97597 plus the working tree of that session (the files
+committed next). A benchmark, not a timed test.
+
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| make (size, netlist, layout of the default tile) | `make all` | 0.8 s (layout 0.5 s) | 73 MB |
+| drc (Magic and KLayout, ag_bitcell and ag_tile) | `signoff run signoff/ashground.toml --only drc` | 4.6 s | 407 MB |
+| lvs | `signoff run ... --only lvs` | 2.7 s | 139 MB |
+| pex | `signoff run ... --only pex` | 7.6 s | 173 MB |
+| whole signoff run | `signoff run signoff/ashground.toml` | 8.6 s (SIGNOFF OPEN) | 404 MB |
+| unit tests | `tclsh tests/all.tcl` (84 passed, 0 failed) | 20.5 s | - |
+| make test | `make test` | 28.7 s | 409 MB |
+
+Areas (from the same whole signoff run, and from the drawn pitch in build/tile16x16/geometry.tcl):
+| cell | drawn pitch | signoff figure |
+|---|---|---|
+| ag_bitcell | 2.49 x 4.175 um = 10.40 um^2 | ag_bitcell.area_um2 = 11.782 |
+| ag_tile | 45.59 x 66.80 um = 3045.4 um^2 | ag_tile.area_um2 = 3073.6 |
+
+signoff's figure is larger than the drawn pitch; the drawn pitch is the cell's abutment box.
