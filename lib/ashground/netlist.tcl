@@ -124,7 +124,7 @@ proc ::ashground::netlist::tile {spec sizes g} {
     return $text
 }
 
-# stage netlist: writes DIR/netlist/CELL.spice for the four cells
+# stage netlist: writes DIR/netlist/CELL.spice for the four cells and DIR/benches/*.sp
 proc ::ashground::stage_netlist {spec dir} {
     set sizes [::ashground::size::sizes $spec]
     set g [::ag::bitcell::geometry $sizes]
@@ -138,4 +138,5 @@ proc ::ashground::stage_netlist {spec dir} {
         puts -nonewline $f $text
         close $f
     }
+    ::ashground::benches::write $spec $dir
 }

@@ -1,12 +1,13 @@
 # ag_tile: ROWS x COLS ag_bitcell array (rows mirrored in pairs that share VDD), one ag_footswitch and
 # one ag_clamp per pair of rows in the left column, VDD/VSS met2 straps between. Called by layout.tcl.
-# Top-cell labels: every pin, vxgnd<p>, and q_p<p>/qb_p<p> of the probed cell (row 2p, far column) (DR-4).
+# Top-cell labels: every pin, vxgnd<p>, and q_p<p>/qb_p<p> of the probed cell of each pair (DR-4).
 
 namespace eval ::ag::tile {}
 
-# the probed cell of pair P: row 2p, the far column
+# the probed cell of pair P: the far column, row 2p for even p and 2p+1 for odd p, so that a
+# checkerboard puts both stored values among the probed cells
 proc ::ag::tile::probe_cell {spec p} {
-    return [list [expr {2 * $p}] [expr {[dict get $spec cols] - 1}]]
+    return [list [expr {2 * $p + $p % 2}] [expr {[dict get $spec cols] - 1}]]
 }
 
 # place CELL with its origin at (x, y); flipped ("v") cells keep their footprint [y, y + h]
@@ -99,6 +100,7 @@ proc ::ag::tile::draw {spec sizes bitg perg} {
         lassign [probe_cell $spec $p] r c
         foreach {name key} {q_p q_li qb_p qb_li} {
             lassign [dict get $bitg $key] x1 y1 x2 y2
+            if {$r % 2} { lassign [list [expr {$H - $y2}] [expr {$H - $y1}]] y1 y2 }
             pin $name$p li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
             rect li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
         }

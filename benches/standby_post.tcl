@@ -1,0 +1,111 @@
+# Post script of the standby bench (signoff [[bench]] standby, `tclsh benches/standby_post.tcl`): reads the
+# measures that benches/standby.sp printed to $SIGNOFF_DIR/run.log and prints data_errors and settle_pct
+# always, and leak_ratio and vxgnd (one line per pair) only where the array ground has settled (DR-3).
+
+namespace eval ::standby {
+    # settled: C |dV/dt| under this share of I(VSSA), in % (DR-3)
+    variable settle_limit_pct 1.0
+}
+
+# "name = value" lines -> dict; a wanted name whose value is not a finite number, or that was printed
+# twice, is an error when it is read (get), so that other lines of the log don't matter
+proc ::standby::parse {text} {
+    set m [dict create]
+    foreach line [split $text \n] {
+        # a measure line may go on after its value ("q_switch = 7.4e-13 from= 5e-06 to= 9.9e-06")
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} continue
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            set value [list garbled $value]
+        }
+        if {[dict exists $m $name]} { set value [list twice $value] }
+        dict set m $name $value
+    }
+    return $m
+}
+
+proc ::standby::get {m name} {
+    if {![dict exists $m $name]} { error "standby: the run printed no '$name'" }
+    set v [dict get $m $name]
+    if {[llength $v] > 1} { error "standby: '$name' is [lindex $v 0]: '[lindex $v 1]'" }
+    return $v
+}
+
+# the figures from the measures: dict with data_errors, settle_pct (or "" when it can't be decided),
+# settled (0/1), why (when not settled), leak_ratio, vxgnd (list over pairs)
+proc ::standby::figures {m} {
+    variable settle_limit_pct
+    set np 0
+    while {[dict exists $m stored$np]} { incr np }
+    if {$np == 0} { error "standby: the run printed no stored0 (no probed cell)" }
+    foreach n {i_raised i_grounded q_switch t_switch t_slope} { set $n [get $m $n] }
+    set errors 0; set vx {}; set dv_sw 0.0; set slope_r 0.0; set slope_g 0.0
+    for {set p 0} {$p < $np} {incr p} {
+        set want [get $m stored$p]
+        if {$want ni {0 1}} { error "standby: stored$p is '$want', not 0 or 1" }
+        set lost 0
+        foreach t {r g} {
+            set d [expr {[get $m q${p}_$t] - [get $m qb${p}_$t]}]
+            if {($want && $d <= 0) || (!$want && $d >= 0)} { set lost 1 }
+        }
+        incr errors $lost
+        set r [get $m vx${p}_r]; set g [get $m vx${p}_g]
+        lappend vx $r
+        set dv_sw   [expr {$dv_sw + ($r - $g)}]
+        set slope_r [expr {$slope_r + abs($r - [get $m vx${p}_ra]) / $t_slope}]
+        set slope_g [expr {$slope_g + abs($g - [get $m vx${p}_ga]) / $t_slope}]
+    }
+    set out [dict create data_errors $errors settle_pct "" settled 0 why "" vxgnd $vx leak_ratio ""]
+    # C of one pair's array ground (F) from the charge that left the grounds when the footswitches
+    # closed: q_switch - I_grounded t_switch = sum over pairs of C dV
+    if {$i_raised <= 0 || $i_grounded <= 0} {
+        dict set out why "I(VSSA) not positive (raised $i_raised A, grounded $i_grounded A)"
+        return $out
+    }
+    if {$dv_sw < 1e-3} {
+        dict set out why "the array ground moved [format %.3g $dv_sw] V at the switch: its capacitance can't be measured"
+        return $out
+    }
+    set c [expr {($q_switch - $i_grounded * $t_switch) / $dv_sw}]
+    if {$c <= 0} {
+        dict set out why "the switching charge gives no positive capacitance ($c F)"
+        return $out
+    }
+    set pr [expr {100.0 * $c * $slope_r / $i_raised}]
+    set pg [expr {100.0 * $c * $slope_g / $i_grounded}]
+    set pct [expr {max($pr, $pg)}]
+    dict set out settle_pct $pct
+    dict set out c_f $c
+    if {$pct < $settle_limit_pct} {
+        dict set out settled 1
+        dict set out leak_ratio [expr {$i_grounded / $i_raised}]
+    } else {
+        dict set out why [format "C |dV/dt| is %.3g %% of I(VSSA) at the end (raised %.3g %%, grounded %.3g %%)" $pct $pr $pg]
+    }
+    return $out
+}
+
+# the lines printed for signoff
+proc ::standby::report {f} {
+    set l [list [format "data_errors = %d" [dict get $f data_errors]]]
+    if {[dict get $f settle_pct] ne ""} {
+        lappend l [format "settle_pct = %.4g" [dict get $f settle_pct]]
+        lappend l [format "vxgnd_c_ff = %.4g" [expr {1e15 * [dict get $f c_f]}]]
+    }
+    if {[dict get $f settled]} {
+        lappend l [format "leak_ratio = %.4g" [dict get $f leak_ratio]]
+        foreach v [dict get $f vxgnd] { lappend l [format "vxgnd = %.4f" $v] }
+    } else {
+        lappend l "standby: not settled, leak_ratio and vxgnd withheld: [dict get $f why]"
+    }
+    return [join $l \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { puts stderr "standby: SIGNOFF_DIR is not set"; exit 1 }
+    set log [file join $::env(SIGNOFF_DIR) run.log]
+    if {[catch {
+        if {![file readable $log]} { error "standby: no $log" }
+        set fh [open $log]; set text [read $fh]; close $fh
+        puts [::standby::report [::standby::figures [::standby::parse $text]]]
+    } msg]} { puts stderr $msg; exit 1 }
+}

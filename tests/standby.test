@@ -1,0 +1,123 @@
+# Unit tests of the standby bench's post script (benches/standby_post.tcl): the settle check just past
+# 1 %, the capacitance by hand, data errors, the greater of two slopes in both orders, and bad logs.
+# Run by tests/all.tcl.
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [file join $::repo benches standby_post.tcl]
+
+# A run.log of two pairs as benches/standby.sp prints it. Defaults, by hand: C = 100 fF a pair, raised
+# ground 0.2 V on both pairs, grounded 10 uV, I(VSSA) 1 nA raised and 5 nA grounded, no slope.
+# q_switch = C * (2 * (0.2 - 1e-5) V) + 5 nA * 4.9 us = 3.9996e-14 + 2.45e-14 C.
+proc mklog {args} {
+    set m [dict create t_raised 4.9e-06 t_grounded 9.9e-06 t_slope 1e-06 t_switch 4.9e-06 \
+        i_raised 1e-09 i_grounded 5e-09 q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 5e-9 * 4.9e-6}]]
+    foreach p {0 1} {
+        dict set m stored$p [expr {$p % 2}]
+        foreach t {r ra} { dict set m vx${p}_$t 0.2 }
+        foreach t {g ga} { dict set m vx${p}_$t 1e-05 }
+        foreach t {r g} {
+            dict set m q${p}_$t  [expr {$p % 2 ? 1.2 : 0.2}]
+            dict set m qb${p}_$t [expr {$p % 2 ? 0.2 : 1.2}]
+        }
+    }
+    foreach {k v} $args { if {$v eq "-unset"} { dict unset m $k } else { dict set m $k $v } }
+    set l {"Circuit: * run at tt, 1.2 v, -40 c" "Using KLU as Direct Linear Solver"}
+    dict for {k v} $m { lappend l [format "%-20s=  %s" $k $v] }
+    join $l \n
+}
+proc figs {args} { ::standby::figures [::standby::parse [mklog {*}$args]] }
+proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
+
+test standby-1 {settled log: ratio 5, both grounds 0.2 V, no data error, C 100 fF by hand} -body {
+    set f [figs]
+    list [dict get $f settled] [near [dict get $f leak_ratio] 5.0 1e-9] [dict get $f vxgnd] \
+        [dict get $f data_errors] [near [dict get $f c_f] 100e-15 1e-6]
+} -result {1 1 {0.2 0.2} 0 1}
+
+test standby-2 {report: the figures by name, vxgnd once per pair} -body {
+    set r [::standby::report [figs]]
+    list [regexp -all -line {^vxgnd = 0\.2000$} $r] [regexp -line {^leak_ratio = 5$} $r] \
+        [regexp -line {^data_errors = 0$} $r] [regexp -line {^vxgnd_c_ff = 100$} $r]
+} -result {2 1 1 1}
+
+# C |dV/dt| / I = 100 fF * dv / 1 us / 1 nA: 1 % at dv = 0.1 mV
+test standby-settle-1 {raised slope just under 1 %: figures printed} -body {
+    set f [figs vx0_ra [expr {0.2 - 0.99e-4}]]
+    list [dict get $f settled] [near [dict get $f settle_pct] 0.99 1e-3]
+} -result {1 1}
+
+test standby-settle-2 {raised slope just past 1 %: ratio and vxgnd withheld, data errors still printed} -body {
+    set f [figs vx0_ra [expr {0.2 - 1.01e-4}]]
+    set r [::standby::report $f]
+    list [dict get $f settled] [near [dict get $f settle_pct] 1.01 1e-3] \
+        [regexp -line {^leak_ratio =} $r] [regexp -line {^vxgnd =} $r] [regexp -line {^data_errors = 0$} $r]
+} -result {0 1 0 0 1}
+
+# grounded: 100 fF * dv / 1 us / 5 nA: 1 % at dv = 0.5 mV
+test standby-settle-3 {grounded slope just past 1 % withholds the figures} -body {
+    dict get [figs vx1_ga [expr {1e-5 + 5.05e-4}]] settled
+} -result 0
+
+test standby-settle-4 {the greater of the raised and grounded shares, raised greater} -body {
+    near [dict get [figs vx0_ra [expr {0.2 - 0.5e-4}] vx0_ga [expr {1e-5 + 0.5e-4}]] settle_pct] 0.5 1e-3
+} -result 1
+
+test standby-settle-5 {the greater of the raised and grounded shares, grounded greater} -body {
+    near [dict get [figs vx0_ra [expr {0.2 - 0.1e-4}] vx0_ga [expr {1e-5 + 4e-4}]] settle_pct] 0.8 1e-3
+} -result 1
+
+test standby-settle-6 {grounds that hardly move at the switch: C undecided, figures withheld} -body {
+    set f [figs vx0_r 0.0004 vx0_ra 0.0004 vx1_r 0.0004 vx1_ra 0.0004]
+    list [dict get $f settled] [string match *capacitance* [dict get $f why]]
+} -result {0 1}
+
+test standby-settle-7 {I(VSSA) not positive: figures withheld} -body {
+    dict get [figs i_raised -1e-12] settled
+} -result 0
+
+test standby-data-1 {a cell storing 1 read low at the end counts once} -body {
+    dict get [figs q1_g 0.3 qb1_g 1.1] data_errors
+} -result 1
+
+test standby-data-2 {a cell storing 0 read high in the raised phase, and one storing 1 lost at the end: 2} -body {
+    dict get [figs q0_r 1.1 qb0_r 0.3 q1_g 0.2 qb1_g 1.2] data_errors
+} -result 2
+
+test standby-data-3 {equal Q and QB is no stored value} -body {
+    dict get [figs q0_r 0.7 qb0_r 0.7] data_errors
+} -result 1
+
+test standby-bad-1 {a missing measure fails with its name} -body {
+    figs vx1_ga -unset
+} -returnCodes error -match glob -result {*vx1_ga*}
+
+test standby-bad-2 {a garbled measure fails with its name} -body {
+    figs i_raised nan
+} -returnCodes error -match glob -result {*i_raised*garbled*}
+
+test standby-bad-3 {a measure printed twice fails} -body {
+    ::standby::figures [::standby::parse "[mklog]\ni_grounded = 6e-09"]
+} -returnCodes error -match glob -result {*i_grounded*twice*}
+
+test standby-bad-4 {no probed cell fails} -body {
+    figs stored0 -unset stored1 -unset
+} -returnCodes error -match glob -result {*stored0*}
+
+test standby-bad-5 {a stored value other than 0 or 1 fails} -body {
+    figs stored1 2
+} -returnCodes error -match glob -result {*stored1*}
+
+test standby-script-1 {the script reads SIGNOFF_DIR/run.log and prints the figures} -body {
+    set d [makeDirectory run1]
+    makeFile [mklog] run.log $d
+    set out [exec env SIGNOFF_DIR=$d tclsh [file join $::repo benches standby_post.tcl]]
+    list [regexp -line {^leak_ratio = 5$} $out] [regexp -line {^data_errors = 0$} $out]
+} -result {1 1}
+
+test standby-script-2 {the script with no run.log exits non-zero} -body {
+    set d [makeDirectory run2]
+    catch {exec env SIGNOFF_DIR=$d tclsh [file join $::repo benches standby_post.tcl] 2>@1} out opts
+    list [dict get $opts -code] [string match *run.log* $out]
+} -result {1 1}
+
+finish
