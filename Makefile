@@ -23,8 +23,9 @@ stages:
 unit:
 	tclsh tests/all.tcl
 
-# the README's test command: unit tests, then sign-off of the default spec, then the open items
-test: unit
+# the README's test command: the default tile (tests/standby_sim.test simulates it), unit tests,
+# then sign-off of the default spec, then the open items
+test: all unit
 	$(MAKE) signoff
 
 # signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict

@@ -23,8 +23,9 @@ proc ::ashground::benches::standby {spec} {
     set l [header $spec standby "ag_tile standby leakage: raised array ground, then grounded"]
     lappend l \
         "* Bitlines at VDD, wordlines low. FS<p> low until t1 = $t1 s (raised ground: clamps hold VXGND<p>)," \
-        "* then high until t2 = $t2 s (grounded). Data: .ic of the high node of every cell (checkerboard)," \
-        "* applied through the initial operating point (.ic without uic: with rc parasitics uic reaches only" \
+        "* then high until t2 = $t2 s (grounded). Data: .ic of the high node of every cell (checkerboard; the" \
+        "* nodes are labelled so in the tile's top cell), applied through the initial operating point" \
+        "* (.ic without uic: with rc parasitics uic reaches only" \
         "* the named piece of a net), so the raised phase starts at its DC balance (DR-3). gmin 1e-18 S (DR-2);" \
         "* gear integration (trapezoidal rings for microseconds after the footswitch edge)." \
         "* benches/standby_post.tcl turns the measures below into leak_ratio, vxgnd, data_errors, settle_pct."
@@ -41,11 +42,8 @@ proc ::ashground::benches::standby {spec} {
     for {set r 0} {$r < $rows} {incr r} {
         set p [expr {$r / 2}]
         for {set c 0} {$c < $cols} {incr c} {
-            if {[list $r $c] eq [::ag::tile::probe_cell $spec $p]} {
-                set q q_p$p; set qb qb_p$p
-            } else {
-                set q xr${r}c${c}.q; set qb xr${r}c${c}.qb
-            }
+            set q [::ag::tile::node_name $spec $r $c q]
+            set qb [::ag::tile::node_name $spec $r $c qb]
             lappend ic [expr {[stored $r $c] ? "v(xdut.$q)=\{vdd\}" : "v(xdut.$qb)=\{vdd\}"}]
         }
     }

@@ -86,9 +86,11 @@ proc ::ag::bitcell::draw {sizes} {
     # -- poly: QB gate (left pair) and Q gate (right pair); pull-ups widen outwards
     set xg1b [expr {$xg1 + $Ld}]
     set xg2b [expr {$xg2 + $Ld}]
-    rect poly $xg1 [expr {$yB - 0.13}] $xg1b [expr {$yPt + 0.13}]
+    # each gate is pull-down long over the NMOS strip and pull-up long from 0.13 um below the PMOS strip,
+    # the two parts aligned on the edge that faces the middle contact
+    rect poly $xg1 [expr {$yB - 0.13}] $xg1b [expr {$yP - 0.13}]
     rect poly [expr {$xg1b - $Lu}] [expr {$yP - 0.13}] $xg1b [expr {$yPt + 0.13}]
-    rect poly $xg2 [expr {$yB - 0.13}] $xg2b [expr {$yPt + 0.13}]
+    rect poly $xg2 [expr {$yB - 0.13}] $xg2b [expr {$yP - 0.13}]
     rect poly $xg2 [expr {$yP - 0.13}] [expr {$xg2 + $Lu}] [expr {$yPt + 0.13}]
     rect nfetlvt $xg1 $yB $xg1b $yN
     rect nfetlvt $xg2 $yB $xg2b $yN
@@ -110,10 +112,10 @@ proc ::ag::bitcell::draw {sizes} {
     set ylo [expr {$yc - $c2 - 0.08}]
     set yhi [expr {$ypc + $c2 + 0.08}]
     rect li [expr {$xq - $c2}] $ylo [expr {$xq + $c2}] [expr {$y1 + 0.17}]
-    rect li [expr {$xpq - $c2}] $y1 [expr {$xq + $c2}] $yhi
+    rect li [expr {min($xpq, $xq) - $c2}] $y1 [expr {max($xpq, $xq) + $c2}] $yhi
     rect li [expr {$xq - $c2}] $y1 [expr {$xg2 - 0.05 + 0.08}] [expr {$y1 + 0.17}]
     rect li [expr {$xqb - $c2}] $ylo [expr {$xqb + $c2}] [expr {$y1 + 0.17}]
-    rect li [expr {$xqb - $c2}] $y1 [expr {$xpqb + $c2}] $yhi
+    rect li [expr {min($xqb, $xpqb) - $c2}] $y1 [expr {max($xqb, $xpqb) + $c2}] $yhi
     rect li [expr {$xg1b + 0.05 - 0.08}] $y2 [expr {$xqb + $c2}] [expr {$y2 + 0.17}]
     # -- li1: bitline pads, vxgnd column, vdd column
     foreach x [list $xbl $xblb] {

@@ -11,6 +11,14 @@ proc ::ag::tile::probe_cell {spec p} {
 }
 
 # place CELL with its origin at (x, y); flipped ("v") cells keep their footprint [y, y + h]
+# the flat name of storage node NODE (q or qb) of cell (r, c): the tile's net for a probed cell,
+# else the instance's net as a flattened netlist names it
+proc ::ag::tile::node_name {spec r c node} {
+    set p [expr {$r / 2}]
+    if {[list $r $c] eq [probe_cell $spec $p]} { return ${node}_p$p }
+    return xr${r}c${c}_$node
+}
+
 proc ::ag::tile::place {cell x y {orient ""} {h 0}} {
     box 0 0 0 0
     if {$orient eq ""} {
@@ -97,12 +105,18 @@ proc ::ag::tile::draw {spec sizes bitg perg} {
     for {set p 0} {$p < $rows / 2} {incr p} {
         set yc [expr {(2 * $p + 1) * $H}]
         pin vxgnd$p m1 [expr {$xp + $a}] [expr {$yc - 0.10}] [expr {$xp + $b}] [expr {$yc + 0.10}]
-        lassign [probe_cell $spec $p] r c
-        foreach {name key} {q_p q_li qb_p qb_li} {
-            lassign [dict get $bitg $key] x1 y1 x2 y2
-            if {$r % 2} { lassign [list [expr {$H - $y2}] [expr {$H - $y1}]] y1 y2 }
-            pin $name$p li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
-            rect li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
+    }
+    # every storage node labelled in the top cell with its name in the flat netlist (xr<r>c<c>_q, or
+    # q_p<p> for the probed cells), so that benches reach them under a layout fault too (DR-4)
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            foreach {node key} {q q_li qb qb_li} {
+                set name [::ag::tile::node_name $spec $r $c $node]
+                lassign [dict get $bitg $key] x1 y1 x2 y2
+                if {$r % 2} { lassign [list [expr {$H - $y2}] [expr {$H - $y1}]] y1 y2 }
+                rect li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
+                pin $name li [expr {$c * $W + $x1}] [expr {$r * $H + $y1}] [expr {$c * $W + $x2}] [expr {$r * $H + $y2}]
+            }
         }
     }
     return [dict create w [expr {$xr - $xp}] h $ytop xp $xp]
