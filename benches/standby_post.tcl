@@ -37,7 +37,7 @@ proc ::standby::figures {m} {
     set np 0
     while {[dict exists $m stored$np]} { incr np }
     if {$np == 0} { error "standby: the run printed no stored0 (no probed cell)" }
-    foreach n {i_raised i_grounded q_switch t_switch t_slope} { set $n [get $m $n] }
+    foreach n {i_raised i_grounded q_switch t_switch} { set $n [get $m $n] }
     set errors 0; set vx {}; set dv_sw 0.0; set slope_r 0.0; set slope_g 0.0
     for {set p 0} {$p < $np} {incr p} {
         set want [get $m stored$p]
@@ -51,8 +51,8 @@ proc ::standby::figures {m} {
         set r [get $m vx${p}_r]; set g [get $m vx${p}_g]
         lappend vx $r
         set dv_sw   [expr {$dv_sw + ($r - $g)}]
-        set slope_r [expr {$slope_r + abs($r - [get $m vx${p}_ra]) / $t_slope}]
-        set slope_g [expr {$slope_g + abs($g - [get $m vx${p}_ga]) / $t_slope}]
+        set slope_r [expr {$slope_r + abs([get $m dvx${p}_r])}]
+        set slope_g [expr {$slope_g + abs([get $m dvx${p}_g])}]
     }
     set out [dict create data_errors $errors settle_pct "" settled 0 why "" vxgnd $vx leak_ratio ""]
     # C of one pair's array ground (F) from the charge that left the grounds when the footswitches

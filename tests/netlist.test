@@ -1,6 +1,6 @@
 # Unit tests of the SPICE writer (lib/ashground/netlist.tcl) against hand-written subcircuits.
 # Run by tests/all.tcl (make unit). AD/AS/PD/PS expected here are the values Magic's extraction of the
-# drawn ag_bitcell reported (signoff extract, default spec), not the writer's own arithmetic.
+# drawn cells reported (signoff extract ag_bitcell, default spec of issue 3), not the writer's own arithmetic.
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
@@ -22,10 +22,10 @@ test netlist-bitcell-1 {ag_bitcell: ports, devices, sizes and diffusion as drawn
     body [::ashground::netlist::bitcell $::spec1 $::sizes0 $::g0]
 } -result [list \
     {.subckt ag_bitcell BL BLB WL VDD VXGND VSS} \
-    {Xma1 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1019 ps=1.12} \
-    {Xma2 BLB WL QB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1019 ps=1.12} \
-    {Xmn1 Q QB VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1019 pd=1.12 as=0.2016 ps=1.32} \
-    {Xmn2 QB Q VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1019 pd=1.12 as=0.2016 ps=1.32} \
+    {Xma1 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.3602 ps=3.64} \
+    {Xma2 BLB WL QB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.3602 ps=3.64} \
+    {Xmn1 Q QB VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.50 ad=0.3602 pd=3.64 as=0.8064 ps=3.84} \
+    {Xmn2 QB Q VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.50 ad=0.3602 pd=3.64 as=0.8064 ps=3.84} \
     {Xmp1 Q QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1197 pd=1.41 as=0.1008 ps=0.9} \
     {Xmp2 QB Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1197 pd=1.41 as=0.1008 ps=0.9} \
     {.ends ag_bitcell}]
@@ -40,12 +40,13 @@ test netlist-footswitch-1 {ag_footswitch: one device per finger, VSSA on the end
     {Xmx3 VXGND FS VSSA VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
     {.ends ag_footswitch}]
 
-test netlist-clamp-1 {ag_clamp: diode-connected pfet, body on VXGND} -body {
-    body [::ashground::netlist::clamp $::spec1 $::sizes0]
-} -result [list \
-    {.subckt ag_clamp VXGND VSSA} \
-    {Xmy0 VSSA VSSA VXGND VXGND sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
-    {Xmy1 VSSA VSSA VXGND VXGND sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.28 pd=2.28 as=0.57 ps=4.57} \
+test netlist-clamp-1 {ag_clamp: 29 fingers in 6 columns of 5, 5, 5, 5, 5, 4; body on VDD; end rows as drawn} -body {
+    set b [body [::ashground::netlist::clamp $::spec1 $::sizes0 $::g0]]
+    list [llength $b] [lindex $b 0] [lindex $b 1] [lindex $b 5] [lindex $b end-1] [lindex $b end]
+} -result [list 31 {.subckt ag_clamp VXGND VSSA VDD} \
+    {Xmy0_0 VSSA VSSA VXGND VDD sky130_fd_pr__pfet_01v8_lvt w=0.70 l=0.45 ad=0.098 pd=0.98 as=0.1995 ps=1.97} \
+    {Xmy0_4 VSSA VSSA VXGND VDD sky130_fd_pr__pfet_01v8_lvt w=0.70 l=0.45 ad=0.1995 pd=1.97 as=0.098 ps=0.98} \
+    {Xmy5_3 VSSA VSSA VXGND VDD sky130_fd_pr__pfet_01v8_lvt w=0.70 l=0.45 ad=0.098 pd=0.98 as=0.1995 ps=1.97} \
     {.ends ag_clamp}]
 
 test netlist-tile-1 {ag_tile of 2 x 2: instances, the probed cell flat with q_p0/qb_p0, children after} -body {
@@ -62,11 +63,11 @@ test netlist-tile-1 {ag_tile of 2 x 2: instances, the probed cell flat with q_p0
     {Xr1c0 BL0 BLB0 WL1 VDD vxgnd0 VSS ag_bitcell} \
     {Xr1c1 BL1 BLB1 WL1 VDD vxgnd0 VSS ag_bitcell} \
     {Xfs0 vxgnd0 VSSA FS0 VSS ag_footswitch} \
-    {Xcl0 vxgnd0 VSSA ag_clamp} \
+    {Xcl0 vxgnd0 VSSA VDD ag_clamp} \
     {.ends ag_tile} \
     {.subckt ag_bitcell *} * * * * * * {.ends ag_bitcell} \
     {.subckt ag_footswitch *} * * * * {.ends ag_footswitch} \
-    {.subckt ag_clamp *} * * {.ends ag_clamp}]
+    {.subckt ag_clamp *} * * * * * * * * * * * * * * * * * * * * * * * * * * * * * {.ends ag_clamp}]
 
 test netlist-geometry-1 {a pull-up too long for the strip stops with the key named} -body {
     set s $::sizes0
@@ -76,9 +77,9 @@ test netlist-geometry-1 {a pull-up too long for the strip stops with the key nam
 
 test netlist-geometry-2 {an access wider than the pull-down stops with the key named} -body {
     set s $::sizes0
-    dict set s access w 1.0
+    dict set s access w 4.0
     ::ag::bitcell::geometry $s
-} -returnCodes error -match glob -result {*access.w*1.0*}
+} -returnCodes error -match glob -result {*access.w*4.0*}
 
 test netlist-geometry-3 {two fingers in a cell device stop with the key named} -body {
     set s $::sizes0

@@ -9,12 +9,13 @@ source [file join $::repo benches standby_post.tcl]
 # ground 0.2 V on both pairs, grounded 10 uV, I(VSSA) 1 nA raised and 5 nA grounded, no slope.
 # q_switch = C * (2 * (0.2 - 1e-5) V) + 5 nA * 4.9 us = 3.9996e-14 + 2.45e-14 C.
 proc mklog {args} {
-    set m [dict create t_raised 4.9e-06 t_grounded 9.9e-06 t_slope 1e-06 t_switch 4.9e-06 \
+    set m [dict create t_raised 4.9e-06 t_grounded 9.9e-06 t_switch 4.9e-06 \
         i_raised 1e-09 i_grounded 5e-09 q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 5e-9 * 4.9e-6}]]
     foreach p {0 1} {
         dict set m stored$p [expr {$p % 2}]
-        foreach t {r ra} { dict set m vx${p}_$t 0.2 }
-        foreach t {g ga} { dict set m vx${p}_$t 1e-05 }
+        dict set m vx${p}_r 0.2
+        dict set m vx${p}_g 1e-05
+        foreach t {r g} { dict set m dvx${p}_$t 0.0 }
         foreach t {r g} {
             dict set m q${p}_$t  [expr {$p % 2 ? 1.2 : 0.2}]
             dict set m qb${p}_$t [expr {$p % 2 ? 0.2 : 1.2}]
@@ -40,34 +41,34 @@ test standby-2 {report: the figures by name, vxgnd once per pair} -body {
         [regexp -line {^data_errors = 0$} $r] [regexp -line {^vxgnd_c_ff = 100$} $r]
 } -result {2 1 1 1}
 
-# C |dV/dt| / I = 100 fF * dv / 1 us / 1 nA: 1 % at dv = 0.1 mV
+# C |dV/dt| / I = 100 fF * dV/dt / 1 nA: 1 % at 100 V/s
 test standby-settle-1 {raised slope just under 1 %: figures printed} -body {
-    set f [figs vx0_ra [expr {0.2 - 0.99e-4}]]
+    set f [figs dvx0_r -99.0]
     list [dict get $f settled] [near [dict get $f settle_pct] 0.99 1e-3]
 } -result {1 1}
 
 test standby-settle-2 {raised slope just past 1 %: ratio and vxgnd withheld, data errors still printed} -body {
-    set f [figs vx0_ra [expr {0.2 - 1.01e-4}]]
+    set f [figs dvx0_r 101.0]
     set r [::standby::report $f]
     list [dict get $f settled] [near [dict get $f settle_pct] 1.01 1e-3] \
         [regexp -line {^leak_ratio =} $r] [regexp -line {^vxgnd =} $r] [regexp -line {^data_errors = 0$} $r]
 } -result {0 1 0 0 1}
 
-# grounded: 100 fF * dv / 1 us / 5 nA: 1 % at dv = 0.5 mV
+# grounded: 100 fF * dV/dt / 5 nA: 1 % at 500 V/s
 test standby-settle-3 {grounded slope just past 1 % withholds the figures} -body {
-    dict get [figs vx1_ga [expr {1e-5 + 5.05e-4}]] settled
+    dict get [figs dvx1_g 505.0] settled
 } -result 0
 
 test standby-settle-4 {the greater of the raised and grounded shares, raised greater} -body {
-    near [dict get [figs vx0_ra [expr {0.2 - 0.5e-4}] vx0_ga [expr {1e-5 + 0.5e-4}]] settle_pct] 0.5 1e-3
+    near [dict get [figs dvx0_r 50.0 dvx0_g 50.0] settle_pct] 0.5 1e-3
 } -result 1
 
 test standby-settle-5 {the greater of the raised and grounded shares, grounded greater} -body {
-    near [dict get [figs vx0_ra [expr {0.2 - 0.1e-4}] vx0_ga [expr {1e-5 + 4e-4}]] settle_pct] 0.8 1e-3
+    near [dict get [figs dvx0_r -10.0 dvx0_g 400.0] settle_pct] 0.8 1e-3
 } -result 1
 
 test standby-settle-6 {grounds that hardly move at the switch: C undecided, figures withheld} -body {
-    set f [figs vx0_r 0.0004 vx0_ra 0.0004 vx1_r 0.0004 vx1_ra 0.0004]
+    set f [figs vx0_r 0.0004 vx1_r 0.0004]
     list [dict get $f settled] [string match *capacitance* [dict get $f why]]
 } -result {0 1}
 
@@ -88,8 +89,8 @@ test standby-data-3 {equal Q and QB is no stored value} -body {
 } -result 1
 
 test standby-bad-1 {a missing measure fails with its name} -body {
-    figs vx1_ga -unset
-} -returnCodes error -match glob -result {*vx1_ga*}
+    figs dvx1_g -unset
+} -returnCodes error -match glob -result {*dvx1_g*}
 
 test standby-bad-2 {a garbled measure fails with its name} -body {
     figs i_raised nan

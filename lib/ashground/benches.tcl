@@ -2,10 +2,9 @@
 # bin/ashground-sizer (stage netlist) for the spec's geometry; their figures come from benches/*_post.tcl.
 
 namespace eval ::ashground::benches {
-    # standby timing (s): raised ground until t1, grounded array until t2; slopes over the last dt
+    # standby timing (s): raised ground until t1, grounded array until t2
     variable t1 5e-6
     variable t2 10e-6
-    variable dt 1e-6
 }
 
 proc ::ashground::benches::header {spec name what} {
@@ -18,7 +17,7 @@ proc ::ashground::benches::stored {r c} { expr {($r + $c) % 2 == 0} }
 
 # standby (ag_tile): data by .ic on the high node of every cell, raised ground then grounded array
 proc ::ashground::benches::standby {spec} {
-    variable t1; variable t2; variable dt
+    variable t1; variable t2
     set rows [dict get $spec rows]; set cols [dict get $spec cols]; set np [expr {$rows / 2}]
     set l [header $spec standby "ag_tile standby leakage: raised array ground, then grounded"]
     lappend l \
@@ -51,15 +50,17 @@ proc ::ashground::benches::standby {spec} {
     set ta [expr {$t1 - 0.02 * $t1}]; set tb [expr {$t2 - 0.02 * ($t2 - $t1)}]
     lappend l ".control" "tran 100n [format %g $t2]"
     lappend l [format "echo \"t_raised = %g\"" $ta] [format "echo \"t_grounded = %g\"" $tb] \
-        [format "echo \"t_slope = %g\"" $dt] [format "echo \"t_switch = %g\"" [expr {$tb - $t1}]]
+        [format "echo \"t_switch = %g\"" [expr {$tb - $t1}]]
     lappend l [format "meas tran i_raised find i(vssa) at=%g" $ta] \
         [format "meas tran i_grounded find i(vssa) at=%g" $tb] \
         [format "meas tran q_switch integ i(vssa) from=%g to=%g" $t1 $tb]
     for {set p 0} {$p < $np} {incr p} {
         lassign [::ag::tile::probe_cell $spec $p] r c
         lappend l [format "echo \"stored%d = %d\"" $p [stored $r $c]]
-        foreach {tag t} [list r $ta ra [expr {$ta - $dt}] g $tb ga [expr {$tb - $dt}]] {
+        lappend l [format "let dvx%d = deriv(v(xdut.vxgnd%d))" $p $p]
+        foreach {tag t} [list r $ta g $tb] {
             lappend l [format "meas tran vx%d_%s find v(xdut.vxgnd%d) at=%g" $p $tag $p $t]
+            lappend l [format "meas tran dvx%d_%s find dvx%d at=%g" $p $tag $p $t]
         }
         foreach {tag t} [list r $ta g $tb] {
             lappend l [format "meas tran q%d_%s find v(xdut.q_p%d) at=%g" $p $tag $p $t]

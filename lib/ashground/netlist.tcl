@@ -20,7 +20,8 @@ proc ::ashground::netlist::bitcell_devices {sizes g prefix bl blb wl vdd vx vss 
     set aend  [expr {$Wa * $lend}];             set pend [expr {2 * ($Wa + $lend)}]
     set lq    [expr {$xg1 - $xa2}]
     set aq    [expr {($Wa * $lq + ($Wd - $Wa) * ($xg1 - $xa2 - 0.075)) / 2.0}]
-    set pq    [expr {($lq + 0.075 + $Wa + ($xg1 - $xa2 - 0.075) + $Wa + $Wd) / 2.0}]
+    # the L-shaped q region's outline is 2 lq + 2 Wd, half to each of its two devices
+    set pq    [expr {$lq + $Wd}]
     set lm    [expr {$xg2 - $xg1 - $Ld}]
     set am    [expr {$Wd * $lm / 2.0}];         set pm [expr {($lm + $Wd)}]
     set lpe   [expr {$xg1 + $Ld - $Lu - ($xpq - 0.085 - 0.06)}]
@@ -78,10 +79,18 @@ proc ::ashground::netlist::footswitch {spec sizes} {
     return [join $l \n]\n
 }
 
-# diode-connected clamp: source VXGND, drain and gate VSSA, body its own nwell on VXGND
-proc ::ashground::netlist::clamp {spec sizes} {
-    set l [list [header $spec ag_clamp] ".subckt ag_clamp VXGND VSSA"]
-    lappend l {*}[stack_devices my clamp $sizes VXGND VSSA VSSA VXGND]
+# clamp: pfets with source VXGND, drain and gate VSSA, body the nwell on VDD; one stack per column of
+# the layout (layout/ag_periphery.tcl columns), fingers named my<column>_<finger>
+proc ::ashground::netlist::clamp {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    set l [list [header $spec ag_clamp] ".subckt ag_clamp VXGND VSSA VDD"]
+    set i 0
+    foreach n [::ag::periphery::columns $sizes $g] {
+        set s $sizes
+        dict set s clamp nf $n
+        lappend l {*}[stack_devices my${i}_ clamp $s VXGND VSSA VSSA VDD]
+        incr i
+    }
     lappend l ".ends ag_clamp"
     return [join $l \n]\n
 }
@@ -114,11 +123,11 @@ proc ::ashground::netlist::tile {spec sizes g} {
     }
     for {set p 0} {$p < $rows / 2} {incr p} {
         lappend l "Xfs$p vxgnd$p VSSA FS$p VSS ag_footswitch"
-        lappend l "Xcl$p vxgnd$p VSSA ag_clamp"
+        lappend l "Xcl$p vxgnd$p VSSA VDD ag_clamp"
     }
     lappend l ".ends ag_tile"
     set text [join $l \n]\n
-    foreach part [list [bitcell $spec $sizes $g] [footswitch $spec $sizes] [clamp $spec $sizes]] {
+    foreach part [list [bitcell $spec $sizes $g] [footswitch $spec $sizes] [clamp $spec $sizes $g]] {
         append text "\n" [join [lrange [split $part \n] 1 end] \n]
     }
     return $text
@@ -132,7 +141,7 @@ proc ::ashground::stage_netlist {spec dir} {
     foreach {cell text} [list \
         ag_bitcell    [::ashground::netlist::bitcell $spec $sizes $g] \
         ag_footswitch [::ashground::netlist::footswitch $spec $sizes] \
-        ag_clamp      [::ashground::netlist::clamp $spec $sizes] \
+        ag_clamp      [::ashground::netlist::clamp $spec $sizes $g] \
         ag_tile       [::ashground::netlist::tile $spec $sizes $g]] {
         set f [open [file join $dir netlist $cell.spice] w]
         puts -nonewline $f $text

@@ -1,14 +1,36 @@
-# ag_footswitch (M_X, nfet from VXGND to VSSA, gate FS) and ag_clamp (M_y, diode-connected pfet from
-# VXGND to VSSA in its own nwell tied to VXGND): one of each per pair of rows, stacked in the
-# tile's left column (footswitch in the lower row's half, clamp in the upper). Called by layout.tcl.
+# ag_footswitch (M_X, nfet from VXGND to VSSA, gate FS) and ag_clamp (M_y, diode-connected pfets from
+# VXGND to VSSA, gate on VSSA, nwell on VDD): one of each per pair of rows, stacked in the tile's left
+# column (footswitch in the lower row's half, clamp in the upper). Called by layout.tcl; the
+# column split (columns) is read by netlist.tcl too.
 
-namespace eval ::ag::periphery {}
+namespace eval ::ag::periphery {
+    # clamp: first contact row height (um) above the cell's bottom, under which the ntap and the VDD rail lie
+    variable clamp_y0 0.80
+}
 
-# common column geometry: VSSA met2 line on the left, poly bar, diffusion, VXGND met1 bus on the right
+# fingers of a clamp column that fit under the upper row's VXGND rail: NF fingers split into columns
+# of at most that many, as evenly as possible; returns the list of fingers per column
+proc ::ag::periphery::columns {sizes bitg} {
+    variable clamp_y0
+    set h [dict get $bitg h]
+    set l [dict get $sizes clamp l]; set nf [dict get $sizes clamp nf]
+    set top [expr {$h - [lindex [dict get $bitg vx_y] 1] - 0.14 - 0.13}]
+    set per [expr {int(floor(($top - $clamp_y0 - 0.145) / (0.28 + $l)))}]
+    if {$per < 1} { error "spec key 'clamp.l': value '$l' leaves no room for a finger in the pair's half height $h um" }
+    set ncol [expr {($nf + $per - 1) / $per}]
+    set cols {}
+    for {set i 0} {$i < $ncol} {incr i} { lappend cols [expr {$nf / $ncol + ($i < $nf % $ncol)}] }
+    return $cols
+}
+
+# common column geometry: VSSA met2 line on the left, poly bar(s), diffusion(s), VXGND met2 bus on the
+# right; the clamp's columns sit side by side, 0.85 um apart
 proc ::ag::periphery::geometry {sizes bitg} {
     set h [dict get $bitg h]
-    set wmax [expr {max([dict get $sizes footswitch w], [dict get $sizes clamp w])}]
-    set g [dict create h $h]
+    set ncol [llength [columns $sizes $bitg]]
+    set wc [expr {$ncol * [dict get $sizes clamp w] + ($ncol - 1) * 0.85}]
+    set wmax [expr {max([dict get $sizes footswitch w], $wc)}]
+    set g [dict create h $h ncol $ncol]
     dict set g vssa_x {0.15 0.55}
     dict set g xbar   1.00
     dict set g x0     1.40
@@ -34,6 +56,16 @@ proc ::ag::periphery::to_vssa {g yc} {
     cut via1 $xc $yc
 }
 
+# metal1 from X1 at YC to the VXGND met2 bus, with its via
+proc ::ag::periphery::to_bus {g x1 yc} {
+    namespace import -force ::ag::draw::*
+    lassign [dict get $g bus_x] a b
+    set xc [expr {($a + $b) / 2.0}]
+    stub $x1 $xc $yc
+    rect m1 [expr {$xc - 0.13}] [expr {$yc - 0.16}] [expr {$xc + 0.13}] [expr {$yc + 0.16}]
+    cut via1 $xc $yc
+}
+
 proc ::ag::periphery::footswitch {sizes bitg} {
     namespace import -force ::ag::draw::*
     set g [geometry $sizes $bitg]
@@ -43,13 +75,16 @@ proc ::ag::periphery::footswitch {sizes bitg} {
     lassign $vssa_x a b
     rect m2 $a 0 $b $h
     lassign $bus_x bx1 bx2
-    rect m1 $bx1 [lindex $vx_lo 0] $bx2 $h
+    rect m2 $bx1 [expr {[lindex $vx_lo 0] - 0.05}] $bx2 $h
     rect m1 $bx1 [lindex $vx_lo 0] $w [lindex $vx_lo 1]
+    set bc [expr {($bx1 + $bx2) / 2.0}]; set yv [expr {([lindex $vx_lo 0] + [lindex $vx_lo 1]) / 2.0}]
+    rect m1 [expr {$bc - 0.16}] [expr {$yv - 0.13}] $w [expr {$yv + 0.13}]
+    cut via1 $bc $yv
     # ptap (VSS) along the bottom edge
     rect psd 0 0 $w 0.30
-    cutrow psc 0.10 [expr {$w - 0.10}] 0.18
+    cutrow psc 0.13 [expr {$w - 0.13}] 0.18
     rect li 0 0.095 $w 0.265
-    cutrow mcon 0.10 [expr {$w - 0.10}] 0.18 0.36
+    cutrow mcon 0.13 [expr {$w - 0.13}] 0.18 0.36
     lassign [dict get $bitg vss_y] a1 a2; rect m1 0 $a1 $w $a2
     # the transistor; gate bar runs down to the FS contact
     set yfs [expr {([lindex $fs_y 0] + [lindex $fs_y 1]) / 2.0}]
@@ -61,61 +96,68 @@ proc ::ag::periphery::footswitch {sizes bitg} {
     rect m1 0 [lindex $fs_y 0] [expr {$xbar + 0.16}] [lindex $fs_y 1]
     set k 0
     foreach yc [dict get $s rows] {
-        if {$k % 2} { stub $x0 $bx1 $yc } else { to_vssa $g $yc }
+        if {$k % 2} { to_bus $g $x0 $yc } else { to_vssa $g $yc }
         incr k
     }
-    if {[dict get $s top] > $h - 0.30} { error "spec key 'footswitch.nf': [dict get $d nf] fingers do not fit the pair's half height $h um" }
-    pin VXGND m1 $bx1 2.0 $bx2 2.2 1
+    if {[dict get $s top] > $h - 0.60} { error "spec key 'footswitch.nf': [dict get $d nf] fingers do not fit the pair's half height $h um" }
+    pin VXGND m2 $bx1 2.0 $bx2 2.2 1
     pin VSSA m2 $a 2.0 $b 2.2 2
     pin FS m1 0 [lindex $fs_y 0] 0.3 [lindex $fs_y 1] 3
     pin VSS m1 0 0 0.3 0.30 4
     return $g
 }
 
+# the clamp: fingers in columns with aligned rows; source rows (even) to the VXGND bus, drain rows (odd)
+# to VSSA; each column's gate bar joins its first drain row on li1; an ntap strip along the bottom ties
+# the nwell to VDD, where the tile's VDD rail crosses the column
 proc ::ag::periphery::clamp {sizes bitg} {
+    variable clamp_y0
     namespace import -force ::ag::draw::*
     set g [geometry $sizes $bitg]
     dict with g {}
     set d [dict get $sizes clamp]
-    set ispmos [string equal [string index [dict get $d type] 0] p]
-    if {!$ispmos} { error "spec key 'clamp.type': value '[dict get $d type]': only a pfet clamp is drawn so far" }
+    if {[string index [dict get $d type] 0] ne "p"} { error "spec key 'clamp.type': value '[dict get $d type]': only a pfet clamp is drawn so far" }
+    set wf [dict get $d w]
     newcell ag_clamp
     lassign $vssa_x a b
     rect m2 $a 0 $b $h
     lassign $bus_x bx1 bx2
-    rect m1 $bx1 0 $bx2 [lindex $vx_hi 1]
+    rect m2 $bx1 0 $bx2 [expr {[lindex $vx_hi 1] + 0.05}]
     rect m1 $bx1 [lindex $vx_hi 0] $w [lindex $vx_hi 1]
-    set y0 0.58
-    set s [stack [dict get $d type] $x0 $y0 [dict get $d w] [dict get $d l] [dict get $d nf] [expr {$x0 - 0.32}]]
-    set xbar [expr {$x0 - 0.32}]
-    # source rows (even) to VXGND, drain rows (odd) to VSSA; the gate joins the first drain row on li1
+    set bc [expr {($bx1 + $bx2) / 2.0}]; set yv [expr {([lindex $vx_hi 0] + [lindex $vx_hi 1]) / 2.0}]
+    rect m1 [expr {$bc - 0.16}] [expr {$yv - 0.13}] $w [expr {$yv + 0.13}]
+    cut via1 $bc $yv
+    set top 0.0; set xr $x0; set i 0; set rows {}
+    foreach n [columns $sizes $bitg] {
+        set xc [expr {$x0 + $i * ($wf + 0.85)}]
+        set xb [expr {$xc - 0.32}]
+        set s [stack [dict get $d type] $xc $clamp_y0 $wf [dict get $d l] $n $xb]
+        set yc1 [lindex [dict get $s rows] 1]
+        cut pc $xb $yc1
+        rect poly [expr {$xb - 0.135}] [expr {$yc1 - 0.165}] [expr {$xb + 0.135}] [expr {$yc1 + 0.165}]
+        rect li [expr {$xb - 0.165}] [expr {$yc1 - 0.085}] [expr {$xc + 0.04}] [expr {$yc1 + 0.085}]
+        if {[llength [dict get $s rows]] > [llength $rows]} { set rows [dict get $s rows] }
+        set top [expr {max($top, [dict get $s top])}]
+        set xr [expr {$xc + $wf}]
+        incr i
+    }
+    # rows run across every column: drains to VSSA on the left, sources to the bus on the right
     set k 0
-    foreach yc [dict get $s rows] {
-        if {$k % 2} {
-            to_vssa $g $yc
-            if {$k == 1} {
-                cut pc $xbar $yc
-                rect li [expr {$xbar - 0.165}] [expr {$yc - 0.085}] [expr {$x0 + 0.04}] [expr {$yc + 0.085}]
-                rect poly [expr {$xbar - 0.135}] [expr {$yc - 0.165}] [expr {$xbar + 0.135}] [expr {$yc + 0.165}]
-            }
-        } else { stub $x0 $bx1 $yc }
+    foreach yc $rows {
+        if {$k % 2} { to_vssa $g $yc; stub $x0 [expr {$xr - 0.01}] $yc } else { to_bus $g $x0 $yc }
         incr k
     }
-    set top [dict get $s top]
-    if {$ispmos} {
-        # own nwell with an ntap tied to VXGND
-        set t1 [expr {$top + 0.30}]; set t2 [expr {$t1 + 0.30}]
-        rect nsd $x0 $t1 [expr {$x0 + [dict get $d w]}] $t2
-        set tc [expr {($t1 + $t2) / 2.0}]
-        cutrow nsc [expr {$x0 + 0.12}] [expr {$x0 + [dict get $d w] - 0.12}] $tc
-        rect li [expr {$x0 + 0.04}] [expr {$tc - 0.085}] [expr {$x0 + [dict get $d w] - 0.04}] [expr {$tc + 0.085}]
-        cutrow mcon [expr {$x0 + 0.12}] [expr {$x0 + [dict get $d w] - 0.12}] $tc 0.36
-        stub $x0 $bx1 $tc
-        rect nwell [expr {$xbar - 0.40}] [expr {$y0 - 0.18}] [expr {$x0 + [dict get $d w] + 0.18}] [expr {$t2 + 0.18}]
-        set top [expr {$tc + 0.115}]
-    }
-    if {$top > [lindex $vx_hi 0] - 0.14} { error "spec key 'clamp.nf': [dict get $d nf] fingers do not fit the pair's half height $h um" }
-    pin VXGND m1 $bx1 1.0 $bx2 1.2 1
+    # ntap (VDD) under the columns
+    set t1 0.08; set t2 0.38; set tc 0.23
+    rect nsd $x0 $t1 $xr $t2
+    cutrow nsc [expr {$x0 + 0.12}] [expr {$xr - 0.12}] $tc
+    rect li [expr {$x0 + 0.04}] [expr {$tc - 0.085}] [expr {$xr - 0.04}] [expr {$tc + 0.085}]
+    cutrow mcon [expr {$x0 + 0.12}] [expr {$xr - 0.12}] $tc 0.36
+    stub $x0 $xr $tc
+    rect nwell [expr {$x0 - 0.32 - 0.40}] [expr {$t1 - 0.18}] [expr {$xr + 0.18}] [expr {$top + 0.18}]
+    if {[lindex $rows end] + 0.13 > [lindex $vx_hi 0] - 0.14} { error "spec key 'clamp.nf': [dict get $d nf] fingers do not fit the pair's half height $h um" }
+    pin VXGND m2 $bx1 1.0 $bx2 1.2 1
     pin VSSA m2 $a 1.0 $b 1.2 2
+    pin VDD m1 $x0 [expr {$tc - 0.115}] [expr {$x0 + 0.3}] [expr {$tc + 0.115}] 3
     return $g
 }

@@ -67,6 +67,8 @@ proc ::ag::tile::draw {spec sizes bitg perg} {
         }
         lassign $Y(vx_y) a b;  rect m1 [expr {$xp + $wp}] $a 0 $b
         lassign $Y(vdd_y) a b; rect m1 [lindex $vdd_x 0] $a 0 $b
+        # the VDD rail of an odd row goes on across the column to the clamp's ntap (its nwell)
+        if {$r % 2} { rect m1 [expr {$xp + [dict get $perg x0]}] $a [lindex $vdd_x 0] [expr {$r * $H + 0.46}] }
         lassign $Y(vss_y) a b; rect m1 [expr {$xp + $wp}] $a 0 $b
     }
     # one via per merged rail: VDD at the middle of each pair, VSS on each pair boundary
@@ -104,7 +106,7 @@ proc ::ag::tile::draw {spec sizes bitg perg} {
     lassign [dict get $perg bus_x] a b
     for {set p 0} {$p < $rows / 2} {incr p} {
         set yc [expr {(2 * $p + 1) * $H}]
-        pin vxgnd$p m1 [expr {$xp + $a}] [expr {$yc - 0.10}] [expr {$xp + $b}] [expr {$yc + 0.10}]
+        pin vxgnd$p m2 [expr {$xp + $a}] [expr {$yc - 0.10}] [expr {$xp + $b}] [expr {$yc + 0.10}]
     }
     # every storage node labelled in the top cell with its name in the flat netlist (xr<r>c<c>_q, or
     # q_p<p> for the probed cells), so that benches reach them under a layout fault too (DR-4)
