@@ -102,6 +102,9 @@ proc ::ag::tile::draw {spec sizes bitg perg} {
     pin VDD m2 {*}[lindex $vdd_x 0] [expr {$ytop - 0.40}] [lindex $vdd_x 1] $ytop $idx; incr idx
     pin VSS m2 [lindex $vss_x 0] [expr {$ytop - 0.40}] [lindex $vss_x 1] $ytop $idx; incr idx
     lassign [dict get $perg vssa_x] a b
+    # VSSA runs the tile's height in the top cell too, so that the pin stays on its net whatever the
+    # column's cells hold
+    rect m2 [expr {$xp + $a}] 0 [expr {$xp + $b}] $ytop
     pin VSSA m2 [expr {$xp + $a}] [expr {$ytop - 0.40}] [expr {$xp + $b}] $ytop $idx; incr idx
     lassign [dict get $perg bus_x] a b
     for {set p 0} {$p < $rows / 2} {incr p} {

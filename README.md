@@ -25,17 +25,21 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issue 2)
-| cell | what | sizes (spec starting values) |
+## What is built (issues 2 and 3)
+| cell | what | sizes |
 |---|---|---|
-| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 0.84/0.15 um, pull-up pfet_01v8_lvt 0.42/0.35 um |
+| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, docs/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
-| ag_clamp | M_y, diode-connected pfet from VXGND<p> to VSSA, own nwell tied to VXGND<p> | pfet_01v8_lvt 2 x 2.00/0.35 um |
-| ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, q_p0..7, qb_p0..7 (row 2p, far column) |
+| ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD; six columns of fingers | pfet_01v8_lvt 29 x 0.70/0.45 um |
+| ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
 
-The footswitch control is one gate pin per pair (FS<p>); the retention logic (RET, row selects) comes with the
-row periphery. Nothing of the sense amplifier, periphery, replica, controller or views is built:
-`signoff/pending` lists every row, cell and fault not built or not met.
+Sizes are the spec table's (spec/tile16x16.tcl); the equations that set them come in issue 4. The footswitch
+control is one gate pin per pair (FS<p>); the retention logic (RET, row selects) comes with the row
+periphery. Benches: benches/standby.sp (rows standby_leakage_ratio, standby_vxgnd, standby_data_kept) and
+benches/snm.sp (hold_snm), written by the tool, with post scripts benches/*_post.tcl; figures and the three
+attempts on standby_leakage_ratio in docs/standby.md. Planted faults: tests/faults/*.patch. Nothing of the
+sense amplifier, periphery, replica, controller or views is built: `signoff/pending` lists every row, cell,
+fault and review case not built or not met.
 
 ## Layout of the repository
 `bin/` the entry point; `lib/ashground/` the package (spec.tcl, size.tcl, netlist.tcl, layout/*.tcl);

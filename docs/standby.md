@@ -1,0 +1,151 @@
+# Standby and hold: benches, figures, and the three attempts on standby_leakage_ratio
+
+Issue 3. Rows standby_leakage_ratio, standby_vxgnd, standby_data_kept (benches/standby.sp on the extracted
+ag_tile) and hold_snm (benches/snm.sp on the extracted ag_bitcell), judged by signoff at 30 points
+(tt ss ff sf fs x -40, 27, 125 C x 1.2, 1.08 V).
+
+## Benches
+- **standby.sp** (written by lib/ashground/benches.tcl): bitlines at VDD, wordlines low. FS<p> low until
+  5 us (raised ground, the clamps hold VXGND<p>), high until 10 us (grounded array). Data: `.ic` of the
+  high node of every cell in a checkerboard; every storage node is labelled in ag_tile's top cell with its
+  flat name (xr<r>c<c>_q, q_p<p>), so the deck reaches it under a layout fault too (DR-4).
+  - `.ic` without `uic`: with extracted pieces of a net, `uic` sets only the labelled piece, which carries
+    no capacitance (seen on xr0c0_q in the rc netlist); ngspice holds the `.ic` nodes through the initial
+    operating point instead, so the raised phase starts at its DC balance (DR-3: no metastable latch, no
+    millisecond settling).
+  - gmin 1e-18 S (DR-2); gear integration: with the trapezoidal rule I(VSSA) rang at +/-13 uA for
+    microseconds after the footswitch edge (tt, -40 C, 1.2 V, run /tmp/st1/run4.sp); with gear it read
+    3.565 nA, steady.
+  - benches/standby_post.tcl prints `data_errors` (probed cells, one per pair, both stored values, at the end
+    of both phases; always), `settle_pct` = C |dV/dt| over I(VSSA) at the end of each phase (the greater),
+    `vxgnd_c_ff` (C of one pair's ground, from the charge that left the grounds when the footswitches
+    closed), and `leak_ratio` and `vxgnd` (one line per pair) only when settle_pct < 1 %.
+- **snm.sp**: two copies of the cell, ground at 0.40 V, WL low, bitlines at VDD; Q forced in one and QB in
+  the other, swept from -0.15 to 1.15 x VDD so that both stable points lie inside the curves' common range.
+  benches/snm_post.tcl: Seevinck's 45-degree construction at every vertex of both curves; a lobe is a stretch
+  between two crossings; hold_snm = the smaller of the two largest lobes (0 when the cell has fewer than two).
+
+## Checks of the measurements (tests/)
+| what | test | result (run) |
+|---|---|---|
+| SNM against butterflies known by hand (lobes 0.3/0.5 V and 0.9/0.3 V, ground 0.4 V, 119.5/120.5 mV) | tests/snm.test | to 0.2 mV (`make unit`) |
+| settle check just past 1 % (raised and grounded), greater share in both orders, C by hand | tests/standby.test | pass (`make unit`) |
+| DR-2: figures move under 1 % between gmin 1e-18 and 1e-16 S at ss, -40 C, 1.08 V | tests/standby_sim.test standby-dr2-1 | worst 0.033 % (`tclsh tests/standby_sim.test`, starting clamp) |
+| C of a pair's ground: switch charge against a second simulation (1 nA step into vxgnd0) | tests/standby_sim.test standby-cap-1 | 231.2 fF against 202.6 fF (same run, starting clamp); bound 25 % |
+| netlist AD/AS/PD/PS against Magic's extraction of the drawn cells | tests/netlist.test | the q region's perimeter was wrong for pull-down W != 2 access W; found and fixed |
+
+## Extraction of ag_tile: capacitance only
+signoff/ashground.toml sets `parasitics = "c"` for ag_tile (ag_bitcell keeps rc). The standby deck's
+operating point on the rc netlist took 75 to 105 s (19,296 resistors) against 11 s on the c netlist, for
+I(VSSA) 3.268364 nA (rc) and 3.268367 nA (c) at tt, -40 C, 1.2 V (runs /tmp/st1 op2*.sp). The figures
+of these rows are DC; the read bench (later) will say whether its timing needs rc.
+
+## hold_snm and the pull-down
+With the issue-2 starting sizes (pull-down 0.84/0.15 um) hold_snm was 48.07 mV at fs, 125 C, 1.08 V
+(signoff run of `--only spec`, 2026-12-24 04:48, rc netlists). With the cell ground at 0.40 V and
+VDD 1.08 V the pull-down's gate drive is 0.68 V with 0.40 V of back bias; the inverter's trip point sat at
+about 1.0 V. Sweep of the cell schematic at 30 points (throw-away harness, not committed; minimum over the
+points):
+
+| pull-down W/L (um) | pull-up W (um) | min hold_snm (mV) |
+|---|---|---|
+| 0.84/0.15 | 0.42 | 48.1 |
+| 0.84/0.15 | 0.84 / 1.26 | 37.4 / 30.1 |
+| 0.42/0.15 | 0.42 | 7.2 |
+| 0.84/0.25, 0.84/0.50, 0.84/1.0 | 0.42 | 56.6, 76.2, 70.7 |
+| 1.68/0.15, 1.68/0.25, 1.68/0.50 | 0.42 | 80.3, 87.3, 104.8 |
+| 2.52/0.50, 2.52/1.0, 3.0/0.35, 3.0/0.50 | 0.42 | 121.0, 123.3, 121.7, 126.1 |
+| **3.36/0.50** (taken) | 0.42 | **130.3** |
+
+On the extracted cell: 130.6 mV at fs, 27 C, 1.08 V, 349.7 mV at most (run "spec3" below). The cell grows
+from 2.49 x 4.175 um to 3.19 x 6.695 um.
+
+## VXGND and the clamp
+The clamp must carry the array's standby current at 0.2 to 0.4 V: from 3.1e-13 A (sf, -40 C) to 2.2e-5 A
+(fs, 125 C) per pair, 7.8 decades, which changes by only 10 to 30 % between 0.2 and 0.4 V; VXGND is set by
+the clamp's own I-V. In this kit's fs section the lvt pfets' vth0 moves by +0.155 V (smaller |V_TH|) and the
+lvt nfets' by +0.027 V; in sf by -0.149 V and -0.027 V (parameters_fet_fs.spice, parameters_fet_sf.spice).
+The load follows pfet_01v8_lvt off-current. Schematic sweeps of one pair at 30 points (throw-away harness,
+issue-2 pull-down; vxgnd with the footswitch off):
+
+| clamp (diode-connected, gate and drain on VSSA) | vxgnd min..max (V) | min ratio |
+|---|---|---|
+| pfet_01v8_lvt 2 x 2.00/0.35 um, nwell on VXGND (issue 2) | 0.077..0.340 | 1.06 |
+| pfet_01v8_lvt 0.42/4, 0.42/10, 0.42/20 um, nwell on VXGND | 0.34..0.88, 0.36..0.93, 0.39..0.95 | 1.33, 1.36, 1.40 |
+| pfet_01v8 4 x 2.00/0.15, 4 x 5.00/0.15, 4 x 2.00/0.35 um | 0.21..0.58, 0.19..0.57, 0.49..0.77 | 1.22, 1.20, 1.55 |
+| pfet_01v8 4 x 5.00/0.15 um with an nfet_01v8_lvt diode 0.42/1 or 0.42/4 um | 0.14..0.55, 0.16..0.56 | 1.20 |
+| pfet_01v8_lvt 27 x 0.42/1 um, nwell on VXGND | 0.215..0.389 | 1.18 |
+| pfet_01v8_lvt 29 x 0.70/0.45 um, nwell on VDD | 0.277..0.323 | 1.15 |
+| pfet_01v8_lvt 17 x 1.0/0.45, 42 x 0.42/0.45, 15 x 0.70/0.40 um, nwell on VDD | 0.267..0.334, 0.277..0.331, 0.269..0.333 | 1.16, 1.15, 1.17 |
+| pfet_01v8_lvt 4 x 5.0/0.45, 8 x 2.5/0.45 um, nwell on VDD | 0.285..0.375, 0.254..0.351 | 1.17, 1.16 |
+
+Taken: 29 x 0.70/0.45 um with the nwell on VDD. The reverse body bias (VDD - VXGND) keeps the clamp in weak
+inversion at fs, and with the body fixed its current rises about one decade per 60 mV of VXGND at 27 C,
+which squeezes the spread; what remains is mostly VDD (1.2 V points about 20 mV above 1.08 V). Drawn as six
+columns of five fingers (the last four) under the upper row's VXGND rail; the tile's VDD rail of each odd row
+runs on into the clamp column's ntap.
+
+## Figures on the extracted tile (run "spec3")
+`signoff run signoff/ashground.toml --only drc,lvs,pex,spec,rebuilt`, 2026-12-24 05:50, at commit of the
+clamp (same sizes as now); standby and snm at 30 points took 79 s on 8 cores. drc, lvs, pex: pass.
+
+| point | leak_ratio | vxgnd (V), 8 pairs | data_errors | settle_pct | C/pair (fF) | hold_snm (mV) |
+|---|---|---|---|---|---|---|
+| ff -40 C 1.08 V | 1.320 | 0.2898 | 0 | 0 | 690 | 196.6 |
+| ff -40 C 1.2 V | 1.306 | 0.3085 | 0 | 0 | 716 | 271.6 |
+| ff 27 C 1.08 V | 1.310 | 0.2990 | 0 | 0 | 706 | 189.5 |
+| ff 27 C 1.2 V | 1.300 | 0.3194 | 0 | 0 | 732 | 269.9 |
+| ff 125 C 1.08 V | 1.215 | 0.2933 | 0 | 0 | 734 | 187.7 |
+| ff 125 C 1.2 V | 1.215 | 0.3148 | 0 | 0 | 764 | 268.3 |
+| fs -40 C 1.08 V | 1.322 | 0.3038 | 0 | 0 | 715 | 134.2 |
+| fs -40 C 1.2 V | 1.309 | 0.3229 | 0 | 0 | 734 | 210.5 |
+| fs 27 C 1.08 V | 1.258 | 0.3016 | 0 | 0 | 733 | 130.6 |
+| fs 27 C 1.2 V | 1.253 | 0.3216 | 0 | 0 | 758 | 213.7 |
+| fs 125 C 1.08 V | 1.147 | 0.2861 | 0 | 0 | 764 | 134.9 |
+| fs 125 C 1.2 V | 1.149 | 0.3063 | 0 | 0 | 787 | 222.5 |
+| sf -40 C 1.08 V | 12.360 | 0.2819..0.2821 | 0 | 0 | 683 | 294.9 |
+| sf -40 C 1.2 V | 13.470 | 0.3000..0.3002 | 0 | 0 | 715 | 349.7 |
+| sf 27 C 1.08 V | 3.083 | 0.2761 | 0 | 0 | 692 | 286.4 |
+| sf 27 C 1.2 V | 3.123 | 0.2960 | 0 | 0 | 730 | 342.8 |
+| sf 125 C 1.08 V | 1.620 | 0.2763 | 0 | 0 | 704 | 267.0 |
+| sf 125 C 1.2 V | 1.614 | 0.2980 | 0 | 0 | 740 | 322.4 |
+| ss -40 C 1.08 V | 1.322 | 0.2784 | 0 | 0 | 708 | 266.6 |
+| ss -40 C 1.2 V | 1.314 | 0.2978 | 0 | 0 | 728 | 332.3 |
+| ss 27 C 1.08 V | 1.274 | 0.2784 | 0 | 0 | 712 | 251.4 |
+| ss 27 C 1.2 V | 1.269 | 0.2985 | 0 | 0 | 736 | 319.8 |
+| ss 125 C 1.08 V | 1.248 | 0.2775 | 0 | 0 | 724 | 233.0 |
+| ss 125 C 1.2 V | 1.246 | 0.2988 | 0 | 0 | 751 | 301.9 |
+| tt -40 C 1.08 V | 1.297 | 0.2812 | 0 | 0 | 696 | 228.2 |
+| tt -40 C 1.2 V | 1.286 | 0.3000 | 0 | 0 | 724 | 300.0 |
+| tt 27 C 1.08 V | 1.287 | 0.2855 | 0 | 0 | 703 | 217.1 |
+| tt 27 C 1.2 V | 1.279 | 0.3054 | 0 | 0 | 730 | 290.9 |
+| tt 125 C 1.08 V | 1.243 | 0.2876 | 0 | 0 | 727 | 205.8 |
+| tt 125 C 1.2 V | 1.241 | 0.3091 | 0 | 0 | 754 | 281.8 |
+
+settle_pct in spec3 came from two samples 1 us apart printed to 7 digits (0 = no change in the last digit);
+the bench now reads dV/dt vectors: 0.013 % at ss, -40 C, 1.08 V (signoff sim, same sizes).
+
+- standby_vxgnd: met, 0.2761 to 0.3229 V (77 mV inside each edge). standby_data_kept: met, 0 cells.
+  hold_snm: met, 130.6 mV at least.
+- standby_leakage_ratio: unmet at 28 of 30 points; best figure 1.147 x at fs, 125 C, 1.08 V (the least of
+  the 30); met only at sf, -40 C (12.4 and 13.5 x).
+
+## standby_leakage_ratio: three attempts within the specified parts
+Limit 4 x at every point; unchanged. Each attempt is a full signoff spec run at 30 points.
+
+| attempt | change | leak_ratio, least .. greatest | points under 4 x | run |
+|---|---|---|---|---|
+| 1 | issue-2 starting values: clamp 2 x 2.00/0.35 um (VXGND 0.08 to 0.34 V), pull-down 0.84/0.15 um, footswitch 4 x 2.00/0.15 um | 1.062 .. 3.662 | 30 | spec1, 04:48, rc |
+| 2 | pull-down 3.36/0.50 um (hold_snm), same clamp | 1.083 .. 4.008 | 29 | spec2, 05:30 |
+| 3 | clamp 29 x 0.70/0.45 um, nwell on VDD: VXGND 0.28 to 0.32 V | 1.147 .. 13.47 | 28 | spec3, 05:50 |
+| (sweep) | 14 clamp designs putting VXGND anywhere from 0.08 to 0.95 V (table above) | least 1.06 .. 1.55 | all | schematic harness |
+| (fault) | footswitch ten times wide (tests/faults/footswitch_wide.patch) | see the faults run in the README | | |
+
+Why it is out of reach with pfet_01v8_lvt pull-ups at L = 0.35 um: in every corner but sf the pull-ups'
+leakage is the array's leakage (DR-1), and the raised ground cuts it only through DIBL on VDD - VXGND, so the
+ratio is about I_pu(VDD) / I_pu(VDD - VXGND). Across the sweep the highest least ratio was 1.55, from a clamp
+that put VXGND at 0.49 to 0.77 V, outside standby_vxgnd; clamps that kept VXGND inside 0.20 to 0.40 V gave
+least ratios of 1.15 to 1.18. A wider pull-up scales its term in both states and leaves the ratio where it
+is; 0.42 um is the least width on the model bins. The footswitch's off current is a small part of I(VSSA)
+(DR-1: M_X 4 to 40 um moves I(VSSA) by under 0.1 %). The row stays in signoff/pending with its best figure;
+the pull-up study (issue 4) takes up other pull-ups.
