@@ -82,18 +82,23 @@ proc ::ashground::spec::isinteger {v} {
     regexp {^(0|[1-9][0-9]*)$} $v
 }
 
+# D must hold exactly the keys KEYS: an unknown or a missing key is an error naming PREFIX.key
+proc ::ashground::spec::exactkeys {d keys prefix what} {
+    foreach k [dict keys $d] {
+        if {$k ni $keys} {
+            error "spec key '$prefix$k': unknown key (value '[dict get $d $k]'); $what are: $keys"
+        }
+    }
+    foreach k $keys {
+        if {![dict exists $d $k]} { error "spec key '$prefix$k': missing ($what are: $keys)" }
+    }
+}
+
 proc ::ashground::spec::validate {d} {
     variable keys
     variable kits
     variable roles
-    foreach k [dict keys $d] {
-        if {$k ni $keys} {
-            error "spec key '$k': unknown key (value '[dict get $d $k]'); keys are: $keys"
-        }
-    }
-    foreach k $keys {
-        if {![dict exists $d $k]} { error "spec key '$k': missing (keys are: $keys)" }
-    }
+    exactkeys $d $keys "" keys
     set v [dict get $d name]
     if {![regexp {^[A-Za-z0-9_]+$} $v]} {
         error "spec key 'name': value '$v' is not a name of \[A-Za-z0-9_\]+"
@@ -131,14 +136,7 @@ proc ::ashground::spec::device {role dev model} {
     if {[catch {dict size $dev}] || [llength $dev] % 2} {
         error "spec key '$role': value '$dev' is not a dict of $devkeys"
     }
-    foreach k [dict keys $dev] {
-        if {$k ni $devkeys} {
-            error "spec key '$role.$k': unknown key (value '[dict get $dev $k]'); device keys are: $devkeys"
-        }
-    }
-    foreach k $devkeys {
-        if {![dict exists $dev $k]} { error "spec key '$role.$k': missing (device keys are: $devkeys)" }
-    }
+    exactkeys $dev $devkeys $role. "device keys"
     set type [dict get $dev type]
     set ok [dict get $types $role]
     if {$type ni $ok} {
