@@ -30,5 +30,5 @@ test: all unit
 
 # signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict
 signoff: all
-	signoff run signoff/ashground.toml; rc=$$?; \
+	@echo "signoff run signoff/ashground.toml"; signoff run signoff/ashground.toml; rc=$$?; \
 	echo "---- signoff/pending (not built or not met) ----"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$rc

@@ -48,10 +48,32 @@ signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pe
 files; `docs/` the review table.
 
 ## Run log
-Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock from
-`/usr/bin/time -v`, measured on 2026-12-24 at commit 0c97597 plus the working tree of that session (the files
-committed next). A benchmark, not a timed test.
+Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
+(`/usr/bin/time`). A benchmark, not a timed test.
 
+### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| make (size, netlist, layout of the default tile) | `make all` | 1.7 s (layout 1.3 s) | 76 MB |
+| unit tests (117; standby_sim.test runs one signoff sim and two ngspice decks) | `tclsh tests/all.tcl` | 77.8 s | - |
+| standby, one launch (one point, with the tile's extraction) | `signoff sim signoff/ashground.toml standby --corner ss --at temp=-40 --at vdd=1.08 -j 1` | 25.7 s (target 60 s) | 750 MB |
+| snm, one corner (6 launches) | `signoff sim signoff/ashground.toml snm --corner tt` | 3.2 s | - |
+| drc, lvs, pex (ag_bitcell, ag_tile) | within `.ci/run` | 9 s, 5 s, 5 s | - |
+| spec (standby and snm at 30 points each) | within `.ci/run` | 97 s | - |
+| faults (clean run, clamp_removed, footswitch_wide) | within `.ci/run` | 1200 s | - |
+| whole `.ci/run` on a clean clone (apt, unit tests, make, signoff run: SIGNOFF OPEN) | `CI=true bash .ci/run` | 23 min 18 s | 750 MB |
+
+With rc parasitics on ag_tile the standby launch took about 2 min (the operating point alone 75 to 105 s);
+signoff/ashground.toml extracts ag_tile with capacitance only (docs/standby.md).
+
+Areas (run of `signoff run --only drc,lvs,pex,spec,rebuilt`, 2026-12-24 05:50, and the drawn pitch in
+build/tile16x16/geometry.tcl):
+| cell | drawn pitch | signoff figure |
+|---|---|---|
+| ag_bitcell | 3.19 x 6.695 um = 21.36 um^2 | ag_bitcell.area_um2 = 23.461 |
+| ag_tile | 63.24 x 107.12 um = 6774 um^2 | ag_tile.area_um2 = 6816.9 |
+
+### Issue 2 (2026-12-24, commit 0c97597 plus the working tree of that session)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|
 | make (size, netlist, layout of the default tile) | `make all` | 0.8 s (layout 0.5 s) | 73 MB |
@@ -62,10 +84,6 @@ committed next). A benchmark, not a timed test.
 | unit tests | `tclsh tests/all.tcl` (84 passed, 0 failed) | 20.5 s | - |
 | make test | `make test` | 28.7 s | 409 MB |
 
-Areas (from the same whole signoff run, and from the drawn pitch in build/tile16x16/geometry.tcl):
-| cell | drawn pitch | signoff figure |
-|---|---|---|
-| ag_bitcell | 2.49 x 4.175 um = 10.40 um^2 | ag_bitcell.area_um2 = 11.782 |
-| ag_tile | 45.59 x 66.80 um = 3045.4 um^2 | ag_tile.area_um2 = 3073.6 |
-
-signoff's figure is larger than the drawn pitch; the drawn pitch is the cell's abutment box.
+Areas then: ag_bitcell 2.49 x 4.175 um = 10.40 um^2 drawn, 11.782 um^2 signoff's figure; ag_tile 45.59 x
+66.80 um = 3045.4 um^2 drawn, 3073.6 um^2 signoff's figure. signoff's figure is larger than the drawn pitch;
+the drawn pitch is the cell's abutment box.

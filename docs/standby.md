@@ -149,3 +149,13 @@ least ratios of 1.15 to 1.18. A wider pull-up scales its term in both states and
 is; 0.42 um is the least width on the model bins. The footswitch's off current is a small part of I(VSSA)
 (DR-1: M_X 4 to 40 um moves I(VSSA) by under 0.1 %). The row stays in signoff/pending with its best figure;
 the pull-up study (issue 4) takes up other pull-ups.
+
+## Planted faults (signoff's faults check, `signoff run signoff/ashground.toml --only faults`, 2026-12-24 06:12, 19 min 21 s on 8 cores)
+| fault | patch | row | result |
+|---|---|---|---|
+| clamp_removed | tests/faults/clamp_removed.patch: no ag_clamp in the layout or the schematic | standby_vxgnd | caught: vxgnd printed at 12 of 30 points, 0.959 to 1.113 V (limit 0.40 V); at the other 18 the grounds had not settled (settle_pct 2.9 to 3.8e4 %) and the figures were withheld; data_errors 4 to 8 of 8 probed cells at all 30 points |
+| footswitch_wide | tests/faults/footswitch_wide.patch: M_X fingers 20 um, not 2 um | standby_leakage_ratio | catches nothing: the row fails without the fault (1.147 x least); with it, 1.150 x least; pending (ashground:faults:footswitch_wide) |
+
+Both builds are `make layout netlist` (one tool run). Not timed apart: the check's clean and footswitch runs
+are of the standby bench's size (30 points took 79 s in spec3), so an estimated 16 min of the 19 are the
+clamp fault's runs, where a pair's ground climbs towards VDD while the cells lose their data.
