@@ -1,6 +1,7 @@
 # Post script of the standby bench (signoff [[bench]] standby, `tclsh benches/standby_post.tcl`): reads the
-# measures that benches/standby.sp printed to $SIGNOFF_DIR/run.log and prints data_errors and settle_pct
-# always, and leak_ratio and vxgnd (one line per pair) only where the array ground has settled (DR-3).
+# measures that benches/standby.sp printed to $SIGNOFF_DIR/run.log and prints data_errors always,
+# settle_pct and vxgnd_c_ff where the ground's capacitance could be measured, and leak_ratio and vxgnd
+# (one line per pair) only where the array ground has settled (DR-3).
 
 namespace eval ::standby {
     # settled: C |dV/dt| under this share of I(VSSA), in % (DR-3)
