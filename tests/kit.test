@@ -1,0 +1,161 @@
+# Unit tests of the subthreshold fits in lib/ashground/kit.tcl: each parameter at tt, 27 C against a hand
+# calculation from sweep rows, garbled and missing sweep output, and the DR-2 floor. Run by tests/all.tcl;
+# the kit-1 tests run ngspice (two decks, about 12 s) and need $PDK_ROOT/sky130A.
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+if {[info commands ::ashground::kit::fit] eq ""} { source [file join $::repo lib ashground kit.tcl] }
+
+set ::ashground::kit::builddir [makeDirectory kit]
+proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
+proc fmt {args} { lmap x $args { format %.4g $x } }
+
+# --- kit-1: pfet_01v8_lvt 0.42/0.35 um (the pull-up) at tt, 27 C, against rows of its own sweep files ---
+set model [dict get [::ashground::spec::load $::defaultspec] model]
+set pu [::ashground::kit::fit $model pfet_01v8_lvt 0.35 0.42 tt 27]
+set pudir [::ashground::kit::rundir pfet_01v8_lvt 0.35 0.42 tt 27]
+
+# |I_D| (A) of the row at V_SG = v (V) of a pfet sweep file (wrdata rows: v_g, i(vs); v_g = -V_SG)
+proc row {name v} {
+    set f [open [file join $::pudir $name.dat] r]
+    set txt [read $f]
+    close $f
+    foreach line [split $txt \n] {
+        if {[llength $line] == 2 && abs([lindex $line 0] + $v) < 1e-6} { return [expr {abs([lindex $line 1])}] }
+    }
+    error "no row V_SG $v V in $name.dat"
+}
+
+# Hand calculation, numbers written out (27 C: V_T = 8.61733e-5 x 300.15 K = 0.025865 V):
+#   S     = 100 mV / log10(I_a(+0.05) / I_a(-0.05)),  n = S / (V_T ln 10)
+#   DIBL  = (n V_T ln(I_b(0) / I_a(0)) - n V_T ln(f(1.2) / f(0.1))) / 1.1,  f(V) = 1 - exp(-V / V_T)
+#   psi_F = 2 V_T ln(1.7e17 / 9.7e9) (ndep of models_fet.spice, n_i at 300 K)
+#   gamma = n V_T ln(I_a(0) / (I_d(0) - I_d(-0.4))) / (sqrt(psi_F + 0.4) - sqrt(psi_F)) (less the junction row)
+#   V_cc  = 0.300 + 0.005 ln(1.2e-7 / I_a(0.300)) / ln(I_a(0.305) / I_a(0.300)) (I_D = 100 nA x W/L; rows
+#           chosen from the first run, where V_cc read 0.303 V), V_TH0 = V_cc + 0.1 DIBL
+#   I_S   = I_a(0) exp(V_cc / (n V_T)) / (0.42 um f(0.1))
+set vt 0.025865
+set hS [expr {100.0 / log10([row a 0.05] / [row a -0.05])}]
+set hn [expr {$hS * 1e-3 / ($vt * log(10.0))}]
+set f01 [expr {1.0 - exp(-0.1 / $vt)}]
+set f12 [expr {1.0 - exp(-1.2 / $vt)}]
+set hDIBL [expr {($hn * $vt * log([row b 0] / [row a 0]) - $hn * $vt * log($f12 / $f01)) / 1.1}]
+set hpsi [expr {2.0 * $vt * log(1.7e17 / 9.7e9)}]
+set hgamma [expr {$hn * $vt * log([row a 0] / ([row d 0] - [row d -0.4])) / (sqrt($hpsi + 0.4) - sqrt($hpsi))}]
+set hvcc [expr {0.300 + 0.005 * log(1.2e-7 / [row a 0.300]) / log([row a 0.305] / [row a 0.300])}]
+set hVTH0 [expr {$hvcc + 0.1 * $hDIBL}]
+set hIS [expr {[row a 0] * exp($hvcc / ($hn * $vt)) / (0.42 * $f01)}]
+
+# tolerances: each well under a factor of 2 (S and psi_F 5 %, DIBL, gamma, V_TH0 15 %, I_S 25 %)
+foreach {id p hand rel} [list 1.1 S $hS 0.05 1.2 DIBL $hDIBL 0.15 1.3 psi_F $hpsi 0.05 1.4 gamma $hgamma 0.15 \
+        1.5 V_TH0 $hVTH0 0.15 1.6 I_S $hIS 0.25] {
+    test kit-$id "pfet_01v8_lvt 0.42/0.35 um tt 27 C: $p against the hand calculation (within [expr {$rel * 100}] %)" \
+        -body { list [near [dict get $pu $p] $hand $rel] [fmt [dict get $pu $p] $hand] } \
+        -match glob -result {1 *}
+}
+
+test kit-1.7 {a factor of 2 in any parameter fails the comparison above} -body {
+    set out {}
+    foreach {p hand rel} [list S $hS 0.05 DIBL $hDIBL 0.15 psi_F $hpsi 0.05 gamma $hgamma 0.15 V_TH0 $hVTH0 0.15 \
+            I_S $hIS 0.25] {
+        lappend out [near [expr {2.0 * [dict get $pu $p]}] $hand $rel] [near [expr {0.5 * [dict get $pu $p]}] $hand $rel]
+    }
+    lsort -unique $out
+} -result 0
+
+# the model at V_GS 0, V_DS 1.2 V against the sweep row (I_b(0)); and the same for the nfet pull-down
+test kit-1.8 {pull-up: model I_off at V_GS 0, V_DS 1.2 V within 25 % of the sweep} -body {
+    set m [::ashground::kit::ioff $pu 0.42 0.0 1.2 0.0 27]
+    list [near $m [row b 0] 0.25] [fmt $m [row b 0]]
+} -match glob -result {1 *}
+
+test kit-1.9 {pull-down nfet_01v8_lvt 3.36/0.50 um: S in 60 to 150 mV/dec, model I_off within 25 % of the sweep} -body {
+    set pd [::ashground::kit::fit $model nfet_01v8_lvt 0.50 3.36 tt 27]
+    set m [::ashground::kit::ioff $pd 3.36 0.0 1.2 0.0 27]
+    set s [dict get $pd log I_b0]
+    list [expr {[dict get $pd S] > 60 && [dict get $pd S] < 150}] [near $m $s 0.25] [fmt [dict get $pd S] $m $s]
+} -match glob -result {1 1 *}
+
+# --- kit-2: the closed forms on a made-up device (no ngspice): sweeps made by the model itself ---
+# rows as ngspice writes them for an nfet (v_g, i(vs) = I_D); p: S 90 mV/dec, DIBL 0.05, gamma 0.4 ...
+set p0 [dict create I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F [::ashground::kit::psif 27] DIBL 0.05]
+proc madeup {p w vds vsb} {
+    set l {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set v [expr {-0.4 + 0.005 * $k}]
+        lappend l [format "%.8e  %.8e" $v [::ashground::kit::ioff $p $w $v $vds $vsb 27]]
+    }
+    join $l \n
+}
+test kit-2.1 {fitsweeps gives back the parameters of a made-up model device (within 0.1 %)} -body {
+    set sw {}
+    foreach {name vds vsb} {a 0.1 0 b 1.2 0 c 0.1 0.2 d 0.1 0.4} {
+        dict set sw $name [::ashground::kit::parsesweep [madeup $p0 1.0 $vds $vsb] $name nfet_01v8_lvt]
+    }
+    set r [::ashground::kit::fitsweeps $sw 1.0 0.15 27]
+    set bad {}
+    foreach k {S DIBL gamma psi_F} {
+        if {![near [dict get $r $k] [dict get $p0 $k] 1e-3]} { lappend bad "$k [dict get $r $k]" }
+    }
+    # I_S and V_TH0 are one product (the model holds I_S exp(-V_TH0 / n V_T)): the fit's pair gives the same current
+    set ia [::ashground::kit::ioff $r 1.0 0.0 1.2 0.3 27]
+    set ib [::ashground::kit::ioff $p0 1.0 0.0 1.2 0.3 27]
+    if {![near $ia $ib 1e-3]} { lappend bad "I_off $ia $ib" }
+    set bad
+} -result {}
+
+# --- kit-3: garbled and missing sweep output fails, naming what is wrong ---
+set good [madeup $p0 1.0 0.1 0]
+test kit-3.1 {empty sweep output is an error} -body {
+    ::ashground::kit::parsesweep "" a nfet_01v8_lvt
+} -returnCodes error -result {sweep a: no data (empty or missing output)}
+
+test kit-3.2 {a nan current is an error naming the line} -body {
+    set l [split $good \n]
+    lset l 80 "0.0000e+00  nan"
+    ::ashground::kit::parsesweep [join $l \n] b nfet_01v8_lvt
+} -returnCodes error -result {sweep b: line 81 '0.0000e+00  nan' is not two numbers (v_g i(vs))}
+
+test kit-3.3 {a row with a word or a third column is an error} -body {
+    set l [split $good \n]
+    lset l 3 "-3.85e-01 1.2e-12 extra"
+    list [catch {::ashground::kit::parsesweep [join $l \n] c nfet_01v8_lvt} m1] $m1 \
+        [catch {::ashground::kit::parsesweep "Error: no such vector i(vs)\n$good" c nfet_01v8_lvt} m2] $m2
+} -result {1 {sweep c: line 4 '-3.85e-01 1.2e-12 extra' is not two numbers (v_g i(vs))} 1 {sweep c: line 1 'Error: no such vector i(vs)' is not two numbers (v_g i(vs))}}
+
+test kit-3.4 {a cut-off sweep (100 of 321 rows) is an error} -body {
+    ::ashground::kit::parsesweep [join [lrange [split $good \n] 0 99] \n] d nfet_01v8_lvt
+} -returnCodes error -result {sweep d: 100 rows, expected 321 (V_GS -0.4 to 1.2 V by 0.005 V)}
+
+test kit-3.5 {a run folder without c.dat is an error naming sweep c and the missing file} -body {
+    set d [makeDirectory nodat]
+    foreach {n vds vsb} {a 0.1 0 b 1.2 0 d 0.1 0.4} { makeFile [madeup $p0 1.0 $vds $vsb] $n.dat $d }
+    makeFile "Error: simulation interrupted" ngspice.log $d
+    ::ashground::kit::collect $d nfet_01v8_lvt 0.15 1.0 27
+} -returnCodes error -match glob -result {sweep c (V_DS 0.1 V, V_SB 0.2 V): no output */c.dat; ngspice.log ends: Error: simulation interrupted*}
+
+test kit-3.6 {a fixture point without DIBL, or with a nan, is an error} -body {
+    set ok {I_S 1e-6 S 90 V_TH0 0.4 gamma 0.4 psi_F 0.86 DIBL 0.05 n 1.5}
+    set f1 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict remove $ok DIBL]}}" f1.tcl]
+    set f2 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict replace $ok S nan]}}" f2.tcl]
+    list [catch {::ashground::kit::load $f1} m1] [string match {*has no DIBL} $m1] \
+        [catch {::ashground::kit::load $f2} m2] [string match {*S = 'nan' is not a number} $m2]
+} -result {1 1 1 1}
+
+# --- kit-4: DR-2, points under 100 x gmin x V_DS (1e-17 A at 0.1 V, 1.2e-16 A at 1.2 V) are refused ---
+test kit-4.1 {the floor: 5e-18 A at 0.1 V and 1e-16 A at 1.2 V refused, 2e-17 A at 0.1 V taken, wrong sign refused} -body {
+    lmap {i v} {5e-18 0.1 1e-16 1.2 2e-17 0.1 -1e-12 0.1} { ::ashground::kit::refused $i $v }
+} -result {1 1 0 1}
+
+test kit-4.2 {I_D at V_GS 0 from a sweep whose row there is under the floor is an error, never a value} -body {
+    set l [split $good \n]
+    lset l 80 "0.00000000e+00  5.0e-18"
+    set pts [::ashground::kit::parsesweep [join $l \n] a nfet_01v8_lvt]
+    ::ashground::kit::iat $pts 0.1 0.0 a
+} -returnCodes error -match glob -result {sweep a: point V_GS 0.0 V, I_D 5e-18 A is under 100 x gmin x V_DS: refused (DR-2)*}
+
+test kit-4.3 {a current bracketed only through a refused row is not found} -body {
+    set pts {{-0.01 5e-18} {0.0 1e-16} {0.01 1e-15}}
+    list [catch {::ashground::kit::vat $pts 0.1 5e-17 a} m] $m [format %.4f [::ashground::kit::vat $pts 0.1 3.16227766e-16 a]]
+} -result {1 {sweep a: no two accepted points bracket I_D = 5e-17 A} 0.0050}
+
+finish

@@ -6,7 +6,7 @@ Source: ../shared/design-review.md (DR-1 to DR-13). One line per finding: the te
 | id | finding (short) | shown by | state |
 |---|---|---|---|
 | DR-1 | lvt pull-ups leak 10^2 to 10^4 x the pull-downs; ratio may miss 4 x; M_X fault catches nothing | standby at 30 points on the extracted tile and three recorded attempts (docs/standby.md): least ratio 1.062, 1.083, 1.147 x; row in signoff/pending with its best figure; the M_X fault (footswitch_wide) is planted and run, and stands pending because the row fails without it; pull-up study: issue 4 | unmet, recorded (issue 3); study open (issue 4) |
-| DR-2 | default gmin 1e-12 S swamps cold leakage | gmin 1e-18 S in standby.sp and snm.sp; tests/standby_sim.test standby-dr2-1: figures move 0.033 % between 1e-18 and 1e-16 S at ss, -40 C, 1.08 V; kit fits refusing points: issue 4 | shown for standby; kit fit open (issue 4) |
+| DR-2 | default gmin 1e-12 S swamps cold leakage | gmin 1e-18 S in standby.sp, snm.sp and the kit-fit decks; tests/standby_sim.test standby-dr2-1: figures move 0.033 % between 1e-18 and 1e-16 S at ss, -40 C, 1.08 V; lib/ashground/kit.tcl refuses sweep points under 100 x gmin x V_DS (tests/kit.test) | shown (issues 3, 4) |
 | DR-3 | `.op` lands latches on the metastable point; short transients leave VXGND unsettled | standby starts from `.ic` held through the operating point (no bare `.op`); settle check (C dV/dt under 1 % of I(VSSA)) in benches/standby_post.tcl with tests/standby.test settle cases just past 1 %; settle_pct printed at every point, 0.013 % at ss, -40 C, 1.08 V | shown (issue 3) |
 | DR-4 | under a layout fault only top-cell labels are probed | every storage node labelled in ag_tile's top cell with its flat name (q_p<p> for the probed cells), vxgnd<p> labelled; data_errors always printed; the clamp fault (clamp_removed) caught in signoff's faults check, see the README's run log | shown (issue 3) |
 | DR-5 | first read after standby starts from a raised ground | bitline_differential from the standby start: plan step 7 | open (step 7) |
