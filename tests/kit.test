@@ -158,4 +158,10 @@ test kit-4.3 {a current bracketed only through a refused row is not found} -body
     list [catch {::ashground::kit::vat $pts 0.1 5e-17 a} m] $m [format %.4f [::ashground::kit::vat $pts 0.1 3.16227766e-16 a]]
 } -result {1 {sweep a: no two accepted points bracket I_D = 5e-17 A} 0.0050}
 
+test kit-4.4 {a sweep cut short before V_GS 0 stops the fit, not a fall back to the floor} -body {
+    set pts {}
+    foreach v {0.1 0.2 0.3} { lappend pts [list $v [expr {1e-9 * pow(10, $v / 0.09)}]] }
+    ::ashground::kit::refpoint $pts 0.1 a
+} -returnCodes error -match glob -result {*off the sweep*}
+
 finish

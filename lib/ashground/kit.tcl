@@ -170,6 +170,21 @@ proc ::ashground::kit::vat {pts vds i name} {
     error "sweep $name: no two accepted points bracket I_D = [format %.4g $i] A"
 }
 
+# Reference point {I V_GS} of a sweep: I_D at V_GS 0, or, where that is refused or under
+# I_min = 10 x floor x gmin x V_DS, I_min and the V_GS where the sweep reaches it. Any other error (V_GS 0
+# off the sweep, no bracketing points) stops the fit.
+proc ::ashground::kit::refpoint {pts vds name} {
+    variable floor
+    variable gmin
+    set imin [expr {10 * $floor * $gmin * $vds}]
+    if {[catch {iat $pts $vds 0.0 $name} i]} {
+        if {![string match "*refused (DR-2)*" $i]} { error $i }
+        set i 0.0
+    }
+    if {$i < $imin} { return [list $imin [vat $pts $vds $imin $name]] }
+    return [list $i 0.0]
+}
+
 # Closed-form fit from the four sweeps (dict name -> points of parsesweep). w, l in um; temp in C.
 # Returns dict: I_S (A/um), S (mV/dec), V_TH0 (V), gamma (V^0.5), psi_F (V, fixed), DIBL (V/V), n, and log:
 # the sweep points each parameter came from. I_min(V_DS) = 10 x floor x gmin x V_DS (1e-16 A at 0.1 V,
@@ -197,27 +212,15 @@ proc ::ashground::kit::fitsweeps {sw w l temp} {
     set a [dict get $sw a]
     set b [dict get $sw b]
     set lg {}
-    set imin [expr {10 * $floor * $gmin * $vds(a)}]
-    if {[catch {iat $a $vds(a) 0.0 a} iref] || $iref < $imin} {
-        set iref $imin
-        set vref [vat $a $vds(a) $iref a]
-    } else {
-        dict set lg I_a0 $iref
-        set vref 0.0
-    }
+    lassign [refpoint $a $vds(a) a] iref vref
+    if {$vref == 0.0} { dict set lg I_a0 $iref }
     set vlo [vat $a $vds(a) [expr {$iref / sqrt(10.0)}] a]
     set vhi [vat $a $vds(a) [expr {$iref * sqrt(10.0)}] a]
     set S [expr {$vhi - $vlo}]
     if {!($S > 0)} { error "fit: S = $S V/dec from sweep a is not positive" }
     set n [expr {$S / ($vt * log(10.0))}]
-    set imin [expr {10 * $floor * $gmin * $vds(b)}]
-    if {[catch {iat $b $vds(b) 0.0 b} ix] || $ix < $imin} {
-        set ix $imin
-        set vb [vat $b $vds(b) $ix b]
-    } else {
-        dict set lg I_b0 $ix
-        set vb 0.0
-    }
+    lassign [refpoint $b $vds(b) b] ix vb
+    if {$vb == 0.0} { dict set lg I_b0 $ix }
     set va [vat $a $vds(a) $ix a]
     set fa [expr {1.0 - exp(-$vds(a) / $vt)}]
     set fb [expr {1.0 - exp(-$vds(b) / $vt)}]
