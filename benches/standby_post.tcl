@@ -1,8 +1,3 @@
-# Post script of the standby bench (signoff [[bench]] standby, `tclsh benches/standby_post.tcl`): reads the
-# measures that benches/standby.sp printed to $SIGNOFF_DIR/run.log and prints data_errors always,
-# settle_pct and vxgnd_c_ff where the ground's capacitance could be measured, and leak_ratio and vxgnd
-# (one line per pair) only where the array ground has settled (DR-3).
-
 namespace eval ::standby {
     # settled: C |dV/dt| under this share of I(VSSA), in % (DR-3)
     variable settle_limit_pct 1.0
@@ -31,31 +26,41 @@ proc ::standby::get {m name} {
     return $v
 }
 
+# a probed cell lost its value when Q - QB has the wrong sign (or is zero)
+proc ::standby::lost {want q qb} {
+    set d [expr {$q - $qb}]
+    expr {($want && $d <= 0) || (!$want && $d >= 0)}
+}
+
 # the figures from the measures: dict with data_errors, settle_pct (or "" when it can't be decided),
-# settled (0/1), why (when not settled), leak_ratio, vxgnd (list over pairs)
+# settled (0/1), why (when not settled), leak_ratio, vxgnd (list over pairs), stopped (0/1)
 proc ::standby::figures {m} {
     variable settle_limit_pct
     set np 0
     while {[dict exists $m stored$np]} { incr np }
     if {$np == 0} { error "standby: the run printed no stored0 (no probed cell)" }
+    for {set p 0} {$p < $np} {incr p} {
+        if {[get $m stored$p] ni {0 1}} { error "standby: stored$p is '[get $m stored$p]', not 0 or 1" }
+    }
+    set stopped [get $m stopped]
+    if {$stopped ni {0 1}} { error "standby: stopped is '$stopped', not 0 or 1" }
+    if {$stopped} { return [stopfigures $m $np] }
     foreach n {i_raised i_grounded q_switch t_switch} { set $n [get $m $n] }
     set errors 0; set vx {}; set dv_sw 0.0; set slope_r 0.0; set slope_g 0.0
     for {set p 0} {$p < $np} {incr p} {
         set want [get $m stored$p]
-        if {$want ni {0 1}} { error "standby: stored$p is '$want', not 0 or 1" }
-        set lost 0
+        set gone 0
         foreach t {r g} {
-            set d [expr {[get $m q${p}_$t] - [get $m qb${p}_$t]}]
-            if {($want && $d <= 0) || (!$want && $d >= 0)} { set lost 1 }
+            if {[lost $want [get $m q${p}_$t] [get $m qb${p}_$t]]} { set gone 1 }
         }
-        incr errors $lost
+        incr errors $gone
         set r [get $m vx${p}_r]; set g [get $m vx${p}_g]
         lappend vx $r
         set dv_sw   [expr {$dv_sw + ($r - $g)}]
         set slope_r [expr {$slope_r + abs([get $m dvx${p}_r])}]
         set slope_g [expr {$slope_g + abs([get $m dvx${p}_g])}]
     }
-    set out [dict create data_errors $errors settle_pct "" settled 0 why "" vxgnd $vx leak_ratio ""]
+    set out [dict create data_errors $errors settle_pct "" settled 0 why "" vxgnd $vx leak_ratio "" stopped 0]
     # C of one pair's array ground (F) from the charge that left the grounds when the footswitches
     # closed: q_switch - I_grounded t_switch = sum over pairs of C dV
     if {$i_raised <= 0 || $i_grounded <= 0} {
@@ -85,6 +90,25 @@ proc ::standby::figures {m} {
     return $out
 }
 
+# a run stopped early: data errors at the last point, and the grounds that passed vx_stop
+# A ground still climbing when the deck stopped would settle higher, so its value is printed as a lower
+# bound, enough to fail standby_vxgnd by value. The ratio has no meaning there and is withheld.
+proc ::standby::stopfigures {m np} {
+    set vx_stop [get $m vx_stop]
+    set t_end [get $m t_end]
+    set errors 0; set vx {}; set past {}
+    for {set p 0} {$p < $np} {incr p} {
+        incr errors [lost [get $m stored$p] [get $m q${p}_s] [get $m qb${p}_s]]
+        set v [get $m vx${p}_s]
+        if {$v >= $vx_stop} { lappend vx $v; lappend past $p }
+    }
+    if {![llength $past]} {
+        error "standby: the run stopped at $t_end s with no ground past vx_stop $vx_stop V"
+    }
+    dict create data_errors $errors settle_pct "" settled 0 leak_ratio "" vxgnd $vx stopped 1 \
+        why [format "stopped at %.4g s, ground(s) %s past %g V" $t_end [join $past ,] $vx_stop]
+}
+
 # the lines printed for signoff
 proc ::standby::report {f} {
     set l [list [format "data_errors = %d" [dict get $f data_errors]]]
@@ -92,7 +116,10 @@ proc ::standby::report {f} {
         lappend l [format "settle_pct = %.4g" [dict get $f settle_pct]]
         lappend l [format "vxgnd_c_ff = %.4g" [expr {1e15 * [dict get $f c_f]}]]
     }
-    if {[dict get $f settled]} {
+    if {[dict get $f stopped]} {
+        foreach v [dict get $f vxgnd] { lappend l [format "vxgnd = %.4f" $v] }
+        lappend l "standby: [dict get $f why]; vxgnd is the value reached there, a lower bound; leak_ratio withheld"
+    } elseif {[dict get $f settled]} {
         lappend l [format "leak_ratio = %.4g" [dict get $f leak_ratio]]
         foreach v [dict get $f vxgnd] { lappend l [format "vxgnd = %.4f" $v] }
     } else {

@@ -1,42 +1,266 @@
-.. Cases of the second review of the plan (issue 6) that hold for the plan; read by people, used by no command.
+Design review table
+===================
 
-Second review of the plan: cases that hold
-==========================================
+The plan was reviewed twice. The first review (DR-1 to DR-13, in ../shared/design-review.md) read the
+specification and the plan side by side before any code was written, and short ngspice probes on throw-away
+decks backed several of its findings. The second review (cases 1 to 4, issue 6) came from reading the plan and
+the specification, and none of its cases was simulated by the reviewer. This table gives, for each finding and
+case, the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
+Where nothing covers it yet, the entry says "open" and names the step of the plan's order of work or the issue
+that will build the cover. The table is updated with each issue, and the entries below stand as of issue 8.
+It is read by people and used by no command.
 
-The cases came from reading the plan and the specification; none was simulated by the reviewer. Each was
-read against the plan here. None of the parts involved (replica column, controller and decoder, row
-periphery, client block) is built yet, so no simulation could show a case; each stands in signoff/pending
-as a rule for the part that will carry it, keyed ``ag:case6-N``.
+The reference design is "Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array
+Ground Potential", cited by section and equation. The standby figures and the three attempts on
+standby_leakage_ratio are in doc/standby.md.
 
-Case 1: a quick second read starts the replica low and the new pair high
-------------------------------------------------------------------------
-- After standby every ground sits near its standby value (0.28 to 0.32 V in the standby run of issue 3).
-  A read of row 0 grounds pair 0 and the replica; an immediate read of row 15 starts with pair 7 still
-  raised while the replica is already low, so SAE can fire before pair 7's cell has given its swing.
-- The checkerboard read bench can hide it: reading row 14 first grounds pair 7.
-- Rule for the read path: the wordline rises only after the selected pair's ground and the replica's have
-  been discharged; the read bench makes its first read in another pair, so that the timed read starts from a
-  standby ground.
+Severity
+--------
+- High: a row of the specification would read wrong, or a fault would pass unseen.
+- Medium: no row reads wrong, but a view given to the user would be wrong, or CI or a session would overrun
+  its time budget.
+- Low: the cost is time or effort within the budgets, and no figure is wrong.
 
-Case 2: writes end on a read-timed SAE
---------------------------------------
-- The cycle ends on SAE, timed for a 50 mV read swing; nothing sizes the time a write needs to swing a
-  bitline fully and flip the cell, and the pattern rows write only at three points.
-- Rule: a minimum wordline time for writes, sized apart from SAE; a binding project row that writes both
-  values through the ports and reads the stored cell at all 30 points.
+None of the entries below is rated low.
 
-Case 3: a row select left high keeps one pair grounded in standby
-------------------------------------------------------------------
-- If the footswitch follows a row select that the controller leaves decoding the last address, one pair
-  stays grounded through standby: with a tile at exactly 4 x, 7 x 0.25 + 1 = 2.75 pair units for 2, a ratio of
-  2.9 x. The standby bench drives the tile without the controller and would not see it.
-- Rule: the controller holds every row select low outside a cycle, and the footswitch follows the row
-  select; the controller's bench checks that the selects are all low after an access with the address held.
+First review: DR-1 to DR-13
+---------------------------
 
-Case 4: no timing data for the client's controller gates at the tile's supply
------------------------------------------------------------------------------
-- The kit's hd Liberty covers 1.28 to 1.95 V with no sf, fs or 125 C (DR-8); a client block timed with it at
-  the tile's 1.08 to 1.2 V would use delays from another supply, and gates at 1.28 V would need level
-  shifters that no bench simulates.
-- Rule: the controller shares the tile's VDD; Liberty of the allowed hd cells is written from the planned gate
-  simulations at the tile's corner points, and the client block is timed with it.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The pfet_01v8_lvt 0.42/0.35 um pull-ups leak 2.44 nA at tt, 27 C against 1.3 pA for the lvt pull-down,
+       10^2 to 10^4 times more at every corner but sf. The reference design assumes the opposite (its Table 1
+       and section IV), and the raised ground cuts the pull-up's leakage only by DIBL (to 1.75 nA at 0.4 V).
+       A 32-cell probe gave a ratio of 1.1 to 3.7 x at 28 of 30 points against the 4 x limit.
+
+       Because the footswitch's off current is a small part of I(VSSA) (M_X from 4 to 40 um moves it by under
+       0.1 %), the M_X fault catches nothing. A footswitch of one finger (2.00/0.15 um, not four) also
+       survived a review's random draw of three mutations (seed 1798103141), because no row sees M_X's
+       on-resistance.
+     - High
+     - The limit stays. The row is measured and, after three recorded attempts within the specified parts,
+       printed with its best figure. The least ratios were 1.062, 1.083 and 1.147 x, and 14 clamp designs
+       swept on the schematic gave least ratios of 1.06 to 1.55 x. The pull-up study and its variant spec
+       (spec/tile16x16_study_pullup.tcl) take up other pull-ups. A probe of one pair with pfet_01v8 pull-ups
+       at L = 0.35 um gives at least 4.8 x at all 30 points. The leakage model gets the pull-up term.
+
+       The M_X fault (tests/faults/footswitch_wide.patch) is planted. It runs on the study variant, where the
+       row can pass.
+     - Standby at 30 points on the extracted tile, one signoff spec run an attempt (spec1, spec2 and spec3
+       in doc/standby.md). The best figure, 1.147 x at fs, 125 C, 1.08 V, stands in signoff/pending
+       (ashground:spec:standby_leakage_ratio).
+
+       Faults check of issue 3: with footswitch_wide the least ratio read 1.150 x against 1.147 x, and the
+       fault stands in signoff/pending (ashground:faults:footswitch_wide).
+
+       Open: the pull-up study and the leakage model (issue 4, step 2). The one-finger footswitch stands in
+       signoff/pending against the read bench (step 8), which must see it.
+   * - DR-2
+     - ngspice's default gmin of 1e-12 S is as large as the leakage at -40 C. One nfet_01v8_lvt at ss,
+       -40 C, 1.08 V reads 1.09 pA with it and 0.010 pA at 1e-18 S, and the ratio changes from 3.65 x to
+       1.73 x.
+     - High
+     - gmin is 1e-18 S in benches/standby.sp, benches/snm.sp and the kit-fit decks. lib/ashground/kit.tcl
+       refuses sweep points under 100 x gmin x V_DS and never uses them.
+     - tests/standby_sim.test standby-dr2-1, at ss, -40 C, 1.08 V. The figures moved by 0.033 % at most
+       between 1e-18 and 1e-16 S (limit 1 %).
+
+       tests/kit.test kit-4.1 to kit-4.4 cover the refused points (issues 3 and 4).
+   * - DR-3
+     - An ``.op`` with ``.nodeset`` lands the latches on the metastable point (Q = QB = 1.0 V, 38 times the
+       settled current). A fixed short transient leaves VXGND unsettled at -40 C, where the time constant is
+       about 1 to 10 ms, so I(VSSA) carries C dV/dt and the ratio can go negative.
+     - High
+     - The standby deck has no bare ``.op``. It starts from ``.ic`` of every cell's high node, held through
+       the initial operating point, so the raised phase starts at its DC balance. A figure is printed only
+       if C \|dV/dt\| is under 1 % of I(VSSA) at the end of both phases, and settle_pct is printed at every
+       point.
+
+       The transient stops once any VXGND<p> passes 0.5 V (ngspice ``stop when``). A stopped run withholds
+       leak_ratio and settle_pct. The operating point runs classic gmin stepping, then source stepping, then
+       ngspice's transient fallback, and the clean figures equal those of the default path at all 30 points
+       (doc/standby.md, issue 8).
+     - tests/standby.test standby-settle-1 to standby-settle-7 (just under and just past 1 %, raised and
+       grounded, the greater share in both orders) and standby-stop-1 to standby-stop-7.
+
+       settle_pct read 0.013 % at ss, -40 C, 1.08 V (signoff sim).
+   * - DR-4
+     - Under a layout fault signoff probes only the labels of the top cell. A data check on an unlabelled Q
+       or QB becomes an error, and an error is no catch. The clamp fault was the case in point.
+     - High
+     - Every storage node is labelled in ag_tile's top cell with its flat name (xr<r>c<c>_q, and
+       q_p<p>/qb_p<p> for the probed cell of each pair), and vxgnd<p> is labelled. data_errors is always
+       printed, and standby_data_kept is a locked row.
+
+       When the deck stops at 0.5 V, benches/standby_post.tcl prints data_errors at the stop and the vxgnd of
+       each ground past 0.5 V. That value is where the ground had reached, a lower bound, and it fails
+       standby_vxgnd by value.
+     - tests/standby.test standby-data-1 to standby-data-3 and standby-stop-1 to standby-stop-7.
+       tests/netlist.test netlist-tile-1 covers the probed cell's flat names.
+
+       The clamp fault (tests/faults/clamp_removed.patch) is caught by value at 30 of 30 points in signoff's
+       faults check: vxgnd 0.554 to 1.128 V, every run stopped at 1.06 ns, 4 min 33 s (whole run of issue 8,
+       doc/standby.md). At -40 C the printed value is the state of ngspice's transient fallback, 54 mV over
+       the stop at ss, -40 C, 1.08 V.
+
+       Faults check of issue 3, before the stop: vxgnd 0.959 to 1.113 V at 12 of 30 points (limit 0.40 V),
+       figures withheld at the other 18 (settle_pct 2.9 to 3.8e4 %), and data_errors 4 to 8 of 8 probed cells
+       at all 30 points.
+   * - DR-5
+     - The first read after standby starts with VXGND up to 0.40 V. That gives about 40 mV less bitline
+       differential at ss, -40 C, 1.08 V than a read that follows a write, and a replica sized on the easy
+       case leaves 10 to 30 mV.
+     - High
+     - The read bench starts from standby. The replica cells have their own footswitch and clamp, switched
+       with every access.
+     - Open: bitline_differential at 30 points from the standby start, with the replica column (step 7).
+   * - DR-6
+     - A bisection that never brackets prints the end of its range, and a ratio of 1.000 passes
+       onesided_weaker. A clipped offset shrinks 3 sigma. A crossing measure fails on a metastable latch and
+       voids the run.
+     - High
+     - The bracket comes from the model (C/4 to 4C). Both ends are simulated first, and nothing is printed
+       unless they decide differently. Bisection runs in log C_n to 1 % over a fixed count of steps. Each
+       decision is the sign of v(q) - v(qb) at a fixed time, never a crossing. The offset range is
+       +/- 200 mV.
+     - Open: unit tests of the qcrit and saoffset searches (step 3 and step 5). A range that never brackets
+       must print nothing, and an offset beyond the old range must be measured.
+   * - DR-7
+     - At dt = 1 ps the reference design's eq. 19 (section IV) comes down to C_m dV_m / V_XGND. C_m with zero
+       AD/AS is 1.91 fF against 2.51 fF with the drawn diffusion (24 % low), and a model V_XGND of 0.21 V
+       against the deck's 0.40 V is 2 x off.
+     - High
+     - AD/AS/PD/PS are written in every schematic, equal to Magic's extraction of the drawn cell. C_m will be
+       read from the extracted netlist, and V_XGND is fixed at 0.40 V in both the deck and the model.
+     - tests/netlist.test netlist-bitcell-1 holds the AD/AS/PD/PS that Magic extracted. It found the q
+       region's perimeter wrong for a pull-down width other than twice the access width, which was fixed.
+
+       Open: a hand calculation of C_n at dt = 1 ps from the extracted C_m, against the tool's printout
+       (step 3).
+   * - DR-8
+     - LEF, Liberty and Verilog described a macro of controller and tile that is never drawn. The hd
+       Liberty covers only 1.28 to 1.95 V, so the controller's delays taken from it are 2.2 to 2.9 x too fast
+       at 1.08 to 1.2 V.
+     - High
+     - The views describe ag_tile as drawn, and the controller ships as RTL. Its bench delays come from
+       transistor-level runs of the kit's sky130_fd_sc_hd netlists at each corner point, committed as a
+       fixture.
+     - Open: a second simulation of one hd gate chain at ss, 125 C, 1.08 V against the delay the model uses
+       (step 8 and step 10).
+   * - DR-9
+     - A read bench that writes and then reads leaves DOUT already at the value read, so t_access has no
+       edge to time.
+     - High
+     - The read bench reads a cell of the opposite value first and then the far cell, and checks DOUT. The
+       worse of reading 0 and reading 1 is printed.
+     - Open: the read bench prints both figures and the DOUT check (step 8).
+   * - DR-10
+     - No row was named pattern.errors, so signoff would never run the pattern test. At a 10 ps step it
+       takes hours a corner.
+     - High
+     - The specification now has the locked rows pattern_typical, pattern_slow and pattern_fast. The bench
+       runs 176 self-timed cycles at a 100 ps maximum step with KLU, in at most 20 min a point.
+     - The three rows stand in signoff/pending (ashground:spec:pattern_typical, pattern_slow,
+       pattern_fast).
+
+       Open: the pattern bench and its measured time per point (step 9).
+   * - DR-11
+     - Liberty at 30 points plus signoff's re-simulation of the arcs costs 33 to 100 core-hours. On 2 cores
+       each corner's session times out.
+     - Medium
+     - Liberty is kept out of ``make`` and CI but for three points. It is built in the background with the
+       extracted netlist's sha256 in its first line, and a stale digest fails ``make test``.
+     - Open: unit tests of the digest check (match, stale, missing), and CI running ``--only liberty`` on
+       every file and the arcs at three points (step 10).
+   * - DR-12
+     - Faults re-run whole rows and, with ``make`` as their build, re-characterise and refit in each copy.
+     - Medium
+     - Fault builds are ``make layout netlist`` (one tool run, about 1 s), or ``make layout`` for the two
+       bit-cell faults. The kit fit is a committed fixture and is never redone in a copy. The rows are still
+       judged at every point, because judging a row at one point with ``signoff sim`` would wrap a check that
+       signoff makes.
+     - Faults check of issue 3: 1200 s within ``.ci/run`` (README's run log), and 19 min 21 s in the faults
+       run of doc/standby.md, of which an estimated 16 min were the clamp fault's collapsing arrays. With
+       the stop at 0.5 V and the gmin-stepping operating point the faults check took 274 s for four faults
+       (README's run log, issue 8).
+
+       Of the two bit-cell faults, tests/faults/bitcell_pullup_open.patch (the pull-up drain contact on Q left
+       out of the layout) fails lvs. tests/faults/bitcell_access_spacing.patch (the pull-down diffusion
+       0.05 um from the left access gate's poly over field, under poly.4's 0.075 um) fails drc, found by
+       Magic's rules.
+   * - DR-13
+     - Standby and a separate leakage-model bench would simulate the same 30 tile points twice. A read
+       timed as a write followed by a read costs 2 to 4.5 min a launch.
+     - Medium
+     - One standby deck serves standby_leakage_ratio, standby_vxgnd and standby_data_kept, and will serve
+       leakage_model once the model exists (issue 4). ag_tile is extracted with capacitance only, because
+       the rc netlist's operating point alone took 75 to 105 s. The read bench starts from stored data and
+       runs one cycle at a 20 ps maximum step.
+     - Standby: one launch at ss, -40 C, 1.08 V took 25.7 s against the 60 s target (README's run log,
+       issue 3).
+
+       Open: the read bench's time per launch (step 8).
+
+Second review: cases 1 to 4
+---------------------------
+
+None of the parts involved (replica column, controller and decoder, row periphery, client block) is built
+yet, so no simulation can show these cases. Each case was read against the plan and stands in
+signoff/pending as a rule for the part that will carry it, keyed ``ag:case6-N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - 1
+     - A quick second read starts the replica low and the new pair high. After standby every ground sits
+       near its standby value (0.28 to 0.32 V in the standby run of issue 3). A read of row 0 grounds pair 0
+       and the replica. An immediate read of row 15 then starts with pair 7 still raised while the replica
+       is already low, so SAE can fire before pair 7's cell has given its swing. The checkerboard read bench
+       can hide this, because reading row 14 first grounds pair 7.
+     - High
+     - The wordline rises only after the ground of the selected pair and that of the replica have been
+       discharged. The read bench makes its first read in another pair, so that the timed read starts from a
+       standby ground.
+     - Open: ag:case6-1, with the replica column and the read bench (step 7).
+   * - 2
+     - Writes end on a read-timed SAE. The cycle ends on SAE, timed for a 50 mV read swing, and nothing
+       sizes the time a write needs to swing a bitline fully and flip the cell. The pattern rows write at
+       only three points.
+     - High
+     - Writes get a minimum wordline time, sized apart from SAE. A binding project row writes both values
+       through the ports and reads the stored cell at all 30 points.
+     - Open: ag:case6-2, with the controller and the pattern bench (step 8 and step 9).
+   * - 3
+     - A row select left high keeps one pair grounded in standby. If the footswitch follows a row select
+       that the controller leaves decoding the last address, one pair stays grounded through standby. A
+       tile at exactly 4 x then leaks 7 x 0.25 + 1 = 2.75 pair units in standby instead of 2, a ratio of
+       2.9 x. The
+       standby bench drives the tile without the controller and would not see it.
+     - High
+     - The controller holds every row select low outside a cycle, and the footswitch follows the row
+       select.
+     - Open: ag:case6-3. The controller's bench must check that every select is low after an access with
+       the address held (step 8).
+   * - 4
+     - There is no timing data for the client's controller gates at the tile's supply. The kit's hd Liberty
+       covers 1.28 to 1.95 V with no sf, fs or 125 C (DR-8). A client block timed with it at the tile's 1.08
+       to 1.2 V would use delays from another supply, and gates at 1.28 V would need level shifters that no
+       bench simulates.
+     - Medium
+     - The controller shares the tile's VDD. Liberty of the allowed hd cells is written from the planned gate
+       simulations at the tile's corner points, and the client block is timed with it.
+     - Open: ag:case6-4, with the views and the client block (step 10 and step 11).

@@ -9,7 +9,7 @@ source [file join $::repo benches standby_post.tcl]
 # ground 0.2 V on both pairs, grounded 10 uV, I(VSSA) 1 nA raised and 5 nA grounded, no slope.
 # q_switch = C * (2 * (0.2 - 1e-5) V) + 5 nA * 4.9 us = 3.9996e-14 + 2.45e-14 C.
 proc mklog {args} {
-    set m [dict create t_raised 4.9e-06 t_grounded 9.9e-06 t_switch 4.9e-06 \
+    set m [dict create vx_stop 0.5 t_end 1e-05 stopped 0 t_raised 4.9e-06 t_grounded 9.9e-06 t_switch 4.9e-06 \
         i_raised 1e-09 i_grounded 5e-09 q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 5e-9 * 4.9e-6}]]
     foreach p {0 1} {
         dict set m stored$p [expr {$p % 2}]
@@ -107,6 +107,50 @@ test standby-bad-4 {no probed cell fails} -body {
 test standby-bad-5 {a stored value other than 0 or 1 fails} -body {
     figs stored1 2
 } -returnCodes error -match glob -result {*stored1*}
+
+# a run stopped when a ground passed 0.5 V: the last point of each pair
+proc stoplog {args} {
+    set extra {stopped 1 t_end 1.2e-09}
+    foreach p {0 1} {
+        lappend extra vx${p}_s 0.3 q${p}_s [expr {$p ? 1.2 : 0.3}] qb${p}_s [expr {$p ? 0.3 : 1.2}]
+    }
+    mklog {*}$extra {*}$args
+}
+proc stopfigs {args} { ::standby::figures [::standby::parse [stoplog {*}$args]] }
+
+test standby-stop-1 {stopped run: only the ground past 0.5 V printed, as reached; ratio withheld} -body {
+    set f [stopfigs vx1_s 0.95]
+    set r [::standby::report $f]
+    list [dict get $f stopped] [regexp -all -line {^vxgnd = } $r] [regexp -line {^vxgnd = 0\.9500$} $r] \
+        [regexp -line {^leak_ratio} $r] [regexp -line {^settle_pct} $r] [regexp -line {^data_errors = 0$} $r] \
+        [regexp {lower bound} $r]
+} -result {1 1 1 0 0 1 1}
+
+test standby-stop-2 {stopped run: a ground exactly at 0.5 V is past the stop, one just under is not} -body {
+    set f [stopfigs vx0_s 0.5 vx1_s 0.4999]
+    dict get $f vxgnd
+} -result 0.5
+
+test standby-stop-3 {stopped run: two grounds past the stop, both printed, in pair order} -body {
+    list [dict get [stopfigs vx0_s 0.7 vx1_s 0.9] vxgnd] [dict get [stopfigs vx0_s 0.9 vx1_s 0.7] vxgnd]
+} -result {{0.7 0.9} {0.9 0.7}}
+
+test standby-stop-4 {stopped run: data errors counted at the stop} -body {
+    dict get [stopfigs vx0_s 0.8 q0_s 1.0 qb0_s 0.4] data_errors
+} -result 1
+
+test standby-stop-5 {stopped run with no ground past the stop fails} -body {
+    stopfigs
+} -returnCodes error -match glob -result {*no ground past vx_stop*}
+
+test standby-stop-6 {stopped run missing a last-point value fails with its name} -body {
+    stopfigs vx0_s 0.8 qb1_s -unset
+} -returnCodes error -match glob -result {*qb1_s*}
+
+test standby-stop-7 {a missing or garbled stopped line fails} -body {
+    list [catch {figs stopped -unset} a] [string match *stopped* $a] \
+        [catch {figs stopped 2} b] [string match *stopped* $b]
+} -result {1 1 1 1}
 
 test standby-script-1 {the script reads SIGNOFF_DIR/run.log and prints the figures} -body {
     set d [makeDirectory run1]

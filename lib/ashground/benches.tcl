@@ -5,6 +5,9 @@ namespace eval ::ashground::benches {
     # standby timing (s): raised ground until t1, grounded array until t2
     variable t1 5e-6
     variable t2 10e-6
+    # the run stops once any array ground passes this (V), 0.10 V above standby_vxgnd's 0.40 V and 0.18 V
+    # above the highest clean figure: without a working clamp the arrays otherwise collapse for minutes a point
+    variable vx_stop 0.5
 }
 
 proc ::ashground::benches::header {spec name what} {
@@ -17,7 +20,7 @@ proc ::ashground::benches::stored {r c} { expr {($r + $c) % 2 == 0} }
 
 # standby (ag_tile): data by .ic on the high node of every cell, raised ground then grounded array
 proc ::ashground::benches::standby {spec} {
-    variable t1; variable t2
+    variable t1; variable t2; variable vx_stop
     set rows [dict get $spec rows]; set cols [dict get $spec cols]; set np [expr {$rows / 2}]
     set l [header $spec standby "ag_tile standby leakage: raised array ground, then grounded"]
     lappend l \
@@ -27,8 +30,14 @@ proc ::ashground::benches::standby {spec} {
         "* (.ic without uic: with rc parasitics uic reaches only" \
         "* the named piece of a net), so the raised phase starts at its DC balance (DR-3). gmin 1e-18 S (DR-2);" \
         "* gear integration (trapezoidal rings for microseconds after the footswitch edge)." \
+        "* Operating point: gmin stepping over 16 decades from 1e-2 S down to gmin, then source stepping in 20" \
+        "* steps, then ngspice's transient operating point. Without a clamp the default dynamic and true gmin" \
+        "* stepping took 3 to 10 min a point at -40 C before failing; a tile with its clamp converges in the" \
+        "* gmin stepping (fs, -40 C: in the source stepping) with the figures of the default path." \
+        "* The run stops once any VXGND<p> passes vx_stop = $vx_stop V; the last point is then printed, and the" \
+        "* ground that passed is a lower bound of where it would settle." \
         "* benches/standby_post.tcl turns the measures below into leak_ratio, vxgnd, data_errors, settle_pct."
-    lappend l ".option gmin=1e-18 klu noinit method=gear"
+    lappend l ".option gmin=1e-18 klu noinit method=gear noopiter gminsteps=16 srcsteps=20"
     set ports {}
     for {set c 0} {$c < $cols} {incr c} { lappend ports VDD VDD }
     for {set r 0} {$r < $rows} {incr r} { lappend ports 0 }
@@ -48,15 +57,34 @@ proc ::ashground::benches::standby {spec} {
     }
     for {set i 0} {$i < [llength $ic]} {incr i 8} { lappend l ".ic [join [lrange $ic $i [expr {$i + 7}]]]" }
     set ta [expr {$t1 - 0.02 * $t1}]; set tb [expr {$t2 - 0.02 * ($t2 - $t1)}]
-    lappend l ".control" "tran 100n [format %g $t2]"
-    lappend l [format "echo \"t_raised = %g\"" $ta] [format "echo \"t_grounded = %g\"" $tb] \
+    lappend l ".control"
+    for {set p 0} {$p < $np} {incr p} {
+        lappend l [format "stop when time > 1e-09 when v(xdut.vxgnd%d) > %g" $p $vx_stop]
+    }
+    lappend l "tran 100n [format %g $t2]" "let npts = length(time)" "let t_end = time\[npts-1\]"
+    lappend l [format "echo \"vx_stop = %g\"" $vx_stop] {echo "t_end = $&t_end"} \
+        [format "echo \"t_raised = %g\"" $ta] [format "echo \"t_grounded = %g\"" $tb] \
         [format "echo \"t_switch = %g\"" [expr {$tb - $t1}]]
+    for {set p 0} {$p < $np} {incr p} {
+        lassign [::ag::tile::probe_cell $spec $p] r c
+        lappend l [format "echo \"stored%d = %d\"" $p [stored $r $c]]
+    }
+
+    # stopped early: the last point of every ground and probed cell
+    lappend l [format "if t_end < %g" [expr {$t2 - 0.01 * ($t2 - $t1)}]] {echo "stopped = 1"}
+    for {set p 0} {$p < $np} {incr p} {
+        foreach {tag node} [list vx vxgnd$p q q_p$p qb qb_p$p] {
+            lappend l [format "let %s%d_s = v(xdut.%s)\[npts-1\]" $tag $p $node] \
+                [format "echo \"%s%d_s = \$&%s%d_s\"" $tag $p $tag $p]
+        }
+    }
+
+    # ran to the end: both phases
+    lappend l "else" {echo "stopped = 0"}
     lappend l [format "meas tran i_raised find i(vssa) at=%g" $ta] \
         [format "meas tran i_grounded find i(vssa) at=%g" $tb] \
         [format "meas tran q_switch integ i(vssa) from=%g to=%g" $t1 $tb]
     for {set p 0} {$p < $np} {incr p} {
-        lassign [::ag::tile::probe_cell $spec $p] r c
-        lappend l [format "echo \"stored%d = %d\"" $p [stored $r $c]]
         lappend l [format "let dvx%d = deriv(v(xdut.vxgnd%d))" $p $p]
         foreach {tag t} [list r $ta g $tb] {
             lappend l [format "meas tran vx%d_%s find v(xdut.vxgnd%d) at=%g" $p $tag $p $t]
@@ -67,6 +95,7 @@ proc ::ashground::benches::standby {spec} {
             lappend l [format "meas tran qb%d_%s find v(xdut.qb_p%d) at=%g" $p $tag $p $t]
         }
     }
+    lappend l "end"
     lappend l ".endc" ".end"
     return [join $l \n]\n
 }

@@ -4,7 +4,8 @@ An equation-driven Tcl tool that sizes, draws and characterises raised-array-gro
 (sky130A, transistor level), for retention RAM with low standby leakage. Each pair of rows has its own array
 ground VXGND<p>, switched to VSSA by a footswitch M_X and held in standby by a clamp M_y (the reference design,
 "Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array Ground Potential", sections III
-and IV). Plan: ../shared/architecture.md; review: ../shared/design-review.md; findings: docs/review.md.
+and IV). Plan: ../shared/architecture.md; review: ../shared/design-review.md; the review table, with the test or run
+that covers each finding, is doc/design_review.rst.
 
 ## Commands
 - `make` : the main job on the default spec `spec/tile16x16.tcl`: prints the sizes, writes the SPICE netlists
@@ -25,10 +26,10 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2 and 3)
+## What is built (issues 2, 3 and 8)
 | cell | what | sizes |
 |---|---|---|
-| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, docs/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
+| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
 | ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD; six columns of fingers | pfet_01v8_lvt 29 x 0.70/0.45 um |
 | ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
@@ -37,19 +38,66 @@ Sizes are the spec table's (spec/tile16x16.tcl); the equations that set them com
 control is one gate pin per pair (FS<p>); the retention logic (RET, row selects) comes with the row
 periphery. Benches: benches/standby.sp (rows standby_leakage_ratio, standby_vxgnd, standby_data_kept) and
 benches/snm.sp (hold_snm), written by the tool, with post scripts benches/*_post.tcl; figures and the three
-attempts on standby_leakage_ratio in docs/standby.md. Planted faults: tests/faults/*.patch. Nothing of the
-sense amplifier, periphery, replica, controller or views is built: `signoff/pending` lists every row, cell,
-fault and review case not built or not met.
+attempts on standby_leakage_ratio in doc/standby.md. Nothing of the sense amplifier, periphery, replica,
+controller or views is built: `signoff/pending` lists every row, cell, fault, check, crossing run and review
+case not built or not met.
+
+Planted faults (signoff's faults check, patches in tests/faults/):
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| clamp_removed | no ag_clamp in the tile's layout or schematic | `make layout netlist` | standby_vxgnd |
+| footswitch_wide | M_X fingers of 20 um, not 2 um | `make layout netlist` | standby_leakage_ratio (pending: the row fails without it) |
+| bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout` | lvs |
+| bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout` | drc |
+
+Stretch rows (gating nothing): write_trip_margin, critical_charge, active_array_current, area_per_bit and
+data_retention_voltage. Only area_per_bit has a figure yet (the tile's area, and the goal area_per_bit_um2 for
+each of its 256 bits); the others wait for their benches and stand in `signoff/pending`.
 
 ## Layout of the repository
 `bin/` the entry point; `lib/ashground/` the package (spec.tcl, size.tcl, netlist.tcl, layout/*.tcl);
 `spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
 signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
-files; `docs/` the review table.
+files and tests/faults/ the planted faults; `doc/` the review table and the engineering notes.
 
 ## Run log
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
+
+### Issue 8 (2026-12-24, working tree before commit; `.ci/run` row on the commit named there)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| unit tests (144; standby_sim.test runs one signoff sim and two ngspice decks) | `tclsh tests/all.tcl` | 58.2 s (64.8 s CPU) | - |
+| whole sign-off (SIGNOFF OPEN) | `signoff run signoff/ashground.toml -v` | 351 s (1289 s user, 68 s sys) | 750 MB |
+| drc, lvs, pex (ag_bitcell, ag_tile) | within the whole sign-off | 7 s, 4 s, 4 s | - |
+| spec (standby and snm at 30 points each) | within the whole sign-off | 76 s | - |
+| faults: clamp_removed, footswitch_wide, bitcell_pullup_open, bitcell_access_spacing, side by side | within the whole sign-off | 274 s (4 min 33 s, 2 min 56 s, 5 s, 7 s) | - |
+| faults check of the first deck with the stop (0.6 V) but the default operating point | `signoff run ... --only faults` | stopped by hand after 27 min; clampless runs at -40 C took 4 to 10 min each | - |
+| whole `.ci/run` on a clean clone | see the row below the budget table | | |
+
+The standby deck now stops once a ground passes 0.5 V and runs its operating point by classic gmin stepping
+(doc/standby.md, issue 8). A clean standby launch fell from about 17 s to 10 s (tt, -40 C, 1.2 V, one
+ngspice run beside one other), because the direct iteration, which failed at 25 of 30 points after 100
+iterations, is skipped.
+
+### CI budget
+Projection per spec, in core-minutes on 8 cores, from the plan (../shared/architecture.md, "Budgets"), beside
+what was measured in issue 8. The plan's target is 40 min of wall clock on 8 cores for everything, the study
+variant's sign-off included, and the specification's limit is 60 min.
+
+| stage | projection (core-min) | measured, issue 8 | state |
+|---|---|---|---|
+| unit tests | 2 | 1.1 (64.8 s CPU, 58.2 s wall) | built |
+| drc, lvs, pex | 2 | 15 s wall | built |
+| standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | built |
+| snm (30 launches) | 1 | within the spec check | built |
+| qcrit | 8 | - | issue 9 |
+| saoffset | 10 | - | issue 11 |
+| read (30 launches of at most 1 min) | 30 | - | steps 6 to 8 |
+| pattern (3 points of at most 20 min) | 60 | - | step 9 |
+| faults | 70 | 274 s wall, at most 37 core-min | built: 4 faults |
+| whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
@@ -64,7 +112,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | whole `.ci/run` on a clean clone (apt, unit tests, make, signoff run: SIGNOFF OPEN) | `CI=true bash .ci/run` | 23 min 18 s | 750 MB |
 
 With rc parasitics on ag_tile the standby launch took about 2 min (the operating point alone 75 to 105 s);
-signoff/ashground.toml extracts ag_tile with capacitance only (docs/standby.md).
+signoff/ashground.toml extracts ag_tile with capacitance only (doc/standby.md).
 
 Areas (run of `signoff run --only drc,lvs,pex,spec,rebuilt`, 2026-12-24 05:50, and the drawn pitch in
 build/tile16x16/geometry.tcl):

@@ -150,12 +150,62 @@ is; 0.42 um is the least width on the model bins. The footswitch's off current i
 (DR-1: M_X 4 to 40 um moves I(VSSA) by under 0.1 %). The row stays in signoff/pending with its best figure;
 the pull-up study (issue 4) takes up other pull-ups.
 
-## Planted faults (signoff's faults check, `signoff run signoff/ashground.toml --only faults`, 2026-12-24 06:12, 19 min 21 s on 8 cores)
+## Planted faults
+The faults check of issue 3 (`signoff run signoff/ashground.toml --only faults`, 2026-12-24 06:12, 19 min
+21 s on 8 cores):
+
 | fault | patch | row | result |
 |---|---|---|---|
 | clamp_removed | tests/faults/clamp_removed.patch: no ag_clamp in the layout or the schematic | standby_vxgnd | caught: vxgnd printed at 12 of 30 points, 0.959 to 1.113 V (limit 0.40 V); at the other 18 the grounds had not settled (settle_pct 2.9 to 3.8e4 %) and the figures were withheld; data_errors 4 to 8 of 8 probed cells at all 30 points |
 | footswitch_wide | tests/faults/footswitch_wide.patch: M_X fingers 20 um, not 2 um | standby_leakage_ratio | catches nothing: the row fails without the fault (1.147 x least); with it, 1.150 x least; pending (ashground:faults:footswitch_wide) |
 
-Both builds are `make layout netlist` (one tool run). Not timed apart: the check's clean and footswitch runs
-are of the standby bench's size (30 points took 79 s in spec3), so an estimated 16 min of the 19 are the
-clamp fault's runs, where a pair's ground climbs towards VDD while the cells lose their data.
+Both builds are `make layout netlist` (one tool run). About 16 of the 19 minutes were the clamp fault's
+runs, where a pair's ground climbs towards VDD while the cells lose their data.
+
+## Issue 8: stopping a collapsing raised phase
+Without a clamp, a pair's ground has no DC path to VSSA but the footswitch's off current, so its balance lies
+near VDD, where the pull-ups' drain voltage has almost vanished. At -40 C that balance is reached over
+seconds, and the operating point that should find it is badly conditioned. We changed two things in the deck.
+
+- The transient stops once any VXGND<p> passes vx_stop = 0.5 V (`stop when time > 1e-09 when
+  v(xdut.vxgndP) > 0.5`, one line per pair; the time term keeps a stop at the first point, where ngspice's
+  vectors are still scalars, from breaking the deck). The post script then prints data_errors at the stop and
+  the vxgnd of each ground past 0.5 V, the value it had reached, which is a lower bound of where it would
+  settle. leak_ratio, settle_pct and vxgnd_c_ff are withheld. The highest clean figure is 0.323 V.
+- The operating point runs `noopiter gminsteps=16 srcsteps=20`: classic gmin stepping in 16 decades from
+  1e-2 S down to gmin, then source stepping in 20 steps, then ngspice's transient operating point. With the
+  default path (direct iteration, dynamic then true gmin stepping, dynamic source stepping) a clampless tile
+  at -40 C spent 3 to 10 min a point before the transient fallback (logs of the faults check of 10:36, which
+  we stopped after 27 min).
+
+Paths tried on the ten -40 C points, clean and clampless (extracted netlists of the signoff runs, 8 ngspice runs
+at a time, throw-away harness, not committed):
+
+| options | clean tile | clampless tile, a launch |
+|---|---|---|
+| default | dynamic gmin converges at every point | 3 to 10 min |
+| `noopiter gminsteps=0` (source stepping only) | converges; leak_ratio moves in the fourth digit at sf and tt | 32 to 90 s |
+| `noopiter gminsteps=16 srcsteps=0` | fails at fs, -40 C; the transient fallback flips 1 to 6 probed cells | 27 to 31 s |
+| same with `itl2=200` | fails at fs, -40 C in the same way | 27 to 31 s |
+| `noopiter gminsteps=16 srcsteps=20` (taken) | gmin stepping converges at 28 of 30 points, source stepping at fs, -40 C | 30 to 35 s |
+
+The run of the taken deck (`signoff run signoff/ashground.toml -v`, 2026-12-24 12:01, 351 s on 8 cores,
+SIGNOFF OPEN) gives the figures of run "spec3" at all 30 points: leak_ratio to the third decimal, vxgnd to
+0.1 mV, data_errors, vxgnd_c_ff to 1 fF and hold_snm to 0.15 mV (compared by a script over both runs'
+post.log files). No clean point used the transient fallback. The deck with the stop alone (run "spec4",
+`--only drc,lvs,pex,spec,rebuilt`, 10:00, 90 s) gave the same figures.
+
+Faults check of that run (274 s):
+
+| fault | build | row or check | result | time |
+|---|---|---|---|---|
+| clamp_removed | `make layout netlist` | standby_vxgnd | caught by value at 30 of 30 points: vxgnd 0.554 to 1.128 V, every run stopped at 1.06 ns | 4 min 33 s |
+| footswitch_wide | `make layout netlist` | standby_leakage_ratio | catches nothing, 1.150 x least; pending | 2 min 56 s |
+| bitcell_pullup_open | `make layout` | lvs | caught: ag_bitcell has 9 nets against 8, the pull-up drain alone; ag_tile likewise | 5 s |
+| bitcell_access_spacing | `make layout` | drc | caught: poly.4 in Magic's rules, 1 in ag_bitcell and 272 in ag_tile | 7 s |
+
+Note that at -40 C every clampless run ends in the transient fallback, so the vxgnd printed there (0.554 to
+0.892 V) is the state that fallback leaves, not a step towards a balance. The margin over vx_stop is least at
+ss, -40 C, 1.08 V (54 mV). If a later change left a ground under 0.5 V there, that point would run to the end
+and withhold vxgnd, as 18 points did in issue 3. Only poly.4 in Magic's rules named the spacing fault; the
+report showed no KLayout rule for it.
