@@ -65,7 +65,7 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
 
-### Issue 8 (2026-12-24, working tree before commit; `.ci/run` row on the commit named there)
+### Issue 8 (2026-12-24, working tree of commit 6d6b07f)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|
 | unit tests (144; standby_sim.test runs one signoff sim and two ngspice decks) | `tclsh tests/all.tcl` | 58.2 s (64.8 s CPU) | - |
@@ -74,7 +74,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | spec (standby and snm at 30 points each) | within the whole sign-off | 76 s | - |
 | faults: clamp_removed, footswitch_wide, bitcell_pullup_open, bitcell_access_spacing, side by side | within the whole sign-off | 274 s (4 min 33 s, 2 min 56 s, 5 s, 7 s) | - |
 | faults check of the first deck with the stop (0.6 V) but the default operating point | `signoff run ... --only faults` | stopped by hand after 27 min; clampless runs at -40 C took 4 to 10 min each | - |
-| whole `.ci/run` on a clean clone | see the row below the budget table | | |
+| whole `.ci/run` on a clean clone of 6d6b07f (apt, 144 unit tests, make, signoff run: SIGNOFF OPEN; spec 64 s, faults 249 s) | `CI=true bash .ci/run` with an empty environment but PATH and PDK_ROOT | 6 min 15 s | 750 MB |
 
 The standby deck now stops once a ground passes 0.5 V and runs its operating point by classic gmin stepping
 (doc/standby.md, issue 8). A clean standby launch fell from about 17 s to 10 s (tt, -40 C, 1.2 V, one
@@ -98,6 +98,7 @@ variant's sign-off included, and the specification's limit is 60 min.
 | pattern (3 points of at most 20 min) | 60 | - | step 9 |
 | faults | 70 | 274 s wall, at most 37 core-min | built: 4 faults |
 | whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | |
+| whole `.ci/run`, one spec | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone | |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
