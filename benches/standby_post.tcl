@@ -128,12 +128,40 @@ proc ::standby::report {f} {
     return [join $l \n]
 }
 
+# The tool's leakage model at the run's corner point against the simulated ratio. Runs from the project's
+# root; the spec is the one the deck names in its log. Returns the lines to print.
+proc ::standby::model {text f process temp vdd} {
+    if {![regexp -line {^ashground spec (\S+)$} $text -> name]} { error "the run names no spec (no 'ashground spec' line)" }
+    if {[info commands ::ashground::leakage::standby] eq ""} {
+        lappend ::auto_path [file join [pwd] lib]
+        package require ashground
+    }
+    set spec [::ashground::spec::load [file join spec $name.tcl]]
+    set fits [::ashground::kit::load $::ashground::leakage::fixture]
+    set m [::ashground::leakage::standby $fits $spec $process $temp $vdd]
+    set e [::ashground::leakage::error_pct [dict get $m ratio] [dict get $f leak_ratio]]
+    list [format "leak_model_error = %.4g" $e] [format "leak_ratio_model = %.4g" [dict get $m ratio]] \
+        [format "vxgnd_model = %.4f" [dict get $m vxgnd]]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)]} { puts stderr "standby: SIGNOFF_DIR is not set"; exit 1 }
+    foreach v {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![info exists ::env($v)]} { puts stderr "standby: $v is not set"; exit 1 }
+    }
     set log [file join $::env(SIGNOFF_DIR) run.log]
     if {[catch {
         if {![file readable $log]} { error "standby: no $log" }
         set fh [open $log]; set text [read $fh]; close $fh
-        puts [::standby::report [::standby::figures [::standby::parse $text]]]
+        set f [::standby::figures [::standby::parse $text]]
+        puts [::standby::report $f]
     } msg]} { puts stderr $msg; exit 1 }
+
+    # a model that can't run leaves leak_model_error unprinted, so leakage_model fails at this point
+    if {[dict get $f settled]} {
+        if {[catch {::standby::model $text $f $::env(SIGNOFF_PROCESS) $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)} lines]} {
+            puts "standby: leakage model not run: [string map {= is} $lines]"
+        } else {
+            puts [join $lines \n]
+        }
+    }
 }

@@ -50,7 +50,8 @@ First review: DR-1 to DR-13
        printed with its best figure. The least ratios were 1.062, 1.083 and 1.147 x, and 14 clamp designs
        swept on the schematic gave least ratios of 1.06 to 1.55 x. The pull-up study and its variant spec
        (spec/tile16x16_study_pullup.tcl) take up other pull-ups. A probe of one pair with pfet_01v8 pull-ups
-       at L = 0.35 um gives at least 4.8 x at all 30 points. The leakage model gets the pull-up term.
+       at L = 0.35 um gives at least 4.8 x at all 30 points. The leakage model has the pull-up term, with DIBL
+       fitted over the standby range of V_SD (doc/leakage.md).
 
        The M_X fault (tests/faults/footswitch_wide.patch) is planted. It runs on the study variant, where the
        row can pass.
@@ -61,7 +62,9 @@ First review: DR-1 to DR-13
        Faults check of issue 3: with footswitch_wide the least ratio read 1.150 x against 1.147 x, and the
        fault stands in signoff/pending (ashground:faults:footswitch_wide).
 
-       Open: the pull-up study and the leakage model (issue 4, step 2). The one-finger footswitch stands in
+       leakage_model passes at all 30 points, -2.578 to +5.015 % (doc/leakage.md).
+
+       Open: the pull-up study and sizing by the model (issue 4). The one-finger footswitch stands in
        signoff/pending against the read bench (step 8), which must see it.
    * - DR-2
      - ngspice's default gmin of 1e-12 S is as large as the leakage at -40 C. One nfet_01v8_lvt at ss,
@@ -201,7 +204,7 @@ First review: DR-1 to DR-13
        timed as a write followed by a read costs 2 to 4.5 min a launch.
      - Medium
      - One standby deck serves standby_leakage_ratio, standby_vxgnd and standby_data_kept, and will serve
-       leakage_model once the model exists (issue 4). ag_tile is extracted with capacitance only, because
+       leakage_model (issue 4). ag_tile is extracted with capacitance only, because
        the rc netlist's operating point alone took 75 to 105 s. The read bench starts from stored data and
        runs one cycle at a 20 ps maximum step.
      - Standby: one launch at ss, -40 C, 1.08 V took 25.7 s against the 60 s target (README's run log,

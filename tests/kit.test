@@ -28,6 +28,7 @@ proc row {name v} {
 # Hand calculation, numbers written out (27 C: V_T = 8.61733e-5 x 300.15 K = 0.025865 V):
 #   S     = 100 mV / log10(I_a(+0.05) / I_a(-0.05)),  n = S / (V_T ln 10)
 #   DIBL  = (n V_T ln(I_b(0) / I_a(0)) - n V_T ln(f(1.2) / f(0.1))) / 1.1,  f(V) = 1 - exp(-V / V_T)
+#   DIBL_hi = (n V_T ln(I_b(0) / I_e(0)) - n V_T ln(f(1.2) / f(0.8))) / 0.4 (sweep e at V_DS 0.8 V)
 #   psi_F = 2 V_T ln(1.7e17 / 9.7e9) (ndep of models_fet.spice, n_i at 300 K)
 #   gamma = n V_T ln(I_a(0) / (I_d(0) - I_d(-0.4))) / (sqrt(psi_F + 0.4) - sqrt(psi_F)) (less the junction row)
 #   V_cc  = 0.300 + 0.005 ln(1.2e-7 / I_a(0.300)) / ln(I_a(0.305) / I_a(0.300)) (I_D = 100 nA x W/L; rows
@@ -39,6 +40,8 @@ set hn [expr {$hS * 1e-3 / ($vt * log(10.0))}]
 set f01 [expr {1.0 - exp(-0.1 / $vt)}]
 set f12 [expr {1.0 - exp(-1.2 / $vt)}]
 set hDIBL [expr {($hn * $vt * log([row b 0] / [row a 0]) - $hn * $vt * log($f12 / $f01)) / 1.1}]
+set f08 [expr {1.0 - exp(-0.8 / $vt)}]
+set hDIBLhi [expr {($hn * $vt * log([row b 0] / [row e 0]) - $hn * $vt * log($f12 / $f08)) / 0.4}]
 set hpsi [expr {2.0 * $vt * log(1.7e17 / 9.7e9)}]
 set hgamma [expr {$hn * $vt * log([row a 0] / ([row d 0] - [row d -0.4])) / (sqrt($hpsi + 0.4) - sqrt($hpsi))}]
 set hvcc [expr {0.300 + 0.005 * log(1.2e-7 / [row a 0.300]) / log([row a 0.305] / [row a 0.300])}]
@@ -47,7 +50,7 @@ set hIS [expr {[row a 0] * exp($hvcc / ($hn * $vt)) / (0.42 * $f01)}]
 
 # tolerances: each well under a factor of 2 (S and psi_F 5 %, DIBL, gamma, V_TH0 15 %, I_S 25 %)
 foreach {id p hand rel} [list 1.1 S $hS 0.05 1.2 DIBL $hDIBL 0.15 1.3 psi_F $hpsi 0.05 1.4 gamma $hgamma 0.15 \
-        1.5 V_TH0 $hVTH0 0.15 1.6 I_S $hIS 0.25] {
+        1.5 V_TH0 $hVTH0 0.15 1.6 I_S $hIS 0.25 1.10 DIBL_hi $hDIBLhi 0.15] {
     test kit-$id "pfet_01v8_lvt 0.42/0.35 um tt 27 C: $p against the hand calculation (within [expr {$rel * 100}] %)" \
         -body { list [near [dict get $pu $p] $hand $rel] [fmt [dict get $pu $p] $hand] } \
         -match glob -result {1 *}
@@ -56,7 +59,7 @@ foreach {id p hand rel} [list 1.1 S $hS 0.05 1.2 DIBL $hDIBL 0.15 1.3 psi_F $hps
 test kit-1.7 {a factor of 2 in any parameter fails the comparison above} -body {
     set out {}
     foreach {p hand rel} [list S $hS 0.05 DIBL $hDIBL 0.15 psi_F $hpsi 0.05 gamma $hgamma 0.15 V_TH0 $hVTH0 0.15 \
-            I_S $hIS 0.25] {
+            I_S $hIS 0.25 DIBL_hi $hDIBLhi 0.15] {
         lappend out [near [expr {2.0 * [dict get $pu $p]}] $hand $rel] [near [expr {0.5 * [dict get $pu $p]}] $hand $rel]
     }
     lsort -unique $out
@@ -75,6 +78,16 @@ test kit-1.9 {pull-down nfet_01v8_lvt 3.36/0.50 um: S in 60 to 150 mV/dec, model
     list [expr {[dict get $pd S] > 60 && [dict get $pd S] < 150}] [near $m $s 0.25] [fmt [dict get $pd S] $m $s]
 } -match glob -result {1 1 *}
 
+test kit-1.11 {pull-up: model I_off at V_GS 0, V_DS 0.8 V within 10 % of the sweep (standby range)} -body {
+    set m [::ashground::kit::ioff $pu 0.42 0.0 0.8 0.0 27]
+    list [near $m [row e 0] 0.10] [fmt $m [row e 0]]
+} -match glob -result {1 *}
+
+test kit-1.12 {the V_DS lowering runs through DIBL x 0.1, 1.2 DIBL - 0.4 DIBL_hi and DIBL x 1.2 V} -body {
+    set p {DIBL 0.1 DIBL_hi 0.04}
+    lmap v {0.1 0.8 1.2 0.45} { format %.4f [::ashground::kit::dibl $p $v] }
+} -result {0.0100 0.1040 0.1200 0.0570}
+
 # --- kit-2: the closed forms on a made-up device (no ngspice): sweeps made by the model itself ---
 # rows as ngspice writes them for an nfet (v_g, i(vs) = I_D); p: S 90 mV/dec, DIBL 0.05, gamma 0.4 ...
 set p0 [dict create I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F [::ashground::kit::psif 27] DIBL 0.05]
@@ -88,12 +101,14 @@ proc madeup {p w vds vsb} {
 }
 test kit-2.1 {fitsweeps gives back the parameters of a made-up model device (within 0.1 %)} -body {
     set sw {}
-    foreach {name vds vsb} {a 0.1 0 b 1.2 0 c 0.1 0.2 d 0.1 0.4} {
+    foreach {name vds vsb} {a 0.1 0 b 1.2 0 c 0.1 0.2 d 0.1 0.4 e 0.8 0} {
         dict set sw $name [::ashground::kit::parsesweep [madeup $p0 1.0 $vds $vsb] $name nfet_01v8_lvt]
     }
     set r [::ashground::kit::fitsweeps $sw 1.0 0.15 27]
     set bad {}
-    foreach k {S DIBL gamma psi_F} {
+    # a device linear in V_DS gives DIBL_hi = DIBL
+    dict set p0 DIBL_hi [dict get $p0 DIBL]
+    foreach k {S DIBL DIBL_hi gamma psi_F} {
         if {![near [dict get $r $k] [dict get $p0 $k] 1e-3]} { lappend bad "$k [dict get $r $k]" }
     }
     # I_S and V_TH0 are one product (the model holds I_S exp(-V_TH0 / n V_T)): the fit's pair gives the same current
@@ -134,7 +149,7 @@ test kit-3.5 {a run folder without c.dat is an error naming sweep c and the miss
 } -returnCodes error -match glob -result {sweep c (V_DS 0.1 V, V_SB 0.2 V): no output */c.dat; ngspice.log ends: Error: simulation interrupted*}
 
 test kit-3.6 {a fixture point without DIBL, or with a nan, is an error} -body {
-    set ok {I_S 1e-6 S 90 V_TH0 0.4 gamma 0.4 psi_F 0.86 DIBL 0.05 n 1.5}
+    set ok {I_S 1e-6 S 90 V_TH0 0.4 gamma 0.4 psi_F 0.86 DIBL 0.05 DIBL_hi 0.03 n 1.5}
     set f1 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict remove $ok DIBL]}}" f1.tcl]
     set f2 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict replace $ok S nan]}}" f2.tcl]
     list [catch {::ashground::kit::load $f1} m1] [string match {*has no DIBL} $m1] \

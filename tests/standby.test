@@ -152,17 +152,56 @@ test standby-stop-7 {a missing or garbled stopped line fails} -body {
         [catch {figs stopped 2} b] [string match *stopped* $b]
 } -result {1 1 1 1}
 
-test standby-script-1 {the script reads SIGNOFF_DIR/run.log and prints the figures} -body {
+# the post script as signoff runs it: from the project's root, with the corner point in the environment
+proc post {d {drop ""}} {
+    set vars [list SIGNOFF_DIR=$d SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.2]
+    set vars [lsearch -all -inline -not -glob $vars "$drop=*"]
+    set here [pwd]
+    cd $::repo
+    set rc [catch {exec env -u SIGNOFF_TEMP {*}$vars \
+        tclsh [file join $::repo benches standby_post.tcl] 2>@1} out]
+    cd $here
+    list $rc $out
+}
+
+test standby-script-1 {the script reads SIGNOFF_DIR/run.log and prints the figures; no spec named, no model} -body {
     set d [makeDirectory run1]
     makeFile [mklog] run.log $d
-    set out [exec env SIGNOFF_DIR=$d tclsh [file join $::repo benches standby_post.tcl]]
-    list [regexp -line {^leak_ratio = 5$} $out] [regexp -line {^data_errors = 0$} $out]
-} -result {1 1}
+    lassign [post $d] rc out
+    list $rc [regexp -line {^leak_ratio = 5$} $out] [regexp -line {^data_errors = 0$} $out] \
+        [regexp -line {^leak_model_error} $out] [regexp -line {leakage model not run: the run names no spec} $out]
+} -result {0 1 1 0 1}
 
 test standby-script-2 {the script with no run.log exits non-zero} -body {
     set d [makeDirectory run2]
-    catch {exec env SIGNOFF_DIR=$d tclsh [file join $::repo benches standby_post.tcl] 2>@1} out opts
-    list [dict get $opts -code] [string match *run.log* $out]
+    lassign [post $d] rc out
+    list $rc [string match *run.log* $out]
+} -result {1 1}
+
+test standby-script-3 {leak_model_error = 100 (model - sim) / sim, the model of spec tile16x16 at tt, 27 C, 1.2 V} -body {
+    set d [makeDirectory run3]
+    makeFile "[mklog]\nashground spec tile16x16" run.log $d
+    lassign [post $d] rc out
+    set spec [::ashground::spec::load $::defaultspec]
+    set fits [::ashground::kit::load [file join $::repo $::ashground::leakage::fixture]]
+    set m [dict get [::ashground::leakage::standby $fits $spec tt 27 1.2] ratio]
+    regexp -line {^leak_model_error = (\S+)$} $out -> e
+    list $rc [near $e [expr {100.0 * ($m - 5.0) / 5.0}] 1e-3] [regexp -line {^leak_ratio_model = } $out]
+} -result {0 1 1}
+
+test standby-script-4 {a spec without its file: no leak_model_error, the run's other figures stand} -body {
+    set d [makeDirectory run4]
+    makeFile "[mklog]\nashground spec nokit_tile" run.log $d
+    lassign [post $d] rc out
+    list $rc [regexp -line {^leak_model_error} $out] [regexp -line {^leak_ratio = 5$} $out] \
+        [regexp {leakage model not run} $out]
+} -result {0 0 1 1}
+
+test standby-script-5 {a missing corner point variable stops the script} -body {
+    set d [makeDirectory run5]
+    makeFile [mklog] run.log $d
+    lassign [post $d SIGNOFF_TEMP] rc out
+    list $rc [string match *SIGNOFF_TEMP* $out]
 } -result {1 1}
 
 finish

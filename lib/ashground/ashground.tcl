@@ -1,5 +1,5 @@
 # Package ashground 0.1: sources its concerns and runs the stages; loaded by bin/ashground-sizer.
-# Order: spec, cells, size, netlist, layout/*.tcl (each but spec.tcl and size.tcl only if it exists).
+# Order: spec, kit, leakage, cells, size, netlist, benches, layout/*.tcl (each but spec.tcl and size.tcl only if it exists).
 
 package require Tcl 8.6
 
@@ -13,7 +13,7 @@ namespace eval ::ashground {
 }
 
 apply {{libdir} {
-    foreach f [list spec.tcl kit.tcl cells.tcl size.tcl netlist.tcl benches.tcl] {
+    foreach f [list spec.tcl kit.tcl leakage.tcl cells.tcl size.tcl netlist.tcl benches.tcl] {
         set p [file join $libdir $f]
         if {$f in {spec.tcl size.tcl} || [file exists $p]} { uplevel #0 [list source $p] }
     }

@@ -36,7 +36,8 @@ proc ::ashground::benches::standby {spec} {
         "* gmin stepping (fs, -40 C: in the source stepping) with the figures of the default path." \
         "* The run stops once any VXGND<p> passes vx_stop = $vx_stop V; the last point is then printed, and the" \
         "* ground that passed is a lower bound of where it would settle." \
-        "* benches/standby_post.tcl turns the measures below into leak_ratio, vxgnd, data_errors, settle_pct."
+        "* benches/standby_post.tcl turns the measures below into leak_ratio, vxgnd, data_errors, settle_pct," \
+        "* and runs the tool's leakage model for the spec named in the log for leak_model_error."
     lappend l ".option gmin=1e-18 klu noinit method=gear noopiter gminsteps=16 srcsteps=20"
     set ports {}
     for {set c 0} {$c < $cols} {incr c} { lappend ports VDD VDD }
@@ -62,6 +63,7 @@ proc ::ashground::benches::standby {spec} {
         lappend l [format "stop when time > 1e-09 when v(xdut.vxgnd%d) > %g" $p $vx_stop]
     }
     lappend l "tran 100n [format %g $t2]" "let npts = length(time)" "let t_end = time\[npts-1\]"
+    lappend l "echo \"ashground spec [dict get $spec name]\""
     lappend l [format "echo \"vx_stop = %g\"" $vx_stop] {echo "t_end = $&t_end"} \
         [format "echo \"t_raised = %g\"" $ta] [format "echo \"t_grounded = %g\"" $tb] \
         [format "echo \"t_switch = %g\"" [expr {$tb - $t1}]]

@@ -1,0 +1,95 @@
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+
+proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
+set spec [::ashground::spec::load $::defaultspec]
+set fits [::ashground::kit::load [file join $::repo $::ashground::leakage::fixture]]
+
+# BALANCE SOLVER
+
+# load 1 nA exp(-v / 0.1 V) against sink 1 pA exp(v / 0.1 V): equal at v = 0.05 ln(1000) = 0.345388 V
+test leakage-1.1 {balance of two made-up exponentials against the hand solution} -body {
+    set f {apply {{v} { expr {1e-9 * exp(-$v / 0.1) - 1e-12 * exp($v / 0.1)} }}}
+    set v [::ashground::leakage::balance $f 0.0 1.2]
+    list [near $v 0.345388 1e-5] [format %.6f $v]
+} -match glob -result {1 *}
+
+test leakage-1.2 {a bracket whose ends have the same sign is an error, never an end} -body {
+    set f {apply {{v} { expr {1e-9 - 1e-12 * $v} }}}
+    ::ashground::leakage::balance $f 0.0 1.2
+} -returnCodes error -match glob -result {*no sign change*}
+
+test leakage-1.3 {the sign change in the other sense is refused too} -body {
+    set f {apply {{v} { expr {$v - 0.3} }}}
+    ::ashground::leakage::balance $f 0.0 1.2
+} -returnCodes error -match glob -result {*no sign change*}
+
+# EQUATION 13, IDEAL CASE
+
+# One device type, no DIBL: only the pull-down leaks (pull-up, access and clamp fitted at I_S 1e-40 A/um), and
+# the footswitch is the same device. At the balance, exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN) (eq. 13),
+# so the ratio is N W_MN / W_MX: N = 32 cells a pair, W_MN = 1 um, W_MX = 3.2 um gives 1/10 and 10 x. The
+# drain factors 1 - exp(-V_DS / V_T) are all that differ, under 1e-5 here.
+proc ideal {wmx} {
+    set dev {I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.0 DIBL_hi 0.0 n 1.5}
+    set off [dict replace $dev I_S 1e-40]
+    set f [dict create]
+    foreach {type l w d} [list nfet_01v8_lvt 0.15 1.0 $dev nfet_01v8_lvt 0.15 $wmx $dev \
+            pfet_01v8_lvt 0.35 0.42 $off nfet_01v8 0.15 0.42 $off pfet_01v8_lvt 0.45 0.70 $off] {
+        dict set f [list $type $l $w tt 27] $d
+    }
+    set s [dict replace $::spec \
+        pulldown {type nfet_01v8_lvt w 1.0 l 0.15 nf 1} footswitch [list type nfet_01v8_lvt w $wmx l 0.15 nf 1] \
+        access {type nfet_01v8 w 0.42 l 0.15 nf 1} pullup {type pfet_01v8_lvt w 0.42 l 0.35 nf 1} \
+        clamp {type pfet_01v8_lvt w 0.70 l 0.45 nf 1}]
+    list $f $s
+}
+
+test leakage-2.1 {ideal case: exp(-dV_TH / (S / ln 10)) at the balance equals W_MX / (N W_MN)} -body {
+    lassign [ideal 3.2] f s
+    set m [::ashground::leakage::standby $f $s tt 27 1.2]
+    set v [dict get $m vxgnd]
+    set dvth [expr {0.40 * (sqrt(0.862 + $v) - sqrt(0.862))}]
+    set lhs [expr {exp(-$dvth / (0.090 / log(10.0)))}]
+    list [near $lhs [expr {3.2 / 32.0}] 1e-6] [near [dict get $m ratio] 10.0 1e-6] [format %.4f $v]
+} -match glob -result {1 1 *}
+
+test leakage-2.2 {ideal case with W_MX twice as wide: the ratio halves} -body {
+    lassign [ideal 6.4] f s
+    near [dict get [::ashground::leakage::standby $f $s tt 27 1.2] ratio] 5.0 1e-5
+} -result 1
+
+# THE MODEL ON THE KIT FITS
+
+test leakage-3.1 {default spec, tt, 27 C, 1.2 V: the pull-up carries most of the cell's leakage (DR-1)} -body {
+    set m [::ashground::leakage::standby $fits $spec tt 27 1.2]
+    set c [dict get $m cell_raised]
+    list [expr {[dict get $c pullup] > 0.9 * [dict get $c total]}] \
+        [expr {[dict get $m vxgnd] > 0.2 && [dict get $m vxgnd] < 0.4}]
+} -result {1 1}
+
+test leakage-3.2 {the balance: the pair's cells carry what the footswitch and clamp carry, to 1e-9} -body {
+    set m [::ashground::leakage::standby $fits $spec ff 125 1.08]
+    set load [expr {32 * [dict get $m cell_raised total]}]
+    near $load [dict get $m sink total] 1e-9
+} -result 1
+
+test leakage-3.3 {a corner point the fixture lacks is an error naming it} -body {
+    ::ashground::leakage::standby $fits $spec tt 85 1.2
+} -returnCodes error -match glob -result {*no point*85*}
+
+# ERROR OF THE MODEL
+
+test leakage-4.1 {error in both orders: model above the simulation is positive, below negative} -body {
+    lmap e [list [::ashground::leakage::error_pct 1.5 1.2] [::ashground::leakage::error_pct 1.2 1.5]] { format %.6f $e }
+} -result {25.000000 -20.000000}
+
+test leakage-4.2 {just past 25 %: 1.2501 against 1.0} -body {
+    expr {[::ashground::leakage::error_pct 1.2501 1.0] > 25.0}
+} -result 1
+
+test leakage-4.3 {a simulated ratio that is zero, negative or not a number fails} -body {
+    list [catch {::ashground::leakage::error_pct 1.3 0} a] [catch {::ashground::leakage::error_pct 1.3 -1} b] \
+        [catch {::ashground::leakage::error_pct 1.3 nan} c] [catch {::ashground::leakage::error_pct {} 1.3} d]
+} -result {1 1 1 1}
+
+finish

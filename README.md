@@ -26,7 +26,7 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3 and 8)
+## What is built (issues 2, 3, 8 and part of 4)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
@@ -51,12 +51,18 @@ Planted faults (signoff's faults check, patches in tests/faults/):
 | bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout` | lvs |
 | bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout` | drc |
 
+The leakage model (lib/ashground/leakage.tcl, doc/leakage.md) predicts VXGND and the standby ratio from the kit
+fits (lib/ashground/kit.tcl, fixture views/kit/sky130A_fits.tcl, `make kit`); the standby bench's post script
+prints its error against the simulation (row leakage_model). Sizing M_X and M_y by it, and the pull-up study,
+are not written yet.
+
 Stretch rows (gating nothing): write_trip_margin, critical_charge, active_array_current, area_per_bit and
 data_retention_voltage. Only area_per_bit has a figure yet (the tile's area, and the goal area_per_bit_um2 for
 each of its 256 bits); the others wait for their benches and stand in `signoff/pending`.
 
 ## Layout of the repository
-`bin/` the entry point; `lib/ashground/` the package (spec.tcl, size.tcl, netlist.tcl, layout/*.tcl);
+`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, leakage.tcl, size.tcl, netlist.tcl,
+benches.tcl, layout/*.tcl); `views/kit/` the kit fits;
 `spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
 signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
 files and tests/faults/ the planted faults; `doc/` the review table and the engineering notes.
@@ -64,6 +70,14 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 ## Run log
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
+
+### Issue 4, leakage model (2026-12-24, working tree after commit 03ce2a9)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| kit fit (75 points: 5 devices x 5 processes x 3 temperatures, 5 sweeps each, 4 ngspice at once) | `make kit` | 78.7 s (243 s user) | - |
+| leakage model, one corner point | `::ashground::leakage::standby` in tclsh | 4.7 ms (30 points 140 ms; fixture load 2 ms) | - |
+| unit tests (161) | `tclsh tests/all.tcl` | 51.0 s (57.7 s CPU) | - |
+| whole sign-off (SIGNOFF FAIL only on the stale pending row of leakage_model, removed since) | `signoff run signoff/ashground.toml -v` | 301 s (1051 s user, 58 s sys); spec 57 s, faults 243 s | 750 MB |
 
 ### Issue 8 (2026-12-24, working tree of commit 6d6b07f)
 | stage | command | time | peak memory (largest process) |
