@@ -77,6 +77,16 @@ test leakage-3.3 {a corner point the fixture lacks is an error naming it} -body 
     ::ashground::leakage::standby $fits $spec tt 85 1.2
 } -returnCodes error -match glob -result {*no point*85*}
 
+test leakage-3.4 {clamp bias: a pfet clamp is back-biased by VDD - v, an nfet clamp not at all} -body {
+    set fit {I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.05 DIBL_hi 0.03 n 1.5}
+    set f [dict create {pfet_01v8 0.35 0.42 tt 27} $fit {nfet_01v8 0.35 0.42 tt 27} $fit {nfet_01v8 0.15 2.00 tt 27} $fit]
+    set sp [dict replace $::spec clamp {type pfet_01v8 w 0.42 l 0.35 nf 1}]
+    set sn [dict replace $::spec clamp {type nfet_01v8 w 0.42 l 0.35 nf 1}]
+    set ip [dict get [::ashground::leakage::sink $f $sp tt 27 1.2 0.3] clamp]
+    set in [dict get [::ashground::leakage::sink $f $sn tt 27 1.2 0.3] clamp]
+    list [near $ip [::ashground::kit::ioff $fit 0.42 0.3 0.3 0.9 27] 1e-12] [near $in [::ashground::kit::ioff $fit 0.42 0.3 0.3 0.0 27] 1e-12]
+} -result {1 1}
+
 # ERROR OF THE MODEL
 
 test leakage-4.1 {error in both orders: model above the simulation is positive, below negative} -body {

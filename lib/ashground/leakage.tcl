@@ -29,12 +29,14 @@ proc ::ashground::leakage::cell {fits spec process temp vdd v} {
 }
 
 # What carries a pair's ground to VSSA with the footswitch off: the footswitch's off current (gate and source
-# at 0) and the diode-connected clamp pfet (gate and drain on VSSA, source at v, nwell on VDD).
+# at 0) and the diode-connected clamp. A pfet clamp has gate and drain on VSSA, source at v and its nwell on
+# VDD; an nfet clamp has gate and drain at v, source on VSSA and its body on VSS.
 # Returns dict footswitch clamp total (A).
 proc ::ashground::leakage::sink {fits spec process temp vdd v} {
     set out [dict create]
     dict set out footswitch [device $fits $spec footswitch $process $temp 0.0 $v 0.0]
-    dict set out clamp [device $fits $spec clamp $process $temp $v $v [expr {$vdd - $v}]]
+    set vsb [expr {[::ashground::kit::ispfet [dict get $spec clamp type]] ? $vdd - $v : 0.0}]
+    dict set out clamp [device $fits $spec clamp $process $temp $v $v $vsb]
     dict set out total [expr {[dict get $out footswitch] + [dict get $out clamp]}]
     return $out
 }

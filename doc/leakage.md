@@ -107,6 +107,32 @@ separated yet.
 | DIBL_hi against a hand calculation from two sweep rows (within 15 %, a factor of 2 fails), the model at V_DS 0.8 V against the sweep (10 %), the three points of dV | tests/kit.test kit-1.10 to 1.12, kit-1.7 |
 | the post script: leak_model_error against the model run in the test, no spec named, a spec without its file, a missing SIGNOFF_TEMP | tests/standby.test standby-script-1 to 5 |
 
+## Pull-up study, model only
+We ran the model over pull-up and clamp choices at the 30 corner points, with kit fits of the candidate
+devices made by `::ashground::kit::fitall` into a scratch folder (two runs of 75 points, 95 s and 86 s; the
+fits are not committed, and the model has been checked against simulation only for the default parts).
+The clamp is diode-connected: a pfet as drawn now (gate and drain on VSSA, nwell on VDD) or an nfet (gate and
+drain on VXGND, body on VSS). Least ratio over the 30 points and the spread of VXGND:
+
+| pull-up (W 0.42 um) | clamp | VXGND (V) | least ratio |
+|---|---|---|---|
+| pfet_01v8_lvt L 0.35 (specified) | pfet_01v8_lvt 29 x 0.70/0.45 (drawn) | 0.287 to 0.339 | 1.16 |
+| pfet_01v8_lvt L 0.35 | pfet_01v8_lvt 16 x 0.70/0.45, best inside the window | 0.307 to 0.380 | 1.18 |
+| pfet_01v8_lvt L 1.00 | pfet_01v8_lvt 16 x 0.42/1.00, best inside the window | 0.235 to 0.397 | 1.08 |
+| pfet_01v8 L 0.35 | nfet_01v8 0.42/4.00 | 0.197 to 0.364 | 2.88 |
+| pfet_01v8 L 0.50 | nfet_01v8 0.42/4.00 | 0.197 to 0.324 | 4.73 |
+| pfet_01v8_hvt L 0.35 | nfet_01v8 0.42/4.00 | 0.197 to 0.321 | 4.93 |
+| pfet_01v8 or pfet_01v8_hvt | any pfet clamp tried (1 to 64 fingers) | spreads of 0.19 V or more, never inside 0.20 to 0.40 V | |
+
+Clamps tried: pfet_01v8_lvt 0.70/0.45 and 0.42/1.00, pfet_01v8 0.42/0.35 and 0.42/1.00, pfet_01v8_hvt 0.42/0.35,
+nfet_01v8 and nfet_01v8_lvt 0.42/1.00 and 0.42/4.00, each at 1, 2, 3, 4, 6, 8, 12, 16, 29 and 64 fingers.
+No lvt pull-up reaches 4 x with VXGND inside the window. The model puts pfet_01v8 at L 0.50 um and
+pfet_01v8_hvt at L 0.35 um, with one nfet_01v8 0.42/4.00 um diode clamp, above 4.7 x, with VXGND 3 mV under
+the window at its lowest point, so a longer clamp is the next step. Note that the plan's probe of one pair
+with pfet_01v8 pull-ups at L 0.35 um and an nfet_01v8 0.42/1 um clamp simulated at least 4.8 x, where the
+model gives 2.88 x with the 0.42/4.00 um clamp. Until the variant is simulated, these figures only rank the
+choices. Hold SNM, write margin and area were not computed.
+
 ## Not built yet
 Sizing M_X and M_y by this model (size.tcl still prints the spec table's sizes) and the pull-up study with its
 variant spec stand in signoff/pending (ag:tool:size_by_model, ag:tool:study_pullup).
