@@ -1,10 +1,9 @@
 Design review table
 ===================
 
-The plan was reviewed twice. The first review (DR-1 to DR-13, in ../shared/design-review.md) read the
-specification and the plan side by side before any code was written, and short ngspice probes on throw-away
-decks backed several of its findings. The second review (cases 1 to 4, issue 6) came from reading the plan and
-the specification, and none of its cases was simulated by the reviewer. This table gives, for each finding and
+Two reviews of the plan are on record. The first (DR-1 to DR-13, ../shared/design-review.md) was made before
+any code, and short ngspice probes on throw-away decks backed several of its findings. The second (cases 1
+to 4, issue 6) came from reading the plan and the specification, and none of its cases was simulated. This table gives, for each finding and
 case, the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 Where nothing covers it yet, the entry says "open" and names the step of the plan's order of work or the issue
 that will build the cover. The table is updated with each issue, and the entries below stand as of issue 8.

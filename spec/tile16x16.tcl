@@ -1,5 +1,3 @@
-# Default spec table of ag_tile (16 rows x 16 columns); read by bin/ashground-sizer via lib/ashground/spec.tcl.
-# Sizes are starting values (issue 2): the leakage and stability equations replace them in later issues.
 # The pull-down is 3.36/0.50 um, not 0.84/0.15 um, for hold_snm >= 120 mV at fs, 1.08 V with the cell
 # ground at 0.40 V (sweep of pull-down sizes in doc/standby.md; 0.84/0.15 um gave 48 mV there).
 # Widths and lengths in um; w is the width of one finger, nf the number of fingers.

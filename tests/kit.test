@@ -1,7 +1,3 @@
-# Unit tests of the subthreshold fits in lib/ashground/kit.tcl: each parameter at tt, 27 C against a hand
-# calculation from sweep rows, garbled and missing sweep output, and the DR-2 floor. Run by tests/all.tcl;
-# the kit-1 tests run ngspice (two decks, about 12 s) and need $PDK_ROOT/sky130A.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 if {[info commands ::ashground::kit::fit] eq ""} { source [file join $::repo lib ashground kit.tcl] }
 
@@ -10,6 +6,7 @@ proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
 proc fmt {args} { lmap x $args { format %.4g $x } }
 
 # --- kit-1: pfet_01v8_lvt 0.42/0.35 um (the pull-up) at tt, 27 C, against rows of its own sweep files ---
+# these run ngspice (two decks, about 12 s) and need $PDK_ROOT/sky130A
 set model [dict get [::ashground::spec::load $::defaultspec] model]
 set pu [::ashground::kit::fit $model pfet_01v8_lvt 0.35 0.42 tt 27]
 set pudir [::ashground::kit::rundir pfet_01v8_lvt 0.35 0.42 tt 27]

@@ -1,7 +1,3 @@
-# Unit tests of the standby bench's post script (benches/standby_post.tcl): the settle check just past
-# 1 %, the capacitance by hand, data errors, the greater of two slopes in both orders, and bad logs.
-# Run by tests/all.tcl.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches standby_post.tcl]
 

@@ -1,6 +1,3 @@
-# Package ashground 0.1: sources its concerns and runs the stages; loaded by bin/ashground-sizer.
-# Order: spec, kit, leakage, cells, size, netlist, benches, layout/*.tcl (each but spec.tcl and size.tcl only if it exists).
-
 package require Tcl 8.6
 
 namespace eval ::ashground {

@@ -1,6 +1,3 @@
-# ngspice decks of the signoff [[bench]] entries (benches/standby.sp, benches/snm.sp), written by
-# bin/ashground-sizer (stage netlist) for the spec's geometry; their figures come from benches/*_post.tcl.
-
 namespace eval ::ashground::benches {
     # standby timing (s): raised ground until t1, grounded array until t2
     variable t1 5e-6

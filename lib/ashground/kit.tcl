@@ -1,6 +1,4 @@
-# Subthreshold leakage fits of single devices (issue 4, reference design section III, eq. 11 to 13 generalised)
-# from ngspice sweeps; fixture views/kit/sky130A_fits.tcl written by ::ashground::kit::fitall and ::write.
-#
+# DEVICE MODEL AND SWEEPS
 # Model (magnitudes: V_GS, V_DS, V_SB are V_SG, V_SD, V_BS for a pfet):
 #   I_off = W I_S exp((V_GS - V_TH) / (n V_T)) (1 - exp(-V_DS / V_T))
 #   V_TH  = V_TH0 + gamma (sqrt(psi_F + V_SB) - sqrt(psi_F)) - dV(V_DS),   S = n V_T ln 10
@@ -266,7 +264,7 @@ proc ::ashground::kit::dibl {p vds} {
     set ve [lindex [dict get $sweeps e] 0]
     set vb [lindex [dict get $sweeps b] 0]
     set se [expr {$d * $vb - [dict get $p DIBL_hi] * ($vb - $ve)}]
-    if {$vds >= $ve} { return [expr {$d * $vb - [dict get $p DIBL_hi] * ($vb - $vds)}] }
+    if {$vds >= $ve} { return [expr {$se + [dict get $p DIBL_hi] * ($vds - $ve)}] }
     expr {$d * $va + ($se - $d * $va) * ($vds - $va) / ($ve - $va)}
 }
 

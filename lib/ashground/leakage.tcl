@@ -1,6 +1,3 @@
-# Standby leakage of ag_tile from the kit fits: the reference design's eq. 11 to 13 (section III) taken to
-# every leaking device, with the pull-up term that dominates on SKY130 (DR-1).
-
 namespace eval ::ashground::leakage {
     variable steps 60                         ;# bisection steps of the ground's balance (1.2 V / 2^60)
     variable fixture views/kit/sky130A_fits.tcl
