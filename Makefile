@@ -1,7 +1,6 @@
-# Makefile of ashground-sizer: the tool on the default spec, its unit tests and sign-off.
-# make (all), make netlist, make layout, make unit, make test, make signoff.
-
 SPEC ?= spec/tile16x16.tcl
+# the specs that `make test` signs off: the default and the pull-up study
+SPECS := tile16x16 tile16x16_study_pullup
 OUT  ?= build/$(basename $(notdir $(SPEC)))
 TOOL := bin/ashground-sizer
 # stages named on the make command line; one run of the tool builds them all (each run replaces OUT)
@@ -23,23 +22,27 @@ stages:
 unit:
 	tclsh tests/all.tcl
 
-# the README's test command: the default tile (tests/standby_sim.test simulates it), unit tests,
-# then sign-off of the default spec, then the open items
+# the README's test command: both tiles (tests/standby_sim.test simulates the default), unit tests,
+# then sign-off of each spec, then the open items
 test: all unit
 	$(MAKE) signoff
 
 # signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict
-signoff: all
-	@echo "signoff run signoff/ashground.toml"; signoff run signoff/ashground.toml; rc=$$?; \
+signoff:
+	@rc=0; for s in $(SPECS); do \
+	  $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; \
+	  echo "signoff run signoff/ashground.toml -D spec=$$s"; \
+	  signoff run signoff/ashground.toml -D spec=$$s || rc=1; \
+	done; \
 	echo "---- signoff/pending (not built or not met) ----"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$rc
 
-# kit fits (issue 4, lib/ashground/kit.tcl): single-device sweeps at 5 processes x 3 temperatures for every
-# device of the spec, cached in build/kit/ and depending only on kit.tcl and the model file; `make kit`
-# copies them to the committed fixture views/kit/sky130A_fits.tcl (not part of `make` or `make test`)
+# kit fits: single-device sweeps at 5 processes x 3 temperatures for every device of every spec in spec/,
+# cached in build/kit/ and depending only on kit.tcl and the model file; `make kit` copies them to the
+# committed fixture views/kit/sky130A_fits.tcl (not part of `make` or `make test`)
 MODEL := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 build/kit/sky130A_fits.tcl: lib/ashground/kit.tcl $(MODEL)
 	mkdir -p build/kit
-	echo 'lappend auto_path lib; package require ashground; ::ashground::kit::generate $(SPEC) $@' | tclsh
+	echo 'lappend auto_path lib; package require ashground; ::ashground::kit::generate {$(wildcard spec/*.tcl)} $@' | tclsh
 
 kit: build/kit/sky130A_fits.tcl
 	cp build/kit/sky130A_fits.tcl views/kit/sky130A_fits.tcl

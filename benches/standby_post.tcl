@@ -136,7 +136,9 @@ proc ::standby::model {text f process temp vdd} {
         lappend ::auto_path [file join [pwd] lib]
         package require ashground
     }
+    # the tile is drawn with the sizer's finger counts, not the spec's upper bounds
     set spec [::ashground::spec::load [file join spec $name.tcl]]
+    dict for {role dev} [::ashground::size::sizes $spec] { dict set spec $role $dev }
     set fits [::ashground::kit::load $::ashground::leakage::fixture]
     set m [::ashground::leakage::standby $fits $spec $process $temp $vdd]
     set e [::ashground::leakage::error_pct [dict get $m ratio] [dict get $f leak_ratio]]

@@ -47,16 +47,17 @@ First review: DR-1 to DR-13
      - High
      - The limit stays. The row is measured and, after three recorded attempts within the specified parts,
        printed with its best figure. The least ratios were 1.062, 1.083 and 1.147 x, and 14 clamp designs
-       swept on the schematic gave least ratios of 1.06 to 1.55 x. The pull-up study and its variant spec
-       (spec/tile16x16_study_pullup.tcl) take up other pull-ups. A probe of one pair with pfet_01v8 pull-ups
-       at L = 0.35 um gives at least 4.8 x at all 30 points. The leakage model has the pull-up term, with DIBL
-       fitted over the standby range of V_SD (doc/leakage.md).
+       swept on the schematic gave least ratios of 1.06 to 1.55 x. The pull-up study's variant
+       (spec/tile16x16_study_pullup.tcl: pfet_01v8 pull-ups, an nfet_01v8 diode clamp) reads 5.838 x or more
+       wherever its bench converges (doc/study_pullup.md). The leakage model has the pull-up term, with DIBL
+       fitted over the standby range of V_SD, and the junctions (doc/leakage.md).
 
-       The M_X fault (tests/faults/footswitch_wide.patch) is planted. It runs on the study variant, where the
-       row can pass.
+       The M_X fault (tests/faults/footswitch_wide.patch) is planted and runs on both specs. On the study it
+       catches nothing yet, because the ratio has no figure at four cold points there.
      - Standby at 30 points on the extracted tile, one signoff spec run an attempt (spec1, spec2 and spec3
        in doc/standby.md). The best figure, 1.147 x at fs, 125 C, 1.08 V, stands in signoff/pending
-       (ashground:spec:standby_leakage_ratio).
+       (ashground-tile16x16:spec:standby_leakage_ratio). The study's sign-off, `-D
+       spec=tile16x16_study_pullup`, in `make test`.
 
        Faults check of issue 3: with footswitch_wide the least ratio read 1.150 x against 1.147 x, and the
        fault stands in signoff/pending (ashground:faults:footswitch_wide).

@@ -45,6 +45,32 @@ set hvcc [expr {0.300 + 0.005 * log(1.2e-7 / [row a 0.300]) / log([row a 0.305] 
 set hVTH0 [expr {$hvcc + 0.1 * $hDIBL}]
 set hIS [expr {[row a 0] * exp($hvcc / ($hn * $vt)) / (0.42 * $f01)}]
 
+# junction tables by hand from j.dat (rows: v i(vja) v i(vjp)) at reverse bias 0.6 V (row 13):
+#   J_A = |i(vja)| / 2 um^2,  J_P = |i(vjp)| / 20 um
+proc jrow {k} {
+    set f [open [file join $::pudir j.dat] r]
+    set rows [split [string trim [read $f]] \n]
+    close $f
+    lindex $rows $k
+}
+set jr [jrow 12]
+set hJA [expr {abs([lindex $jr 1]) / 2.0}]
+set hJP [expr {abs([lindex $jr 3]) / 20.0}]
+
+test kit-1.13 {junction tables at 0.6 V against j.dat by hand; a factor of 2 shows} -body {
+    set ja [lindex [dict get $pu J_A] 12]
+    set jp [lindex [dict get $pu J_P] 12]
+    list [expr {abs([lindex $jr 0] - 0.6) < 1e-9}] [near $ja $hJA 1e-3] [near $jp $hJP 1e-3] \
+        [near [expr {2 * $jp}] $hJP 0.5] [expr {$jp > 0}]
+} -result {1 1 1 0 1}
+
+test kit-3.7 {a garbled, short or missing junction sweep is an error} -body {
+    set good [join [lmap k {0 1 2} { jrow $k }] \n]
+    list [catch {::ashground::kit::parsejunction "$good\n0.15 1e-12 0.15 nan"} m1] [string match {*line 4*not four numbers*} $m1] \
+        [catch {::ashground::kit::parsejunction $good} m2] [string match {*3 rows, expected 25*} $m2] \
+        [catch {::ashground::kit::parsejunction ""} m3] [string match {*no data*} $m3]
+} -result {1 1 1 1 1 1}
+
 # tolerances: each well under a factor of 2 (S and psi_F 5 %, DIBL, gamma, V_TH0 15 %, I_S 25 %)
 foreach {id p hand rel} [list 1.1 S $hS 0.05 1.2 DIBL $hDIBL 0.15 1.3 psi_F $hpsi 0.05 1.4 gamma $hgamma 0.15 \
         1.5 V_TH0 $hVTH0 0.15 1.6 I_S $hIS 0.25 1.10 DIBL_hi $hDIBLhi 0.15] {

@@ -25,12 +25,13 @@ test leakage-1.3 {the sign change in the other sense is refused too} -body {
 
 # EQUATION 13, IDEAL CASE
 
-# One device type, no DIBL: only the pull-down leaks (pull-up, access and clamp fitted at I_S 1e-40 A/um), and
+# One device type, no DIBL, no junctions: only the pull-down leaks (pull-up, access and clamp fitted at I_S 1e-40 A/um), and
 # the footswitch is the same device. At the balance, exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN) (eq. 13),
 # so the ratio is N W_MN / W_MX: N = 32 cells a pair, W_MN = 1 um, W_MX = 3.2 um gives 1/10 and 10 x. The
 # drain factors 1 - exp(-V_DS / V_T) are all that differ, under 1e-5 here.
 proc ideal {wmx} {
-    set dev {I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.0 DIBL_hi 0.0 n 1.5}
+    set zero [lrepeat 25 0.0]
+    set dev [list I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.0 DIBL_hi 0.0 n 1.5 J_A $zero J_P $zero]
     set off [dict replace $dev I_S 1e-40]
     set f [dict create]
     foreach {type l w d} [list nfet_01v8_lvt 0.15 1.0 $dev nfet_01v8_lvt 0.15 $wmx $dev \
@@ -67,10 +68,11 @@ test leakage-3.1 {default spec, tt, 27 C, 1.2 V: the pull-up carries most of the
         [expr {[dict get $m vxgnd] > 0.2 && [dict get $m vxgnd] < 0.4}]
 } -result {1 1}
 
-test leakage-3.2 {the balance: the pair's cells carry what the footswitch and clamp carry, to 1e-9} -body {
+test leakage-3.2 {the balance: the pair's cells, junctions counted, carry what the footswitch and clamp carry, to 1e-9} -body {
     set m [::ashground::leakage::standby $fits $spec ff 125 1.08]
-    set load [expr {32 * [dict get $m cell_raised total]}]
-    near $load [dict get $m sink total] 1e-9
+    set c [dict get $m cell_raised]
+    set load [expr {32 * ([dict get $c total] + [dict get $c junction_in] - [dict get $c junction_out])}]
+    near $load [expr {[dict get $m sink total] + [dict get $m sink junction]}] 1e-9
 } -result 1
 
 test leakage-3.3 {a corner point the fixture lacks is an error naming it} -body {
@@ -78,7 +80,8 @@ test leakage-3.3 {a corner point the fixture lacks is an error naming it} -body 
 } -returnCodes error -match glob -result {*no point*85*}
 
 test leakage-3.4 {clamp bias: a pfet clamp is back-biased by VDD - v, an nfet clamp not at all} -body {
-    set fit {I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.05 DIBL_hi 0.03 n 1.5}
+    set fit [list I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.05 DIBL_hi 0.03 n 1.5 \
+        J_A [lrepeat 25 0.0] J_P [lrepeat 25 0.0]]
     set f [dict create {pfet_01v8 0.35 0.42 tt 27} $fit {nfet_01v8 0.35 0.42 tt 27} $fit {nfet_01v8 0.15 2.00 tt 27} $fit]
     set sp [dict replace $::spec clamp {type pfet_01v8 w 0.42 l 0.35 nf 1}]
     set sn [dict replace $::spec clamp {type nfet_01v8 w 0.42 l 0.35 nf 1}]
@@ -86,6 +89,53 @@ test leakage-3.4 {clamp bias: a pfet clamp is back-biased by VDD - v, an nfet cl
     set in [dict get [::ashground::leakage::sink $f $sn tt 27 1.2 0.3] clamp]
     list [near $ip [::ashground::kit::ioff $fit 0.42 0.3 0.3 0.9 27] 1e-12] [near $in [::ashground::kit::ioff $fit 0.42 0.3 0.3 0.0 27] 1e-12]
 } -result {1 1}
+
+# JUNCTIONS
+
+# AD, AS, PD, PS of one transistor line of the committed schematic
+proc netrow {cell name} {
+    set f [open [file join $::repo views netlist tile16x16 $cell.spice] r]
+    set t [read $f]
+    close $f
+    foreach line [split $t \n] {
+        if {[lindex $line 0] eq $name} { return [lrange [::ashground::leakage::fetline $line] 5 8] }
+    }
+    error "no $name in $cell.spice"
+}
+
+test leakage-5.1 {diffusions on the ground and the low node equal the committed schematic's AD/AS/PD/PS} -body {
+    set d [::ashground::leakage::diffusions $::spec]
+    lassign [netrow ag_bitcell Xmn1] ad1 pd1 as1 ps1
+    lassign [netrow ag_bitcell Xmn2] ad2 pd2 as2 ps2
+    lassign [netrow ag_bitcell Xma1] ada pda asa psa
+    lassign [netrow ag_bitcell Xmp1] adp pdp asp psp
+    list [near [lindex [dict get $d cell_vx] 0] [expr {$as1 + $as2}] 1e-6] \
+        [near [lindex [dict get $d cell_vx] 1] [expr {$ps1 + $ps2}] 1e-6] \
+        [near [lindex [dict get $d cell_low] 0] [expr {$ad1 + $asa}] 1e-6] \
+        [near [lindex [dict get $d cell_lowp] 1] $pdp 1e-6]
+} -result {1 1 1 1}
+
+# tables 1 fA/um^2 and 2 fA/um at every bias but 0: a 1 um^2, 10 um diffusion carries 21 fA at 0.3 V
+test leakage-5.2 {junction currents: nfet clamp's adds to the sink, pfet clamp's feeds the ground} -body {
+    set zero [lrepeat 25 0.0]
+    set ja [concat 0.0 [lrepeat 24 1e-15]]
+    set jp [concat 0.0 [lrepeat 24 2e-15]]
+    set fit [list I_S 1e-6 S 90.0 V_TH0 0.40 gamma 0.40 psi_F 0.862 DIBL 0.05 DIBL_hi 0.03 n 1.5 J_A $zero J_P $zero]
+    set fj [dict replace $fit J_A $ja J_P $jp]
+    set f [dict create {pfet_01v8 0.35 0.42 tt 27} $fj {nfet_01v8 0.35 0.42 tt 27} $fj {nfet_01v8 0.15 2.00 tt 27} $fit]
+    set sp [dict replace $::spec clamp {type pfet_01v8 w 0.42 l 0.35 nf 1}]
+    set sn [dict replace $::spec clamp {type nfet_01v8 w 0.42 l 0.35 nf 1}]
+    set jpf [dict get [::ashground::leakage::sink $f $sp tt 27 1.2 0.3] junction]
+    set jnf [dict get [::ashground::leakage::sink $f $sn tt 27 1.2 0.3] junction]
+    lassign [dict get [::ashground::leakage::diffusions $sn] clamp] a p
+    list [expr {$jpf < 0}] [expr {$jnf > 0}] [near $jnf [expr {1e-15 * $a + 2e-15 * $p}] 1e-9]
+} -result {1 1 1}
+
+test leakage-5.3 {junction table: linear between steps by hand, a bias off the table fails} -body {
+    set p [list J_A [concat 0.0 1e-15 3e-15 [lrepeat 22 3e-15]] J_P [lrepeat 25 0.0]]
+    list [format %.4g [::ashground::kit::junction $p 2.0 0.0 0.075]] \
+        [catch {::ashground::kit::junction $p 1.0 0.0 1.3} m] $m
+} -result {4e-15 1 {junction: reverse bias 1.3 V is off the table (0.0 to 1.2 V)}}
 
 # ERROR OF THE MODEL
 

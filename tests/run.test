@@ -118,6 +118,6 @@ test size-1.2 {sizes.tcl: its first line names the generator and the spec; it re
 
 test size-1.3 {stage size prints one table row per device with total W and its source} -body {
     ::ashground::stage_size [::ashground::spec::load $::defaultspec] [makeDirectory s13]
-} -match regexp -output {footswitch\s+nfet_01v8\s+2\.000\s+0\.150\s+4\s+8\.000\s+\(spec starting value\)}
+} -match regexp -output {footswitch\s+nfet_01v8\s+2\.000\s+0\.150\s+4\s+8\.000\s+leakage model}
 
 finish

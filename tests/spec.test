@@ -7,7 +7,7 @@ test spec-1.1 {the default spec loads, with $PDK_ROOT expanded} -body {
     set d [::ashground::spec::load $::defaultspec]
     list [dict get $d name] [dict size $d] \
         [expr {[dict get $d model] eq "$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"}]
-} -result {tile16x16 11 1}
+} -result {tile16x16 12 1}
 
 test spec-1.2 {a spec written back by the helper loads the same} -body {
     expr {[::ashground::spec::load [specfile same]] eq [::ashground::spec::load $::defaultspec]}
@@ -40,6 +40,13 @@ set cases {
     2.23 {negative width}             {{clamp w} -2}                        clamp.w    {-2}
     2.24 {width not a number}         {{clamp w} wide}                      clamp.w    {wide}
     2.25 {unknown device type}        {{access type} nfet_01v8_xvt}         access.type {nfet_01v8_xvt}
+    2.26 {no standby targets}         {standby -unset}                      standby    {missing}
+    2.27 {standby ratio of 1}         {{standby ratio} 1.0}                 standby.ratio {1.0}
+    2.28 {standby ratio garbled}      {{standby ratio} 4x}                  standby.ratio {4x}
+    2.29 {window upside down}         {{standby vxgnd} {0.40 0.20}}         standby.vxgnd {0.40 0.20}
+    2.30 {window past vdd}            {{standby vxgnd} {0.20 1.30}}         standby.vxgnd {0.20 1.30}
+    2.31 {window of one number}       {{standby vxgnd} 0.30}                standby.vxgnd {0.30}
+    2.32 {standby with extra key}     {{standby margin} 0.05}               standby.margin {0.05}
 }
 foreach {id what change key value} $cases {
     test spec-$id "bad spec fails naming its key: $what" -body {

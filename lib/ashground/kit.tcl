@@ -9,6 +9,11 @@
 #   e: V_DS 0.8 V, V_SB 0
 # A point under 100 x gmin x V_DS (or of the wrong sign) is refused (DR-2) and never used; an interpolation
 # that would need a refused point is an error.
+# Junctions (sweep j, reverse bias 0 to 1.2 V by 0.05 V on drain and source, gate with them, no channel
+# current): one device with AD = AS = 1 um^2 and no perimeter, one with PD = PS = 10 um and no area.
+# J_A (A/um^2) is the first over its 2 um^2, J_P (A/um) the second over its 20 um. A third device with
+# neither area nor perimeter is left out, because it carried a flat 2e-14 A at every bias and temperature
+# (more than either of the others at -40 C), which is not a junction's.
 
 namespace eval ::ashground::kit {
     variable libdir [file dirname [file normalize [info script]]]
@@ -33,6 +38,11 @@ namespace eval ::ashground::kit {
     variable maxjobs 4
     # fitted parameters in the order written
     variable params {I_S S V_TH0 gamma psi_F DIBL DIBL_hi}
+    # junction sweep (V): reverse bias start stop step; the tables J_A and J_P hold one value per step
+    variable jbias {0.0 1.2 0.05}
+    # saturation sweeps: supply -> |V_GS|, the supply less the 0.40 V cell ground of the qcrit bench; I_D
+    # over |V_DS| 0 to 1.2 V by 0.01 V gives I_psat at |V_DS| = |V_GS| and the knee V_sat = I_psat / g_ds(0)
+    variable satgate {1.2 0.80 1.08 0.68}
 }
 
 # V_T = kT/q at temp (C), V
@@ -76,8 +86,104 @@ proc ::ashground::kit::deck {model type l w process temp} {
         lappend l1 "alter vd dc=[expr {$s * $vds}]" "alter vb dc=[expr {-$s * $vsb}]" \
             "dc vg [expr {$s * $v0}] [expr {$s * $v1}] [expr {$s * $dv}]" "wrdata $name.dat i(vs)"
     }
-    lappend l1 ".endc" ".end"
+    variable satgate
+    lappend l1 "alter vb dc=0"
+    foreach {vdd vg} $satgate {
+        lappend l1 "alter vg dc=[expr {$s * $vg}]" "dc vd 0 [expr {$s * 1.2}] [expr {$s * 0.01}]" "wrdata sat$vdd.dat i(vs)"
+    }
+    variable jbias
+    lassign $jbias j0 j1 dj
+    lappend l1 "dc vj $j0 $j1 $dj" "wrdata j.dat i(vja) i(vjp)" ".endc"
+    # junction devices: nfet diffusions on j over a body at 0; pfet diffusions at 0 under a body (nwell) on j
+    set geo {a {ad=1 as=1 pd=0 ps=0} p {ad=0 as=0 pd=10 ps=10}}
+    lappend l1 "vj j 0 0"
+    foreach {k g} $geo {
+        if {$s > 0} {
+            lappend l1 "vj$k jb$k 0 0" "xj$k j j j jb$k sky130_fd_pr__$type w=$w l=$l nf=1 $g"
+        } else {
+            lappend l1 "vj$k j jb$k 0" "xj$k 0 0 0 jb$k sky130_fd_pr__$type w=$w l=$l nf=1 $g"
+        }
+    }
+    lappend l1 ".end"
     join $l1 \n
+}
+
+# Parse j.dat (rows "v i(vja) v i(vjp)"): returns dict J_A J_P, each a list of one value per bias step
+# (A/um^2, A/um, magnitudes). A row that is not four numbers or a wrong row count is an error.
+proc ::ashground::kit::parsejunction {text} {
+    variable jbias
+    lassign $jbias j0 j1 dj
+    set want [expr {int(round(($j1 - $j0) / $dj)) + 1}]
+    set num {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    set ja {}; set jp {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq ""} { continue }
+        set f [regexp -all -inline {\S+} $line]
+        set ok [expr {[llength $f] == 4}]
+        foreach x $f { if {![regexp $num $x]} { set ok 0 } }
+        if {!$ok} { error "sweep j: line $n '[string range $line 0 60]' is not four numbers (v i(vja) v i(vjp))" }
+        lassign $f - ia - ip
+        lappend ja [expr {abs($ia) / 2.0}]
+        lappend jp [expr {abs($ip) / 20.0}]
+    }
+    if {![llength $ja]} { error "sweep j: no data (empty or missing output)" }
+    if {[llength $ja] != $want} { error "sweep j: [llength $ja] rows, expected $want (bias $j0 to $j1 V by $dj V)" }
+    dict create J_A $ja J_P $jp
+}
+
+# Saturation fit from a sweep's text (rows "v_d i(vs)", |V_DS| 0 to 1.2 V by 0.01 V) at |V_GS| vg: returns
+# {I_psat V_sat}, I_psat (A) at |V_DS| = vg, V_sat = I_psat / g_ds(0) from the first step. A row that is not
+# two numbers, a wrong count or a current that is not positive is an error.
+proc ::ashground::kit::fitsaturation {text vg name} {
+    set num {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    set pts {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq ""} { continue }
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 2 || ![regexp $num [lindex $f 0]] || ![regexp $num [lindex $f 1]]} {
+            error "sweep $name: line $n '[string range $line 0 60]' is not two numbers (v_d i(vs))"
+        }
+        lappend pts [list [expr {abs([lindex $f 0])}] [expr {abs([lindex $f 1])}]]
+    }
+    if {[llength $pts] != 121} { error "sweep $name: [llength $pts] rows, expected 121 (V_DS 0 to 1.2 V by 0.01 V)" }
+    set pts [lsort -real -index 0 $pts]
+    set k [expr {int(floor($vg / 0.01 + 1e-9))}]
+    lassign [lindex $pts $k] x0 i0
+    lassign [lindex $pts [expr {min($k + 1, 120)}]] x1 i1
+    set isat [expr {$x1 > $x0 ? $i0 + ($vg - $x0) * ($i1 - $i0) / ($x1 - $x0) : $i0}]
+    lassign [lindex $pts 1] xa ia
+    if {!($isat > 0 && $ia > 0)} { error "sweep $name: currents are not positive (I_psat $isat A, first step $ia A)" }
+    list $isat [expr {$isat * $xa / $ia}]
+}
+
+# {I_psat (A/um) V_sat (V)} of a fit at supply vdd; a supply without a sweep is an error.
+proc ::ashground::kit::saturation {p vdd} {
+    foreach {v i x} [dict get $p SAT] {
+        if {abs($v - $vdd) < 1e-9} { return [list $i $x] }
+    }
+    error "kit fits: no saturation sweep at supply $vdd V"
+}
+
+# Junction current (A) of a fit p for diffusion area (um^2) and perimeter (um) at reverse bias v (V),
+# linear between the table's steps; a bias off the table is an error.
+proc ::ashground::kit::junction {p area perim v} {
+    variable jbias
+    lassign $jbias j0 j1 dj
+    if {$v < $j0 - 1e-9 || $v > $j1 + 1e-9} { error "junction: reverse bias $v V is off the table ($j0 to $j1 V)" }
+    set x [expr {($v - $j0) / $dj}]
+    set k [expr {min(int(floor($x)), [llength [dict get $p J_A]] - 2)}]
+    set t [expr {$x - $k}]
+    set out 0.0
+    foreach key {J_A J_P} size [list $area $perim] {
+        set a [lindex [dict get $p $key] $k]
+        set b [lindex [dict get $p $key] [expr {$k + 1}]]
+        set out [expr {$out + $size * ($a + $t * ($b - $a))}]
+    }
+    return $out
 }
 
 # Write the deck and .spiceinit of one point into its run folder; returns the folder.
@@ -301,7 +407,25 @@ proc ::ashground::kit::collect {dir type l w temp} {
         dict set sw $name $pts
     }
     if {[catch {fitsweeps $sw $w $l $temp} r]} { error "$dir: $r" }
-    return $r
+    set p [file join $dir j.dat]
+    if {![file isfile $p]} { error "sweep j (junctions): no output $p" }
+    set f [open $p r]
+    set txt [read $f]
+    close $f
+    if {[catch {parsejunction $txt} j]} { error "$p: $j" }
+    variable satgate
+    set sat {}
+    foreach {vdd vg} $satgate {
+        set p [file join $dir sat$vdd.dat]
+        if {![file isfile $p]} { error "sweep sat$vdd (saturation): no output $p" }
+        set f [open $p r]
+        set txt [read $f]
+        close $f
+        if {[catch {fitsaturation $txt $vg sat$vdd} r2]} { error "$p: $r2" }
+        lassign $r2 isat vsat
+        lappend sat $vdd [expr {$isat / $w}] $vsat
+    }
+    return [dict merge $r $j [dict create SAT $sat]]
 }
 
 # Fit one device type at one corner point: runs the deck in its run folder under build/kit/ and returns the
@@ -325,16 +449,18 @@ proc ::ashground::kit::devices {spec} {
     return $out
 }
 
-# Fit every device of the spec at 15 points (processes x temps), maxjobs ngspice at once.
-# Returns dict {type l w process temp} -> fit dict. The first error stops the run (after running jobs end).
-proc ::ashground::kit::fitall {spec} {
+# Fit every device of the spec (or the list devs of {type l w}) at 15 points (processes x temps), maxjobs
+# ngspice at once. Returns dict {type l w process temp} -> fit dict. The first error stops the run (after
+# running jobs end).
+proc ::ashground::kit::fitall {spec {devs ""}} {
     variable processes
     variable temps
     variable maxjobs
     variable pool
     set model [dict get $spec model]
+    if {$devs eq ""} { set devs [devices $spec] }
     set jobs {}
-    foreach dev [devices $spec] {
+    foreach dev $devs {
         foreach p $processes {
             foreach t $temps { lappend jobs [list {*}$dev $p $t] }
         }
@@ -391,13 +517,16 @@ proc ::ashground::kit::write {file fits {model ""}} {
     set f [open $file.tmp w]
     puts $f "# generated by lib/ashground/kit.tcl (::ashground::kit::fitall) from $model; do not edit"
     puts $f "# Subthreshold fits per device {type L/um W/um process temp/C}: I_S A/um, S mV/dec, V_TH0 V, gamma V^0.5,"
-    puts $f "# psi_F V (fixed: 2 phi_F at ndep $ndep cm^-3), DIBL V/V; n; log: the sweep points of each parameter."
+    puts $f "# psi_F V (fixed: 2 phi_F at ndep $ndep cm^-3), DIBL V/V; n; J_A A/um^2 and J_P A/um, junction tables over"
+    puts $f "# reverse bias [variable jbias; join $jbias { }] V (start stop step); SAT: supply V, I_psat A/um, V_sat V at"
+    puts $f "# |V_GS| = supply - 0.40 V; log: the sweep points of each parameter."
     puts $f "# Sweeps: V_GS $vgs V; {V_DS V_SB} $sweeps; gmin $gmin S; points under $floor x gmin x V_DS refused;"
     puts $f "# V_cc at I_D = $icc A x W/L. Read by ::ashground::kit::load."
     puts $f "dict create model [list $model] params [list $params] fits \[dict create \\"
     dict for {k v} $fits {
         set row {}
         foreach p [concat $params n] { lappend row $p [format %.6g [dict get $v $p]] }
+        foreach p {J_A J_P SAT} { lappend row $p [lmap x [dict get $v $p] { format %.6g $x }] }
         set lg {}
         dict for {lk lv} [dict get $v log] { lappend lg $lk [format %.6g $lv] }
         lappend row log $lg
@@ -423,6 +552,12 @@ proc ::ashground::kit::load {file} {
                 error "kit fixture '$file': point '$k' $p = '[dict get $v $p]' is not a number"
             }
         }
+        foreach p {J_A J_P SAT} {
+            if {![dict exists $v $p]} { error "kit fixture '$file': point '$k' has no $p" }
+            foreach x [dict get $v $p] {
+                if {![::ashground::spec::isnumber $x]} { error "kit fixture '$file': point '$k' $p holds '$x', not a number" }
+            }
+        }
     }
     return $fits
 }
@@ -438,15 +573,24 @@ proc ::ashground::kit::get {fits type l w process temp} {
     error "kit fits: no point $type L $l um W $w um $process $temp C"
 }
 
-# Fit the devices of specfile at 15 points and write the fixture file; prints the fit time. Run by the
-# make rule of views/kit/sky130A_fits.tcl.
-proc ::ashground::kit::generate {specfile file} {
-    set spec [::ashground::spec::load $specfile]
+# Fit the devices of every spec file at 15 points and write one fixture; prints the fit time. Run by the
+# make rule of views/kit/sky130A_fits.tcl. The specs must name the same model file.
+proc ::ashground::kit::generate {specfiles file} {
+    set devs {}
+    set model ""
+    foreach specfile $specfiles {
+        set spec [::ashground::spec::load $specfile]
+        if {$model ne "" && [dict get $spec model] ne $model} {
+            error "kit fit: $specfile names model [dict get $spec model], not $model"
+        }
+        set model [dict get $spec model]
+        foreach dev [devices $spec] { if {$dev ni $devs} { lappend devs $dev } }
+    }
     set t0 [clock milliseconds]
-    set fits [fitall $spec]
+    set fits [fitall $spec $devs]
     set ms [expr {[clock milliseconds] - $t0}]
-    write $file $fits [dict get $spec model]
-    puts "kit fit: [dict size $fits] points of [llength [devices $spec]] devices in [format %.1f [expr {$ms / 1e3}]] s\
+    write $file $fits $model
+    puts "kit fit: [dict size $fits] points of [llength $devs] devices in [format %.1f [expr {$ms / 1e3}]] s\
         ([variable maxjobs; set maxjobs] ngspice at once); wrote $file"
     return $fits
 }

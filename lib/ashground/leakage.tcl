@@ -5,16 +5,85 @@ namespace eval ::ashground::leakage {
 
 # CELL AND SINK CURRENTS
 
+proc ::ashground::leakage::fitof {fits spec role process temp} {
+    set d [dict get $spec $role]
+    ::ashground::kit::get $fits [dict get $d type] [dict get $d l] [dict get $d w] $process $temp
+}
+
 # current (A) of all fingers of a spec role at V_GS, V_DS, V_SB (magnitudes, as kit::ioff)
 proc ::ashground::leakage::device {fits spec role process temp vgs vds vsb} {
     set d [dict get $spec $role]
-    set fit [::ashground::kit::get $fits [dict get $d type] [dict get $d l] [dict get $d w] $process $temp]
-    expr {[dict get $d nf] * [::ashground::kit::ioff $fit [dict get $d w] $vgs $vds $vsb $temp]}
+    expr {[dict get $d nf] * [::ashground::kit::ioff [fitof $fits $spec $role $process $temp] [dict get $d w] $vgs $vds $vsb $temp]}
+}
+
+# DIFFUSIONS
+# Area (um^2) and perimeter (um) of the diffusions that leak in standby, read from the netlist lines that the
+# tool writes, so that the model and the LVS schematic carry the same AD, AS, PD and PS:
+#   cell_vx   n+ of one cell on the ground (both pull-down sources)
+#   cell_low  n+ of the low node (its pull-down's drain and access source)
+#   cell_lowp p+ of the low node (its pull-up's drain)
+#   footswitch, clamp: their diffusions on the ground (a pfet clamp's sources sit in the nwell on VDD)
+proc ::ashground::leakage::diffusions {spec} {
+    variable diffcache
+    set key [list [dict get $spec access] [dict get $spec pulldown] [dict get $spec pullup] \
+        [dict get $spec footswitch] [dict get $spec clamp]]
+    if {[info exists diffcache($key)]} { return $diffcache($key) }
+    set g [::ag::bitcell::geometry $spec]
+    set cell [::ashground::netlist::bitcell_devices $spec $g "" BL BLB WL VDD VX VSS Q QB]
+    set out [dict create cell_vx {0 0} cell_low {0 0} cell_lowp {0 0} footswitch {0 0} clamp {0 0}]
+    foreach line $cell {
+        lassign [fetline $line] name d gate s b ad pd as ps
+        if {$s eq "VX"} { dict set out cell_vx [addto [dict get $out cell_vx] $as $ps] }
+        if {$name in {Xmn1 Xma1}} {
+            set a [expr {$d eq "Q" ? $ad : $as}]; set p [expr {$d eq "Q" ? $pd : $ps}]
+            dict set out cell_low [addto [dict get $out cell_low] $a $p]
+        }
+        if {$name eq "Xmp1"} { dict set out cell_lowp [list $ad $pd] }
+    }
+    foreach line [::ashground::netlist::stack_devices mx footswitch $spec VSSA VX FS VSS] {
+        lassign [fetline $line] name d gate s b ad pd as ps
+        dict set out footswitch [addto [dict get $out footswitch] $ad $pd]
+    }
+    set p [::ashground::kit::ispfet [dict get $spec clamp type]]
+    set lines [expr {$p ? [::ashground::netlist::stack_devices my clamp $spec VX VSSA VSSA VDD] \
+        : [::ashground::netlist::stack_devices my clamp $spec VSSA VX VX VSS]}]
+    foreach line $lines {
+        lassign [fetline $line] name d gate s b ad pd as ps
+        if {$d eq "VX"} { dict set out clamp [addto [dict get $out clamp] $ad $pd] }
+        if {$s eq "VX"} { dict set out clamp [addto [dict get $out clamp] $as $ps] }
+    }
+    set diffcache($key) $out
+    return $out
+}
+
+proc ::ashground::leakage::addto {pair a p} {
+    list [expr {[lindex $pair 0] + $a}] [expr {[lindex $pair 1] + $p}]
+}
+
+# name d g s b ad pd as ps of a netlist transistor line
+proc ::ashground::leakage::fetline {line} {
+    set f [split [regsub -all {\s+} [string trim $line] " "] " "]
+    set out [lrange $f 0 4]
+    foreach k {ad pd as ps} {
+        set v [lsearch -inline [lrange $f 6 end] $k=*]
+        if {$v eq ""} { error "leakage: netlist line without $k: $line" }
+        lappend out [string range $v [string length $k=] end]
+    }
+    return $out
+}
+
+# junction current (A) of diffusion part of the dict diff, with the fit of role, at reverse bias v
+proc ::ashground::leakage::junction {fits spec role process temp diff part v} {
+    lassign [dict get $diff $part] area perim
+    ::ashground::kit::junction [fitof $fits $spec $role $process $temp] $area $perim $v
 }
 
 # One cell in standby with its ground at v and its low node at v: the off pull-up (V_SD = VDD - v), the off
 # pull-down (gate and source at v, body at VSS), and the access device of the low side (bitline at VDD, gate
-# at 0, source at v). Returns dict pullup pulldown access total (A).
+# at 0, source at v), the channel currents summed in total. Junctions: the pull-up's drain at the low node
+# (reverse bias VDD - v) feeds the ground through the on pull-down (junction_in); the n+ of the ground and
+# of the low node leak to VSS (junction_out, reverse bias v). Returns dict pullup pulldown access total
+# junction_in junction_out (A).
 proc ::ashground::leakage::cell {fits spec process temp vdd v} {
     set vds [expr {$vdd - $v}]
     set out [dict create]
@@ -22,19 +91,33 @@ proc ::ashground::leakage::cell {fits spec process temp vdd v} {
     dict set out pulldown [device $fits $spec pulldown $process $temp 0.0 $vds $v]
     dict set out access   [device $fits $spec access $process $temp [expr {-$v}] $vds $v]
     dict set out total [expr {[dict get $out pullup] + [dict get $out pulldown] + [dict get $out access]}]
+    set diff [diffusions $spec]
+    dict set out junction_in [junction $fits $spec pullup $process $temp $diff cell_lowp $vds]
+    dict set out junction_out [expr {[junction $fits $spec pulldown $process $temp $diff cell_vx $v] \
+        + [junction $fits $spec pulldown $process $temp $diff cell_low $v]}]
     return $out
 }
 
-# What carries a pair's ground to VSSA with the footswitch off: the footswitch's off current (gate and source
-# at 0) and the diode-connected clamp. A pfet clamp has gate and drain on VSSA, source at v and its nwell on
-# VDD; an nfet clamp has gate and drain at v, source on VSSA and its body on VSS.
-# Returns dict footswitch clamp total (A).
+# What carries a pair's ground away with the footswitch off: the footswitch's off current (gate and source
+# at 0) and the diode-connected clamp into VSSA (total), and the junctions of their diffusions on the ground
+# (junction, positive out of the ground). A pfet clamp has gate and drain on VSSA, source at v and its nwell
+# on VDD, so its junction feeds the ground; an nfet clamp has gate and drain at v, source on VSSA and its
+# body on VSS. Returns dict footswitch clamp total junction (A).
 proc ::ashground::leakage::sink {fits spec process temp vdd v} {
     set out [dict create]
     dict set out footswitch [device $fits $spec footswitch $process $temp 0.0 $v 0.0]
-    set vsb [expr {[::ashground::kit::ispfet [dict get $spec clamp type]] ? $vdd - $v : 0.0}]
+    set p [::ashground::kit::ispfet [dict get $spec clamp type]]
+    set vsb [expr {$p ? $vdd - $v : 0.0}]
     dict set out clamp [device $fits $spec clamp $process $temp $v $v $vsb]
     dict set out total [expr {[dict get $out footswitch] + [dict get $out clamp]}]
+    set diff [diffusions $spec]
+    set j [junction $fits $spec footswitch $process $temp $diff footswitch $v]
+    if {$p} {
+        set j [expr {$j - [junction $fits $spec clamp $process $temp $diff clamp [expr {$vdd - $v}]]}]
+    } else {
+        set j [expr {$j + [junction $fits $spec clamp $process $temp $diff clamp $v]}]
+    }
+    dict set out junction $j
     return $out
 }
 
@@ -59,24 +142,28 @@ proc ::ashground::leakage::balance {excess lo hi {count ""}} {
 
 # load minus sink of one pair (A) at ground v
 proc ::ashground::leakage::excess {fits spec process temp vdd cells v} {
-    expr {$cells * [dict get [cell $fits $spec $process $temp $vdd $v] total] \
-        - [dict get [sink $fits $spec $process $temp $vdd $v] total]}
+    set c [cell $fits $spec $process $temp $vdd $v]
+    set k [sink $fits $spec $process $temp $vdd $v]
+    expr {$cells * ([dict get $c total] + [dict get $c junction_in] - [dict get $c junction_out]) \
+        - [dict get $k total] - [dict get $k junction]}
 }
 
 # STANDBY FIGURES
 
 # The model's standby at one corner point: vxgnd (V), i_raised and i_grounded (A into VSSA, whole tile),
-# ratio = i_grounded / i_raised, and the cell and sink currents at the balance.
+# ratio = i_grounded / i_raised, and the cell and sink currents at the balance. Raised, only the channels of
+# the footswitch and clamp reach VSSA; grounded, the cells' channels and the pull-up drain junctions do.
 proc ::ashground::leakage::standby {fits spec process temp vdd} {
     set pairs [expr {[dict get $spec rows] / 2}]
     set cells [expr {2 * [dict get $spec cols]}]
     set v [balance [list ::ashground::leakage::excess $fits $spec $process $temp $vdd $cells] 0.0 $vdd]
     set raised [cell $fits $spec $process $temp $vdd $v]
     set grounded [cell $fits $spec $process $temp $vdd 0.0]
-    set i_raised [expr {$pairs * $cells * [dict get $raised total]}]
-    set i_grounded [expr {$pairs * $cells * [dict get $grounded total]}]
+    set sk [sink $fits $spec $process $temp $vdd $v]
+    set i_raised [expr {$pairs * [dict get $sk total]}]
+    set i_grounded [expr {$pairs * $cells * ([dict get $grounded total] + [dict get $grounded junction_in])}]
     dict create vxgnd $v i_raised $i_raised i_grounded $i_grounded ratio [expr {$i_grounded / $i_raised}] \
-        cell_raised $raised cell_grounded $grounded sink [sink $fits $spec $process $temp $vdd $v]
+        cell_raised $raised cell_grounded $grounded sink $sk
 }
 
 # percent error of a model figure against the simulated one, 100 (model - sim) / sim

@@ -79,16 +79,27 @@ proc ::ashground::netlist::footswitch {spec sizes} {
     return [join $l \n]\n
 }
 
-# clamp: pfets with source VXGND, drain and gate VSSA, body the nwell on VDD; one stack per column of
-# the layout (layout/ag_periphery.tcl columns), fingers named my<column>_<finger>
+# clamp: diode-connected fingers, one stack per column of the layout (layout/ag_periphery.tcl columns),
+# fingers named my<column>_<finger>. A pfet has source VXGND, gate and drain VSSA, body the nwell on VDD;
+# an nfet has gate and drain VXGND, source VSSA, body VSS.
+proc ::ashground::netlist::clamp_ports {sizes} {
+    if {[::ashground::kit::ispfet [dict get $sizes clamp type]]} { return {VXGND VSSA VDD} }
+    return {VXGND VSSA VSS}
+}
+
 proc ::ashground::netlist::clamp {spec sizes {g ""}} {
     if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
-    set l [list [header $spec ag_clamp] ".subckt ag_clamp VXGND VSSA VDD"]
+    set ports [clamp_ports $sizes]
+    set l [list [header $spec ag_clamp] ".subckt ag_clamp [join $ports]"]
     set i 0
     foreach n [::ag::periphery::columns $sizes $g] {
         set s $sizes
         dict set s clamp nf $n
-        lappend l {*}[stack_devices my${i}_ clamp $s VXGND VSSA VSSA VDD]
+        if {[lindex $ports 2] eq "VDD"} {
+            lappend l {*}[stack_devices my${i}_ clamp $s VXGND VSSA VSSA VDD]
+        } else {
+            lappend l {*}[stack_devices my${i}_ clamp $s VSSA VXGND VXGND VSS]
+        }
         incr i
     }
     lappend l ".ends ag_clamp"
@@ -123,7 +134,7 @@ proc ::ashground::netlist::tile {spec sizes g} {
     }
     for {set p 0} {$p < $rows / 2} {incr p} {
         lappend l "Xfs$p vxgnd$p VSSA FS$p VSS ag_footswitch"
-        lappend l "Xcl$p vxgnd$p VSSA VDD ag_clamp"
+        lappend l "Xcl$p vxgnd$p VSSA [lindex [clamp_ports $sizes] 2] ag_clamp"
     }
     lappend l ".ends ag_tile"
     set text [join $l \n]\n

@@ -1,14 +1,132 @@
-# Sizing of ag_tile's devices: spec (and, in later issues, the fitted kit) -> sizes dict; stage "size" of
-# bin/ashground-sizer. For now every size is the spec's starting value.
-
 namespace eval ::ashground::size {
     variable roles {access pulldown pullup footswitch clamp}
+    variable processes {tt ss ff sf fs}
+    variable temps {-40 27 125}
+    variable supplies {1.0 0.9}               ;# the rows' supplies as fractions of the spec's vdd
+    variable fixture [file normalize [file join [file dirname [info script]] .. .. views kit sky130A_fits.tcl]]
+    variable fits ""
+    # why: role -> the line printed beside the size
+    variable why {}
 }
 
-# Sizes of every device role: dict role -> {type T w W l L nf NF}; w, l in um, w per finger.
-# Called by the netlist and layout code.
+proc ::ashground::size::load_fits {} {
+    variable fits
+    variable fixture
+    if {$fits eq ""} { set fits [::ashground::kit::load $fixture] }
+    return $fits
+}
+
+# the 30 corner points {process temp vdd} of the standby rows
+proc ::ashground::size::points {spec} {
+    variable processes
+    variable temps
+    variable supplies
+    set out {}
+    foreach p $processes {
+        foreach t $temps {
+            foreach s $supplies { lappend out [list $p $t [expr {round(100 * $s * [dict get $spec vdd]) / 100.0}]] }
+        }
+    }
+    return $out
+}
+
+# The model over every point: dict lo hi (V_XGND), ratio (least), and the points where each was found.
+proc ::ashground::size::survey {fits spec} {
+    set lo ""; set hi ""; set ratio ""
+    foreach pt [points $spec] {
+        set r [::ashground::leakage::standby $fits $spec {*}$pt]
+        set v [dict get $r vxgnd]
+        set x [dict get $r ratio]
+        if {$lo eq "" || $v < $lo} { set lo $v; set lo_at $pt }
+        if {$hi eq "" || $v > $hi} { set hi $v; set hi_at $pt }
+        if {$ratio eq "" || $x < $ratio} { set ratio $x; set ratio_at $pt }
+    }
+    dict create lo $lo hi $hi ratio $ratio lo_at $lo_at hi_at $hi_at ratio_at $ratio_at
+}
+
+proc ::ashground::size::margin {spec s} {
+    lassign [dict get $spec standby vxgnd] vmin vmax
+    expr {min([dict get $s lo] - $vmin, $vmax - [dict get $s hi])}
+}
+
+# low-side margin less high-side margin; falls as fingers are added, because V_XGND falls everywhere
+proc ::ashground::size::tilt {spec s} {
+    lassign [dict get $spec standby vxgnd] vmin vmax
+    expr {([dict get $s lo] - $vmin) - ($vmax - [dict get $s hi])}
+}
+
+proc ::ashground::size::with {spec role nf} {
+    dict set spec $role nf $nf
+    return $spec
+}
+
+proc ::ashground::size::pointname {pt} {
+    lassign $pt p t v
+    return "$p $t C $v V"
+}
+
+# M_X: the most fingers, up to the spec's count, at which the least ratio meets the target. The spec's
+# count is the upper bound because the footswitch must also carry a row's read current.
+proc ::ashground::size::footswitch {fits spec} {
+    set target [dict get $spec standby ratio]
+    set most [dict get $spec footswitch nf]
+    set best ""
+    for {set n $most} {$n >= 1} {incr n -1} {
+        set s [survey $fits [with $spec footswitch $n]]
+        if {$best eq "" || [dict get $s ratio] > [dict get $best ratio]} { set best $s; set best_n $n }
+        if {[dict get $s ratio] >= $target} {
+            return [list $n [format "the most fingers, up to %d, with a least ratio of %.3g x >= %g x (%s)" \
+                $most [dict get $s ratio] $target [pointname [dict get $s ratio_at]]]]
+        }
+    }
+    return [list $most [format "target %g x not reached by 1 to %d fingers (best %.3g x at %d, %s): the most is kept" \
+        $target $most [dict get $best ratio] $best_n [pointname [dict get $best ratio_at]]]]
+}
+
+# M_y: the fingers, up to the spec's count, that leave V_XGND the widest margin inside the window.
+# The tilt falls with every finger, so its last positive count is found by bisection.
+proc ::ashground::size::clamp {fits spec} {
+    set most [dict get $spec clamp nf]
+    set s_most [survey $fits [with $spec clamp $most]]
+    if {[tilt $spec $s_most] >= 0} {
+        set n $most; set s $s_most
+        set note "the margin still grows at the most fingers"
+    } else {
+        set s_one [survey $fits [with $spec clamp 1]]
+        if {[tilt $spec $s_one] <= 0} {
+            set n 1; set s $s_one
+            set note "the ground is already too low at one finger"
+        } else {
+            set a 1; set b $most
+            while {$b - $a > 1} {
+                set m [expr {($a + $b) / 2}]
+                if {[tilt $spec [survey $fits [with $spec clamp $m]]] > 0} { set a $m } else { set b $m }
+            }
+            set sa [survey $fits [with $spec clamp $a]]
+            set sb [survey $fits [with $spec clamp $b]]
+            if {[margin $spec $sb] > [margin $spec $sa]} { set n $b; set s $sb } else { set n $a; set s $sa }
+            set note "the margins of both sides cross between $a and $b fingers"
+        }
+    }
+    lassign [dict get $spec standby vxgnd] vmin vmax
+    set mv [expr {1000 * [margin $spec $s]}]
+    set line [format "V_XGND %.3f to %.3f V over 30 points, margin %.0f mV in %g to %g V; %s" \
+        [dict get $s lo] [dict get $s hi] $mv $vmin $vmax $note]
+    if {$mv < 0} { append line " (outside the window)" }
+    return [list $n $line]
+}
+
+# Sizes of every device role: dict role -> {type T w W l L nf NF}; w, l in um, w per finger. M_X is sized
+# first with the clamp at its most fingers, then M_y with that M_X. Called by the netlist and layout code.
 proc ::ashground::size::sizes {spec} {
     variable roles
+    variable why
+    set fits [load_fits]
+    lassign [footswitch $fits $spec] nx wx
+    set spec [with $spec footswitch $nx]
+    lassign [clamp $fits $spec] ny wy
+    set spec [with $spec clamp $ny]
+    set why [dict create footswitch $wx clamp $wy]
     set out {}
     foreach role $roles {
         set dev [dict get $spec $role]
@@ -18,9 +136,19 @@ proc ::ashground::size::sizes {spec} {
     return $out
 }
 
-# Source of each size, printed beside it.
-proc ::ashground::size::source {role} {
-    return "(spec starting value)"
+# EQUATIONS
+
+proc ::ashground::size::equation {role} {
+    switch -- $role {
+        footswitch {
+            return "M_X: ratio = I_cell(0) / I_cell(V_XGND), V_XGND from 2 cols I_cell(V) = I_MX(V) + I_My(V)\
+                (eq. 11 to 13 with every leaking device)"
+        }
+        clamp {
+            return "M_y: nf I_My(V_XGND) + I_MX(V_XGND) = 2 cols I_cell(V_XGND), V_XGND inside the standby window"
+        }
+        default { return "" }
+    }
 }
 
 # Stage size: writes dir/sizes.tcl (a Tcl script whose result is the sizes dict) and prints the table.
@@ -44,9 +172,14 @@ proc ::ashground::stage_size {spec dir} {
         [dict get $spec rows] [dict get $spec cols] [dict get $spec vdd]]
     puts [format "  %-10s %-14s %8s %8s %3s %12s  %s" role type "W/um" "L/um" nf "total W/um" source]
     dict for {role dev} $sizes {
+        set source [expr {[dict exists $::ashground::size::why $role] ? "leakage model" : "spec"}]
         dict with dev {
             puts [format "  %-10s %-14s %8.3f %8.3f %3d %12.3f  %s" $role $type $w $l $nf \
-                [expr {$w * $nf}] [::ashground::size::source $role]]
+                [expr {$w * $nf}] $source]
         }
+    }
+    dict for {role line} $::ashground::size::why {
+        puts "  [::ashground::size::equation $role]"
+        puts "    nf = [dict get $sizes $role nf]: $line"
     }
 }

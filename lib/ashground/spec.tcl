@@ -2,7 +2,7 @@
 # Used by bin/ashground-sizer through ::ashground::run; every error names the key and the bad value.
 
 namespace eval ::ashground::spec {
-    variable keys    {name kit model rows cols vdd access pulldown pullup footswitch clamp}
+    variable keys    {name kit model rows cols vdd standby access pulldown pullup footswitch clamp}
     variable devkeys {type w l nf}
     variable roles   {access pulldown pullup footswitch clamp}
     # device types allowed per role
@@ -123,10 +123,26 @@ proc ::ashground::spec::validate {d} {
     if {![isnumber $v] || !($v > 0.0 && $v <= 1.95)} {
         error "spec key 'vdd': value '$v' is not a number in (0, 1.95\] V"
     }
+    standby [dict get $d standby] [dict get $d vdd]
     foreach role $roles {
         device $role [dict get $d $role] [dict get $d model]
     }
     return $d
+}
+
+# Standby targets of the sizer: ratio (x) and the window vxgnd {min max} (V) of the array ground.
+proc ::ashground::spec::standby {t vdd} {
+    exactkeys $t {ratio vxgnd} standby. "standby keys"
+    set v [dict get $t ratio]
+    if {![isnumber $v] || $v <= 1.0} { error "spec key 'standby.ratio': value '$v' is not a number over 1" }
+    set v [dict get $t vxgnd]
+    if {[llength $v] != 2 || ![isnumber [lindex $v 0]] || ![isnumber [lindex $v 1]]} {
+        error "spec key 'standby.vxgnd': value '$v' is not two numbers {min max}"
+    }
+    lassign $v lo hi
+    if {!($lo >= 0.0 && $lo < $hi && $hi < $vdd)} {
+        error "spec key 'standby.vxgnd': value '$v' is not 0 <= min < max < vdd"
+    }
 }
 
 # Check one device dict {type w l nf} of role; model is the expanded model file.

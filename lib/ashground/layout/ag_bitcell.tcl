@@ -63,6 +63,9 @@ proc ::ag::bitcell::draw {sizes} {
     set g [geometry $sizes]
     dict with g {}
     newcell ag_bitcell
+    set fa [fettype [dict get $sizes access type]]
+    set fd [fettype [dict get $sizes pulldown type]]
+    set fu [fettype [dict get $sizes pullup type]]
     set c2 0.085
     # -- NMOS strip: end parts at access width, middle at pull-down width
     # the step to pull-down width sits 0.075 um (poly.4) clear of the access gates
@@ -78,7 +81,7 @@ proc ::ag::bitcell::draw {sizes} {
         set ac [expr {($a1 + $a2) / 2.0}]
         rect poly $a1 [expr {$ywl - 0.165}] $a2 [expr {$yN + 0.13}]
         rect poly [expr {$ac - 0.135}] [expr {$ywl - 0.165}] [expr {$ac + 0.135}] [expr {$ywl + 0.165}]
-        rect nfetlvt $a1 [expr {$yN - $Wa}] $a2 $yN
+        rect $fa $a1 [expr {$yN - $Wa}] $a2 $yN
         cut pc $ac $ywl
         rect li [expr {$ac - 0.165}] [expr {$ywl - $c2}] [expr {$ac + 0.165}] [expr {$ywl + $c2}]
         cut mcon $ac $ywl
@@ -92,10 +95,10 @@ proc ::ag::bitcell::draw {sizes} {
     rect poly [expr {$xg1b - $Lu}] [expr {$yP - 0.13}] $xg1b [expr {$yPt + 0.13}]
     rect poly $xg2 [expr {$yB - 0.13}] $xg2b [expr {$yP - 0.13}]
     rect poly $xg2 [expr {$yP - 0.13}] [expr {$xg2 + $Lu}] [expr {$yPt + 0.13}]
-    rect nfetlvt $xg1 $yB $xg1b $yN
-    rect nfetlvt $xg2 $yB $xg2b $yN
-    rect pfetlvt [expr {$xg1b - $Lu}] $yP $xg1b $yPt
-    rect pfetlvt $xg2 $yP [expr {$xg2 + $Lu}] $yPt
+    rect $fd $xg1 $yB $xg1b $yN
+    rect $fd $xg2 $yB $xg2b $yN
+    rect $fu [expr {$xg1b - $Lu}] $yP $xg1b $yPt
+    rect $fu $xg2 $yP [expr {$xg2 + $Lu}] $yPt
     # gate contacts in the gap: Q gate's pad reaches left at y1, QB gate's pad reaches right at y2
     rect poly [expr {$xg2 - 0.27}] [expr {$y1 - 0.08}] $xg2 [expr {$y1 + 0.25}]
     cut pc [expr {$xg2 - 0.135}] [expr {$y1 + $c2}]

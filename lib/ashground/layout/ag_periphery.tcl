@@ -1,7 +1,7 @@
 # ag_footswitch (M_X, nfet from VXGND to VSSA, gate FS) and ag_clamp (M_y, diode-connected pfets from
-# VXGND to VSSA, gate on VSSA, nwell on VDD): one of each per pair of rows, stacked in the tile's left
-# column (footswitch in the lower row's half, clamp in the upper). Called by layout.tcl; the
-# column split (columns) is read by netlist.tcl too.
+# VXGND to VSSA, gate on VSSA, nwell on VDD, or diode-connected nfets with gate on VXGND and body on VSS):
+# one of each per pair of rows, stacked in the tile's left column (footswitch in the lower row's half,
+# clamp in the upper). Called by layout.tcl; the column split (columns) is read by netlist.tcl too.
 
 namespace eval ::ag::periphery {
     # clamp: first contact row height (um) above the cell's bottom, under which the ntap and the VDD rail lie
@@ -12,6 +12,8 @@ namespace eval ::ag::periphery {
 # of at most that many, as evenly as possible; returns the list of fingers per column
 proc ::ag::periphery::columns {sizes bitg} {
     variable clamp_y0
+    # an nfet clamp lies on its side, fingers in a row along x: one column
+    if {[string index [dict get $sizes clamp type] 0] eq "n"} { return [list [dict get $sizes clamp nf]] }
     set h [dict get $bitg h]
     set l [dict get $sizes clamp l]; set nf [dict get $sizes clamp nf]
     set top [expr {$h - [lindex [dict get $bitg vx_y] 1] - 0.14 - 0.13}]
@@ -23,12 +25,22 @@ proc ::ag::periphery::columns {sizes bitg} {
     return $cols
 }
 
+# length along x of an nfet clamp's diffusion: NF gates of length L between NF + 1 contact columns
+proc ::ag::periphery::span {d} {
+    return [expr {0.29 + [dict get $d nf] * (0.28 + [dict get $d l])}]
+}
+
 # common column geometry: VSSA met2 line on the left, poly bar(s), diffusion(s), VXGND met2 bus on the
-# right; the clamp's columns sit side by side, 0.85 um apart
+# right; a pfet clamp's columns sit side by side, 0.85 um apart, and an nfet clamp takes the length of its
+# row of fingers (span)
 proc ::ag::periphery::geometry {sizes bitg} {
     set h [dict get $bitg h]
     set ncol [llength [columns $sizes $bitg]]
-    set wc [expr {$ncol * [dict get $sizes clamp w] + ($ncol - 1) * 0.85}]
+    if {[string index [dict get $sizes clamp type] 0] eq "n"} {
+        set wc [span [dict get $sizes clamp]]
+    } else {
+        set wc [expr {$ncol * [dict get $sizes clamp w] + ($ncol - 1) * 0.85}]
+    }
     set wmax [expr {max([dict get $sizes footswitch w], $wc)}]
     set g [dict create h $h ncol $ncol]
     dict set g vssa_x {0.15 0.55}
@@ -112,11 +124,11 @@ proc ::ag::periphery::footswitch {sizes bitg} {
 # the nwell to VDD, where the tile's VDD rail crosses the column
 proc ::ag::periphery::clamp {sizes bitg} {
     variable clamp_y0
+    if {[string index [dict get $sizes clamp type] 0] eq "n"} { return [nclamp $sizes $bitg] }
     namespace import -force ::ag::draw::*
     set g [geometry $sizes $bitg]
     dict with g {}
     set d [dict get $sizes clamp]
-    if {[string index [dict get $d type] 0] ne "p"} { error "spec key 'clamp.type': value '[dict get $d type]': only a pfet clamp is drawn so far" }
     set wf [dict get $d w]
     newcell ag_clamp
     lassign $vssa_x a b
@@ -159,5 +171,76 @@ proc ::ag::periphery::clamp {sizes bitg} {
     pin VXGND m2 $bx1 1.0 $bx2 1.2 1
     pin VSSA m2 $a 1.0 $b 1.2 2
     pin VDD m1 $x0 [expr {$tc - 0.115}] [expr {$x0 + 0.3}] [expr {$tc + 0.115}] 3
+    return $g
+}
+
+# the nfet clamp lies on its side: gates run along y (L along x), the fingers share one diffusion in a
+# row under the upper row's VXGND rail. Even contact columns are sources, strapped on metal1 to VSSA;
+# odd columns (drains) and a row of gate contacts join on an li1 strap under the rail, which runs on to
+# the bus. A ptap strip along the top edge ties the body to the row's VSS rail.
+proc ::ag::periphery::nclamp {sizes bitg} {
+    namespace import -force ::ag::draw::*
+    set g [geometry $sizes $bitg]
+    dict with g {}
+    set d [dict get $sizes clamp]
+    set wf [dict get $d w]; set l [dict get $d l]; set nf [dict get $d nf]
+    set dev [fettype [dict get $d type]]
+    newcell ag_clamp
+    lassign $vssa_x a b
+    rect m2 $a 0 $b $h
+    lassign $bus_x bx1 bx2
+    rect m2 $bx1 0 $bx2 [expr {[lindex $vx_hi 1] + 0.05}]
+    set bc [expr {($bx1 + $bx2) / 2.0}]; set yv [expr {([lindex $vx_hi 0] + [lindex $vx_hi 1]) / 2.0}]
+
+    # diffusion 0.19 um (licon to diff) below the gate contacts, which sit under the rail
+    set y2 [expr {$yv - 0.085 - 0.19}]
+    set y1 [expr {$y2 - $wf}]
+    if {$y1 - 0.13 < 0.30} { error "spec key 'clamp.w': value '$wf' does not fit under the VXGND rail in the pair's half height $h um" }
+    set x2 [expr {$x0 + [span $d]}]
+    rect ndiff $x0 $y1 $x2 $y2
+
+    # contact columns and gates
+    set pitch [expr {0.28 + $l}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$x0 + 0.145 + $k * $pitch}]
+        cutcol ndc $xc [expr {$y1 + 0.12}] [expr {$y2 - 0.12}]
+        if {$k % 2} {
+            rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$yv + 0.085}]
+        } else {
+            rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
+            cutcol mcon $xc [expr {$y1 + 0.12}] [expr {$y2 - 0.12}] 0.36
+            rect m1 [expr {$xc - 0.115}] [expr {$y1 + 0.06}] [expr {$xc + 0.115}] [expr {$y2 - 0.06}]
+            set xs $xc
+        }
+        if {$k < $nf} {
+            set g1 [expr {$xc + 0.14}]; set g2 [expr {$g1 + $l}]
+            rect poly $g1 [expr {$y1 - 0.13}] $g2 [expr {$yv + 0.165}]
+            rect $dev $g1 $y1 $g2 $y2
+            cutrow pc [expr {$g1 + 0.08}] [expr {$g2 - 0.08}] $yv
+        }
+    }
+
+    # sources to VSSA
+    set ys [expr {($y1 + $y2) / 2.0}]
+    to_vssa $g $ys
+    stub $x0 [expr {$xs + 0.115}] $ys
+
+    # gates and drains to the VXGND rail and bus
+    rect li [expr {$x0 + 0.06}] [expr {$yv - 0.085}] [expr {$x2 - 0.06}] [expr {$yv + 0.085}]
+    cutrow mcon [expr {$x0 + 0.12}] [expr {$x2 - 0.12}] $yv 0.36
+    rect m1 [expr {$x0 + 0.06}] [lindex $vx_hi 0] $w [lindex $vx_hi 1]
+    rect m1 [expr {$bc - 0.16}] [expr {$yv - 0.13}] [expr {$bc + 0.16}] [expr {$yv + 0.13}]
+    cut via1 $bc $yv
+
+    # ptap (VSS) along the top edge, under the row's VSS rail
+    rect psd 0 [expr {$h - 0.30}] $w $h
+    cutrow psc 0.13 [expr {$w - 0.13}] [expr {$h - 0.18}]
+    rect li 0 [expr {$h - 0.265}] $w [expr {$h - 0.095}]
+    cutrow mcon 0.13 [expr {$w - 0.13}] [expr {$h - 0.18}] 0.36
+    lassign [dict get $bitg vss_y] a1 a2; rect m1 0 [expr {$h - $a2}] $w [expr {$h - $a1}]
+
+    pin VXGND m2 $bx1 1.0 $bx2 1.2 1
+    pin VSSA m2 $a 1.0 $b 1.2 2
+    pin VSS m1 0 [expr {$h - 0.30}] 0.3 $h 3
     return $g
 }

@@ -67,8 +67,8 @@ proc ::ag::tile::draw {spec sizes bitg perg} {
         }
         lassign $Y(vx_y) a b;  rect m1 [expr {$xp + $wp}] $a 0 $b
         lassign $Y(vdd_y) a b; rect m1 [lindex $vdd_x 0] $a 0 $b
-        # the VDD rail of an odd row goes on across the column to the clamp's ntap (its nwell)
-        if {$r % 2} { rect m1 [expr {$xp + [dict get $perg x0]}] $a [lindex $vdd_x 0] [expr {$r * $H + 0.46}] }
+        # the VDD rail of an odd row goes on across the column to a pfet clamp's ntap (its nwell)
+        if {$r % 2 && [string index [dict get $sizes clamp type] 0] eq "p"} { rect m1 [expr {$xp + [dict get $perg x0]}] $a [lindex $vdd_x 0] [expr {$r * $H + 0.46}] }
         lassign $Y(vss_y) a b; rect m1 [expr {$xp + $wp}] $a 0 $b
     }
     # one via per merged rail: VDD at the middle of each pair, VSS on each pair boundary

@@ -1,0 +1,17 @@
+# Study variant, not the specified parts: pull-ups of pfet_01v8 (standard threshold) instead of
+# pfet_01v8_lvt, and a diode-connected nfet_01v8 clamp 0.42/8.00 um instead of the pfet_01v8_lvt one, for
+# standby_leakage_ratio of 4 x with the raised ground (doc/leakage.md, pull-up study). Every other part is
+# the default spec's (spec/tile16x16.tcl), and nf of the footswitch and clamp is again the most fingers.
+dict create \
+    name       tile16x16_study_pullup \
+    kit        sky130A \
+    model      {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} \
+    rows       16 \
+    cols       16 \
+    vdd        1.2 \
+    standby    {ratio 4.0 vxgnd {0.20 0.40}} \
+    access     {type nfet_01v8_lvt w 0.42 l 0.15 nf 1} \
+    pulldown   {type nfet_01v8_lvt w 3.36 l 0.50 nf 1} \
+    pullup     {type pfet_01v8     w 0.42 l 0.35 nf 1} \
+    footswitch {type nfet_01v8     w 2.00 l 0.15 nf 4} \
+    clamp      {type nfet_01v8     w 0.42 l 8.00 nf 4}

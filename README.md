@@ -10,9 +10,10 @@ that covers each finding, is doc/design_review.rst.
 ## Commands
 - `make` : the main job on the default spec `spec/tile16x16.tcl`: prints the sizes, writes the SPICE netlists
   and draws the layout (Magic) into `build/tile16x16/` (`netlist/`, `mag/`, `gds/`).
-- `make test` : the unit tests (tcltest, closing on "N passed, N failed"), then `make` and
-  `signoff run signoff/ashground.toml`, then prints `signoff/pending`. `.ci/run` installs what is missing,
-  sets HOME to an empty folder and calls it.
+- `make test` : the unit tests (tcltest, closing on "N passed, N failed"), then for each spec (the default
+  and the pull-up study, spec/tile16x16_study_pullup.tcl) the tool and `signoff run signoff/ashground.toml
+  -D spec=NAME`, then prints `signoff/pending`. `.ci/run` installs what is missing, sets HOME to an empty
+  folder and calls it.
 
 The tool itself: `bin/ashground-sizer SPEC [--out DIR] [--stage size|netlist|layout ...]` (stages fit and views
 are not built yet and stop the run with that message). A run writes into `DIR.tmp.<pid>` and renames it over
@@ -26,18 +27,19 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 8 and part of 4)
+## What is built (issues 2, 3, 4 and 8)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
-| ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD; six columns of fingers | pfet_01v8_lvt 29 x 0.70/0.45 um |
+| ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD, six columns of fingers; in the study, a diode-connected nfet on its side (gate and drain on VXGND<p>, body on VSS) | pfet_01v8_lvt 29 x 0.70/0.45 um; study nfet_01v8 1 x 0.42/8.00 um |
 | ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
 
-Sizes are the spec table's (spec/tile16x16.tcl); the equations that set them come in issue 4. The footswitch
-control is one gate pin per pair (FS<p>); the retention logic (RET, row selects) comes with the row
-periphery. Benches: benches/standby.sp (rows standby_leakage_ratio, standby_vxgnd, standby_data_kept) and
-benches/snm.sp (hold_snm), written by the tool, with post scripts benches/*_post.tcl; figures and the three
+The spec table (spec/tile16x16.tcl) gives the cell's sizes, the standby targets and the most fingers of
+M_X and M_y; the tool sizes their finger counts from the leakage model and prints each with its equation
+(doc/leakage.md). The footswitch control is one gate pin per pair (FS<p>); the retention logic (RET, row
+selects) comes with the row periphery. Benches: benches/<spec>/standby.sp (rows standby_leakage_ratio,
+standby_vxgnd, standby_data_kept, leakage_model) and benches/<spec>/snm.sp (hold_snm), written by the tool, with post scripts benches/*_post.tcl; figures and the three
 attempts on standby_leakage_ratio in doc/standby.md. Nothing of the sense amplifier, periphery, replica,
 controller or views is built: `signoff/pending` lists every row, cell, fault, check, crossing run and review
 case not built or not met.
@@ -46,15 +48,17 @@ Planted faults (signoff's faults check, patches in tests/faults/):
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| clamp_removed | no ag_clamp in the tile's layout or schematic | `make layout netlist` | standby_vxgnd |
-| footswitch_wide | M_X fingers of 20 um, not 2 um | `make layout netlist` | standby_leakage_ratio (pending: the row fails without it) |
-| bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout` | lvs |
-| bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout` | drc |
+| clamp_removed | no ag_clamp in the tile's layout or schematic | `make layout netlist SPEC=spec/$spec.tcl` | standby_vxgnd (pending on the study: the row fails without it) |
+| footswitch_wide | each M_X finger ten times the spec's width, after the sizer's count (size.tcl) | `make layout netlist SPEC=spec/$spec.tcl` | standby_leakage_ratio (pending on both specs: the row fails without it) |
+| bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout SPEC=spec/$spec.tcl` | lvs |
+| bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout SPEC=spec/$spec.tcl` | drc |
 
 The leakage model (lib/ashground/leakage.tcl, doc/leakage.md) predicts VXGND and the standby ratio from the kit
-fits (lib/ashground/kit.tcl, fixture views/kit/sky130A_fits.tcl, `make kit`); the standby bench's post script
-prints its error against the simulation (row leakage_model). Sizing M_X and M_y by it, and the pull-up study,
-are not written yet.
+fits (lib/ashground/kit.tcl, fixture views/kit/sky130A_fits.tcl, `make kit` over every spec in spec/); the
+standby bench's post script prints its error against the simulation (row leakage_model, met on the default
+spec). The pull-up study (doc/study_pullup.md) is a second spec with pfet_01v8 pull-ups and an nfet diode
+clamp: it meets standby_leakage_ratio and hold_snm wherever its bench converges, and misses standby_vxgnd at
+ss, 125 C. The benches are written per spec into benches/<spec>/.
 
 Stretch rows (gating nothing): write_trip_margin, critical_charge, active_array_current, area_per_bit and
 data_retention_voltage. Only area_per_bit has a figure yet (the tile's area, and the goal area_per_bit_um2 for
@@ -70,6 +74,16 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 ## Run log
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
+
+### Issue 4, sizing and the pull-up study (2026-12-24, working tree after commit 5c85b3a)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| kit fit (105 points: 7 devices of both specs x 5 processes x 3 temperatures; 5 subthreshold, 2 saturation and 1 junction sweep each, 4 ngspice at once) | `make kit` | 186.5 s (8 min 36 s user) | - |
+| sizing of M_X and M_y by the model | `bin/ashground-sizer SPEC --stage size` | 0.8 s default, 1.1 s study (5 ms a corner point) | - |
+| whole sign-off of the default spec (SIGNOFF OPEN) | `signoff run signoff/ashground.toml -D spec=tile16x16 -v` | 7 min 9 s; spec 93 s, faults 335 s | 750 MB |
+| whole sign-off of the pull-up study (SIGNOFF FAIL before its pending rows) | `signoff run ... -D spec=tile16x16_study_pullup -v` | 5 min 56 s; spec 81 s | 750 MB |
+| schematic study, 30 standby points a candidate (9 candidates) | throw-away script in /tmp, 8 ngspice at once | about 50 s a candidate | - |
+| whole `.ci/run` on clean clones of 62fb371, 3c06e92, 5c85b3a (one spec) | `CI=true bash .ci/run` | 6 min 15 s, 6 min 36 s, 7 min 9 s | 750 MB |
 
 ### Issue 4, leakage model (2026-12-24, working tree after commit 03ce2a9)
 | stage | command | time | peak memory (largest process) |
@@ -97,22 +111,22 @@ iterations, is skipped.
 
 ### CI budget
 Projection per spec, in core-minutes on 8 cores, from the plan (../shared/architecture.md, "Budgets"), beside
-what was measured in issue 8. The plan's target is 40 min of wall clock on 8 cores for everything, the study
-variant's sign-off included, and the specification's limit is 60 min.
+what was measured. The plan's target is 40 min of wall clock on 8 cores for everything, the study variant's
+sign-off included, and the specification's limit is 60 min. CI signs off two specs now.
 
-| stage | projection (core-min) | measured, issue 8 | state |
-|---|---|---|---|
-| unit tests | 2 | 1.1 (64.8 s CPU, 58.2 s wall) | built |
-| drc, lvs, pex | 2 | 15 s wall | built |
-| standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | built |
-| snm (30 launches) | 1 | within the spec check | built |
-| qcrit | 8 | - | issue 9 |
-| saoffset | 10 | - | issue 11 |
-| read (30 launches of at most 1 min) | 30 | - | steps 6 to 8 |
-| pattern (3 points of at most 20 min) | 60 | - | step 9 |
-| faults | 70 | 274 s wall, at most 37 core-min | built: 4 faults |
-| whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | |
-| whole `.ci/run`, one spec | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone | |
+| stage | projection (core-min, one spec) | measured, issue 8 | measured, issue 4 (default; study) | state |
+|---|---|---|---|---|
+| unit tests | 2 | 1.1 (64.8 s CPU, 58.2 s wall) | see the CI row | built |
+| drc, lvs, pex | 2 | 15 s wall | 21 s; 16 s wall | built |
+| standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | spec check 93 s; 81 s wall | built |
+| snm (30 launches) | 1 | within the spec check | within the spec check | built |
+| qcrit | 8 | - | - | issue 9 |
+| saoffset | 10 | - | - | issue 11 |
+| read (30 launches of at most 1 min) | 30 | - | - | steps 6 to 8 |
+| pattern (3 points of at most 20 min) | 60 | - | - | step 9 |
+| faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall | built: 4 faults on each spec |
+| whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | |
+| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | see the CI row of issue 4 | |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |

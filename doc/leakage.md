@@ -15,8 +15,14 @@ Every device is taken in weak inversion, in magnitudes (V_SG, V_SD, V_BS for a p
 
 dV(V_DS) is linear through three fitted points: DIBL x 0.1 V, DIBL x 1.2 V, and the point 0.4 V x DIBL_hi
 below it at 0.8 V. DIBL comes from sweeps at V_DS 0.1 and 1.2 V, DIBL_hi from sweeps at 0.8 and 1.2 V
-(sweep e, added in this issue). The reference design's eq. 12 is the body term. Its eq. 11 is the sum over
-devices.
+(sweep e). The reference design's eq. 12 is the body term. Its eq. 11 is the sum over devices.
+
+Junctions are tabulated, not fitted. Sweep j reverse-biases the drain and source of one device with 1 um^2 of
+each and no perimeter, and of one with 10 um of perimeter each and no area, from 0 to 1.2 V by 0.05 V. J_A
+(A/um^2) and J_P (A/um) are their body currents over the area and perimeter, and the model interpolates them
+linearly. The diffusions come from the netlist lines that the tool writes (AD, AS, PD, PS), so the model and
+the LVS schematic carry the same geometry. A pair's ground has 52.8 um^2 and 256 um of n+ edge (32 cells, the
+footswitch drains and the clamp), which the extracted tile of the study reproduces exactly.
 
 ## Standby balance
 With the footswitch off, a cell storing a value leaks from three devices into its pair's ground V:
@@ -27,22 +33,35 @@ With the footswitch off, a cell storing a value leaks from three devices into it
 | pull-down of the high node (nfet_01v8_lvt) | 0 | VDD - V | V |
 | access device of the low node (nfet_01v8_lvt) | -V | VDD - V | V |
 
-The pair's 32 cells feed the footswitch (nfet_01v8, V_GS 0, V_DS V, V_SB 0) and the clamp (pfet_01v8_lvt, gate
-and drain on VSSA, so V_SG = V_SD = V, nwell on VDD, V_BS = VDD - V). V is found by bisection over 0 to VDD,
-60 halvings, on the sign of load minus sink; a bracket without a sign change is an error. With the
-footswitch on, V is 0 and I(VSSA) is the cells' current at 0. The ratio is grounded over raised. Eq. 13 is
-the special case of one device type without DIBL, where exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN).
+The pair's 32 cells feed the footswitch (nfet_01v8, V_GS 0, V_DS V, V_SB 0) and the clamp. A pfet clamp
+(the default) has gate and drain on VSSA, so V_SG = V_SD = V, and its nwell on VDD, V_BS = VDD - V. An nfet
+clamp (the pull-up study) has gate and drain on the ground and its body on VSS. Junctions enter the balance
+as follows:
+
+- the pull-up drain of the low node (reverse bias VDD - V) feeds the ground through the on pull-down;
+- the n+ of the ground and of the low node leak to VSS (reverse bias V), and so do the footswitch drains and
+  an nfet clamp's drain;
+- a pfet clamp's sources feed the ground from its nwell (reverse bias VDD - V).
+
+V is found by bisection over 0 to VDD, 60 halvings, on the sign of load minus sink; a bracket without a sign
+change is an error. Raised, only the channels of the footswitch and clamp reach VSSA, so they are I(VSSA).
+With the footswitch on, V is 0 and I(VSSA) is the cells' channel current at 0 plus the pull-up drain
+junctions. The ratio is grounded over raised. Eq. 13 is the special case of one device type without DIBL or
+junctions, where exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN).
 
 The post script of the standby bench runs the model at the run's process, temperature and VDD for the spec
-that the deck names (`ashground spec NAME` in the log) and prints `leak_model_error` = 100 (model - sim) /
+that the deck names (`ashground spec NAME` in the log), with the finger counts that the sizer picks, and
+prints `leak_model_error` = 100 (model - sim) /
 sim, `leak_ratio_model` and `vxgnd_model`. A model that can't run prints no error, so leakage_model fails at
 that point. One corner point takes 4.7 ms (30 points in 140 ms, fixture load 2 ms, package load 40 ms).
 
 ## Attempts on leakage_model
-| attempt | model | leak_model_error over 30 points | points past +/- 25 % | run |
+| attempt | model | default spec | pull-up study | run |
 |---|---|---|---|---|
-| 1 | DIBL linear from V_DS 0.1 to 1.2 V | +14.9 to +39.6 % | 15 | model against the figures of run "spec3" (tclsh, not committed) |
-| 2 | dV through 0.1, 0.8 and 1.2 V (DIBL_hi) | -2.578 to +5.015 % | 0 | `signoff run signoff/ashground.toml -v`, 2026-12-24 12:48 |
+| 1 | DIBL linear from V_DS 0.1 to 1.2 V | +14.9 to +39.6 %, 15 points past 25 % | | model against the figures of run "spec3" (tclsh, not committed) |
+| 2 | dV through 0.1, 0.8 and 1.2 V (DIBL_hi), no junctions | -2.578 to +5.015 %: met | -93.5 to -8.0 % at 26 points | `signoff run signoff/ashground.toml -v`, 2026-12-24 12:48 (default); the study by tclsh on the figures of its 15:44 run |
+| 3 | junctions of every diffusion, I(VSSA) raised from the footswitch and clamp channels | -0.54 to +5.02 %: met | -54.3 to -7.5 % at 26 points | `signoff run ... -D spec=NAME -v`, 15:36 and 15:44 (study recomputed with the sized clamp by tclsh, below) |
+| 4 | as 3, with gamma fitted at V_SB 0.2 V instead of 0.4 V | -0.51 to +8.87 % | -53.0 to -4.1 % | tclsh on the same figures; not kept |
 
 Attempt 1 put every ratio 15 to 40 % high because the pull-up's DIBL is not linear in V_SD. A sweep of one
 pfet_01v8_lvt 0.42/0.35 um at V_SG 0 (ngspice, throw-away deck) gives:
@@ -57,45 +76,52 @@ pfet_01v8_lvt 0.42/0.35 um at V_SG 0 (ngspice, throw-away deck) gives:
 From 0.1 to 1.2 V the current rises 1.56 e-folds a volt, but over the standby range (VDD - VXGND to VDD) only
 0.81. The cells sit in that upper range, so we fitted the slope there.
 
-## Figures of attempt 2
-Run of 2026-12-24 12:48 (above). vxgnd is the simulated ground of pair 0; vxgnd_model the model's.
+Attempt 2 missed the study by up to 93 % at 125 C, where the cells' channel current into the ground is met by
+junction leakage to VSS that never reaches VSSA. Attempt 3 adds the junctions and leaves the default spec
+where it was. On the study it still reads 24 to 54 % low at 125 C. There, at the simulated ground, the model's
+footswitch and clamp currents are within 8 % of the simulated I(VSSA) and its grounded current within 1 %, so
+the error lies in the balance, where the cells' channel current into the ground (2.3 nA a pair at fs 125 C)
+and the junction current out of it (1.9 nA) nearly cancel. Attempt 4 tried the body effect over the standby
+range and gained nothing. After these attempts leakage_model stands unmet on the study with attempt 3's
+figures, and met on the default spec.
+
+## Figures of attempt 3, default spec
+Run of 2026-12-24 15:36 (above). vxgnd is the simulated ground of pair 0; vxgnd_model the model's.
 
 | point | leak_ratio | leak_ratio_model | leak_model_error (%) | vxgnd (V) | vxgnd_model (V) |
 |---|---|---|---|---|---|
-| ff -40 C 1.08 V | 1.320 | 1.363 | 3.318 | 0.2898 | 0.3021 |
+| ff -40 C 1.08 V | 1.32 | 1.363 | 3.318 | 0.2898 | 0.3021 |
 | ff -40 C 1.2 V | 1.306 | 1.344 | 2.901 | 0.3085 | 0.3232 |
-| ff 27 C 1.08 V | 1.310 | 1.361 | 3.916 | 0.2990 | 0.3025 |
-| ff 27 C 1.2 V | 1.300 | 1.351 | 3.937 | 0.3194 | 0.3241 |
-| ff 125 C 1.08 V | 1.215 | 1.273 | 4.785 | 0.2933 | 0.3097 |
-| ff 125 C 1.2 V | 1.215 | 1.247 | 2.622 | 0.3148 | 0.3322 |
+| ff 27 C 1.08 V | 1.31 | 1.361 | 3.916 | 0.2990 | 0.3025 |
+| ff 27 C 1.2 V | 1.3 | 1.351 | 3.937 | 0.3194 | 0.3241 |
+| ff 125 C 1.08 V | 1.215 | 1.274 | 4.796 | 0.2933 | 0.3097 |
+| ff 125 C 1.2 V | 1.215 | 1.247 | 2.632 | 0.3148 | 0.3322 |
 | fs -40 C 1.08 V | 1.322 | 1.359 | 2.787 | 0.3038 | 0.3023 |
 | fs -40 C 1.2 V | 1.309 | 1.344 | 2.683 | 0.3229 | 0.3230 |
 | fs 27 C 1.08 V | 1.258 | 1.316 | 4.588 | 0.3016 | 0.3040 |
 | fs 27 C 1.2 V | 1.253 | 1.306 | 4.258 | 0.3216 | 0.3252 |
-| fs 125 C 1.08 V | 1.147 | 1.204 | 5.015 | 0.2861 | 0.3162 |
-| fs 125 C 1.2 V | 1.149 | 1.156 | 0.5948 | 0.3063 | 0.3390 |
-| sf -40 C 1.08 V | 12.36 | 12.67 | 2.517 | 0.2821 | 0.3000 |
-| sf -40 C 1.2 V | 13.47 | 13.89 | 3.169 | 0.3000 | 0.3212 |
-| sf 27 C 1.08 V | 3.083 | 3.120 | 1.199 | 0.2761 | 0.2911 |
-| sf 27 C 1.2 V | 3.123 | 3.184 | 1.962 | 0.2960 | 0.3132 |
-| sf 125 C 1.08 V | 1.620 | 1.578 | -2.578 | 0.2763 | 0.2880 |
-| sf 125 C 1.2 V | 1.614 | 1.592 | -1.397 | 0.2980 | 0.3102 |
-| ss -40 C 1.08 V | 1.322 | 1.352 | 2.249 | 0.2784 | 0.2959 |
-| ss -40 C 1.2 V | 1.314 | 1.351 | 2.836 | 0.2978 | 0.3185 |
-| ss 27 C 1.08 V | 1.274 | 1.293 | 1.516 | 0.2784 | 0.2932 |
-| ss 27 C 1.2 V | 1.269 | 1.298 | 2.268 | 0.2985 | 0.3155 |
-| ss 125 C 1.08 V | 1.248 | 1.250 | 0.1934 | 0.2775 | 0.2871 |
-| ss 125 C 1.2 V | 1.246 | 1.262 | 1.283 | 0.2988 | 0.3089 |
+| fs 125 C 1.08 V | 1.147 | 1.204 | 5.021 | 0.2861 | 0.3162 |
+| fs 125 C 1.2 V | 1.149 | 1.156 | 0.6009 | 0.3063 | 0.3390 |
+| sf -40 C 1.08 V | 12.36 | 12.68 | 2.53 | 0.2821 | 0.3000 |
+| sf -40 C 1.2 V | 13.47 | 13.89 | 3.174 | 0.3000 | 0.3212 |
+| sf 27 C 1.08 V | 3.083 | 3.122 | 1.269 | 0.2761 | 0.2911 |
+| sf 27 C 1.2 V | 3.123 | 3.186 | 2.03 | 0.2960 | 0.3132 |
+| sf 125 C 1.08 V | 1.62 | 1.611 | -0.5419 | 0.2763 | 0.2872 |
+| sf 125 C 1.2 V | 1.614 | 1.624 | 0.5786 | 0.2980 | 0.3094 |
+| ss -40 C 1.08 V | 1.322 | 1.352 | 2.251 | 0.2784 | 0.2959 |
+| ss -40 C 1.2 V | 1.314 | 1.351 | 2.838 | 0.2978 | 0.3185 |
+| ss 27 C 1.08 V | 1.274 | 1.293 | 1.527 | 0.2784 | 0.2932 |
+| ss 27 C 1.2 V | 1.269 | 1.298 | 2.278 | 0.2985 | 0.3155 |
+| ss 125 C 1.08 V | 1.248 | 1.258 | 0.856 | 0.2775 | 0.2868 |
+| ss 125 C 1.2 V | 1.246 | 1.27 | 1.925 | 0.2988 | 0.3086 |
 | tt -40 C 1.08 V | 1.297 | 1.331 | 2.619 | 0.2812 | 0.2982 |
-| tt -40 C 1.2 V | 1.286 | 1.325 | 3.040 | 0.3000 | 0.3200 |
+| tt -40 C 1.2 V | 1.286 | 1.325 | 3.04 | 0.3000 | 0.3200 |
 | tt 27 C 1.08 V | 1.287 | 1.318 | 2.422 | 0.2855 | 0.2985 |
 | tt 27 C 1.2 V | 1.279 | 1.313 | 2.639 | 0.3054 | 0.3203 |
-| tt 125 C 1.08 V | 1.243 | 1.280 | 3.039 | 0.2876 | 0.2953 |
-| tt 125 C 1.2 V | 1.241 | 1.284 | 3.504 | 0.3091 | 0.3171 |
+| tt 125 C 1.08 V | 1.243 | 1.281 | 3.105 | 0.2876 | 0.2952 |
+| tt 125 C 1.2 V | 1.241 | 1.285 | 3.567 | 0.3091 | 0.3170 |
 
-The model's ground sits 0 to 33 mV above the simulated one, and its ratio is up to 5 % high. We have not
-traced the remainder. The model leaves out the junction leakage of the cells' diffusions, which no run has
-separated yet.
+The model's ground sits up to 33 mV above the simulated one, and its ratio is up to 5 % high.
 
 ## Tests
 | what | test |
@@ -106,11 +132,13 @@ separated yet.
 | the error's sign in both orders, a case just past 25 %, a simulated ratio that is zero, negative or not a number | leakage-4.1 to 4.3 |
 | DIBL_hi against a hand calculation from two sweep rows (within 15 %, a factor of 2 fails), the model at V_DS 0.8 V against the sweep (10 %), the three points of dV | tests/kit.test kit-1.10 to 1.12, kit-1.7 |
 | the post script: leak_model_error against the model run in the test, no spec named, a spec without its file, a missing SIGNOFF_TEMP | tests/standby.test standby-script-1 to 5 |
+| diffusions against the committed schematic's AD, AS, PD, PS; junction signs of nfet and pfet clamps; the table's interpolation by hand | tests/leakage.test leakage-5.1 to 5.3 |
+| J_A and J_P at 0.6 V against j.dat by hand (a factor of 2 fails); garbled, short and empty junction sweeps | tests/kit.test kit-1.13, kit-3.7 |
 
 ## Pull-up study, model only
-We ran the model over pull-up and clamp choices at the 30 corner points, with kit fits of the candidate
-devices made by `::ashground::kit::fitall` into a scratch folder (two runs of 75 points, 95 s and 86 s; the
-fits are not committed, and the model has been checked against simulation only for the default parts).
+Before the study's simulations (doc/study_pullup.md) we ran attempt 2 of the model over pull-up and clamp
+choices at the 30 corner points, with kit fits of the candidate devices made by `::ashground::kit::fitall` into
+a scratch folder (two runs of 75 points, 95 s and 86 s; the fits are not committed).
 The clamp is diode-connected: a pfet as drawn now (gate and drain on VSSA, nwell on VDD) or an nfet (gate and
 drain on VXGND, body on VSS). Least ratio over the 30 points and the spread of VXGND:
 
@@ -133,6 +161,17 @@ with pfet_01v8 pull-ups at L 0.35 um and an nfet_01v8 0.42/1 um clamp simulated 
 model gives 2.88 x with the 0.42/4.00 um clamp. Until the variant is simulated, these figures only rank the
 choices. Hold SNM, write margin and area were not computed.
 
-## Not built yet
-Sizing M_X and M_y by this model (size.tcl still prints the spec table's sizes) and the pull-up study with its
-variant spec stand in signoff/pending (ag:tool:size_by_model, ag:tool:study_pullup).
+## Sizing of M_X and M_y
+lib/ashground/size.tcl sizes the finger counts of the footswitch and the clamp from this model and the spec's
+standby targets (ratio 4 x, ground 0.20 to 0.40 V); the spec's finger counts are upper bounds. M_X takes the
+most fingers whose least ratio over the 30 points meets the target, and keeps the spec's count when none
+does. Then M_y takes the count that leaves the ground the widest margin inside the window; that margin falls
+on one side as the other rises, so the count is found by bisection. The tool prints each count with its
+equation and the figures that set it:
+
+| spec | M_X | M_y |
+|---|---|---|
+| default | 4 x 2.00/0.15 um: 4 x not reached (best 1.16 x) | 29 x 0.70/0.45 um: ground 0.287 to 0.339 V, margin 61 mV, still growing at 29 |
+| pull-up study | 4 x 2.00/0.15 um: least ratio 4.23 x | 1 x 0.42/8.00 um: ground 0.199 to 0.325 V, 1 mV under the window at one finger |
+
+One sizing takes 0.8 s (default) to 1.1 s (study), 5 ms a corner point.
