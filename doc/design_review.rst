@@ -134,20 +134,25 @@ First review: DR-1 to DR-13
        unless they decide differently. Bisection runs in log C_n to 1 % over a fixed count of steps. Each
        decision is the sign of v(q) - v(qb) at a fixed time, never a crossing. The offset range is
        +/- 200 mV.
-     - Open: unit tests of the qcrit and saoffset searches (step 3 and step 5). A range that never brackets
-       must print nothing, and an offset beyond the old range must be measured.
+     - benches/qcrit.tcl searches as written here, with the decision 400 ns after the noise
+       (doc/stability.md). tests/qcrit.test: a made-up monotone decision found to 1 %, brackets whose ends
+       decide alike print nothing and fail (both senses). The model's own search
+       (::ashground::stability::cn_regenerating) also decides both ends first (tests/stability.test
+       stability-4.3).
+
+       Open: the saoffset search (step 5), where an offset beyond the old range must be measured.
    * - DR-7
      - At dt = 1 ps the reference design's eq. 19 (section IV) comes down to C_m dV_m / V_XGND. C_m with zero
        AD/AS is 1.91 fF against 2.51 fF with the drawn diffusion (24 % low), and a model V_XGND of 0.21 V
        against the deck's 0.40 V is 2 x off.
      - High
-     - AD/AS/PD/PS are written in every schematic, equal to Magic's extraction of the drawn cell. C_m will be
-       read from the extracted netlist, and V_XGND is fixed at 0.40 V in both the deck and the model.
+     - AD/AS/PD/PS are written in every schematic, equal to Magic's extraction of the drawn cell. The qcrit
+       bench measures C_m (10.1 to 13.4 fF with the wiring) and the coupling C_qqb on the extracted netlist,
+       and V_XGND is 0.40 V in both the deck and the model.
      - tests/netlist.test netlist-bitcell-1 holds the AD/AS/PD/PS that Magic extracted. It found the q
        region's perimeter wrong for a pull-down width other than twice the access width, which was fixed.
-
-       Open: a hand calculation of C_n at dt = 1 ps from the extracted C_m, against the tool's printout
-       (step 3).
+       tests/stability.test stability-3.0 balances the printout at tt 27 C 1.2 V by hand from its extracted
+       C_m and C_qqb (tests/fixtures/qcrit_tt_27_1.2.log); a factor of 2 in C_m fails it.
    * - DR-8
      - LEF, Liberty and Verilog described a macro of controller and tile that is never drawn. The hd
        Liberty covers only 1.28 to 1.95 V, so the controller's delays taken from it are 2.2 to 2.9 x too fast

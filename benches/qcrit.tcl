@@ -1,0 +1,468 @@
+namespace eval ::qcrit {
+    variable vxgnd 0.40                 ;# cell ground, held by a source in every deck (DR-7)
+    variable dts {1e-12 200e-12 300e-12}
+    variable cases {symmetric onesided}
+    variable t0 100e-12                 ;# noise starts
+    variable segments 20                ;# pieces of the noise ramp
+    # The decision is made at t0 + dt + settle. At ss and sf, -40 C, 1.08 V a one-sided C_n 1 % from its
+    # threshold regenerates fully only after about 400 ns, and a 100 ns wait moved results by 0.5 %.
+    variable settle 400e-9
+    variable tmax 200e-12               ;# largest transient step
+    variable span 4.0                   ;# bracket: model C_n / span to model C_n x span
+    variable precision 0.01             ;# last bracket's ratio, less 1
+    variable held 0.02                  ;# V: Q and QB at t0 within this of their .ic values
+    variable ramp 1e-12                 ;# C_m: Q ramped to the ground in this time
+    # Q's net charges through its wiring with a time constant of about 3 ps, so the current is integrated
+    # for 50 ps after the ramp. A 5 ps tail read C_m about half.
+    variable tail 50e-12
+    variable before 10e-12              ;# C_m: current read again this long before the end
+    variable lib [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+    variable asked 0
+}
+
+# LOG PARSING
+
+# "name = value" lines -> dict; a value that is not a finite number, or a name printed twice, fails only
+# when it is read (get)
+proc ::qcrit::parse {text} {
+    set m [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} continue
+        if {![finite $value]} {
+            set value [list garbled $value]
+        }
+        if {[dict exists $m $name]} { set value [list twice $value] }
+        dict set m $name $value
+    }
+    return $m
+}
+
+proc ::qcrit::finite {v} {
+    expr {[string is double -strict $v] && ![string match -nocase *nan* $v] && ![string match -nocase *inf* $v]}
+}
+
+proc ::qcrit::get {m name} {
+    if {![dict exists $m $name]} { error "qcrit: ngspice printed no '$name'" }
+    set v [dict get $m $name]
+    if {[llength $v] > 1} { error "qcrit: '$name' is [lindex $v 0]: '[lindex $v 1]'" }
+    return $v
+}
+
+proc ::qcrit::check {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|error:|failed!|timestep too small|aborted|no such vector} $line]} {
+            error "qcrit: ngspice: [string trim $line]"
+        }
+    }
+}
+
+# C_m (F) from the log of the C_m run: the charge drawn from Q while it was ramped from vdd to the ground,
+# less the pull-up's DC current (i_end) over the same time, over the swing. The current a little before the
+# end must already be that DC current, or part of the charge is still to come.
+proc ::qcrit::cm {text vdd} {
+    variable vxgnd
+    variable ramp
+    variable tail
+    variable before
+    check $text
+    set m [parse $text]
+    foreach name {q_drawn i_end i_before} { set $name [get $m $name] }
+    set q [expr {$q_drawn - $i_end * ($tail + $ramp / 2.0)}]
+    if {!($q > 0)} { error [format "qcrit: no charge drawn from Q (%.4g C)" $q] }
+    if {abs($i_before - $i_end) * $before > 1e-3 * $q} {
+        error [format "qcrit: Q still charging at the end of the C_m run (%.4g A, then %.4g A)" $i_before $i_end]
+    }
+    expr {$q / ($vdd - $vxgnd)}
+}
+
+# C_qqb (F), the coupling of Q into the held QB, from the same run: the charge that QB's source takes in while
+# Q falls, less its DC current, over the swing. QB's source sinks it, so the integral is negative.
+proc ::qcrit::cc {text vdd} {
+    variable vxgnd
+    variable ramp
+    variable tail
+    check $text
+    set m [parse $text]
+    foreach name {q_coupled iqb_end} { set $name [get $m $name] }
+    set q [expr {-($q_coupled - $iqb_end * ($tail + $ramp / 2.0))}]
+    if {!($q >= 0)} { error [format "qcrit: QB gave charge to the falling Q (%.4g C), not the reverse" $q] }
+    expr {$q / ($vdd - $vxgnd)}
+}
+
+# One decision's output -> dict flipped (1 when v(q) < v(qb) at the decision time) and dq (V). The cell must
+# still hold its .ic state just before the noise (vq0, vqb0).
+proc ::qcrit::decision {text vdd} {
+    variable vxgnd
+    variable held
+    check $text
+    set m [parse $text]
+    foreach name {vq0 vqb0 vq vqb} { set $name [get $m $name] }
+    if {abs($vq0 - $vdd) > $held || abs($vqb0 - $vxgnd) > $held} {
+        error [format "qcrit: the cell lost its state before the noise (Q %.4g V, QB %.4g V)" $vq0 $vqb0]
+    }
+    set dq [expr {$vq - $vqb}]
+    dict create flipped [expr {$dq < 0}] dq $dq
+}
+
+# SEARCH
+
+# bisections that take a bracket of this ratio down to 1 + precision
+proc ::qcrit::steps {ratio precision} {
+    expr {int(ceil(log(log($ratio) / log(1.0 + $precision)) / log(2.0)))}
+}
+
+# C_n between lo and hi, where {*}$decide C returns 1 for a flipped cell and 0 for a kept one. Both ends are
+# decided first: the low end must keep and the high end flip. Then a fixed count of bisections in log C,
+# and the geometric mean of the last bracket.
+proc ::qcrit::search {decide lo hi steps} {
+    if {!($lo > 0 && $hi > $lo)} { error "qcrit: bracket '$lo' to '$hi' is not 0 < low < high" }
+    set ends [format "%.4g fF and %.4g fF" [expr {1e15 * $lo}] [expr {1e15 * $hi}]]
+    set low [{*}$decide $lo]
+    set high [{*}$decide $hi]
+    if {$low ni {0 1} || $high ni {0 1}} { error "qcrit: a decision gave '$low' and '$high', not 0 or 1" }
+    if {$low && $high} { error "qcrit: no bracket, both ends flipped ($ends)" }
+    if {!$low && !$high} { error "qcrit: no bracket, both ends kept ($ends)" }
+    if {$low} { error "qcrit: no bracket, the low end flipped and the high end kept ($ends)" }
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        set flipped [{*}$decide $mid]
+        if {$flipped ni {0 1}} { error "qcrit: a decision gave '$flipped', not 0 or 1" }
+        if {$flipped} { set hi $mid } else { set lo $mid }
+    }
+    expr {sqrt($lo * $hi)}
+}
+
+# One search from the model's C_n in results, which gets the simulated C_n back, or why there is none
+proc ::qcrit::attempt {results dt case decide steps} {
+    variable span
+    set c [dict get $results $dt $case model]
+    if {[catch {search $decide [expr {$c / $span}] [expr {$c * $span}] $steps} sim]} {
+        dict set results $dt $case why $sim
+    } else {
+        dict set results $dt $case sim $sim
+    }
+    return $results
+}
+
+# FIGURES
+
+proc ::qcrit::error_pct {model sim} {
+    expr {100.0 * ($model - $sim) / $sim}
+}
+
+# the least of symmetric / one-sided over a list of {symmetric onesided} pairs
+proc ::qcrit::least_ratio {pairs} {
+    if {![llength $pairs]} { error "qcrit: no pairs for the ratio" }
+    set least ""
+    foreach pair $pairs {
+        lassign $pair symmetric onesided
+        set r [expr {double($symmetric) / $onesided}]
+        if {$least eq "" || $r < $least} { set least $r }
+    }
+    return $least
+}
+
+# The lines printed for signoff, and 1 when every figure could be given. results: dict dt -> case -> dict
+# of sim and model (F), or why. A search with no result prints no figure for its case and dt, only why.
+proc ::qcrit::report {results cm qm} {
+    variable dts
+    variable cases
+    set lines {}
+    set ok 1
+    set pairs {}
+    foreach dt [lsort -real $dts] {
+        set ps [format %g [expr {1e12 * $dt}]]
+        set pair {}
+        foreach case $cases {
+            set r {}
+            if {[dict exists $results $dt $case]} { set r [dict get $results $dt $case] }
+            if {![dict exists $r sim] || ![dict exists $r model]} {
+                set why [expr {[dict exists $r why] ? [dict get $r why] : "not run"}]
+                lappend lines "qcrit: $case at $ps ps has no figure: [string map {\n { }} [regsub {^qcrit: } $why {}]]"
+                set ok 0
+                continue
+            }
+            set sim [dict get $r sim]
+            set model [dict get $r model]
+            lappend lines [format "cn_%s_sim_ff = %.4g" $case [expr {1e15 * $sim}]]
+            lappend lines [format "cn_%s_model_ff = %.4g" $case [expr {1e15 * $model}]]
+            lappend lines [format "cn_%s_error = %.4g" $case [error_pct $model $sim]]
+            lappend pair $sim
+        }
+        if {[llength $pair] == 2} { lappend pairs $pair }
+    }
+    if {[llength $pairs] == [llength $dts]} {
+        lappend lines [format "symmetric_over_onesided = %.4g" [least_ratio $pairs]]
+    } else {
+        lappend lines "qcrit: symmetric over one-sided withheld, a search gave no C_n"
+    }
+    if {$qm ne ""} {
+        lappend lines [format "qm_fc = %.4g" [expr {1e15 * $qm}]]
+    } else {
+        lappend lines "qcrit: the model gave no Q_m at 1 ps"
+        set ok 0
+    }
+    lappend lines [format "cm_ff = %.4g" [expr {1e15 * $cm}]]
+    list [join $lines \n] $ok
+}
+
+# DECKS
+
+# ports of ag_bitcell in the order of its .subckt line (continuation lines included)
+proc ::qcrit::ports {text} {
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] ag_bitcell]} {
+            set ports {}
+            foreach w [lrange $words 2 end] {
+                if {[string first = $w] >= 0} break
+                lappend ports $w
+            }
+            return $ports
+        }
+    }
+    error "qcrit: the netlist has no .subckt ag_bitcell"
+}
+
+# the cell in hold: WL low, bitlines at vdd, ground on node vx
+proc ::qcrit::instance {ports} {
+    set nodes {BL vdd BLB vdd WL 0 VDD vdd VXGND vx VSS 0}
+    set line Xdut
+    foreach p $ports {
+        set p [string toupper $p]
+        if {![dict exists $nodes $p]} { error "qcrit: ag_bitcell port '$p' is not one of [dict keys $nodes]" }
+        lappend line [dict get $nodes $p]
+        dict unset nodes $p
+    }
+    if {[dict size $nodes]} { error "qcrit: ag_bitcell has no port [join [dict keys $nodes] {, }]" }
+    append line " ag_bitcell"
+}
+
+proc ::qcrit::head {title header netlist ports} {
+    variable vxgnd
+    join [list $title ".include \"$header\"" ".include \"$netlist\"" [instance $ports] \
+        "Vdd vdd 0 {vdd}" "Vx vx 0 $vxgnd"] \n
+}
+
+# Q forced from vdd to the ground in ramp, QB held at the ground
+proc ::qcrit::cm_deck {header netlist ports} {
+    variable vxgnd
+    variable t0
+    variable ramp
+    variable tail
+    variable before
+    set end [expr {$t0 + $ramp + $tail}]
+    set lines [list [head "qcrit: capacitance of the storage node" $header $netlist $ports] \
+        [format "Vq xdut.q 0 pwl(0 {vdd} %g {vdd} %g %g)" $t0 [expr {$t0 + $ramp}] $vxgnd] \
+        "Vqb xdut.qb 0 $vxgnd" \
+        [format ".tran 0.1p %g" $end] \
+        [format ".meas tran q_drawn integ i(Vq) from=%g to=%g" $t0 $end] \
+        [format ".meas tran i_end find i(Vq) at=%g" $end] \
+        [format ".meas tran i_before find i(Vq) at=%g" [expr {$end - $before}]] \
+        [format ".meas tran q_coupled integ i(Vqb) from=%g to=%g" $t0 $end] \
+        [format ".meas tran iqb_end find i(Vqb) at=%g" $end] \
+        .end]
+    join $lines \n
+}
+
+# Noise falling from vdd to 0 over dt into Q through cn (and, symmetric, cn from QB to ground). Each corner
+# of the ramp is a breakpoint, and 20 pieces keep the step short while the noise falls. With a plain ramp
+# and a 100 ps step, C_n at 300 ps read 0.8 % low at ss, -40 C, 1.08 V.
+proc ::qcrit::flip_deck {header netlist ports case} {
+    variable vxgnd
+    variable t0
+    variable segments
+    set wave [list 0 {{vdd}} {{t0}} {{vdd}}]
+    for {set k 1} {$k <= $segments} {incr k} {
+        set f [expr {double($k) / $segments}]
+        lappend wave [format "{t0+dt*%g}" $f] [format "{vdd*%g}" [expr {1.0 - $f}]]
+    }
+    set lines [list [head "qcrit: flipping capacitance, $case" $header $netlist $ports] \
+        [format ".param cn=10f dt=1p t0=%g" $t0] \
+        "Vnz nz 0 pwl([join $wave])" \
+        "Cn nz xdut.q {cn}"]
+    if {$case eq "symmetric"} { lappend lines "Cq xdut.qb 0 {cn}" }
+    lappend lines ".ic v(xdut.q)={vdd} v(xdut.qb)=$vxgnd" .end
+    join $lines \n
+}
+
+# NGSPICE
+
+proc ::qcrit::spiceinit {dir} {
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ngbehavior=hsa\nset noaskquit"
+    close $f
+}
+
+proc ::qcrit::batch {deck log} {
+    if {[catch {exec stdbuf -oL ngspice -b $deck >& $log} msg]} {
+        error "qcrit: ngspice failed on $deck: [lindex [split $msg \n] 0] (see $log)"
+    }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# One ngspice session in pipe mode for each case, which loads the models once. Each decision sends a few
+# commands and reads the output back up to an echoed mark. Everything read goes to the log.
+proc ::qcrit::start {deck log} {
+    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line
+    dict create channel $channel log [open $log w] path $log
+}
+
+proc ::qcrit::ask {session commands} {
+    variable asked
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    set mark "qcrit-mark [incr asked]"
+    puts $channel "$commands\necho $mark"
+    set out {}
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+        if {$line eq $mark} { return [join $out \n] }
+        lappend out $line
+    }
+    error "qcrit: ngspice ended before '$mark' (see [dict get $session path])"
+}
+
+proc ::qcrit::stop {session} {
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    catch {puts $channel quit; flush $channel}
+    catch {puts -nonewline $log [read $channel]}
+    set failed [catch {close $channel} msg]
+    close $log
+    if {$failed} { error "qcrit: ngspice ended with '$msg' (see [dict get $session path])" }
+}
+
+proc ::qcrit::decide {session record case vdd dt cn} {
+    variable t0
+    variable settle
+    variable tmax
+    set at [expr {$t0 + $dt + $settle}]
+    set commands [list "alterparam dt=[format %.6e $dt]" "alterparam cn=[format %.6e $cn]" reset \
+        [format "tran 10p %.6e 0 %.6e" [expr {$at + 10e-12}] $tmax] \
+        [format "meas tran vq0 find v(xdut.q) at=%.6e" $t0] \
+        [format "meas tran vqb0 find v(xdut.qb) at=%.6e" $t0] \
+        [format "meas tran vq find v(xdut.q) at=%.6e" $at] \
+        [format "meas tran vqb find v(xdut.qb) at=%.6e" $at]]
+    set d [decision [ask $session [join $commands \n]] $vdd]
+    puts $record [format "%s %g %.6e %+.4f %d" $case $dt $cn [dict get $d dq] [dict get $d flipped]]
+    dict get $d flipped
+}
+
+# RUN
+
+proc ::qcrit::write {path text} {
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
+proc ::qcrit::main {} {
+    variable dts
+    variable cases
+    variable span
+    variable precision
+    variable lib
+    foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "qcrit: $name is not set" }
+    }
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    # the model reads the pull-up from the netlist after the cd below
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set process $::env(SIGNOFF_PROCESS)
+    set temp $::env(SIGNOFF_TEMP)
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || !($vdd > 0.4)} { error "qcrit: SIGNOFF_VDD '$vdd' is not a supply over the ground" }
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} { error "qcrit: can't read $path" }
+    }
+    if {![file isdirectory $dir]} { error "qcrit: no folder $dir" }
+
+    lappend ::auto_path $lib
+    package require ashground
+    if {[info commands ::ashground::stability::model] eq ""} {
+        error "qcrit: package ashground has no ::ashground::stability::model"
+    }
+
+    set f [open $netlist]
+    set ports [ports [read $f]]
+    close $f
+    cd $dir
+    spiceinit $dir
+    set ::env(SPICE_USERINIT_DIR) $dir
+    set ::env(OMP_NUM_THREADS) 1
+
+    # storage node capacitance
+    write cm.sp [cm_deck $header $netlist $ports]
+    set cmlog [batch cm.sp cm.log]
+    set cm [cm $cmlog $vdd]
+    set cc [cc $cmlog $vdd]
+
+    # model brackets
+    set results [dict create]
+    set qm ""
+    foreach dt $dts {
+        foreach case $cases {
+            if {[catch {
+                set m [::ashground::stability::model $process $temp $vdd $dt $case $cm $cc]
+                dict get $m cn
+            } c]} {
+                dict set results $dt $case why "the model failed: $c"
+                continue
+            }
+            if {![finite $c] || !($c > 0)} {
+                dict set results $dt $case why "the model gave C_n '$c'"
+                continue
+            }
+            dict set results $dt $case model $c
+            if {$dt == 1e-12 && $case eq "symmetric" && [dict exists $m qm] && [finite [dict get $m qm]]} {
+                set qm [dict get $m qm]
+            }
+        }
+    }
+
+    # searches, one ngspice session a case
+    set steps [steps [expr {$span * $span}] $precision]
+    set record [open decisions.txt w]
+    puts $record "case dt cn dq flipped"
+    foreach case $cases {
+        write flip_$case.sp [flip_deck $header $netlist $ports $case]
+        if {[catch {start flip_$case.sp flip_$case.log} session]} {
+            foreach dt $dts { dict set results $dt $case [dict create why $session] }
+            continue
+        }
+        foreach dt $dts {
+            if {![dict exists $results $dt $case model]} continue
+            set results [attempt $results $dt $case [list ::qcrit::decide $session $record $case $vdd $dt] $steps]
+        }
+        if {[catch {stop $session} msg]} {
+            foreach dt $dts { dict set results $dt $case [dict create why $msg] }
+        }
+    }
+    close $record
+
+    lassign [report $results $cm $qm] text ok
+    puts $text
+    puts [format "cqqb_ff = %.4g" [expr {$cc * 1e15}]]
+    return $ok
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::qcrit::main} ok]} {
+        if {[string match qcrit:* $ok]} {
+            puts $ok
+        } else {
+            puts "qcrit: $ok"
+            puts stderr $::errorInfo
+        }
+        exit 1
+    }
+    if {!$ok} { exit 1 }
+}

@@ -27,7 +27,7 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 4 and 8)
+## What is built (issues 2, 3, 4, 8 and 9)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
@@ -60,13 +60,19 @@ spec). The pull-up study (doc/study_pullup.md) is a second spec with pfet_01v8 p
 clamp: it meets standby_leakage_ratio and hold_snm wherever its bench converges, and misses standby_vxgnd at
 ss, 125 C. The benches are written per spec into benches/<spec>/.
 
+The qcrit bench (benches/qcrit.tcl, a signoff command bench on the extracted ag_bitcell) finds the coupling
+capacitance that flips the cell for noise steps of 1, 200 and 300 ps, symmetric and one-sided, against the
+tool's model (lib/ashground/stability.tcl, doc/stability.md): rows charge_model_symmetric,
+charge_model_onesided and onesided_weaker.
+
 Stretch rows (gating nothing): write_trip_margin, critical_charge, active_array_current, area_per_bit and
-data_retention_voltage. Only area_per_bit has a figure yet (the tile's area, and the goal area_per_bit_um2 for
-each of its 256 bits); the others wait for their benches and stand in `signoff/pending`.
+data_retention_voltage. area_per_bit (the tile's area, and the goal area_per_bit_um2 for each of its 256
+bits) and critical_charge (Q_m at 1 ps, from qcrit) have figures; the others wait for their benches and
+stand in `signoff/pending`.
 
 ## Layout of the repository
-`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, leakage.tcl, size.tcl, netlist.tcl,
-benches.tcl, layout/*.tcl); `views/kit/` the kit fits;
+`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, leakage.tcl, stability.tcl, size.tcl,
+netlist.tcl, benches.tcl, layout/*.tcl); `views/kit/` the kit fits;
 `spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
 signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
 files and tests/faults/ the planted faults; `doc/` the review table and the engineering notes.
@@ -74,6 +80,13 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 ## Run log
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
+
+### Issue 9, critical charge (2026-12-24, working tree after commit a79599f)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| qcrit, 30 points of the default spec (C_m run and six searches of 11 decisions a point, one ngspice session a case; the model's one-sided integration 0.6 to 1.7 s a search) | `signoff sim signoff/ashground.toml qcrit` | 67 s wall, 11 to 15 s a point | - |
+| qcrit, 30 points of the pull-up study | `signoff sim ... qcrit -D spec=tile16x16_study_pullup` | 66 s wall | - |
+| whole `.ci/run` on a clean clone of a79599f (issue 4: two specs; 192 unit tests, both SIGNOFF OPEN) | `CI=true bash .ci/run` | 15 min 46 s (faults 326 s and 317 s) | 910 MB |
 
 ### Issue 4, sizing and the pull-up study (2026-12-24, working tree after commit 5c85b3a)
 | stage | command | time | peak memory (largest process) |
@@ -120,13 +133,13 @@ sign-off included, and the specification's limit is 60 min. CI signs off two spe
 | drc, lvs, pex | 2 | 15 s wall | 21 s; 16 s wall | built |
 | standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | spec check 93 s; 81 s wall | built |
 | snm (30 launches) | 1 | within the spec check | within the spec check | built |
-| qcrit | 8 | - | - | issue 9 |
+| qcrit | 8 | - | issue 9: 67 s; 66 s wall for 30 points, about 7 core-min | built |
 | saoffset | 10 | - | - | issue 11 |
 | read (30 launches of at most 1 min) | 30 | - | - | steps 6 to 8 |
 | pattern (3 points of at most 20 min) | 60 | - | - | step 9 |
 | faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall | built: 4 faults on each spec |
 | whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | |
-| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | see the CI row of issue 4 | |
+| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f) | |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
