@@ -6,7 +6,7 @@ TOOL := bin/ashground-sizer
 # stages named on the make command line; one run of the tool builds them all (each run replaces OUT)
 STAGES := $(filter netlist layout,$(MAKECMDGOALS))
 
-.PHONY: all netlist layout stages unit test signoff kit
+.PHONY: all netlist layout stages unit test signoff kit lines
 
 # every built stage (size, netlist, layout)
 all:
@@ -46,3 +46,9 @@ build/kit/sky130A_fits.tcl: lib/ashground/kit.tcl $(MODEL)
 
 kit: build/kit/sky130A_fits.tcl
 	cp build/kit/sky130A_fits.tcl views/kit/sky130A_fits.tcl
+
+# line capacitance of the extracted tile for the EDP table (lib/ashground/edp.tcl), from the last sign-off
+# of SPEC; committed as views/netlist/<spec>/lines.tcl (not part of `make` or `make test`)
+NAME := $(basename $(notdir $(SPEC)))
+lines:
+	echo 'lappend auto_path lib; package require ashground; ::ashground::edp::write_lines build/signoff/ashground-$(NAME)/netlists/ag_tile.spice views/netlist/$(NAME)/lines.tcl' | tclsh

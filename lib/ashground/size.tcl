@@ -182,4 +182,7 @@ proc ::ashground::stage_size {spec dir} {
         puts "  [::ashground::size::equation $role]"
         puts "    nf = [dict get $sizes $role nf]: $line"
     }
+    set sized $spec
+    dict for {role dev} $sizes { dict set sized $role $dev }
+    puts [join [::ashground::edp::printout $sized [::ashground::size::load_fits]] \n]
 }

@@ -27,7 +27,7 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 4, 8 and 9)
+## What is built (issues 2, 3, 4, 8, 9 and 10)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
@@ -65,14 +65,19 @@ capacitance that flips the cell for noise steps of 1, 200 and 300 ps, symmetric 
 tool's model (lib/ashground/stability.tcl, doc/stability.md): rows charge_model_symmetric,
 charge_model_onesided and onesided_weaker.
 
+The EDP optimiser (lib/ashground/edp.tcl, doc/edp.md) finds the threshold that minimises the energy-delay
+product over activity: with the reference design's inputs in the edp bench (row edp_threshold_shift), and
+with the kit's devices and the extracted tile's line capacitance (views/netlist/<spec>/lines.tcl, `make
+lines`) in a table that the tool prints with the sizes.
+
 Stretch rows (gating nothing): write_trip_margin, critical_charge, active_array_current, area_per_bit and
 data_retention_voltage. area_per_bit (the tile's area, and the goal area_per_bit_um2 for each of its 256
 bits) and critical_charge (Q_m at 1 ps, from qcrit) have figures; the others wait for their benches and
 stand in `signoff/pending`.
 
 ## Layout of the repository
-`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, leakage.tcl, stability.tcl, size.tcl,
-netlist.tcl, benches.tcl, layout/*.tcl); `views/kit/` the kit fits;
+`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, leakage.tcl, stability.tcl, edp.tcl,
+size.tcl, netlist.tcl, benches.tcl, layout/*.tcl); `views/kit/` the kit fits;
 `spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
 signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
 files and tests/faults/ the planted faults; `doc/` the review table and the engineering notes.
