@@ -3,10 +3,12 @@ SPEC ?= spec/tile16x16.tcl
 SPECS := tile16x16 tile16x16_study_pullup
 OUT  ?= build/$(basename $(notdir $(SPEC)))
 TOOL := bin/ashground-sizer
+# the sense amplifier's symmetry check runs in KLayout's Python module
+PYTHON_EXE ?= python3
 # stages named on the make command line; one run of the tool builds them all (each run replaces OUT)
 STAGES := $(filter netlist layout,$(MAKECMDGOALS))
 
-.PHONY: all netlist layout stages unit test signoff kit lines
+.PHONY: all netlist layout stages unit test signoff kit lines mismatch
 
 # every built stage (size, netlist, layout)
 all:
@@ -31,6 +33,8 @@ test: all unit
 signoff:
 	@rc=0; for s in $(SPECS); do \
 	  $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; \
+	  echo "$(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN"; \
+	  $(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN || rc=1; \
 	  echo "signoff run signoff/ashground.toml -D spec=$$s"; \
 	  signoff run signoff/ashground.toml -D spec=$$s || rc=1; \
 	done; \
@@ -52,3 +56,10 @@ kit: build/kit/sky130A_fits.tcl
 NAME := $(basename $(notdir $(SPEC)))
 lines:
 	echo 'lappend auto_path lib; package require ashground; ::ashground::edp::write_lines build/signoff/ashground-$(NAME)/netlists/ag_tile.spice views/netlist/$(NAME)/lines.tcl' | tclsh
+
+# A_VT of each device type from the kit's mismatch models (Monte Carlo of single devices, tt, 27 C, fixed
+# seed), for the sense amplifier's Pelgrom sizing; committed, not part of `make` or `make test`
+views/kit/sky130A_mismatch.tcl: lib/ashground/mismatch.tcl $(MODEL)
+	echo 'lappend auto_path lib; package require ashground; ::ashground::mismatch::generate $@' | tclsh
+
+mismatch: views/kit/sky130A_mismatch.tcl

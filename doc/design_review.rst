@@ -140,7 +140,9 @@ First review: DR-1 to DR-13
        (::ashground::stability::cn_regenerating) also decides both ends first (tests/stability.test
        stability-4.3).
 
-       Open: the saoffset search (step 5), where an offset beyond the old range must be measured.
+       benches/saoffset.tcl searches +/- 200 mV the same way, to 0.5 mV in 10 halvings, deciding by the sign
+       of v(OUTP) - v(OUTN) 20 ns after SAE. tests/saoffset.test: an offset of 150 mV, beyond the old
+       +/- 100 mV range, is measured, and brackets whose ends decide alike print nothing (doc/sense_amp.md).
    * - DR-7
      - At dt = 1 ps the reference design's eq. 19 (section IV) comes down to C_m dV_m / V_XGND. C_m with zero
        AD/AS is 1.91 fF against 2.51 fF with the drawn diffusion (24 % low), and a model V_XGND of 0.21 V

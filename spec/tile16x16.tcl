@@ -5,6 +5,10 @@
 # targets (lib/ashground/size.tcl). The footswitch's four fingers bound it for the read current of a row.
 # The clamp is pfet_01v8_lvt fingers of 0.70/0.45 um with their nwell on VDD, not 2.00/0.35 um on VXGND,
 # from schematic sweeps for VXGND inside 0.20 to 0.40 V at all 30 points (doc/standby.md).
+# Sense amplifier: offset is the sizer's target for |mean| + 3 sigma (mV, half the specification's 36 mV), and
+# latch_gain the input-referred weight of the latch nfets' threshold mismatch (1.82 mV a mV in a sensitivity
+# run of the saoffset deck on the first sizes, doc/sense_amp.md). The input pair and the latch nfets are sized
+# by the tool; the latch pfets are lvt because pfet_01v8 latches took 1.65 us to resolve 20 uV at ss -40 C 1.08 V.
 dict create \
     name       tile16x16 \
     kit        sky130A \
@@ -17,4 +21,7 @@ dict create \
     pulldown   {type nfet_01v8_lvt w 3.36 l 0.50 nf 1} \
     pullup     {type pfet_01v8_lvt w 0.42 l 0.35 nf 1} \
     footswitch {type nfet_01v8     w 2.00 l 0.15 nf 4} \
-    clamp      {type pfet_01v8_lvt w 0.70 l 0.45 nf 29}
+    clamp      {type pfet_01v8_lvt w 0.70 l 0.45 nf 29} \
+    sense_amp  {offset 18 latch_gain 2.0 input {type nfet_01v8 l 0.50 nf 2} latchn {type nfet_01v8 l 0.39 nf 2}
+                latchp {type pfet_01v8_lvt w 1.00 l 0.35 nf 2} tail {type nfet_01v8 w 2.00 l 0.30 nf 2}
+                precharge {type pfet_01v8 w 0.42 l 0.15 nf 1}}

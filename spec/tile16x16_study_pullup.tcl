@@ -14,4 +14,7 @@ dict create \
     pulldown   {type nfet_01v8_lvt w 3.36 l 0.50 nf 1} \
     pullup     {type pfet_01v8     w 0.42 l 0.35 nf 1} \
     footswitch {type nfet_01v8     w 2.00 l 0.15 nf 4} \
-    clamp      {type nfet_01v8     w 0.42 l 8.00 nf 4}
+    clamp      {type nfet_01v8     w 0.42 l 8.00 nf 4} \
+    sense_amp  {offset 18 latch_gain 2.0 input {type nfet_01v8 l 0.50 nf 2} latchn {type nfet_01v8 l 0.39 nf 2}
+                latchp {type pfet_01v8_lvt w 1.00 l 0.35 nf 2} tail {type nfet_01v8 w 2.00 l 0.30 nf 2}
+                precharge {type pfet_01v8 w 0.42 l 0.15 nf 1}}

@@ -93,6 +93,33 @@ test sizer-4.2 {the clamp's pick is a local best of the margin: one finger more 
     list [expr {$n > 29 && $n < 48}] [expr {[lindex $m 1] >= [lindex $m 0]}] [expr {[lindex $m 1] >= [lindex $m 2]}]
 } -result {1 1 1}
 
+# SENSE AMPLIFIER
+# by hand with A_VT 7.47 mV um (nfet_01v8, views/kit/sky130A_mismatch.tcl), offset 18 mV, latch_gain 2:
+#   s = 18 / (3 sqrt 2) = 4.2426 mV; input W >= (7.47 / 4.2426)^2 / 0.50 = 6.2003 um, 2 fingers of 3.11 um;
+#   latch W >= (2 x 7.47 / 4.2426)^2 / 0.39 = 31.796 um, 2 fingers of 15.90 um
+test sizer-5.1 {sense amplifier: input pair and latch nfets by Pelgrom against the hand calculation} -body {
+    lassign [::ashground::size::sense_amp $::spec1] sa why
+    list [dict get $sa input w] [dict get $sa latchn w] [dict get $sa latchp w] [string match {3 sigma = * = 17.9? mV <= 18 mV*} $why]
+} -result {3.11 15.90 1.00 1}
+
+test sizer-5.2 {a factor of 2 in A_VT or half the offset target shows as four times the width} -body {
+    set s [dict replace $::spec1 sense_amp [dict replace [dict get $::spec1 sense_amp] offset 9]]
+    lassign [::ashground::size::sense_amp $s] sa
+    expr {abs([dict get $sa input w] / 3.11 - 4.0) < 0.02}
+} -result 1
+
+test sizer-5.3 {a missing mismatch fixture, or a type it lacks, fails naming it} -body {
+    set keep $::ashground::size::mismatch_file
+    set ::ashground::size::mismatch ""
+    set ::ashground::size::mismatch_file /nonexistent/sky130A_mismatch.tcl
+    set r1 [catch {::ashground::size::sense_amp $::spec1} m1]
+    set ::ashground::size::mismatch_file $keep
+    set ::ashground::size::mismatch ""
+    set s [dict replace $::spec1 sense_amp [dict replace [dict get $::spec1 sense_amp] input {type nfet_01v8_nokit l 0.5 nf 2}]]
+    set r2 [catch {::ashground::size::sense_amp $s} m2]
+    list $r1 [string match */nonexistent/sky130A_mismatch.tcl* $m1] $r2 [string match *nfet_01v8_nokit* $m2]
+} -result {1 1 1 1}
+
 test sizer-4.3 {a missing kit fixture fails naming the file} -body {
     set keep $::ashground::size::fixture
     set ::ashground::size::fits ""

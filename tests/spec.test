@@ -7,7 +7,7 @@ test spec-1.1 {the default spec loads, with $PDK_ROOT expanded} -body {
     set d [::ashground::spec::load $::defaultspec]
     list [dict get $d name] [dict size $d] \
         [expr {[dict get $d model] eq "$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"}]
-} -result {tile16x16 12 1}
+} -result {tile16x16 13 1}
 
 test spec-1.2 {a spec written back by the helper loads the same} -body {
     expr {[::ashground::spec::load [specfile same]] eq [::ashground::spec::load $::defaultspec]}
@@ -47,6 +47,12 @@ set cases {
     2.30 {window past vdd}            {{standby vxgnd} {0.20 1.30}}         standby.vxgnd {0.20 1.30}
     2.31 {window of one number}       {{standby vxgnd} 0.30}                standby.vxgnd {0.30}
     2.32 {standby with extra key}     {{standby margin} 0.05}               standby.margin {0.05}
+    2.33 {no sense amplifier}         {sense_amp -unset}                    sense_amp  {missing}
+    2.34 {offset not positive}        {{sense_amp offset} -18}              sense_amp.offset {-18}
+    2.35 {input pair given a width}   {{sense_amp input w} 1.0}             sense_amp.input.w {1.0}
+    2.36 {pmos input pair}            {{sense_amp input type} pfet_01v8}    sense_amp.input.type {pfet_01v8}
+    2.37 {latch pfet off the bins}    {{sense_amp latchp l} 0.10}           sense_amp.latchp.l {0.10}
+    2.38 {tail missing}               {{sense_amp tail} -unset}             sense_amp.tail {missing}
 }
 foreach {id what change key value} $cases {
     test spec-$id "bad spec fails naming its key: $what" -body {

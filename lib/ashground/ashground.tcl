@@ -10,7 +10,7 @@ namespace eval ::ashground {
 }
 
 apply {{libdir} {
-    foreach f [list spec.tcl kit.tcl leakage.tcl stability.tcl edp.tcl cells.tcl size.tcl netlist.tcl benches.tcl] {
+    foreach f [list spec.tcl kit.tcl leakage.tcl stability.tcl edp.tcl mismatch.tcl cells.tcl size.tcl netlist.tcl benches.tcl] {
         set p [file join $libdir $f]
         if {$f in {spec.tcl size.tcl} || [file exists $p]} { uplevel #0 [list source $p] }
     }

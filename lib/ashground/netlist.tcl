@@ -106,6 +106,54 @@ proc ::ashground::netlist::clamp {spec sizes {g ""}} {
     return [join $l \n]\n
 }
 
+# sense amplifier: one line a finger, dummies included, from the rows that layout/ag_sense_amp.tcl draws.
+# Each diffusion region between two gates is split evenly between them; an end region belongs to its finger.
+proc ::ashground::netlist::sense_amp_devices {row} {
+    set w [dict get $row w]; set l [dict get $row l]
+    set type [dict get $row type]
+    set body [expr {[::ashground::kit::ispfet $type] ? "VDD" : "VSS"}]
+    set out {}
+    foreach isl [dict get $row islands] {
+        set gates [dict get $isl gates]
+        set n [llength $gates]
+        set edges [list [dict get $isl x0]]
+        foreach gate $gates { lappend edges {*}[lrange $gate 0 1] }
+        lappend edges [dict get $isl x1]
+        set area {}; set perim {}
+        for {set k 0} {$k <= $n} {incr k} {
+            set len [expr {round(1e4 * ([lindex $edges [expr {2 * $k + 1}]] - [lindex $edges [expr {2 * $k}]])) / 1e4}]
+            set share [expr {$k == 0 || $k == $n ? 1.0 : 2.0}]
+            lappend area [expr {$w * $len / $share}]
+            lappend perim [expr {2 * ($w + $len) / $share}]
+        }
+        set nets [dict get $isl nets]
+        set k 0
+        foreach gate $gates {
+            lassign $gate x1 x2 name g d s
+            # the drain is the column that holds the finger's drain net, the left one when both do
+            set left $k; set right [expr {$k + 1}]
+            if {[lindex $nets $left] ne $d} { lassign [list $right $left] left right }
+            set as [lindex $area $right]; set ps [lindex $perim $right]
+            # Magic writes a finger with both sides on one net (the centre dummies) once, on the drain
+            if {$d eq $s} { set as 0; set ps 0 }
+            lappend out [fet $name $d $g $s $body $type $w $l [lindex $area $left] [lindex $perim $left] $as $ps]
+            incr k
+        }
+    }
+    return $out
+}
+
+proc ::ashground::netlist::sense_amp {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    set rows [dict get [::ag::sense::geometry $sizes $g] rows]
+    set l [list [header $spec ag_sense_amp] ".subckt ag_sense_amp INP INN SAE OUTP OUTN VDD VSS"]
+    foreach row {tail input latchn latchp precharge} {
+        lappend l "* $row" {*}[sense_amp_devices [dict get $rows $row]]
+    }
+    lappend l ".ends ag_sense_amp"
+    return [join $l \n]\n
+}
+
 proc ::ashground::netlist::tile_ports {spec} {
     set p {}
     for {set c 0} {$c < [dict get $spec cols]} {incr c} { lappend p BL$c BLB$c }
@@ -144,7 +192,7 @@ proc ::ashground::netlist::tile {spec sizes g} {
     return $text
 }
 
-# stage netlist: writes DIR/netlist/CELL.spice for the four cells and DIR/benches/*.sp
+# stage netlist: writes DIR/netlist/CELL.spice for every cell and DIR/benches/*.sp
 proc ::ashground::stage_netlist {spec dir} {
     set sizes [::ashground::size::sizes $spec]
     set g [::ag::bitcell::geometry $sizes]
@@ -153,7 +201,8 @@ proc ::ashground::stage_netlist {spec dir} {
         ag_bitcell    [::ashground::netlist::bitcell $spec $sizes $g] \
         ag_footswitch [::ashground::netlist::footswitch $spec $sizes] \
         ag_clamp      [::ashground::netlist::clamp $spec $sizes $g] \
-        ag_tile       [::ashground::netlist::tile $spec $sizes $g]] {
+        ag_tile       [::ashground::netlist::tile $spec $sizes $g] \
+        ag_sense_amp  [::ashground::netlist::sense_amp $spec $sizes $g]] {
         set f [open [file join $dir netlist $cell.spice] w]
         puts -nonewline $f $text
         close $f

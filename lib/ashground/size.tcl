@@ -5,6 +5,8 @@ namespace eval ::ashground::size {
     variable supplies {1.0 0.9}               ;# the rows' supplies as fractions of the spec's vdd
     variable fixture [file normalize [file join [file dirname [info script]] .. .. views kit sky130A_fits.tcl]]
     variable fits ""
+    variable mismatch ""
+    variable mismatch_file [file normalize [file join [file dirname [info script]] .. .. views kit sky130A_mismatch.tcl]]
     # why: role -> the line printed beside the size
     variable why {}
 }
@@ -116,8 +118,48 @@ proc ::ashground::size::clamp {fits spec} {
     return [list $n $line]
 }
 
-# Sizes of every device role: dict role -> {type T w W l L nf NF}; w, l in um, w per finger. M_X is sized
-# first with the clamp at its most fingers, then M_y with that M_X. Called by the netlist and layout code.
+# SENSE AMPLIFIER
+# The input pair and the latch nfets by Pelgrom's law: sigma(dV_T) = A_VT / sqrt(W L) for a pair's threshold
+# difference, W the nf fingers of one device. The latch nfets' mismatch reaches the input weighted by
+# latch_gain, and each of the two takes half the variance of sigma = offset / 3, so
+#   W_input >= (A_VT / s)^2 / L,  W_latch >= (latch_gain A_VT / s)^2 / L,  s = offset / (3 sqrt 2)
+# The latch pfets, tail and precharge devices are the spec's; the saoffset bench measures the whole.
+proc ::ashground::size::sense_amp {spec} {
+    variable mismatch
+    variable mismatch_file
+    if {$mismatch eq ""} { set mismatch [::ashground::mismatch::load $mismatch_file] }
+    set t [dict get $spec sense_amp]
+    set offset [dict get $t offset]
+    set gain [dict get $t latch_gain]
+    set s [expr {$offset / (3.0 * sqrt(2.0))}]
+    set out [dict create]
+    set parts {}
+    foreach part {input latchn latchp tail precharge} {
+        set d [dict get $t $part]
+        if {$part in {input latchn}} {
+            set avt [::ashground::mismatch::avt $mismatch [dict get $d type]]
+            set k [expr {$part eq "input" ? 1.0 : $gain}]
+            set l [dict get $d l]; set nf [dict get $d nf]
+            set wtotal [expr {($k * $avt / $s) ** 2 / $l}]
+            set w [expr {max(ceil(100.0 * $wtotal / $nf - 1e-9) / 100.0, 0.42)}]
+            dict set d w [format %.2f $w]
+            if {![::ashground::spec::covers [dict get $spec model] [dict get $d type] $w $l]} {
+                error "size: sense_amp.$part at $nf x $w/$l um is off the model bins of [dict get $d type]"
+            }
+            set sig($part) [expr {$k * $avt / sqrt($nf * $w * $l)}]
+            lappend parts [format "%s %d x %.2f/%.2f um (A_VT %.3g mV um, weight %g): %.2f mV" $part $nf $w $l $avt $k $sig($part)]
+        }
+        dict set out $part [dict create type [dict get $d type] w [dict get $d w] l [dict get $d l] nf [dict get $d nf]]
+    }
+    set total [expr {3.0 * sqrt($sig(input) ** 2 + $sig(latchn) ** 2)}]
+    set why [format "3 sigma = 3 sqrt(sigma_input^2 + sigma_latch^2) = %.2f mV <= %g mV (Pelgrom, %s); %s" \
+        $total $offset [file tail $mismatch_file] [join $parts "; "]]
+    list $out $why
+}
+
+# Sizes of every device role: dict role -> {type T w W l L nf NF}; w, l in um, w per finger; and sense_amp,
+# a dict of the amplifier's parts. M_X is sized first with the clamp at its most fingers, then M_y with that
+# M_X. Called by the netlist and layout code.
 proc ::ashground::size::sizes {spec} {
     variable roles
     variable why
@@ -133,6 +175,9 @@ proc ::ashground::size::sizes {spec} {
         dict set out $role [dict create type [dict get $dev type] w [dict get $dev w] \
             l [dict get $dev l] nf [dict get $dev nf]]
     }
+    lassign [sense_amp $spec] sa wsa
+    dict set out sense_amp $sa
+    dict set why sense_amp $wsa
     return $out
 }
 
@@ -172,13 +217,21 @@ proc ::ashground::stage_size {spec dir} {
         [dict get $spec rows] [dict get $spec cols] [dict get $spec vdd]]
     puts [format "  %-10s %-14s %8s %8s %3s %12s  %s" role type "W/um" "L/um" nf "total W/um" source]
     dict for {role dev} $sizes {
+        if {$role eq "sense_amp"} { continue }
         set source [expr {[dict exists $::ashground::size::why $role] ? "leakage model" : "spec"}]
         dict with dev {
             puts [format "  %-10s %-14s %8.3f %8.3f %3d %12.3f  %s" $role $type $w $l $nf \
                 [expr {$w * $nf}] $source]
         }
     }
+    dict for {part dev} [dict get $sizes sense_amp] {
+        set source [expr {$part in {input latchn} ? "Pelgrom" : "spec"}]
+        dict with dev {
+            puts [format "  %-12s %-12s %8.3f %8.3f %3d %12.3f  %s" sa.$part $type $w $l $nf [expr {$w * $nf}] $source]
+        }
+    }
     dict for {role line} $::ashground::size::why {
+        if {$role eq "sense_amp"} { puts "  sense amplifier: $line"; continue }
         puts "  [::ashground::size::equation $role]"
         puts "    nf = [dict get $sizes $role nf]: $line"
     }

@@ -2,9 +2,18 @@
 # Used by bin/ashground-sizer through ::ashground::run; every error names the key and the bad value.
 
 namespace eval ::ashground::spec {
-    variable keys    {name kit model rows cols vdd standby access pulldown pullup footswitch clamp}
+    variable keys    {name kit model rows cols vdd standby access pulldown pullup footswitch clamp sense_amp}
     variable devkeys {type w l nf}
     variable roles   {access pulldown pullup footswitch clamp}
+    # sense amplifier: its devices and the types allowed; the input pair's width is the sizer's
+    variable sa_parts {input latchn latchp tail precharge}
+    variable sa_types {
+        input     {nfet_01v8 nfet_01v8_lvt}
+        latchn    {nfet_01v8 nfet_01v8_lvt}
+        latchp    {pfet_01v8 pfet_01v8_lvt}
+        tail      {nfet_01v8 nfet_01v8_lvt}
+        precharge {pfet_01v8 pfet_01v8_lvt}
+    }
     # device types allowed per role
     variable types {
         access     {nfet_01v8_lvt nfet_01v8}
@@ -127,7 +136,36 @@ proc ::ashground::spec::validate {d} {
     foreach role $roles {
         device $role [dict get $d $role] [dict get $d model]
     }
+    sense_amp [dict get $d sense_amp] [dict get $d model]
     return $d
+}
+
+# Sense amplifier: offset (mV, the target of |mean| + 3 sigma for the Pelgrom sizing), latch_gain (the latch
+# nfets' input-referred weight) and one device dict a part; the input pair's and latch nfets' have no w.
+proc ::ashground::spec::sense_amp {t model} {
+    variable sa_parts
+    variable sa_types
+    variable types
+    exactkeys $t [concat offset latch_gain $sa_parts] sense_amp. "sense_amp keys"
+    foreach k {offset latch_gain} {
+        set v [dict get $t $k]
+        if {![isnumber $v] || !($v > 0)} { error "spec key 'sense_amp.$k': value '$v' is not a positive number" }
+    }
+    foreach part $sa_parts {
+        set dev [dict get $t $part]
+        if {[catch {dict size $dev}] || [llength $dev] % 2} {
+            error "spec key 'sense_amp.$part': value '$dev' is not a dict"
+        }
+        if {$part in {input latchn}} {
+            exactkeys $dev {type l nf} sense_amp.$part. "$part keys (w is sized)"
+            set dev [dict merge $dev {w 1.0}]
+        }
+        set keep $types
+        set types [dict create sense_amp.$part [dict get $sa_types $part]]
+        set r [catch {device sense_amp.$part $dev $model} msg]
+        set types $keep
+        if {$r} { error $msg }
+    }
 }
 
 # Standby targets of the sizer: ratio (x) and the window vxgnd {min max} (V) of the array ground.

@@ -3,7 +3,7 @@
 
 namespace eval ::ashground::layout {
     variable here [file dirname [file normalize [info script]]]
-    variable cells {ag_bitcell ag_footswitch ag_clamp ag_tile}
+    variable cells {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp}
 }
 
 proc ::ashground::layout::magicrc {spec} {
@@ -18,7 +18,7 @@ proc ::ashground::layout::driver {spec sizes} {
     variable here
     set l {}
     lappend l "# Magic driver written by bin/ashground-sizer (lib/ashground/layout/layout.tcl); runs in magic -dnull"
-    foreach f {draw.tcl ag_bitcell.tcl ag_periphery.tcl ag_tile.tcl} {
+    foreach f {draw.tcl ag_bitcell.tcl ag_periphery.tcl ag_tile.tcl ag_sense_amp.tcl} {
         lappend l [list source [file join $here $f]]
     }
     lappend l [list set spec $spec] [list set sizes $sizes]
@@ -31,13 +31,15 @@ proc ::ashground::layout::driver {spec sizes} {
     save ag_clamp
     set tg [::ag::tile::draw $spec $sizes $g $pg]
     save ag_tile
-    foreach c {ag_bitcell ag_footswitch ag_clamp ag_tile} {
+    set sg [::ag::sense::draw $sizes $g]
+    save ag_sense_amp
+    foreach c {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp} {
         load $c
         gds write ../gds/$c.gds
     }
     set f [open ../geometry.tcl w]
     puts $f "# cell geometry (um) written by bin/ashground-sizer (layout stage)"
-    puts $f [list dict create ag_bitcell $g ag_periphery $pg ag_tile $tg]
+    puts $f [list dict create ag_bitcell $g ag_periphery $pg ag_tile $tg ag_sense_amp [dict remove $sg rows]]
     close $f
 } msg]}
     lappend l {if {$status} { puts "AG_LAYOUT_ERROR: $msg" } else { puts "AG_LAYOUT_DONE" }}

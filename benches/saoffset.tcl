@@ -1,0 +1,248 @@
+namespace eval ::saoffset {
+    variable below 0.025                ;# V: common mode VDD - 25 mV, a bitline pair just after precharge
+    variable span 0.200                 ;# V: bracket -span to +span
+    variable resolution 0.5e-3          ;# V: last bracket no wider than this
+    variable tsae 1e-9                  ;# SAE rises
+    variable edge 20e-12
+    # The decision is read 20 ns after SAE rises. The latch pfets are lvt, because pfet_01v8 ones of
+    # 1.00/0.30 um split the outputs by 0.6 V from 10 uV only after 33 ns at tt, 27 C, 1.2 V, and after
+    # 1.65 us from 20 uV at ss, -40 C, 1.08 V. With lvt pfets the offsets at all five corners (schematic,
+    # no mismatch) were the same read at 100 ns and at 20 ns, and an unresolved decision fails the run.
+    variable settle 20e-9
+    # Steps of 1 ns flipped decisions near the offset, because the integration turned the sign of the
+    # growing difference. Steps of 10, 5 and 2 ps gave the same offset.
+    variable tmax 10e-12
+    variable held 0.05                  ;# V: OUTP and OUTN within this of VDD when SAE rises
+    variable split 0.8                  ;# resolved: |v(OUTP) - v(OUTN)| at least this x VDD
+    variable asked 0
+}
+
+# LOG PARSING
+
+proc ::saoffset::parse {text} {
+    set m [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} continue
+        if {![finite $value]} { set value [list garbled $value] }
+        if {[dict exists $m $name]} { set value [list twice $value] }
+        dict set m $name $value
+    }
+    return $m
+}
+
+proc ::saoffset::finite {v} {
+    expr {[string is double -strict $v] && ![string match -nocase *nan* $v] && ![string match -nocase *inf* $v]}
+}
+
+proc ::saoffset::get {m name} {
+    if {![dict exists $m $name]} { error "saoffset: ngspice printed no '$name'" }
+    set v [dict get $m $name]
+    if {[llength $v] > 1} { error "saoffset: '$name' is [lindex $v 0]: '[lindex $v 1]'" }
+    return $v
+}
+
+proc ::saoffset::check {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|error:|failed!|timestep too small|aborted|no such vector} $line]} {
+            error "saoffset: ngspice: [string trim $line]"
+        }
+    }
+}
+
+# One decision's output -> dict high (1 when OUTP ends above OUTN) and dv (V). Both outputs must have been
+# precharged when SAE rose and split by most of the supply at the decision time.
+proc ::saoffset::decision {text vdd} {
+    variable held
+    variable split
+    check $text
+    set m [parse $text]
+    foreach name {vp0 vn0 vp vn} { set $name [get $m $name] }
+    if {$vp0 < $vdd - $held || $vn0 < $vdd - $held} {
+        error [format "saoffset: outputs not precharged when SAE rose (OUTP %.4g V, OUTN %.4g V)" $vp0 $vn0]
+    }
+    set dv [expr {$vp - $vn}]
+    if {abs($dv) < $split * $vdd} {
+        error [format "saoffset: the latch has not resolved at the decision time (OUTP %.4g V, OUTN %.4g V)" $vp $vn]
+    }
+    dict create high [expr {$dv > 0}] dv $dv
+}
+
+# SEARCH
+
+proc ::saoffset::steps {span resolution} {
+    expr {int(ceil(log(2.0 * $span / $resolution) / log(2.0)))}
+}
+
+# The input differential d (V) in lo to hi at which {*}$decide d changes from 0 (OUTP low) to 1. Both ends
+# are decided first, then a fixed count of bisections, and the midpoint of the last bracket is returned.
+proc ::saoffset::search {decide lo hi steps} {
+    if {!($hi > $lo)} { error "saoffset: bracket '$lo' to '$hi' V is not low < high" }
+    set ends [format "%+.1f mV and %+.1f mV" [expr {1e3 * $lo}] [expr {1e3 * $hi}]]
+    set low [{*}$decide $lo]
+    set high [{*}$decide $hi]
+    if {$low ni {0 1} || $high ni {0 1}} { error "saoffset: a decision gave '$low' and '$high', not 0 or 1" }
+    if {!$low && !$high} { error "saoffset: no bracket, OUTP ended low at both ends ($ends)" }
+    if {$low && $high} { error "saoffset: no bracket, OUTP ended high at both ends ($ends)" }
+    if {$low} { error "saoffset: no bracket, OUTP ended high at the low end and low at the high end ($ends)" }
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        set up [{*}$decide $mid]
+        if {$up ni {0 1}} { error "saoffset: a decision gave '$up', not 0 or 1" }
+        if {$up} { set hi $mid } else { set lo $mid }
+    }
+    expr {($lo + $hi) / 2.0}
+}
+
+# DECK
+
+proc ::saoffset::ports {text} {
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] ag_sense_amp]} {
+            set ports {}
+            foreach w [lrange $words 2 end] {
+                if {[string first = $w] >= 0} break
+                lappend ports $w
+            }
+            return $ports
+        }
+    }
+    error "saoffset: the netlist has no .subckt ag_sense_amp"
+}
+
+proc ::saoffset::instance {ports} {
+    set nodes {INP inp INN inn SAE sae OUTP outp OUTN outn VDD vdd VSS 0}
+    set line Xdut
+    foreach p $ports {
+        set p [string toupper $p]
+        if {![dict exists $nodes $p]} { error "saoffset: ag_sense_amp port '$p' is not one of [dict keys $nodes]" }
+        lappend line [dict get $nodes $p]
+        dict unset nodes $p
+    }
+    if {[dict size $nodes]} { error "saoffset: ag_sense_amp has no port [join [dict keys $nodes] {, }]" }
+    append line " ag_sense_amp"
+}
+
+# the amplifier with both inputs at the common mode; each decision alters the input sources
+proc ::saoffset::deck {header netlist ports vdd} {
+    variable below
+    variable tsae
+    variable edge
+    set vcm [format %.6f [expr {$vdd - $below}]]
+    join [list "saoffset: input offset of ag_sense_amp" ".include \"$header\"" ".include \"$netlist\"" \
+        [instance $ports] "Vdd vdd 0 {vdd}" "Vinp inp 0 $vcm" "Vinn inn 0 $vcm" \
+        [format "Vsae sae 0 pulse(0 {vdd} %g %g %g 1 2)" $tsae $edge $edge] .end] \n
+}
+
+# NGSPICE
+
+proc ::saoffset::spiceinit {dir} {
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ngbehavior=hsa\nset noaskquit"
+    close $f
+}
+
+# One session in pipe mode for the sample, so every decision sees the same mismatch draw. Each decision
+# sends a few commands and reads the output back up to an echoed mark, and everything read goes to the log.
+proc ::saoffset::start {deck log} {
+    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line
+    dict create channel $channel log [open $log w] path $log
+}
+
+proc ::saoffset::ask {session commands} {
+    variable asked
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    set mark "saoffset-mark [incr asked]"
+    puts $channel "$commands\necho $mark"
+    set out {}
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+        if {$line eq $mark} { return [join $out \n] }
+        lappend out $line
+    }
+    error "saoffset: ngspice ended before '$mark' (see [dict get $session path])"
+}
+
+proc ::saoffset::stop {session} {
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    catch {puts $channel quit; flush $channel}
+    catch {puts -nonewline $log [read $channel]}
+    set failed [catch {close $channel} msg]
+    close $log
+    if {$failed} { error "saoffset: ngspice ended with '$msg' (see [dict get $session path])" }
+}
+
+proc ::saoffset::decide {session record vdd d} {
+    variable below
+    variable tsae
+    variable settle
+    variable tmax
+    set vcm [expr {$vdd - $below}]
+    set at [expr {$tsae + $settle}]
+    set commands [list [format "alter vinp dc=%.7f" [expr {$vcm + $d / 2.0}]] \
+        [format "alter vinn dc=%.7f" [expr {$vcm - $d / 2.0}]] \
+        [format "tran %.6e %.6e 0 %.6e" $tmax [expr {$at + $tmax}] $tmax] \
+        [format "meas tran vp0 find v(outp) at=%.6e" $tsae] \
+        [format "meas tran vn0 find v(outn) at=%.6e" $tsae] \
+        [format "meas tran vp find v(outp) at=%.6e" $at] \
+        [format "meas tran vn find v(outn) at=%.6e" $at]]
+    set r [decision [ask $session [join $commands \n]] $vdd]
+    puts $record [format "%+.4f %+.4f %d" [expr {1e3 * $d}] [dict get $r dv] [dict get $r high]]
+    flush $record
+    dict get $r high
+}
+
+# RUN
+
+proc ::saoffset::main {} {
+    variable span
+    variable resolution
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "saoffset: $name is not set" }
+    }
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || !($vdd > 0)} { error "saoffset: SIGNOFF_VDD '$vdd' is not a supply" }
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} { error "saoffset: can't read $path" }
+    }
+    if {![file isdirectory $dir]} { error "saoffset: no folder $dir" }
+
+    set f [open $netlist]
+    set ports [ports [read $f]]
+    close $f
+    cd $dir
+    spiceinit $dir
+    set ::env(SPICE_USERINIT_DIR) $dir
+    set ::env(OMP_NUM_THREADS) 1
+
+    set f [open sa.sp w]
+    puts $f [deck $header $netlist $ports $vdd]
+    close $f
+    set record [open decisions.txt w]
+    puts $record "d_mV dv_V outp_high"
+    set session [start sa.sp sa.log]
+    set failed [catch {search [list ::saoffset::decide $session $record $vdd] -$span $span [steps $span $resolution]} d]
+    close $record
+    if {[catch {stop $session} msg] && !$failed} { error $msg }
+    if {$failed} { error $d }
+    puts [format "offset = %.3f" [expr {1e3 * $d}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::saoffset::main} msg]} {
+        if {[string match saoffset:* $msg]} {
+            puts $msg
+        } else {
+            puts "saoffset: $msg"
+            puts stderr $::errorInfo
+        }
+        exit 1
+    }
+}

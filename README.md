@@ -20,19 +20,21 @@ are not built yet and stop the run with that message). A run writes into `DIR.tm
 DIR only when every stage succeeded; a failed run leaves the last good DIR untouched.
 
 ## Tools it needs
-- tclsh 8.6 with tcltest (Debian `tcl`), tcllib, GNU make.
+- tclsh 8.6 with tcltest (Debian `tcl`), tcllib, GNU make; a Python with KLayout's module (`klayout.db`) for
+  the symmetry check.
 - Magic 8.3 (layout, `magic -dnull -noconsole` with the kit's magicrc), netgen, KLayout, ngspice 45.
 - The sky130A kit at `$PDK_ROOT` (models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`).
 - `signoff`: the project's sign-off (DRC in Magic and KLayout, netgen LVS, Magic RC extraction, the
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 4, 8, 9 and 10)
+## What is built (issues 2, 3, 4, 8, 9, 10 and 11)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
 | ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD, six columns of fingers; in the study, a diode-connected nfet on its side (gate and drain on VXGND<p>, body on VSS) | pfet_01v8_lvt 29 x 0.70/0.45 um; study nfet_01v8 1 x 0.42/8.00 um |
+| ag_sense_amp | StrongARM latch for one column (INP, INN, SAE, OUTP, OUTN, VDD, VSS), input pair and latch nfets common-centroid with dummies, two bit-cell pitches wide (doc/sense_amp.md); not placed in the tile yet | input nfet_01v8 2 x 3.11/0.50 um and latch nfets 2 x 15.90/0.39 um by Pelgrom (A_VT from views/kit/sky130A_mismatch.tcl), latch pfets pfet_01v8_lvt 2 x 1.00/0.35 um |
 | ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
 
 The spec table (spec/tile16x16.tcl) gives the cell's sizes, the standby targets and the most fingers of
@@ -52,6 +54,7 @@ Planted faults (signoff's faults check, patches in tests/faults/):
 | footswitch_wide | each M_X finger ten times the spec's width, after the sizer's count (size.tcl) | `make layout netlist SPEC=spec/$spec.tcl` | standby_leakage_ratio (pending on both specs: the row fails without it) |
 | bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout SPEC=spec/$spec.tcl` | lvs |
 | bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout SPEC=spec/$spec.tcl` | drc |
+| sa_half_width | one of the sense amplifier's input devices keeps one working finger of two (layout and schematic) | `make layout netlist SPEC=spec/$spec.tcl` | sa_offset |
 
 The leakage model (lib/ashground/leakage.tcl, doc/leakage.md) predicts VXGND and the standby ratio from the kit
 fits (lib/ashground/kit.tcl, fixture views/kit/sky130A_fits.tcl, `make kit` over every spec in spec/); the
@@ -65,6 +68,11 @@ capacitance that flips the cell for noise steps of 1, 200 and 300 ps, symmetric 
 tool's model (lib/ashground/stability.tcl, doc/stability.md): rows charge_model_symmetric,
 charge_model_onesided and onesided_weaker.
 
+The sense amplifier's input offset is measured by the saoffset bench (benches/saoffset.tcl, 40 mismatch
+samples at tt, row sa_offset), and its common-centroid layout by the project's own check,
+checks/sa_symmetry.py (KLayout's Python module; `make test` runs it on each spec's GDS and needs
+$PYTHON_EXE, or a python3 with the klayout module).
+
 The EDP optimiser (lib/ashground/edp.tcl, doc/edp.md) finds the threshold that minimises the energy-delay
 product over activity: with the reference design's inputs in the edp bench (row edp_threshold_shift), and
 with the kit's devices and the extracted tile's line capacitance (views/netlist/<spec>/lines.tcl, `make
@@ -76,8 +84,8 @@ bits) and critical_charge (Q_m at 1 ps, from qcrit) have figures; the others wai
 stand in `signoff/pending`.
 
 ## Layout of the repository
-`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, leakage.tcl, stability.tcl, edp.tcl,
-size.tcl, netlist.tcl, benches.tcl, layout/*.tcl); `views/kit/` the kit fits;
+`bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, mismatch.tcl, leakage.tcl, stability.tcl,
+edp.tcl, size.tcl, netlist.tcl, benches.tcl, layout/*.tcl); `checks/` the project's own layout check; `views/kit/` the kit fits;
 `spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
 signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
 files and tests/faults/ the planted faults; `doc/` the review table and the engineering notes.
@@ -85,6 +93,14 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 ## Run log
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
+
+### Issue 11, sense amplifier (2026-12-24, working tree after commit 23db849)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| A_VT fixture (4 types x 2 geometries x 200 devices, 4 ngspice at once) | `make mismatch` | about 5 s | - |
+| saoffset, 40 samples with the decision at 100 ns (before it moved to 20 ns) | `signoff sim signoff/ashground.toml saoffset` | 5 min 14 s wall, 39 core-min | - |
+| whole sign-off of the default spec with ag_sense_amp, saoffset and the sa_half_width fault | `signoff run signoff/ashground.toml -D spec=tile16x16 -v` | spec 183 s, faults 586 s | - |
+| whole `.ci/run` on clean clones of 60f636c (issue 9) and 23db849 (issue 10), two specs | `CI=true bash .ci/run` | 15 min 21 s, 16 min 18 s | 910 MB |
 
 ### Issue 9, critical charge (2026-12-24, working tree after commit a79599f)
 | stage | command | time | peak memory (largest process) |
@@ -139,10 +155,10 @@ sign-off included, and the specification's limit is 60 min. CI signs off two spe
 | standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | spec check 93 s; 81 s wall | built |
 | snm (30 launches) | 1 | within the spec check | within the spec check | built |
 | qcrit | 8 | - | issue 9: 67 s; 66 s wall for 30 points, about 7 core-min | built |
-| saoffset | 10 | - | - | issue 11 |
+| saoffset | 10 | - | issue 11: within the spec check of 183 s; its fault re-runs 40 samples | built |
 | read (30 launches of at most 1 min) | 30 | - | - | steps 6 to 8 |
 | pattern (3 points of at most 20 min) | 60 | - | - | step 9 |
-| faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall | built: 4 faults on each spec |
+| faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall (issue 11: 586 s with sa_half_width) | built: 5 faults on each spec |
 | whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | |
 | whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f) | |
 
