@@ -101,6 +101,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | saoffset, 40 samples with the decision at 100 ns (before it moved to 20 ns) | `signoff sim signoff/ashground.toml saoffset` | 5 min 14 s wall, 39 core-min | - |
 | whole sign-off of the default spec with ag_sense_amp, saoffset and the sa_half_width fault | `signoff run signoff/ashground.toml -D spec=tile16x16 -v` | spec 183 s, faults 586 s | - |
 | whole `.ci/run` on clean clones of 60f636c (issue 9) and 23db849 (issue 10), two specs | `CI=true bash .ci/run` | 15 min 21 s, 16 min 18 s | 910 MB |
+| whole `.ci/run` on a clean clone of 38c8f70 (issue 11; 315 unit tests, symmetry check, both SIGNOFF OPEN; spec 206 s and 221 s, faults 596 s and 695 s) | `CI=true bash .ci/run` | 31 min 27 s | - |
 
 ### Issue 9, critical charge (2026-12-24, working tree after commit a79599f)
 | stage | command | time | peak memory (largest process) |
@@ -160,7 +161,7 @@ sign-off included, and the specification's limit is 60 min. CI signs off two spe
 | pattern (3 points of at most 20 min) | 60 | - | - | step 9 |
 | faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall (issue 11: 586 s with sa_half_width) | built: 5 faults on each spec |
 | whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | |
-| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f) | |
+| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f); 31 min 27 s with the sense amplifier (38c8f70), of which the two faults checks 21 min | |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
