@@ -4,9 +4,6 @@ namespace eval ::qcrit {
     variable cases {symmetric onesided}
     variable t0 100e-12                 ;# noise starts
     variable segments 20                ;# pieces of the noise ramp
-    # The decision is made at t0 + dt + settle. At ss and sf, -40 C, 1.08 V a one-sided C_n 1 % from its
-    # threshold regenerates fully only after about 400 ns, and a 100 ns wait moved results by 0.5 %.
-    variable settle 400e-9
     variable tmax 200e-12               ;# largest transient step
     variable span 4.0                   ;# bracket: model C_n / span to model C_n x span
     variable precision 0.01             ;# last bracket's ratio, less 1
@@ -17,44 +14,17 @@ namespace eval ::qcrit {
     variable tail 50e-12
     variable before 10e-12              ;# C_m: current read again this long before the end
     variable lib [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-    variable asked 0
 }
+
+source [file join [file dirname [file normalize [info script]]] session.tcl]
+::session::bind qcrit {parse finite get check spiceinit batch start ask stop}
+interp alias {} ::qcrit::ports {} ::session::ports qcrit ag_bitcell
+
+# the cell in hold: WL low, bitlines at vdd, ground on node vx
+interp alias {} ::qcrit::instance {} ::session::instance qcrit ag_bitcell \
+    {BL vdd BLB vdd WL 0 VDD vdd VXGND vx VSS 0}
 
 # LOG PARSING
-
-# "name = value" lines -> dict; a value that is not a finite number, or a name printed twice, fails only
-# when it is read (get)
-proc ::qcrit::parse {text} {
-    set m [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} continue
-        if {![finite $value]} {
-            set value [list garbled $value]
-        }
-        if {[dict exists $m $name]} { set value [list twice $value] }
-        dict set m $name $value
-    }
-    return $m
-}
-
-proc ::qcrit::finite {v} {
-    expr {[string is double -strict $v] && ![string match -nocase *nan* $v] && ![string match -nocase *inf* $v]}
-}
-
-proc ::qcrit::get {m name} {
-    if {![dict exists $m $name]} { error "qcrit: ngspice printed no '$name'" }
-    set v [dict get $m $name]
-    if {[llength $v] > 1} { error "qcrit: '$name' is [lindex $v 0]: '[lindex $v 1]'" }
-    return $v
-}
-
-proc ::qcrit::check {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|error:|failed!|timestep too small|aborted|no such vector} $line]} {
-            error "qcrit: ngspice: [string trim $line]"
-        }
-    }
-}
 
 # C_m (F) from the log of the C_m run: the charge drawn from Q while it was ramped from vdd to the ground,
 # less the pull-up's DC current (i_end) over the same time, over the swing. The current a little before the
@@ -208,37 +178,6 @@ proc ::qcrit::report {results cm qm} {
 
 # DECKS
 
-# ports of ag_bitcell in the order of its .subckt line (continuation lines included)
-proc ::qcrit::ports {text} {
-    set text [regsub -all {\n\+} $text " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] ag_bitcell]} {
-            set ports {}
-            foreach w [lrange $words 2 end] {
-                if {[string first = $w] >= 0} break
-                lappend ports $w
-            }
-            return $ports
-        }
-    }
-    error "qcrit: the netlist has no .subckt ag_bitcell"
-}
-
-# the cell in hold: WL low, bitlines at vdd, ground on node vx
-proc ::qcrit::instance {ports} {
-    set nodes {BL vdd BLB vdd WL 0 VDD vdd VXGND vx VSS 0}
-    set line Xdut
-    foreach p $ports {
-        set p [string toupper $p]
-        if {![dict exists $nodes $p]} { error "qcrit: ag_bitcell port '$p' is not one of [dict keys $nodes]" }
-        lappend line [dict get $nodes $p]
-        dict unset nodes $p
-    }
-    if {[dict size $nodes]} { error "qcrit: ag_bitcell has no port [join [dict keys $nodes] {, }]" }
-    append line " ag_bitcell"
-}
-
 proc ::qcrit::head {title header netlist ports} {
     variable vxgnd
     join [list $title ".include \"$header\"" ".include \"$netlist\"" [instance $ports] \
@@ -289,60 +228,10 @@ proc ::qcrit::flip_deck {header netlist ports case} {
 
 # NGSPICE
 
-proc ::qcrit::spiceinit {dir} {
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1\nset ngbehavior=hsa\nset noaskquit"
-    close $f
-}
-
-proc ::qcrit::batch {deck log} {
-    if {[catch {exec stdbuf -oL ngspice -b $deck >& $log} msg]} {
-        error "qcrit: ngspice failed on $deck: [lindex [split $msg \n] 0] (see $log)"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# One ngspice session in pipe mode for each case, which loads the models once. Each decision sends a few
-# commands and reads the output back up to an echoed mark. Everything read goes to the log.
-proc ::qcrit::start {deck log} {
-    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
-    fconfigure $channel -buffering line
-    dict create channel $channel log [open $log w] path $log
-}
-
-proc ::qcrit::ask {session commands} {
-    variable asked
-    set channel [dict get $session channel]
-    set log [dict get $session log]
-    set mark "qcrit-mark [incr asked]"
-    puts $channel "$commands\necho $mark"
-    set out {}
-    while {[gets $channel line] >= 0} {
-        puts $log $line
-        if {$line eq $mark} { return [join $out \n] }
-        lappend out $line
-    }
-    error "qcrit: ngspice ended before '$mark' (see [dict get $session path])"
-}
-
-proc ::qcrit::stop {session} {
-    set channel [dict get $session channel]
-    set log [dict get $session log]
-    catch {puts $channel quit; flush $channel}
-    catch {puts -nonewline $log [read $channel]}
-    set failed [catch {close $channel} msg]
-    close $log
-    if {$failed} { error "qcrit: ngspice ended with '$msg' (see [dict get $session path])" }
-}
-
 proc ::qcrit::decide {session record case vdd dt cn} {
     variable t0
-    variable settle
     variable tmax
-    set at [expr {$t0 + $dt + $settle}]
+    set at [expr {$t0 + $dt + $::ashground::stability::settle}]
     set commands [list "alterparam dt=[format %.6e $dt]" "alterparam cn=[format %.6e $cn]" reset \
         [format "tran 10p %.6e 0 %.6e" [expr {$at + 10e-12}] $tmax] \
         [format "meas tran vq0 find v(xdut.q) at=%.6e" $t0] \

@@ -14,40 +14,15 @@ namespace eval ::saoffset {
     variable tmax 10e-12
     variable held 0.05                  ;# V: OUTP and OUTN within this of VDD when SAE rises
     variable split 0.8                  ;# resolved: |v(OUTP) - v(OUTN)| at least this x VDD
-    variable asked 0
 }
+
+source [file join [file dirname [file normalize [info script]]] session.tcl]
+::session::bind saoffset {parse finite get check spiceinit start ask stop}
+interp alias {} ::saoffset::ports {} ::session::ports saoffset ag_sense_amp
+interp alias {} ::saoffset::instance {} ::session::instance saoffset ag_sense_amp \
+    {INP inp INN inn SAE sae OUTP outp OUTN outn VDD vdd VSS 0}
 
 # LOG PARSING
-
-proc ::saoffset::parse {text} {
-    set m [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$} $line -> name value]} continue
-        if {![finite $value]} { set value [list garbled $value] }
-        if {[dict exists $m $name]} { set value [list twice $value] }
-        dict set m $name $value
-    }
-    return $m
-}
-
-proc ::saoffset::finite {v} {
-    expr {[string is double -strict $v] && ![string match -nocase *nan* $v] && ![string match -nocase *inf* $v]}
-}
-
-proc ::saoffset::get {m name} {
-    if {![dict exists $m $name]} { error "saoffset: ngspice printed no '$name'" }
-    set v [dict get $m $name]
-    if {[llength $v] > 1} { error "saoffset: '$name' is [lindex $v 0]: '[lindex $v 1]'" }
-    return $v
-}
-
-proc ::saoffset::check {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|error:|failed!|timestep too small|aborted|no such vector} $line]} {
-            error "saoffset: ngspice: [string trim $line]"
-        }
-    }
-}
 
 # One decision's output -> dict high (1 when OUTP ends above OUTN) and dv (V). Both outputs must have been
 # precharged when SAE rose and split by most of the supply at the decision time.
@@ -95,35 +70,6 @@ proc ::saoffset::search {decide lo hi steps} {
 
 # DECK
 
-proc ::saoffset::ports {text} {
-    set text [regsub -all {\n\+} $text " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] ag_sense_amp]} {
-            set ports {}
-            foreach w [lrange $words 2 end] {
-                if {[string first = $w] >= 0} break
-                lappend ports $w
-            }
-            return $ports
-        }
-    }
-    error "saoffset: the netlist has no .subckt ag_sense_amp"
-}
-
-proc ::saoffset::instance {ports} {
-    set nodes {INP inp INN inn SAE sae OUTP outp OUTN outn VDD vdd VSS 0}
-    set line Xdut
-    foreach p $ports {
-        set p [string toupper $p]
-        if {![dict exists $nodes $p]} { error "saoffset: ag_sense_amp port '$p' is not one of [dict keys $nodes]" }
-        lappend line [dict get $nodes $p]
-        dict unset nodes $p
-    }
-    if {[dict size $nodes]} { error "saoffset: ag_sense_amp has no port [join [dict keys $nodes] {, }]" }
-    append line " ag_sense_amp"
-}
-
 # the amplifier with both inputs at the common mode; each decision alters the input sources
 proc ::saoffset::deck {header netlist ports vdd} {
     variable below
@@ -136,45 +82,6 @@ proc ::saoffset::deck {header netlist ports vdd} {
 }
 
 # NGSPICE
-
-proc ::saoffset::spiceinit {dir} {
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1\nset ngbehavior=hsa\nset noaskquit"
-    close $f
-}
-
-# One session in pipe mode for the sample, so every decision sees the same mismatch draw. Each decision
-# sends a few commands and reads the output back up to an echoed mark, and everything read goes to the log.
-proc ::saoffset::start {deck log} {
-    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
-    fconfigure $channel -buffering line
-    dict create channel $channel log [open $log w] path $log
-}
-
-proc ::saoffset::ask {session commands} {
-    variable asked
-    set channel [dict get $session channel]
-    set log [dict get $session log]
-    set mark "saoffset-mark [incr asked]"
-    puts $channel "$commands\necho $mark"
-    set out {}
-    while {[gets $channel line] >= 0} {
-        puts $log $line
-        if {$line eq $mark} { return [join $out \n] }
-        lappend out $line
-    }
-    error "saoffset: ngspice ended before '$mark' (see [dict get $session path])"
-}
-
-proc ::saoffset::stop {session} {
-    set channel [dict get $session channel]
-    set log [dict get $session log]
-    catch {puts $channel quit; flush $channel}
-    catch {puts -nonewline $log [read $channel]}
-    set failed [catch {close $channel} msg]
-    close $log
-    if {$failed} { error "saoffset: ngspice ended with '$msg' (see [dict get $session path])" }
-}
 
 proc ::saoffset::decide {session record vdd d} {
     variable below

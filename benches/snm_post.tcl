@@ -1,6 +1,3 @@
-# Post script of the snm bench (signoff [[bench]] snm, `tclsh benches/snm_post.tcl`): reads the butterfly
-# that benches/snm.sp wrote to $SIGNOFF_DIR/snm.dat and prints hold_snm (mV), the smaller lobe's largest square.
-
 namespace eval ::snm {}
 
 # wrdata rows "s Qa s QBa s QBb s Qb" -> {curve1 curve2}, each a list of {x y} in the (Q, QB) plane:

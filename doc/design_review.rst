@@ -154,7 +154,7 @@ First review: DR-1 to DR-13
      - tests/netlist.test netlist-bitcell-1 holds the AD/AS/PD/PS that Magic extracted. It found the q
        region's perimeter wrong for a pull-down width other than twice the access width, which was fixed.
        tests/stability.test stability-3.0 balances the printout at tt 27 C 1.2 V by hand from its extracted
-       C_m and C_qqb (tests/fixtures/qcrit_tt_27_1.2.log); a factor of 2 in C_m fails it.
+       C_m and C_qqb (tests/fixtures/qcrit_tt_27_1.2.txt); a factor of 2 in C_m fails it.
    * - DR-8
      - LEF, Liberty and Verilog described a macro of controller and tile that is never drawn. The hd
        Liberty covers only 1.28 to 1.95 V, so the controller's delays taken from it are 2.2 to 2.9 x too fast

@@ -1,6 +1,3 @@
-# Unit tests of ashground-sizer: runs every tests/*.test in its own tclsh and sums tcltest's counters.
-# Used by make unit; closes with "N passed, N failed" and exits 1 on any failure.
-
 set dir [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0

@@ -1,6 +1,3 @@
-# Unit tests of the model-bin parser in lib/ashground/spec.tcl, and ngspice runs that check its verdicts.
-# Run by tests/all.tcl (make unit); needs ngspice and $PDK_ROOT/sky130A.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 set model [dict get [::ashground::spec::load $::defaultspec] model]

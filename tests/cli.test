@@ -1,6 +1,3 @@
-# Unit tests of bin/ashground-sizer's command line: usage, exit codes, one-line errors, --stage, --out.
-# Run by tests/all.tcl (make unit).
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 set tool [file join $::repo bin ashground-sizer]

@@ -1,6 +1,3 @@
-# Unit tests of lib/ashground/edp.tcl and benches/edp.tcl: the optimum by hand, the shifts, brackets and
-# garbled inputs, the tile's line capacitance.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches edp.tcl]
 

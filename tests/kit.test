@@ -141,6 +141,52 @@ test kit-2.1 {fitsweeps gives back the parameters of a made-up model device (wit
     set bad
 } -result {}
 
+# --- kit-5: the on-current table of sweep b and the current read from it ---
+# made-up nfet sweep b: I_D = 1e-6 x 10^((V_GS - 0.6) / 0.1) A for a width of 2 um, so I_D / W at V_GS
+# 0.6 V is 5e-7 A/um and each 0.05 V step multiplies it by sqrt(10); rows under the floor (1.2e-16 A at
+# 1.2 V, V_GS under 0.0 V) are refused
+proc onsweep {} {
+    set l {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set v [expr {-0.4 + 0.005 * $k}]
+        lappend l [format "%.8e  %.8e" $v [expr {1e-6 * 10 ** (($v - 0.6) / 0.1)}]]
+    }
+    join $l \n
+}
+test kit-5.1 {ON table by hand: 5e-7 A/um at 0.6 V, 25 entries; a factor of 2 in W shows} -body {
+    set pts [::ashground::kit::parsesweep [onsweep] b nfet_01v8_lvt]
+    set t [::ashground::kit::ontable $pts 2.0]
+    set t2 [::ashground::kit::ontable $pts 1.0]
+    list [llength $t] [near [lindex $t 12] 5e-7 1e-6] [near [lindex $t 13] [expr {5e-7 * sqrt(10)}] 1e-6] \
+        [near [lindex $t2 12] 5e-7 0.5]
+} -result {25 1 1 0}
+
+test kit-5.2 {a refused row leads the table as 0; one above accepted rows, or none accepted, fails} -body {
+    set text [string map {"1.00000000e-01  1.00000000e-11" "1.00000000e-01  1.00000000e-30"} [onsweep]]
+    set low [regsub -line {^(0\.00000000e\+00)\s+\S+$} [onsweep] {\1  1.0e-30}]
+    set t [::ashground::kit::ontable [::ashground::kit::parsesweep $low b nfet_01v8_lvt] 1.0]
+    set dead [regsub -all -line {^(\S+)\s+\S+$} [onsweep] {\1  0.0}]
+    list [lindex $t 0] [expr {[lindex $t 1] > 0}] \
+        [catch {::ashground::kit::ontable [::ashground::kit::parsesweep $text b nfet_01v8_lvt] 1.0} m1] \
+        [string match {*refused*above accepted*} $m1] \
+        [catch {::ashground::kit::ontable [::ashground::kit::parsesweep $dead b nfet_01v8_lvt] 1.0} m2] \
+        [string match {*no accepted point*} $m2]
+} -result {0.0 1 1 1 1 1}
+
+# ion by hand on the table {0 0 1e-9 1e-8 1e-7} (grid 0 to 0.2 V by 0.05 V), S 100 mV/dec:
+#   0.125 V: halfway from 1e-9 to 1e-8 in log, 3.1623e-9; 0.05 V: 1e-9 x 10^(-0.05 / 0.1) = 3.1623e-10
+#   (under the first accepted entry, by S); 0.25 V: the last step once more, 1e-6
+test kit-5.3 {ion between entries, below the first accepted one by S, above the grid by the last step} -body {
+    set grid0 $::ashground::kit::ongrid
+    set ::ashground::kit::ongrid {0.0 0.2 0.05}
+    set p [dict create S 100.0 ON {0 0 1e-9 1e-8 1e-7}]
+    set r [list [near [::ashground::kit::ion $p 0.125] 3.16228e-9 1e-5] \
+        [near [::ashground::kit::ion $p 0.05] 3.16228e-10 1e-5] [near [::ashground::kit::ion $p 0.25] 1e-6 1e-5] \
+        [near [::ashground::kit::ion $p 0.125] 6.32456e-9 0.1]]
+    set ::ashground::kit::ongrid $grid0
+    set r
+} -result {1 1 1 0}
+
 # --- kit-3: garbled and missing sweep output fails, naming what is wrong ---
 set good [madeup $p0 1.0 0.1 0]
 test kit-3.1 {empty sweep output is an error} -body {
@@ -171,13 +217,20 @@ test kit-3.5 {a run folder without c.dat is an error naming sweep c and the miss
     ::ashground::kit::collect $d nfet_01v8_lvt 0.15 1.0 27
 } -returnCodes error -match glob -result {sweep c (V_DS 0.1 V, V_SB 0.2 V): no output */c.dat; ngspice.log ends: Error: simulation interrupted*}
 
-test kit-3.6 {a fixture point without DIBL, or with a nan, is an error} -body {
-    set ok {I_S 1e-6 S 90 V_TH0 0.4 gamma 0.4 psi_F 0.86 DIBL 0.05 DIBL_hi 0.03 n 1.5}
+test kit-3.6 {a fixture point without DIBL or ON, or with a nan in either, is an error} -body {
+    set ok {I_S 1e-6 S 90 V_TH0 0.4 gamma 0.4 psi_F 0.86 DIBL 0.05 DIBL_hi 0.03 n 1.5 J_A {1e-18} J_P {1e-19}
+        SAT {1.2 1e-5 0.1} ON {0 1e-9 1e-8}}
+    set f0 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {$ok}}" f0.tcl]
     set f1 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict remove $ok DIBL]}}" f1.tcl]
     set f2 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict replace $ok S nan]}}" f2.tcl]
-    list [catch {::ashground::kit::load $f1} m1] [string match {*has no DIBL} $m1] \
-        [catch {::ashground::kit::load $f2} m2] [string match {*S = 'nan' is not a number} $m2]
-} -result {1 1 1 1}
+    set f3 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict remove $ok ON]}}" f3.tcl]
+    set f4 [makeFile "dict create fits {{pfet_01v8_lvt 0.35 0.42 tt 27} {[dict replace $ok ON {0 nan 1e-8}]}}" f4.tcl]
+    list [catch {::ashground::kit::load $f0}] \
+        [catch {::ashground::kit::load $f1} m1] [string match {*has no DIBL} $m1] \
+        [catch {::ashground::kit::load $f2} m2] [string match {*S = 'nan' is not a number} $m2] \
+        [catch {::ashground::kit::load $f3} m3] [string match {*has no ON} $m3] \
+        [catch {::ashground::kit::load $f4} m4] [string match {*ON holds 'nan'*} $m4]
+} -result {0 1 1 1 1 1 1 1 1}
 
 # --- kit-4: DR-2, points under 100 x gmin x V_DS (1e-17 A at 0.1 V, 1.2e-16 A at 1.2 V) are refused ---
 test kit-4.1 {the floor: 5e-18 A at 0.1 V and 1e-16 A at 1.2 V refused, 2e-17 A at 0.1 V taken, wrong sign refused} -body {

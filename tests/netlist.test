@@ -1,7 +1,3 @@
-# Unit tests of the SPICE writer (lib/ashground/netlist.tcl) against hand-written subcircuits.
-# Run by tests/all.tcl (make unit). AD/AS/PD/PS expected here are the values Magic's extraction of the
-# drawn cells reported (signoff extract ag_bitcell, default spec of issue 3), not the writer's own arithmetic.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 set ::sizes0 [::ashground::size::sizes [::ashground::spec::load $::defaultspec]]
@@ -18,6 +14,8 @@ proc body {text} {
     return $out
 }
 
+# AD/AS/PD/PS expected here are the values Magic's extraction of the drawn cells reported (signoff extract
+# ag_bitcell, default spec of issue 3), not the writer's own arithmetic.
 test netlist-bitcell-1 {ag_bitcell: ports, devices, sizes and diffusion as drawn} -body {
     body [::ashground::netlist::bitcell $::spec1 $::sizes0 $::g0]
 } -result [list \

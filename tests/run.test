@@ -1,6 +1,3 @@
-# Unit tests of ::ashground::run, ::ashground::stagelist and stage size (lib/ashground/ashground.tcl, size.tcl).
-# Run by tests/all.tcl (make unit).
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 # a stage that fails after stage size has written its files

@@ -1,6 +1,3 @@
-# Unit tests of lib/ashground/size.tcl: the searches for M_X and M_y on made-up models solved by hand, the
-# picks of the survey in both orders, and the default spec's sizes from the committed kit fits.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 set ::spec1 [::ashground::spec::load $::defaultspec]

@@ -1,6 +1,3 @@
-# Unit tests of the snm bench's post script (benches/snm_post.tcl): lobes and hold SNM against butterflies
-# whose squares are known by hand, the smaller lobe in both orders, and bad data. Run by tests/all.tcl.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches snm_post.tcl]
 

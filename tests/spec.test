@@ -1,6 +1,3 @@
-# Unit tests of lib/ashground/spec.tcl: the default spec loads; each bad input fails naming its key.
-# Run by tests/all.tcl (make unit).
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 test spec-1.1 {the default spec loads, with $PDK_ROOT expanded} -body {

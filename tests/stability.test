@@ -1,6 +1,3 @@
-# Unit tests of lib/ashground/stability.tcl: eq. 17 to 19 by hand, the pull-up read from a netlist, the
-# saturation fit from a sweep, garbled inputs.
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
@@ -63,13 +60,13 @@ test stability-2.3 {no pfet on q, no pull-down of q, or a missing file, fails} -
 
 # THE PRINTOUT AT ONE POINT BY HAND (DR-7)
 
-# tests/fixtures/qcrit_tt_27_1.2.log, the bench on the extracted cell at tt 27 C 1.2 V: C_m 12.14 fF,
+# tests/fixtures/qcrit_tt_27_1.2.txt, the bench on the extracted cell at tt 27 C 1.2 V: C_m 12.14 fF,
 # C_qqb 4.94 fF, model C_n 34.17 fF at 1 ps. By hand: k = 4.94 / (34.17 + 12.14) = 0.10667,
 # dV = 0.8 / (1 - k) = 0.89553 V, dV_QB = k dV = 0.09553 V; through C_n 34.17 x (1.2 - 0.89553) = 10.404 fC;
 # needed 12.14 x 0.89553 - 4.94 x 0.09553 = 10.400 fC, plus the pull-up's 0.006 fC in 1 ps (I_psat 7.7 uA).
 # Eq. 19 as the reference writes it gives C_m dV_m / V_XGND = 24.28 fF.
 proc fixture {name} {
-    set f [open [file join $::repo tests fixtures qcrit_tt_27_1.2.log] r]
+    set f [open [file join $::repo tests fixtures qcrit_tt_27_1.2.txt] r]
     set t [read $f]
     close $f
     if {![regexp -line "^$name = (\\S+)" $t -> v]} { error "no $name in the fixture" }
@@ -120,6 +117,32 @@ test stability-4.2 {one-sided C_n from the integration within 20 % of the simula
 test stability-4.3 {a cell that never flips in the bracket fails, never an end} -body {
     ::ashground::stability::cn_regenerating [tt27] 12.14e-15 12.0e-15 1.2 0.4 1e-12 27
 } -returnCodes error -match glob -result {*does not flip between*}
+
+# DEVICE CURRENT
+
+# made-up device: ON table 1e-5 A/um from 0.6 V up (1e-6 below), no DIBL, no body effect, V_sat 0.3 V at
+# VDD 1.2 V. At V_GS 0.8 V the knee is V_sat itself, so at V_DS 0.3 V, 2 um:
+#   I = 2 x 1e-5 x tanh(0.3 / 0.3) / tanh(1.2 / 0.3) = 2e-5 x 0.761594 / 0.999329 = 1.52421e-5 A
+test stability-6.1 {drain current of a made-up device by hand; a factor of 2 in W shows} -body {
+    set on {}
+    for {set k 0} {$k < 25} {incr k} { lappend on [expr {$k < 12 ? 1e-6 : 1e-5}] }
+    set p [dict create S 90.0 gamma 0.0 psi_F 0.86 DIBL 0.0 SAT {1.2 1e-5 0.3} ON $on]
+    set i [::ashground::stability::drain $p 2.0 0.8 0.3 0.0 27 1.2]
+    set i1 [::ashground::stability::drain $p 1.0 0.8 0.3 0.0 27 1.2]
+    list [near $i 1.52421e-5 1e-4] [near $i1 1.52421e-5 0.2]
+} -result {1 0}
+
+# the second measurement is the kit's saturation sweep (sat1.2): the pull-up pfet_01v8_lvt 0.42/0.35 um at
+# tt 27 C, |V_GS| = |V_DS| = 0.80 V, read 18.26 uA/um; the current from sweep b's table reads 19.40 uA/um
+# (the 210 sweeps of the fixture agree within -20 to +15 %)
+test stability-6.2 {pull-up current from the ON table within 10 % of the saturation sweep; half the table is not} -body {
+    set p [::ashground::kit::get [::ashground::stability::load_fits] pfet_01v8_lvt 0.35 0.42 tt 27]
+    set isat [lindex [::ashground::kit::saturation $p 1.2] 0]
+    set i [::ashground::stability::drain $p 1.0 0.8 0.8 0.0 27 1.2]
+    dict set p ON [lmap x [dict get $p ON] { expr {$x / 2.0} }]
+    set half [::ashground::stability::drain $p 1.0 0.8 0.8 0.0 27 1.2]
+    list [near $i $isat 0.1] [near $half $isat 0.1]
+} -result {1 0}
 
 # SATURATION FIT
 

@@ -1,9 +1,7 @@
-# Simulation tests of the standby bench at ss, -40 C, 1.08 V on the extracted tile (run by tests/all.tcl;
-# needs `make` first and signoff): DR-2 (figures move under 1 % between gmin 1e-16 and 1e-18 S) and the
-# array-ground capacitance of standby_post.tcl against a second simulation (a 1 nA step into vxgnd0).
-
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches standby_post.tcl]
+
+# The tests below need `make` first, and signoff.
 
 # one signoff sim run of the bench at the point; returns the run folder (run.sp, cells.spice)
 proc simpoint {} {

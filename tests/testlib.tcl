@@ -1,6 +1,3 @@
-# Common setup of the unit tests: tcltest, the ashground package, a private tmp folder, spec helpers.
-# Sourced by every tests/*.test (run by tests/all.tcl, make unit).
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 

@@ -43,6 +43,8 @@ namespace eval ::ashground::kit {
     # saturation sweeps: supply -> |V_GS|, the supply less the 0.40 V cell ground of the qcrit bench; I_D
     # over |V_DS| 0 to 1.2 V by 0.01 V gives I_psat at |V_DS| = |V_GS| and the knee V_sat = I_psat / g_ds(0)
     variable satgate {1.2 0.80 1.08 0.68}
+    # on-current table: |I_D| / W of sweep b (V_DS 1.2 V) at |V_GS| start stop step (V)
+    variable ongrid {0.0 1.2 0.05}
 }
 
 # V_T = kT/q at temp (C), V
@@ -168,6 +170,47 @@ proc ::ashground::kit::saturation {p vdd} {
     error "kit fits: no saturation sweep at supply $vdd V"
 }
 
+# ON table of sweep b's points pts (parsesweep) for width w (um): |I_D| / W (A/um) at each V_GS of ongrid,
+# 0 for a refused point (DR-2). Refused points may only lead the table.
+proc ::ashground::kit::ontable {pts w} {
+    variable ongrid
+    variable sweeps
+    lassign $ongrid v0 v1 dv
+    set vds [lindex [dict get $sweeps b] 0]
+    set out {}
+    for {set k 0} {$k <= int(round(($v1 - $v0) / $dv))} {incr k} {
+        set v [expr {$v0 + $k * $dv}]
+        if {[catch {iat $pts $vds $v b} i]} {
+            if {![string match "*refused (DR-2)*" $i]} { error $i }
+            if {[llength $out] && [lindex $out end] > 0} { error "sweep b: refused point at V_GS $v V above accepted ones" }
+            set i 0.0
+        }
+        lappend out [expr {$i / $w}]
+    }
+    if {[lindex $out end] <= 0} { error "sweep b: no accepted point on the on-current grid" }
+    return $out
+}
+
+# Channel current (A/um) of a fit p at V_DS 1.2 V and |V_GS| v, log-linear in its ON table; below the
+# table's lowest accepted point it falls with the fit's S, and above the grid it follows the last step.
+proc ::ashground::kit::ion {p v} {
+    variable ongrid
+    lassign $ongrid v0 v1 dv
+    set t [dict get $p ON]
+    set last [expr {[llength $t] - 1}]
+    set k0 0
+    while {$k0 < $last && !([lindex $t $k0] > 0)} { incr k0 }
+    set x [expr {($v - $v0) / $dv}]
+    if {$x <= $k0} {
+        set nvt [expr {[dict get $p S] * 1e-3 / log(10.0)}]
+        return [expr {[lindex $t $k0] * exp(($v - $v0 - $k0 * $dv) / $nvt)}]
+    }
+    set k [expr {min(int(floor($x)), $last - 1)}]
+    set a [lindex $t $k]
+    set b [lindex $t [expr {$k + 1}]]
+    expr {exp(log($a) + ($x - $k) * (log($b) - log($a)))}
+}
+
 # Junction current (A) of a fit p for diffusion area (um^2) and perimeter (um) at reverse bias v (V),
 # linear between the table's steps; a bias off the table is an error.
 proc ::ashground::kit::junction {p area perim v} {
@@ -188,21 +231,25 @@ proc ::ashground::kit::junction {p area perim v} {
 
 # Write the deck and .spiceinit of one point into its run folder; returns the folder.
 proc ::ashground::kit::prepare {model type l w process temp} {
-    set dir [rundir $type $l $w $process $temp]
+    rundeck [rundir $type $l $w $process $temp] [deck $model $type $l $w $process $temp]
+}
+
+# A fresh run folder dir holding deck.sp (text) and a .spiceinit for one thread; returns dir.
+proc ::ashground::kit::rundeck {dir text} {
     file delete -force $dir
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
     puts $f "set ngbehavior=hsa\nset num_threads=1"
     close $f
     set f [open [file join $dir deck.sp] w]
-    puts $f [deck $model $type $l $w $process $temp]
+    puts $f $text
     close $f
     return $dir
 }
 
 # Command list that runs ngspice on deck.sp in dir, log to ngspice.log (one thread).
 proc ::ashground::kit::ngcmd {dir} {
-    list env OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $dir
+    list env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$dir sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $dir
 }
 
 # Parse one wrdata file's text (rows "v_g i(vs)") of sweep name; returns a list of {V_GS I_D} in magnitudes,
@@ -407,6 +454,8 @@ proc ::ashground::kit::collect {dir type l w temp} {
         dict set sw $name $pts
     }
     if {[catch {fitsweeps $sw $w $l $temp} r]} { error "$dir: $r" }
+    if {[catch {ontable [dict get $sw b] $w} on]} { error "$dir: $on" }
+    dict set r ON $on
     set p [file join $dir j.dat]
     if {![file isfile $p]} { error "sweep j (junctions): no output $p" }
     set f [open $p r]
@@ -450,13 +499,11 @@ proc ::ashground::kit::devices {spec} {
 }
 
 # Fit every device of the spec (or the list devs of {type l w}) at 15 points (processes x temps), maxjobs
-# ngspice at once. Returns dict {type l w process temp} -> fit dict. The first error stops the run (after
-# running jobs end).
+# ngspice at once. Returns dict {type l w process temp} -> fit dict.
 proc ::ashground::kit::fitall {spec {devs ""}} {
     variable processes
     variable temps
     variable maxjobs
-    variable pool
     set model [dict get $spec model]
     if {$devs eq ""} { set devs [devices $spec] }
     set jobs {}
@@ -465,40 +512,48 @@ proc ::ashground::kit::fitall {spec {devs ""}} {
             foreach t $temps { lappend jobs [list {*}$dev $p $t] }
         }
     }
-    set pool [dict create running 0 errors {} fits {}]
+    runall $jobs $maxjobs \
+        [list apply {{model job} { ::ashground::kit::prepare $model {*}$job }} $model] \
+        {apply {{job dir} { lassign $job type l w p t; ::ashground::kit::collect $dir $type $l $w $t }}}
+}
+
+# Each job in its own ngspice, maxjobs at once: {*}$prepare job writes the job's deck.sp and returns its run
+# folder, and {*}$collect job dir reads the result once that ngspice has ended. Returns dict job -> result.
+# After the first error no job is started, and the error is raised when the running ones have ended.
+proc ::ashground::kit::runall {jobs maxjobs prepare collect} {
+    variable pool
+    set pool [dict create running 0 errors {} results {}]
     set todo $jobs
     while {[llength $todo] || [dict get $pool running]} {
         while {[llength $todo] && [dict get $pool running] < $maxjobs && ![llength [dict get $pool errors]]} {
             set todo [lassign $todo job]
-            lassign $job type l w p t
-            set dir [prepare $model $type $l $w $p $t]
+            set dir [{*}$prepare $job]
             set fd [open |[ngcmd $dir] r]
             fconfigure $fd -blocking 0
-            fileevent $fd readable [list ::ashground::kit::done $fd $job $dir]
+            fileevent $fd readable [list ::ashground::kit::done $fd $job $dir $collect]
             dict incr pool running
         }
-        if {[llength [dict get $pool errors]] && ![dict get $pool running]} { break }
+        if {[llength [dict get $pool errors]] && ![dict get $pool running]} break
         vwait ::ashground::kit::pool
     }
     if {[llength [dict get $pool errors]]} { error [join [dict get $pool errors] \n] }
     set out {}
-    foreach job $jobs { dict set out $job [dict get $pool fits $job] }
+    foreach job $jobs { dict set out $job [dict get $pool results $job] }
     return $out
 }
 
-# fileevent handler of fitall: on end of file, close the pipe and fit the point.
-proc ::ashground::kit::done {fd job dir} {
+# fileevent handler of runall: on end of file, close the pipe and collect the job
+proc ::ashground::kit::done {fd job dir collect} {
     variable pool
     read $fd
-    if {![eof $fd]} { return }
+    if {![eof $fd]} return
     fconfigure $fd -blocking 1
-    lassign $job type l w p t
     if {[catch {close $fd} msg]} {
         dict lappend pool errors "ngspice in $dir failed: $msg"
-    } elseif {[catch {collect $dir $type $l $w $t} r]} {
-        dict lappend pool errors $r
+    } elseif {[catch {{*}$collect $job $dir} result]} {
+        dict lappend pool errors $result
     } else {
-        dict set pool fits $job $r
+        dict set pool results $job $result
     }
     dict incr pool running -1
 }
@@ -519,14 +574,15 @@ proc ::ashground::kit::write {file fits {model ""}} {
     puts $f "# Subthreshold fits per device {type L/um W/um process temp/C}: I_S A/um, S mV/dec, V_TH0 V, gamma V^0.5,"
     puts $f "# psi_F V (fixed: 2 phi_F at ndep $ndep cm^-3), DIBL V/V; n; J_A A/um^2 and J_P A/um, junction tables over"
     puts $f "# reverse bias [variable jbias; join $jbias { }] V (start stop step); SAT: supply V, I_psat A/um, V_sat V at"
-    puts $f "# |V_GS| = supply - 0.40 V; log: the sweep points of each parameter."
+    puts $f "# |V_GS| = supply - 0.40 V; ON: |I_D| A/um at V_DS 1.2 V over |V_GS| [variable ongrid; join $ongrid { }] V (0: refused);"
+    puts $f "# log: the sweep points of each parameter."
     puts $f "# Sweeps: V_GS $vgs V; {V_DS V_SB} $sweeps; gmin $gmin S; points under $floor x gmin x V_DS refused;"
     puts $f "# V_cc at I_D = $icc A x W/L. Read by ::ashground::kit::load."
     puts $f "dict create model [list $model] params [list $params] fits \[dict create \\"
     dict for {k v} $fits {
         set row {}
         foreach p [concat $params n] { lappend row $p [format %.6g [dict get $v $p]] }
-        foreach p {J_A J_P SAT} { lappend row $p [lmap x [dict get $v $p] { format %.6g $x }] }
+        foreach p {J_A J_P SAT ON} { lappend row $p [lmap x [dict get $v $p] { format %.6g $x }] }
         set lg {}
         dict for {lk lv} [dict get $v log] { lappend lg $lk [format %.6g $lv] }
         lappend row log $lg
@@ -552,7 +608,7 @@ proc ::ashground::kit::load {file} {
                 error "kit fixture '$file': point '$k' $p = '[dict get $v $p]' is not a number"
             }
         }
-        foreach p {J_A J_P SAT} {
+        foreach p {J_A J_P SAT ON} {
             if {![dict exists $v $p]} { error "kit fixture '$file': point '$k' has no $p" }
             foreach x [dict get $v $p] {
                 if {![::ashground::spec::isnumber $x]} { error "kit fixture '$file': point '$k' $p holds '$x', not a number" }

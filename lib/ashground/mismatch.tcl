@@ -134,20 +134,7 @@ proc ::ashground::mismatch::rundir {type} {
 }
 
 proc ::ashground::mismatch::prepare {model type} {
-    set dir [rundir $type]
-    file delete -force $dir
-    file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset num_threads=1"
-    close $f
-    set f [open [file join $dir deck.sp] w]
-    puts $f [deck $model $type]
-    close $f
-    return $dir
-}
-
-proc ::ashground::mismatch::ngcmd {dir} {
-    list env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$dir sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $dir
+    ::ashground::kit::rundeck [rundir $type] [deck $model $type]
 }
 
 proc ::ashground::mismatch::collect {dir type} {
@@ -164,40 +151,8 @@ proc ::ashground::mismatch::collect {dir type} {
 proc ::ashground::mismatch::measure {model} {
     variable types
     variable maxjobs
-    variable pool
-    set pool [dict create running 0 errors {} results {}]
-    set todo $types
-    while {[llength $todo] || [dict get $pool running]} {
-        while {[llength $todo] && [dict get $pool running] < $maxjobs && ![llength [dict get $pool errors]]} {
-            set todo [lassign $todo type]
-            set dir [prepare $model $type]
-            set fd [open |[ngcmd $dir] r]
-            fconfigure $fd -blocking 0
-            fileevent $fd readable [list ::ashground::mismatch::done $fd $type $dir]
-            dict incr pool running
-        }
-        if {[llength [dict get $pool errors]] && ![dict get $pool running]} break
-        vwait ::ashground::mismatch::pool
-    }
-    if {[llength [dict get $pool errors]]} { error [join [dict get $pool errors] \n] }
-    set out {}
-    foreach type $types { dict set out $type [dict get $pool results $type] }
-    return $out
-}
-
-proc ::ashground::mismatch::done {fd type dir} {
-    variable pool
-    read $fd
-    if {![eof $fd]} return
-    fconfigure $fd -blocking 1
-    if {[catch {close $fd} msg]} {
-        dict lappend pool errors "mismatch: ngspice in $dir failed: $msg"
-    } elseif {[catch {collect $dir $type} result]} {
-        dict lappend pool errors $result
-    } else {
-        dict set pool results $type $result
-    }
-    dict incr pool running -1
+    ::ashground::kit::runall $types $maxjobs [list ::ashground::mismatch::prepare $model] \
+        {apply {{type dir} { ::ashground::mismatch::collect $dir $type }}}
 }
 
 # FIXTURE

@@ -1,6 +1,3 @@
-# SPICE subcircuits of ag_bitcell, ag_footswitch, ag_clamp and ag_tile (the LVS schematics), written by
-# bin/ashground-sizer (stage netlist) from the same sizes and geometry that layout/*.tcl draws.
-
 namespace eval ::ashground::netlist {}
 
 # one kit transistor line; AD/AS in um^2, PD/PS in um, as Magic reports them (full perimeter, shared

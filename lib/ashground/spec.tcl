@@ -1,6 +1,3 @@
-# Spec table of ashground-sizer: read a spec file (a Tcl script whose result is a dict), validate every key.
-# Used by bin/ashground-sizer through ::ashground::run; every error names the key and the bad value.
-
 namespace eval ::ashground::spec {
     variable keys    {name kit model rows cols vdd standby access pulldown pullup footswitch clamp sense_amp}
     variable devkeys {type w l nf}

@@ -2,6 +2,12 @@ namespace eval ::ashground::stability {
     variable vxgnd 0.40                       ;# cell ground of the model and the qcrit deck (DR-7)
     variable fixture [file normalize [file join [file dirname [info script]] .. .. views kit sky130A_fits.tcl]]
     variable fits ""
+    # The bench decides 400 ns after the noise, because at ss and sf, -40 C, 1.08 V a one-sided C_n 1 % from
+    # its threshold regenerates fully only after about that time (a 100 ns wait moved results by 0.5 %).
+    # The model decides when the bench does. With the pull-up study's pfet_01v8 at sf, -40 C, 1.08 V the
+    # nodes were not yet 0.6 (VDD - V_XGND) apart 20 ns after the noise, and a decision then gave a one-sided
+    # C_n of 123.3 fF at 1 ps against 60.8 fF at 400 ns (simulated 78.2 fF).
+    variable settle 400e-9                    ;# decision after the noise, here and in benches/qcrit.tcl
 }
 
 # CHARGE AND CAPACITANCE
@@ -64,25 +70,22 @@ proc ::ashground::stability::excess {cm vdd dvm dt ipsat vsat cc cn} {
 # with C_m each node's capacitance with the other held (it holds C_c, the coupling C_qqb), the four cell
 # devices from the kit fits (below), and the cell flipped when V_Q < V_QB once the run has settled.
 
-# Drain current (A) of a fit p, width w, at V_GS, V_DS, V_SB (magnitudes, V_DS >= 0): the EKV form
-# [ln(1 + exp(x / 2))]^2, x = (V_GS - V_TH) / (n V_T), scaled to the saturation sweep's current at its
-# |V_GS| and |V_DS| = |V_GS|, times tanh(V_DS / V_d) with the knee V_d from the same sweep, going with the
-# square root of the current, and never under V_T.
+# Drain current (A) of a fit p, width w, at V_GS, V_DS, V_SB (magnitudes, V_DS >= 0): the kit's on-current
+# table at V_DS 1.2 V (::ashground::kit::ion), its gate voltage moved by the body effect and by DIBL between
+# V_DS and 1.2 V, times tanh(V_DS / V_d) / tanh(1.2 / V_d). The knee V_d is the saturation sweep's V_sat at
+# |V_GS| = VDD - 0.40 V, going with the square root of the current, and never under V_T.
 proc ::ashground::stability::drain {p w vgs vds vsb temp vdd} {
+    set vb 1.2
     set vt [::ashground::kit::vt $temp]
-    set nvt [expr {[dict get $p S] * 1e-3 / log(10.0)}]
     lassign [::ashground::kit::saturation $p $vdd] isat vsat
     set vref [expr {$vdd - 0.40}]
-    set vth [expr {[dict get $p V_TH0] + [dict get $p gamma] * (sqrt([dict get $p psi_F] + $vsb) - sqrt([dict get $p psi_F]))}]
-    set fref [ekv [expr {($vref - $vth + [::ashground::kit::dibl $p $vref]) / $nvt}]]
-    set f [ekv [expr {($vgs - $vth + [::ashground::kit::dibl $p $vds]) / $nvt}]]
-    set vd [expr {max($vsat * sqrt($f / $fref), $vt)}]
-    expr {$w * $isat * ($f / $fref) * tanh($vds / $vd)}
-}
-
-proc ::ashground::stability::ekv {x} {
-    if {$x > 60} { return [expr {($x / 2.0) ** 2}] }
-    expr {log(1.0 + exp($x / 2.0)) ** 2}
+    set psi [dict get $p psi_F]
+    set body [expr {[dict get $p gamma] * (sqrt($psi + $vsb) - sqrt($psi))}]
+    set far [::ashground::kit::dibl $p $vb]
+    set i [::ashground::kit::ion $p [expr {$vgs - $body - $far + [::ashground::kit::dibl $p $vds]}]]
+    set iref [::ashground::kit::ion $p [expr {$vref - $far + [::ashground::kit::dibl $p $vref]}]]
+    set vd [expr {max($vsat * sqrt($i / $iref), $vt)}]
+    expr {$w * $i * tanh($vds / $vd) / tanh($vb / $vd)}
 }
 
 # current (A) into node a of an nfet between a and the ground vx, gate g, body at 0; either end may be the
@@ -99,8 +102,9 @@ proc ::ashground::stability::pfet_into {p w g a temp vdd} {
 }
 
 # 1 when the cell flips for cn (F): the noise falls from vdd to 0 over dt into Q, QB has cnb to ground
-# (0 one-sided, cn symmetric). devices: dict pu pd -> {fit w}. Steps are kept under 5 mV a node and 20 ps,
-# and the run ends once the nodes are 0.6 (vdd - vx) apart or 20 ns after the noise.
+# (0 one-sided, cn symmetric). devices: dict pu pd -> {fit w}. Steps are kept under 5 mV a node and 1 ns
+# (dt / 20 during the noise), and the run ends once the nodes are 0.6 (vdd - vx) apart or settle after the
+# noise.
 proc ::ashground::stability::flips {devices cm cc cn cnb vdd vx dt temp} {
     lassign [dict get $devices pu] fpu wpu
     lassign [dict get $devices pd] fpd wpd
@@ -108,7 +112,8 @@ proc ::ashground::stability::flips {devices cm cc cn cnb vdd vx dt temp} {
     set det [expr {$ca * $cb - $cc * $cc}]
     set a $vdd; set b $vx; set t 0.0
     set h [expr {min($dt / 20.0, 1e-12)}]
-    set tend [expr {$dt + 20e-9}]
+    variable settle
+    set tend [expr {$dt + $settle}]
     set apart [expr {0.6 * ($vdd - $vx)}]
     while {$t < $tend} {
         set ia [expr {[pfet_into $fpu $wpu $b $a $temp $vdd] + [nfet_into $fpd $wpd $b $a $vx $temp $vdd]}]
@@ -122,7 +127,7 @@ proc ::ashground::stability::flips {devices cm cc cn cnb vdd vx dt temp} {
         if {$t < $dt} { set hh [expr {min($hh, $dt - $t, $dt / 20.0)}] }
         set a [expr {$a + $da * $hh}]; set b [expr {$b + $db * $hh}]
         set t [expr {$t + $hh}]
-        set h [expr {min($h * 1.2, 20e-12)}]
+        set h [expr {min($h * 1.2, 1e-9)}]
         if {$t > $dt && abs($a - $b) > $apart} { break }
     }
     expr {$a < $b}

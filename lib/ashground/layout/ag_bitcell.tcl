@@ -1,6 +1,3 @@
-# ag_bitcell: 6T cell under ordinary logic rules, drawn in Magic Tcl (called by layout.tcl's driver in magic).
-# One NMOS strip (bl|acc|q|pd|vxgnd|pd|qb|acc|blb), one PMOS strip (q|pu|vdd|pu|qb); q/qb cross-coupled on li1.
-
 namespace eval ::ag::bitcell {}
 
 # geometry of the cell from the sizes dict (um); returns a dict the tile also reads (w, h, pin heights)
@@ -58,6 +55,7 @@ proc ::ag::bitcell::geometry {sizes} {
     return $g
 }
 
+# one nfet strip (bl|acc|q|pd|vxgnd|pd|qb|acc|blb) and one pfet strip (q|pu|vdd|pu|qb), cross-coupled on li1
 proc ::ag::bitcell::draw {sizes} {
     namespace import -force ::ag::draw::*
     set g [geometry $sizes]

@@ -1,15 +1,11 @@
-# ag_footswitch (M_X, nfet from VXGND to VSSA, gate FS) and ag_clamp (M_y, diode-connected pfets from
-# VXGND to VSSA, gate on VSSA, nwell on VDD, or diode-connected nfets with gate on VXGND and body on VSS):
-# one of each per pair of rows, stacked in the tile's left column (footswitch in the lower row's half,
-# clamp in the upper). Called by layout.tcl; the column split (columns) is read by netlist.tcl too.
-
 namespace eval ::ag::periphery {
     # clamp: first contact row height (um) above the cell's bottom, under which the ntap and the VDD rail lie
     variable clamp_y0 0.80
 }
 
 # fingers of a clamp column that fit under the upper row's VXGND rail: NF fingers split into columns
-# of at most that many, as evenly as possible; returns the list of fingers per column
+# of at most that many, as evenly as possible; returns the list of fingers per column. netlist.tcl reads the
+# same split, so the schematic's devices stay in the drawn columns.
 proc ::ag::periphery::columns {sizes bitg} {
     variable clamp_y0
     # an nfet clamp lies on its side, fingers in a row along x: one column

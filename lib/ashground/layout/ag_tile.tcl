@@ -1,7 +1,3 @@
-# ag_tile: ROWS x COLS ag_bitcell array (rows mirrored in pairs that share VDD), one ag_footswitch and
-# one ag_clamp per pair of rows in the left column, VDD/VSS met2 straps between. Called by layout.tcl.
-# Top-cell labels: every pin, vxgnd<p>, and q_p<p>/qb_p<p> of the probed cell of each pair (DR-4).
-
 namespace eval ::ag::tile {}
 
 # the probed cell of pair P: the far column, row 2p for even p and 2p+1 for odd p, so that a

@@ -1,6 +1,3 @@
-# Drawing primitives for the Magic Tcl cell generators (sourced inside magic by layout.tcl's driver).
-# Coordinates in um, snapped to the 5 nm grid; only proc definitions here, nothing runs when sourced.
-
 namespace eval ::ag::draw { namespace export u rect cut cutrow cutcol pin newcell drcfull fettype stack }
 
 # um -> Magic box argument on the 5 nm grid

@@ -1,6 +1,3 @@
-# Stage layout of bin/ashground-sizer: writes a Magic driver script and runs
-# `magic -dnull -noconsole` with the kit's magicrc; the cells land in DIR/mag/*.mag and DIR/gds/*.gds.
-
 namespace eval ::ashground::layout {
     variable here [file dirname [file normalize [info script]]]
     variable cells {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp}

@@ -42,8 +42,8 @@ M_X and M_y; the tool sizes their finger counts from the leakage model and print
 (doc/leakage.md). The footswitch control is one gate pin per pair (FS<p>); the retention logic (RET, row
 selects) comes with the row periphery. Benches: benches/<spec>/standby.sp (rows standby_leakage_ratio,
 standby_vxgnd, standby_data_kept, leakage_model) and benches/<spec>/snm.sp (hold_snm), written by the tool, with post scripts benches/*_post.tcl; figures and the three
-attempts on standby_leakage_ratio in doc/standby.md. Nothing of the sense amplifier, periphery, replica,
-controller or views is built: `signoff/pending` lists every row, cell, fault, check, crossing run and review
+attempts on standby_leakage_ratio in doc/standby.md. Nothing of the column periphery, replica, controller
+or views is built: `signoff/pending` lists every row, cell, fault, check, crossing run and review
 case not built or not met.
 
 Planted faults (signoff's faults check, patches in tests/faults/):
@@ -85,7 +85,9 @@ stand in `signoff/pending`.
 
 ## Layout of the repository
 `bin/` the entry point; `lib/ashground/` the package (spec.tcl, kit.tcl, mismatch.tcl, leakage.tcl, stability.tcl,
-edp.tcl, size.tcl, netlist.tcl, benches.tcl, layout/*.tcl); `checks/` the project's own layout check; `views/kit/` the kit fits;
+edp.tcl, size.tcl, netlist.tcl, benches.tcl, layout/*.tcl); `benches/` the command benches and post scripts (session.tcl holds
+the ngspice pipe session that qcrit.tcl and saoffset.tcl share); `checks/` the project's own layout check;
+`views/kit/` the kit fits;
 `spec/` spec tables; `views/netlist/<spec>/` the LVS schematics as the tool writes them (committed, compared by
 signoff's `rebuilt`); `signoff/` the configuration, the locked limits and the pending list; `tests/` tcltest
 files and tests/faults/ the planted faults; `doc/` the review table and the engineering notes.
@@ -94,13 +96,22 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
 
+### Review repairs and attempt 3 of the one-sided model (2026-12-24, working tree after commit 364c5b2)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| kit fit with the on-current tables (105 points, 4 ngspice at once) | `make kit` | 158.7 s (433 s user) | 81 MB |
+| A_VT fixture through the shared job pool (unchanged) | `make mismatch` | 4.7 s | - |
+| qcrit, 30 points of the default spec, model attempt 3 (one-sided search 1.0 to 1.5 s in Tcl) | `signoff sim signoff/ashground.toml qcrit -D spec=tile16x16 -j 4` | 2 min 18 s wall (469 s user) | 107 MB |
+| qcrit, 30 points of the pull-up study, model attempt 3 | `signoff sim ... qcrit -D spec=tile16x16_study_pullup -j 4` | 2 min 26 s wall (497 s user) | 107 MB |
+| unit tests (320) | `tclsh tests/all.tcl` | 98.5 s | - |
+
 ### Issue 11, sense amplifier (2026-12-24, working tree after commit 23db849)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|
 | A_VT fixture (4 types x 2 geometries x 200 devices, 4 ngspice at once) | `make mismatch` | about 5 s | - |
 | saoffset, 40 samples with the decision at 100 ns (before it moved to 20 ns) | `signoff sim signoff/ashground.toml saoffset` | 5 min 14 s wall, 39 core-min | - |
 | whole sign-off of the default spec with ag_sense_amp, saoffset and the sa_half_width fault | `signoff run signoff/ashground.toml -D spec=tile16x16 -v` | spec 183 s, faults 586 s | - |
-| whole `.ci/run` on clean clones of 60f636c (issue 9) and 23db849 (issue 10), two specs | `CI=true bash .ci/run` | 15 min 21 s, 16 min 18 s | 910 MB |
+| whole `.ci/run` on clean clones of a8dcde9 (issue 9) and 23db849 (issue 10), two specs | `CI=true bash .ci/run` | 15 min 21 s, 16 min 18 s | 910 MB |
 | whole `.ci/run` on a clean clone of 38c8f70 (issue 11; 315 unit tests, symmetry check, both SIGNOFF OPEN; spec 206 s and 221 s, faults 596 s and 695 s) | `CI=true bash .ci/run` | 31 min 27 s | - |
 
 ### Issue 9, critical charge (2026-12-24, working tree after commit a79599f)

@@ -45,7 +45,8 @@ the fewest allowed, with the model's ground at 0.199 to 0.325 V.
 
 ## Row by row
 Sign-off runs of 2026-12-24 (`signoff run signoff/ashground.toml -D spec=NAME -v`, working tree before the
-issue 4 commit; default 15:36, variant 15:44).
+issue 4 commit; default 15:36, variant 15:44). The rows of the qcrit bench come from `signoff sim
+signoff/ashground.toml qcrit -D spec=NAME` runs of 21:20 with the model's attempt 3 (doc/stability.md).
 
 | row | limit | default | study variant |
 |---|---|---|---|
@@ -54,6 +55,10 @@ issue 4 commit; default 15:36, variant 15:44).
 | standby_data_kept | 0 cells | 0 at 30 points: met | 4 cells lost at each of ss and fs -40 C (operating point, below): unmet |
 | hold_snm | >= 120 mV | 130.57 mV at fs 27 C 1.08 V: met | 164.47 mV at sf -40 C 1.08 V: met |
 | leakage_model | within +/- 25 % | -0.54 to +5.02 %: met | -54.3 to -7.5 % at 26 points: unmet |
+| charge_model_symmetric | within +/- 20 % | -0.27 to +14.81 %: met | -0.27 to +2.47 %: met |
+| charge_model_onesided | within +/- 20 % | -9.53 to +1.36 %: met | -24.34 to +0.82 %, 2 of 90 outside at sf -40 C: unmet |
+| onesided_weaker | >= 1 x | 0.8369 x at sf -40 C 1.08 V, 3 of 30 points under 1: unmet | 0.2805 to 0.9694 x, every point under 1: unmet |
+| critical_charge (stretch) | | 6.888 to 10.73 fC | 6.917 to 10.41 fC |
 | area_per_bit (stretch) | | ag_tile 6816.9 um^2, 26.629 um^2 a bit | ag_tile 6829.8 um^2, 26.679 um^2 a bit |
 | faults | | clamp_removed caught (0.55 to 1.13 V); footswitch_wide catches nothing | both catch nothing, because their rows fail without them |
 
