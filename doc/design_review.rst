@@ -53,7 +53,9 @@ First review: DR-1 to DR-13
        fitted over the standby range of V_SD, and the junctions (doc/leakage.md).
 
        The M_X fault (tests/faults/footswitch_wide.patch) is planted and runs on both specs. On the study it
-       catches nothing yet, because the ratio has no figure at four cold points there.
+       catches nothing yet, because the ratio has no figure at four cold points there. From issue 10 to
+       3421d76 its build failed, because the patch widened M_X in size.tcl and the sizer's EDP printout found
+       no kit fit at 20 um. The patch now widens M_X where layout.tcl and netlist.tcl take the sizes.
      - Standby at 30 points on the extracted tile, one signoff spec run an attempt (spec1, spec2 and spec3
        in doc/standby.md). The best figure, 1.147 x at fs, 125 C, 1.08 V, stands in signoff/pending
        (ashground-tile16x16:spec:standby_leakage_ratio). The study's sign-off, `-D

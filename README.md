@@ -51,7 +51,7 @@ Planted faults (signoff's faults check, patches in tests/faults/):
 | fault | patch | build | must fail |
 |---|---|---|---|
 | clamp_removed | no ag_clamp in the tile's layout or schematic | `make layout netlist SPEC=spec/$spec.tcl` | standby_vxgnd (pending on the study: the row fails without it) |
-| footswitch_wide | each M_X finger ten times the spec's width, after the sizer's count (size.tcl) | `make layout netlist SPEC=spec/$spec.tcl` | standby_leakage_ratio (pending on both specs: the row fails without it) |
+| footswitch_wide | each M_X finger ten times the sizer's width in layout and schematic (layout.tcl, netlist.tcl) | `make layout netlist SPEC=spec/$spec.tcl` | standby_leakage_ratio (pending on both specs: the row fails without it) |
 | bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout SPEC=spec/$spec.tcl` | lvs |
 | bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout SPEC=spec/$spec.tcl` | drc |
 | sa_half_width | one of the sense amplifier's input devices keeps one working finger of two (layout and schematic) | `make layout netlist SPEC=spec/$spec.tcl` | sa_offset |
