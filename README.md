@@ -104,6 +104,8 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | qcrit, 30 points of the default spec, model attempt 3 (one-sided search 1.0 to 1.5 s in Tcl) | `signoff sim signoff/ashground.toml qcrit -D spec=tile16x16 -j 4` | 2 min 18 s wall (469 s user) | 107 MB |
 | qcrit, 30 points of the pull-up study, model attempt 3 | `signoff sim ... qcrit -D spec=tile16x16_study_pullup -j 4` | 2 min 26 s wall (497 s user) | 107 MB |
 | unit tests (320) | `tclsh tests/all.tcl` | 98.5 s | - |
+| whole `.ci/run` on a clean clone of 3421d76 (320 unit tests, both SIGNOFF OPEN; spec 179 s and 210 s, faults 555 s and 674 s; the footswitch fault's build still failed) | `CI=true bash .ci/run` | 29 min 3 s | 910 MB |
+| whole `.ci/run` on a clean clone of 8a64a2e (the footswitch fault builds and runs; spec 226 s and 244 s, faults 689 s and 738 s) | `CI=true bash .ci/run` | 34 min 32 s | 910 MB |
 
 ### Issue 11, sense amplifier (2026-12-24, working tree after commit 23db849)
 | stage | command | time | peak memory (largest process) |
@@ -160,19 +162,24 @@ Projection per spec, in core-minutes on 8 cores, from the plan (../shared/archit
 what was measured. The plan's target is 40 min of wall clock on 8 cores for everything, the study variant's
 sign-off included, and the specification's limit is 60 min. CI signs off two specs now.
 
-| stage | projection (core-min, one spec) | measured, issue 8 | measured, issue 4 (default; study) | state |
-|---|---|---|---|---|
-| unit tests | 2 | 1.1 (64.8 s CPU, 58.2 s wall) | see the CI row | built |
-| drc, lvs, pex | 2 | 15 s wall | 21 s; 16 s wall | built |
-| standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | spec check 93 s; 81 s wall | built |
-| snm (30 launches) | 1 | within the spec check | within the spec check | built |
-| qcrit | 8 | - | issue 9: 67 s; 66 s wall for 30 points, about 7 core-min | built |
-| saoffset | 10 | - | issue 11: within the spec check of 183 s; its fault re-runs 40 samples | built |
-| read (30 launches of at most 1 min) | 30 | - | - | steps 6 to 8 |
-| pattern (3 points of at most 20 min) | 60 | - | - | step 9 |
-| faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall (issue 11: 586 s with sa_half_width) | built: 5 faults on each spec |
-| whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | |
-| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f); 31 min 27 s with the sense amplifier (38c8f70), of which the two faults checks 21 min | |
+| stage | projection (core-min, one spec) | measured, issue 8 | measured, issue 4 (default; study) | measured, CI of 8a64a2e (default; study) | state |
+|---|---|---|---|---|---|
+| unit tests | 2 | 1.1 (64.8 s CPU, 58.2 s wall) | see the CI row | 320 tests, 98.5 s wall alone | built |
+| drc, lvs, pex | 2 | 15 s wall | 21 s; 16 s wall | 14 s; 15 s wall | built |
+| standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | spec check 93 s; 81 s wall | within the spec check | built |
+| snm (30 launches) | 1 | within the spec check | within the spec check | within the spec check | built |
+| qcrit | 8 | - | issue 9: 67 s; 66 s wall for 30 points, about 7 core-min | within the spec check; alone 2 min 18 s and 2 min 26 s wall on 4 jobs | built |
+| saoffset | 10 | - | issue 11: within the spec check of 183 s; its fault re-runs 40 samples | within the spec check (226 s; 244 s for the whole check) | built |
+| read (30 launches of at most 1 min) | 30 | - | - | - | steps 6 to 8 |
+| pattern (3 points of at most 20 min) | 60 | - | - | - | step 9 |
+| faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall (issue 11: 586 s with sa_half_width) | 689 s; 738 s wall, each fault's run on one job (-j 1), the clamp and footswitch faults 30 points each | built: 5 faults on each spec |
+| whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | about 16 min; 17 min wall | |
+| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f); 31 min 27 s with the sense amplifier (38c8f70), of which the two faults checks 21 min | 34 min 32 s wall, of which the two faults checks 23 min 47 s | |
+
+The faults checks now take most of CI. Each fault's run gets one job, so the clamp fault's and the
+footswitch fault's 30 standby points run one after another (a faulted -40 C point took 67 to 79 s in the
+sign-off of 18:25). Issue 8's bar of 5 min for the faults check, met at 6d6b07f with four faults, does not
+hold with five.
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |

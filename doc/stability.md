@@ -91,7 +91,7 @@ regenerate slowly, and a decision 20 ns after the noise came before the cell had
 the currents from the sweep itself and decides at the bench's time. The two values still outside are at
 sf -40 C for dt = 1 ps (-22.3 % at 1.08 V, -24.3 % at 1.2 V), where the noise takes Q far below the ground
 and the simulated C_n is 78.2 and 114.2 fF, seven to ten times C_m. The row stands in signoff/pending for
-the study with that figure. The default spec meets it with all three attempts after the first.
+the study with that figure. The default spec meets the row with attempts 2 and 3.
 
 ## onesided_weaker
 The reference design found the one-sided case about a third weaker (its Table 2). Our cell is weaker
