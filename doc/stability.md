@@ -81,7 +81,7 @@ spec=tile16x16_study_pullup` for the study), into /tmp, not committed.
 | charge_model_symmetric | 1 | eq. 19 | -30.24 to -13.84 %, 74 of 90 outside | not run | 16:08 |
 | charge_model_symmetric | 2 | eq. 19 with C_qqb | -0.27 to +14.81 %: met | -0.27 to +2.47 %: met | 16:13, 16:19 |
 | charge_model_onesided | 1 | eq. 19 | -39.73 to +76.10 %, 39 outside | not run | 16:08 and 16:13 |
-| charge_model_onesided | 2 | two-node integration, each device an EKV form scaled to its saturation sweep, decided 20 ns after the noise | -8.55 to +5.28 %: met | -36.72 to +3.58 %, 6 of 90 outside (the sign-off of 18:37 read 8 outside) | 16:17, 16:19 |
+| charge_model_onesided | 2 | two-node integration, each device an EKV form scaled to its saturation sweep, decided 20 ns after the noise | -8.55 to +5.28 %: met | -36.72 to +3.58 %, 6 of 90 outside (the sign-off of 18:37 read 6 outside, at ff, sf and tt -40 C) | 16:17, 16:19 |
 | charge_model_onesided | 3 | two-node integration with the devices' currents from sweep b's table, decided 400 ns after the noise | -9.53 to +1.36 %: met | -24.34 to +0.82 %, 2 of 90 outside | 21:20 |
 
 Attempt 2 missed on the study at -40 C. Its EKV form, fitted in subthreshold and scaled at one gate voltage,
@@ -89,8 +89,8 @@ read the pfet_01v8 pull-up's current at sf -40 C 0.14 x sweep b (|V_DS| 1.2 V) a
 because that device is still near threshold at 1 V when cold. With weak pull-ups the nodes also
 regenerate slowly, and a decision 20 ns after the noise came before the cell had settled. Attempt 3 takes
 the currents from the sweep itself and decides at the bench's time. The two values still outside are at
-sf -40 C for dt = 1 ps (-22.3 % at 1.08 V, -24.3 % at 1.2 V), where the noise takes Q far below the ground
-and the simulated C_n is 78.2 and 114.2 fF, seven to ten times C_m. The row stands in signoff/pending for
+sf -40 C for dt = 1 ps (-22.68 % at 1.08 V, -24.34 % at 1.2 V), where the noise takes Q far below the ground
+and the simulated C_n is 78.6 and 114.1 fF, seven to ten times C_m. The row stands in signoff/pending for
 the study with that figure. The default spec meets the row with attempts 2 and 3.
 
 ## onesided_weaker
