@@ -106,6 +106,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | unit tests (320) | `tclsh tests/all.tcl` | 98.5 s | - |
 | whole `.ci/run` on a clean clone of 3421d76 (320 unit tests, both SIGNOFF OPEN; spec 179 s and 210 s, faults 555 s and 674 s; the footswitch fault's build still failed) | `CI=true bash .ci/run` | 29 min 3 s | 910 MB |
 | whole `.ci/run` on a clean clone of 8a64a2e (the footswitch fault builds and runs; spec 226 s and 244 s, faults 689 s and 738 s) | `CI=true bash .ci/run` | 34 min 32 s | 910 MB |
+| whole `.ci/run` on a clean clone of d9b6ba5 (text only since 8a64a2e; spec 253 s and 201 s, faults 642 s and 675 s) | `CI=true bash .ci/run` | 32 min 36 s | 910 MB |
 
 ### Issue 11, sense amplifier (2026-12-24, working tree after commit 23db849)
 | stage | command | time | peak memory (largest process) |
