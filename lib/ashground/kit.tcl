@@ -1,20 +1,3 @@
-# DEVICE MODEL AND SWEEPS
-# Model (magnitudes: V_GS, V_DS, V_SB are V_SG, V_SD, V_BS for a pfet):
-#   I_off = W I_S exp((V_GS - V_TH) / (n V_T)) (1 - exp(-V_DS / V_T))
-#   V_TH  = V_TH0 + gamma (sqrt(psi_F + V_SB) - sqrt(psi_F)) - dV(V_DS),   S = n V_T ln 10
-#   dV: DIBL V_DS at 0.1 V and 1.2 V, DIBL_hi the slope from 0.8 to 1.2 V, linear in between (::dibl)
-# Sweeps (one deck, 5 dc sweeps of V_GS from -0.4 to 1.2 V by 5 mV, gmin 1e-18 S):
-#   a: V_DS 0.1 V, V_SB 0      b: V_DS 1.2 V, V_SB 0
-#   c: V_DS 0.1 V, V_SB 0.2 V  d: V_DS 0.1 V, V_SB 0.4 V
-#   e: V_DS 0.8 V, V_SB 0
-# A point under 100 x gmin x V_DS (or of the wrong sign) is refused (DR-2) and never used; an interpolation
-# that would need a refused point is an error.
-# Junctions (sweep j, reverse bias 0 to 1.2 V by 0.05 V on drain and source, gate with them, no channel
-# current): one device with AD = AS = 1 um^2 and no perimeter, one with PD = PS = 10 um and no area.
-# J_A (A/um^2) is the first over its 2 um^2, J_P (A/um) the second over its 20 um. A third device with
-# neither area nor perimeter is left out, because it carried a flat 2e-14 A at every bias and temperature
-# (more than either of the others at -40 C), which is not a junction's.
-
 namespace eval ::ashground::kit {
     variable libdir [file dirname [file normalize [info script]]]
     # run folders: <repo>/build/kit/<process>_<temp>C_<type>_<w>x<l>
@@ -47,6 +30,8 @@ namespace eval ::ashground::kit {
     variable ongrid {0.0 1.2 0.05}
 }
 
+# DEVICE MODEL AND SWEEPS
+
 # V_T = kT/q at temp (C), V
 proc ::ashground::kit::vt {temp} {
     expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
@@ -68,6 +53,12 @@ proc ::ashground::kit::rundir {type l w process temp} {
     file join $builddir [format %s_%sC_%s_%gx%g $process $temp $type $w $l]
 }
 
+# Sweeps (one deck, 5 dc sweeps of V_GS from -0.4 to 1.2 V by 5 mV, gmin 1e-18 S):
+#   a: V_DS 0.1 V, V_SB 0      b: V_DS 1.2 V, V_SB 0
+#   c: V_DS 0.1 V, V_SB 0.2 V  d: V_DS 0.1 V, V_SB 0.4 V
+#   e: V_DS 0.8 V, V_SB 0
+# A point under 100 x gmin x V_DS (or of the wrong sign) is refused (DR-2) and never used; an interpolation
+# that would need a refused point is an error.
 # ngspice deck of one fit point; model is the model file (the spec's expanded model value).
 # nfet: S at 0, D at +V_DS, G at +V_GS, B at -V_SB. pfet: S at 0, D at -V_DS, G at -V_GS, B at +V_SB.
 # The current written is i(vs), the channel current alone: i(vd) also carries the drain-bulk junction
@@ -110,6 +101,11 @@ proc ::ashground::kit::deck {model type l w process temp} {
     join $l1 \n
 }
 
+# Junctions (sweep j, reverse bias 0 to 1.2 V by 0.05 V on drain and source, gate with them, no channel
+# current): one device with AD = AS = 1 um^2 and no perimeter, one with PD = PS = 10 um and no area.
+# J_A (A/um^2) is the first over its 2 um^2, J_P (A/um) the second over its 20 um. A third device with
+# neither area nor perimeter is left out, because it carried a flat 2e-14 A at every bias and temperature
+# (more than either of the others at -40 C), which is not a junction's.
 # Parse j.dat (rows "v i(vja) v i(vjp)"): returns dict J_A J_P, each a list of one value per bias step
 # (A/um^2, A/um, magnitudes). A row that is not four numbers or a wrong row count is an error.
 proc ::ashground::kit::parsejunction {text} {
@@ -421,6 +417,10 @@ proc ::ashground::kit::dibl {p vds} {
     expr {$d * $va + ($se - $d * $va) * ($vds - $va) / ($ve - $va)}
 }
 
+# Model (magnitudes: V_GS, V_DS, V_SB are V_SG, V_SD, V_BS for a pfet):
+#   I_off = W I_S exp((V_GS - V_TH) / (n V_T)) (1 - exp(-V_DS / V_T))
+#   V_TH  = V_TH0 + gamma (sqrt(psi_F + V_SB) - sqrt(psi_F)) - dV(V_DS),   S = n V_T ln 10
+#   dV: DIBL V_DS at 0.1 V and 1.2 V, DIBL_hi the slope from 0.8 to 1.2 V, linear in between (::dibl)
 # Model current (A) of a fit p (dict of fitsweeps or the fixture) for width w (um) at V_GS, V_DS, V_SB (V),
 # temp (C); magnitudes as in the sweeps.
 proc ::ashground::kit::ioff {p w vgs vds vsb temp} {

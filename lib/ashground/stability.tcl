@@ -75,10 +75,11 @@ proc ::ashground::stability::excess {cm vdd dvm dt ipsat vsat cc cn} {
 # V_DS and 1.2 V, times tanh(V_DS / V_d) / tanh(1.2 / V_d). The knee V_d is the saturation sweep's V_sat at
 # |V_GS| = VDD - 0.40 V, going with the square root of the current, and never under V_T.
 proc ::ashground::stability::drain {p w vgs vds vsb temp vdd} {
-    set vb 1.2
+    variable vxgnd
+    set vb [lindex [dict get $::ashground::kit::sweeps b] 0]
     set vt [::ashground::kit::vt $temp]
-    lassign [::ashground::kit::saturation $p $vdd] isat vsat
-    set vref [expr {$vdd - 0.40}]
+    set vsat [lindex [::ashground::kit::saturation $p $vdd] 1]
+    set vref [expr {$vdd - $vxgnd}]
     set psi [dict get $p psi_F]
     set body [expr {[dict get $p gamma] * (sqrt($psi + $vsb) - sqrt($psi))}]
     set far [::ashground::kit::dibl $p $vb]
