@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 # stages named on the make command line; one run of the tool builds them all (each run replaces OUT)
 STAGES := $(filter netlist layout,$(MAKECMDGOALS))
 
-.PHONY: all netlist layout stages unit test signoff kit lines mismatch
+.PHONY: all specs netlist layout stages unit test signoff kit lines mismatch
 
 # every built stage (size, netlist, layout)
 all:
@@ -24,9 +24,12 @@ stages:
 unit:
 	tclsh tests/all.tcl
 
-# the README's test command: both tiles (tests/standby_sim.test simulates the default), unit tests,
-# then sign-off of each spec, then the open items
-test: all unit
+# every spec's tile, for the unit tests that simulate one point of each
+specs:
+	@for s in $(SPECS); do echo "$(TOOL) spec/$$s.tcl --out build/$$s"; $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; done
+
+# the README's test command: both tiles, unit tests, then sign-off of each spec, then the open items
+test: specs unit
 	$(MAKE) signoff
 
 # signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict

@@ -1,5 +1,5 @@
 namespace eval ::standby {
-    # settled: C |dV/dt| under this share of I(VSSA), in % (DR-3)
+    # settled: C |dV/dt| under this share of the supply current, in % (DR-3)
     variable settle_limit_pct 1.0
 }
 
@@ -26,14 +26,18 @@ proc ::standby::get {m name} {
     return $v
 }
 
-# a probed cell lost its value when Q - QB has the wrong sign (or is zero)
-proc ::standby::lost {want q qb} {
-    set d [expr {$q - $qb}]
-    expr {($want && $d <= 0) || (!$want && $d >= 0)}
+# A probed cell is kept only when its nodes are at least half of VDD minus its ground apart, the high one on
+# the side it stores. The sign of Q - QB alone counted a cell whose nodes sat 27 mV apart over a 1.081 V
+# ground as kept (DR-21).
+proc ::standby::lost {want q qb vx vdd} {
+    set d [expr {$want ? $q - $qb : $qb - $q}]
+    expr {!($d > 0 && $d >= ($vdd - $vx) / 2.0)}
 }
 
 # the figures from the measures: dict with data_errors, settle_pct (or "" when it can't be decided),
-# settled (0/1), why (when not settled), leak_ratio, vxgnd (list over pairs), stopped (0/1)
+# settled (0/1), why (when not settled), leak_ratio and leak_ratio_vssa, i_raised_pa_bit and
+# i_grounded_pa_bit (supply current over the bits), ivdd_pct (the Vdd branch's reading against the
+# returns, in %), vxgnd (list over pairs), stopped (0/1)
 proc ::standby::figures {m} {
     variable settle_limit_pct
     set np 0
@@ -42,16 +46,20 @@ proc ::standby::figures {m} {
     for {set p 0} {$p < $np} {incr p} {
         if {[get $m stored$p] ni {0 1}} { error "standby: stored$p is '[get $m stored$p]', not 0 or 1" }
     }
+    set vdd [get $m vdd_run]
+    if {$vdd <= 0} { error "standby: vdd_run is $vdd V" }
     set stopped [get $m stopped]
     if {$stopped ni {0 1}} { error "standby: stopped is '$stopped', not 0 or 1" }
-    if {$stopped} { return [stopfigures $m $np] }
-    foreach n {i_raised i_grounded q_switch t_switch} { set $n [get $m $n] }
+    if {$stopped} { return [stopfigures $m $np $vdd] }
+    foreach n {isupply_raised isupply_grounded ivdd_raised ivdd_grounded ivssa_raised ivssa_grounded q_switch t_switch bits} {
+        set $n [get $m $n]
+    }
     set errors 0; set vx {}; set dv_sw 0.0; set slope_r 0.0; set slope_g 0.0
     for {set p 0} {$p < $np} {incr p} {
         set want [get $m stored$p]
         set gone 0
         foreach t {r g} {
-            if {[lost $want [get $m q${p}_$t] [get $m qb${p}_$t]]} { set gone 1 }
+            if {[lost $want [get $m q${p}_$t] [get $m qb${p}_$t] [get $m vx${p}_$t] $vdd]} { set gone 1 }
         }
         incr errors $gone
         set r [get $m vx${p}_r]; set g [get $m vx${p}_g]
@@ -61,31 +69,45 @@ proc ::standby::figures {m} {
         set slope_g [expr {$slope_g + abs([get $m dvx${p}_g])}]
     }
     set out [dict create data_errors $errors settle_pct "" settled 0 why "" vxgnd $vx leak_ratio "" stopped 0]
-    # C of one pair's array ground (F) from the charge that left the grounds when the footswitches
-    # closed: q_switch - I_grounded t_switch = sum over pairs of C dV
-    if {$i_raised <= 0 || $i_grounded <= 0} {
-        dict set out why "I(VSSA) not positive (raised $i_raised A, grounded $i_grounded A)"
+    if {$isupply_raised <= 0 || $isupply_grounded <= 0} {
+        dict set out why "supply current not positive (raised $isupply_raised A, grounded $isupply_grounded A)"
         return $out
     }
+    if {$ivssa_raised <= 0 || $ivssa_grounded <= 0} {
+        dict set out why "I(VSSA) not positive (raised $ivssa_raised A, grounded $ivssa_grounded A)"
+        return $out
+    }
+
+    # C of one pair's array ground (F) from the charge that left the grounds through VSSA when the
+    # footswitches closed: q_switch - I(VSSA)_grounded t_switch = sum over pairs of C dV
     if {$dv_sw < 1e-3} {
         dict set out why "the array ground moved [format %.3g $dv_sw] V at the switch: its capacitance can't be measured"
         return $out
     }
-    set c [expr {($q_switch - $i_grounded * $t_switch) / $dv_sw}]
+    set c [expr {($q_switch - $ivssa_grounded * $t_switch) / $dv_sw}]
     if {$c <= 0} {
         dict set out why "the switching charge gives no positive capacitance ($c F)"
         return $out
     }
-    set pr [expr {100.0 * $c * $slope_r / $i_raised}]
-    set pg [expr {100.0 * $c * $slope_g / $i_grounded}]
+
+    # settled: the grounds' C |dV/dt| against the supply current of the same phase
+    set pr [expr {100.0 * $c * $slope_r / $isupply_raised}]
+    set pg [expr {100.0 * $c * $slope_g / $isupply_grounded}]
     set pct [expr {max($pr, $pg)}]
     dict set out settle_pct $pct
     dict set out c_f $c
     if {$pct < $settle_limit_pct} {
         dict set out settled 1
-        dict set out leak_ratio [expr {$i_grounded / $i_raised}]
+        dict set out leak_ratio [expr {$isupply_grounded / $isupply_raised}]
+        dict set out leak_ratio_vssa [expr {$ivssa_grounded / $ivssa_raised}]
+        dict set out i_raised_pa_bit [expr {1e12 * $isupply_raised / $bits}]
+        dict set out i_grounded_pa_bit [expr {1e12 * $isupply_grounded / $bits}]
+        # the Vdd branch's own reading against the returns, the phase that differs more
+        set dr [expr {100.0 * ($ivdd_raised - $isupply_raised) / $isupply_raised}]
+        set dg [expr {100.0 * ($ivdd_grounded - $isupply_grounded) / $isupply_grounded}]
+        dict set out ivdd_pct [expr {abs($dr) >= abs($dg) ? $dr : $dg}]
     } else {
-        dict set out why [format "C |dV/dt| is %.3g %% of I(VSSA) at the end (raised %.3g %%, grounded %.3g %%)" $pct $pr $pg]
+        dict set out why [format "C |dV/dt| is %.3g %% of the supply current at the end (raised %.3g %%, grounded %.3g %%)" $pct $pr $pg]
     }
     return $out
 }
@@ -93,13 +115,13 @@ proc ::standby::figures {m} {
 # a run stopped early: data errors at the last point, and the grounds that passed vx_stop
 # A ground still climbing when the deck stopped would settle higher, so its value is printed as a lower
 # bound, enough to fail standby_vxgnd by value. The ratio has no meaning there and is withheld.
-proc ::standby::stopfigures {m np} {
+proc ::standby::stopfigures {m np vdd} {
     set vx_stop [get $m vx_stop]
     set t_end [get $m t_end]
     set errors 0; set vx {}; set past {}
     for {set p 0} {$p < $np} {incr p} {
-        incr errors [lost [get $m stored$p] [get $m q${p}_s] [get $m qb${p}_s]]
         set v [get $m vx${p}_s]
+        incr errors [lost [get $m stored$p] [get $m q${p}_s] [get $m qb${p}_s] $v $vdd]
         if {$v >= $vx_stop} { lappend vx $v; lappend past $p }
     }
     if {![llength $past]} {
@@ -121,6 +143,10 @@ proc ::standby::report {f} {
         lappend l "standby: [dict get $f why]; vxgnd is the value reached there, a lower bound; leak_ratio withheld"
     } elseif {[dict get $f settled]} {
         lappend l [format "leak_ratio = %.4g" [dict get $f leak_ratio]]
+        lappend l [format "leak_ratio_vssa = %.4g" [dict get $f leak_ratio_vssa]]
+        lappend l [format "i_standby_raised_pa_bit = %.4g" [dict get $f i_raised_pa_bit]]
+        lappend l [format "i_standby_grounded_pa_bit = %.4g" [dict get $f i_grounded_pa_bit]]
+        lappend l [format "ivdd_direct_pct = %.4g" [dict get $f ivdd_pct]]
         foreach v [dict get $f vxgnd] { lappend l [format "vxgnd = %.4f" $v] }
     } else {
         lappend l "standby: not settled, leak_ratio and vxgnd withheld: [dict get $f why]"
@@ -143,7 +169,7 @@ proc ::standby::model {text f process temp vdd} {
     set m [::ashground::leakage::standby $fits $spec $process $temp $vdd]
     set e [::ashground::leakage::error_pct [dict get $m ratio] [dict get $f leak_ratio]]
     list [format "leak_model_error = %.4g" $e] [format "leak_ratio_model = %.4g" [dict get $m ratio]] \
-        [format "vxgnd_model = %.4f" [dict get $m vxgnd]]
+        [format "leak_ratio_bound = %.4g" [dict get $m bound]] [format "vxgnd_model = %.4f" [dict get $m vxgnd]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

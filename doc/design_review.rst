@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-Two reviews of the plan are on record. The first (DR-1 to DR-13, ../shared/design-review.md) was made before
-any code, and short ngspice probes on throw-away decks backed several of its findings. The second (cases 1
-to 4, issue 6) came from reading the plan and the specification, and none of its cases was simulated. This table gives, for each finding and
-case, the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
-Where nothing covers it yet, the entry says "open" and names the step of the plan's order of work or the issue
-that will build the cover. The table is updated with each issue, and the entries below stand as of issue 8.
-It is read by people and used by no command.
+Three reviews are on record. The first (DR-1 to DR-13, ../shared/design-review.md) was made of the plan
+before any code, and short ngspice probes on throw-away decks backed several of its findings. The second
+(cases 1 to 4, issue 6) came from reading the plan and the specification, and none of its cases was
+simulated. The third (DR-14 to DR-21, the second review of ../shared/design-review.md) ran the project as
+built at 2695561 against second simulations written apart from its benches, and read the changed plan. This
+table gives, for each finding and case, the failing case, its severity, the fix taken or the reason for none,
+and the test or run that covers it. Where nothing covers it yet, the entry says "open" and names the step of
+the plan's order of work or the issue that will build the cover. The entries below stand as of issue 16. The
+table is read by people and used by no command.
 
 The reference design is "Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array
 Ground Potential", cited by section and equation. The standby figures and the three attempts on
@@ -48,12 +50,14 @@ First review: DR-1 to DR-13
      - The limit stays. The row is measured and, after three recorded attempts within the specified parts,
        printed with its best figure. The least ratios were 1.062, 1.083 and 1.147 x, and 14 clamp designs
        swept on the schematic gave least ratios of 1.06 to 1.55 x. The pull-up study's variant
-       (spec/tile16x16_study_pullup.tcl: pfet_01v8 pull-ups, an nfet_01v8 diode clamp) reads 5.838 x or more
-       wherever its bench converges (doc/study_pullup.md). The leakage model has the pull-up term, with DIBL
+       (spec/tile16x16_study_pullup.tcl: pfet_01v8 pull-ups, an nfet_01v8 diode clamp) reads 5.537 x or more at
+       -40 and 27 C wherever its bench converges, but by the supply current only 1.854 to 3.07 x at ss, fs and
+       tt, 125 C, where junction leakage bounds it (DR-14, doc/study_pullup.md). The leakage model has the pull-up term, with DIBL
        fitted over the standby range of V_SD, and the junctions (doc/leakage.md).
 
        The M_X fault (tests/faults/footswitch_wide.patch) is planted and runs on both specs. On the study it
-       catches nothing yet, because the ratio has no figure at four cold points there. From issue 10 to
+       catches nothing, because the ratio is unmet at 125 C and has no figure at four cold points there
+       (DR-19). From issue 10 to
        3421d76 its build failed, because the patch widened M_X in size.tcl and the sizer's EDP printout found
        no kit fit at 20 um. The patch now widens M_X where layout.tcl and netlist.tcl take the sizes.
      - Standby at 30 points on the extracted tile, one signoff spec run an attempt (spec1, spec2 and spec3
@@ -86,7 +90,7 @@ First review: DR-1 to DR-13
      - High
      - The standby deck has no bare ``.op``. It starts from ``.ic`` of every cell's high node, held through
        the initial operating point, so the raised phase starts at its DC balance. A figure is printed only
-       if C \|dV/dt\| is under 1 % of I(VSSA) at the end of both phases, and settle_pct is printed at every
+       if C \|dV/dt\| is under 1 % of the supply current at the end of both phases, and settle_pct is printed at every
        point.
 
        The transient stops once any VXGND<p> passes 0.5 V (ngspice ``stop when``). A stopped run withholds
@@ -276,3 +280,95 @@ signoff/pending as a rule for the part that will carry it, keyed ``ag:case6-N``.
      - The controller shares the tile's VDD. Liberty of the allowed hd cells is written from the planned gate
        simulations at the tile's corner points, and the client block is timed with it.
      - Open: ag:case6-4, with the views and the client block (step 10 and step 11).
+
+Third review: DR-14 to DR-21
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - standby_leakage_ratio was taken from I(VSSA), but at 125 C the junctions of the array's n+ diffusions
+       leak to the substrate (VSS), past VSSA. One pair of the pull-up study, flat DC: 1.86 x by the supply at
+       ss and fs, 125 C, 1.08 V against 26 to 80 x by I(VSSA). With the specified parts the two agree within
+       4 %.
+     - High
+     - The standby deck measures the supply current in both phases, as the sum of the returns through VSSA,
+       VSS and the wordlines, each on its own source (the Vdd branch itself carries a numerical error of
+       picoamperes at cold points, doc/standby.md). leak_ratio is supply current grounded over raised;
+       i_standby_raised_pa_bit, i_standby_grounded_pa_bit and leak_ratio_vssa are printed beside it. The
+       settle check compares C |dV/dt| with the supply current. The leakage model predicts both supply
+       currents with the junctions to VSS and prints its hot-corner bound, leak_ratio_bound (doc/leakage.md).
+     - tests/standby_supply.test: the bench's supply ratio at fs, 125 C, 1.08 V on the study against a flat
+       pair written from the committed schematics, 1.86 x against 1.86 x (I(VSSA) 26.15 x against 26.14 x),
+       bound 10 %. tests/standby.test standby-1 to 6, standby-settle-1 to 7, standby-bad-6 to 8.
+       tests/leakage.test leakage-6.1 to 6.5 (the supply currents and the bound by hand).
+
+       Both specs re-run at 30 points (doc/standby.md, doc/study_pullup.md): the default's least ratio stays
+       1.147 x, the study's falls to 1.854 x at ss, 125 C, 1.08 V, under its bound of 2.10 x. leakage_model
+       is met on the default (-0.01 to +5.02 %) and at the study's 26 converged points (-24.91 to +9.42 %).
+   * - DR-15
+     - sa_offset's 31.07 mV holds a systematic offset of 14.3 mV (10.4 mV on the schematic) that the drawn
+       cell does not have, because Magic gives no source area to a centre dummy whose drain and source are one
+       net.
+     - High
+     - Open: issue 17 (no device with drain and source on one net; the symmetry check compares the drawn
+       diffusion of X1/X2 and OUTP/OUTN; the systematic offset printed, under 1 mV).
+     - Open: issue 17.
+   * - DR-16
+     - qcrit decides at 400 ns with |v(q) - v(qb)| of 4 to 37 mV of a 680 mV swing at ss, -40 C.
+     - High
+     - Open: issue 17 (a decision counts at half the swing; the wait follows the regeneration time constant;
+       a fixed count of extensions).
+     - Open: issue 17.
+   * - DR-17
+     - From step 6 one VDD pin would feed the periphery too, whose leakage is the same in both states: about
+       39 pA of it moves leak_model_error by 25 % on the study.
+     - High
+     - Open: step 6 (VDDA for the cells, precharge and replica; VDDP for the rest; standby figures on
+       I(VDDA)).
+     - Open: issue 18.
+   * - DR-18
+     - A replica grounded by the last access against a pair still raised gives 10 to 30 mV less bitline
+       differential on a quick second read.
+     - High
+     - Open: steps 6b and 7 (the wordline waits for its pair's discharged ground; the read bench times the
+       quick second read).
+     - Open: issues 19 and 20.
+   * - DR-19
+     - The M_X fault had no passing row on either spec, so it caught nothing anywhere.
+     - High
+     - The gating project row standby_ratio_cool (the same figure and 4 x bar at -40 and 27 C) and a second
+       fault entry of the same patch, footswitch_wide_cool, that must fail it. The locked row's entry stays,
+       pending with its reason.
+     - Faults check of both specs (README's run log). On the default the cool row is unmet (least 1.253 x),
+       so neither entry can catch. On the study the cool row has no figure at four cold points (operating
+       point, doc/study_pullup.md), and at the 16 others the fault moves the least ratio from 5.537 x to
+       5.522 x (fs, 27 C, 1.08 V): the nfet diode clamp carries the raised ground's current, and a footswitch
+       ten times wide adds little to it. Both entries stand in signoff/pending with these figures.
+   * - DR-20
+     - The CI budget left out the Liberty arcs and took the pattern bench at half its time; 200 core-min would
+       take about 58 min on 8 cores and 100 on 2.
+     - Medium
+     - At most 110 core-min and no chain over 25 min; a share per bench.
+     - README, "CI budget": each bench's share beside its measured core-min (user plus sys) of this issue's
+       runs and CI run.
+   * - DR-21
+     - standby_data_kept judged a cell by the sign of Q - QB alone, and counted a cell with Q 1.173 V and QB
+       1.200 V over a 1.081 V ground as kept. The same random draw's survivor, access devices at 0.84/0.15 um,
+       passed every check because nothing reads or writes yet.
+     - High
+     - A cell is kept only when its nodes are at least (VDD - V_ground) / 2 apart, the right one high, in both
+       phases and at a stopped run's last point. The survivor stands in signoff/pending until the read rows
+       see it.
+     - tests/standby.test standby-data-4 to 8 (just past the bound in both senses, raised, grounded and at
+       1.08 V) and standby-stop-8 (the review's cell). Both specs re-run at 30 points: no probed cell lost
+       where the operating point converges.
+
+       Open: ag:survivor:access_wide against the read rows (issue 20).

@@ -137,6 +137,73 @@ test leakage-5.3 {junction table: linear between steps by hand, a bias off the t
         [catch {::ashground::kit::junction $p 1.0 0.0 1.3} m] $m
 } -result {4e-15 1 {junction: reverse bias 1.3 V is off the table (0.0 to 1.2 V)}}
 
+# SUPPLY CURRENTS AND THE BOUND
+
+set study [::ashground::spec::load [file join $::repo spec tile16x16_study_pullup.tcl]]
+dict for {role dev} [::ashground::size::sizes $study] { dict set study $role $dev }
+
+test leakage-6.1 {every supply current leaves by VSSA or to VSS: raised supply = footswitch and clamp channels + floor} -body {
+    set out {}
+    foreach s [list $::spec $study] {
+        foreach pt {{fs 125 1.08} {tt 27 1.2}} {
+            set m [::ashground::leakage::standby $fits $s {*}$pt]
+            lappend out [near [dict get $m i_raised] [expr {8 * [dict get $m sink total] + [dict get $m floor]}] 1e-9]
+        }
+    }
+    set out
+} -result {1 1 1 1}
+
+test leakage-6.2 {the ratio never exceeds the bound; on the study at ss, 125 C, 1.08 V the bound holds it within 10 %} -body {
+    set out {}
+    foreach s [list $::spec $study] {
+        foreach pt {{ss 125 1.08} {fs 125 1.08} {tt -40 1.2}} {
+            set m [::ashground::leakage::standby $fits $s {*}$pt]
+            lappend out [expr {[dict get $m ratio] <= [dict get $m bound]}]
+        }
+    }
+    set m [::ashground::leakage::standby $fits $study ss 125 1.08]
+    lappend out [expr {[dict get $m ratio] > 0.9 * [dict get $m bound]}]
+} -result {1 1 1 1 1 1 1}
+
+# Ideal case of leakage-2.1 with 1 fA/um^2 of junction at every reverse bias on every nfet and nothing on the
+# pfets: the high nodes and bitline drains carry area_high + area_bl in both states, the ground and low nodes
+# area_vx + area_low raised only, the footswitch its drains raised only. By hand from the diffusions.
+test leakage-6.3 {supply currents by hand from the diffusions and the model's channel currents} -body {
+    lassign [ideal 3.2] f s
+    set ja [concat 0.0 [lrepeat 24 1e-15]]
+    foreach k [dict keys $f] {
+        if {[string match nfet* [lindex $k 0]]} { dict set f $k J_A $ja }
+    }
+    set m [::ashground::leakage::standby $f $s tt 27 1.2]
+    set d [::ashground::leakage::diffusions $s]
+    foreach part {cell_vx cell_low cell_high cell_bl footswitch} { set area($part) [lindex [dict get $d $part] 0] }
+    set hi [expr {32 * ($area(cell_high) + $area(cell_bl)) * 1e-15}]
+    set out [expr {(32 * ($area(cell_vx) + $area(cell_low)) + $area(footswitch)) * 1e-15}]
+    set raised [expr {8 * ([dict get $m sink total] + $hi + $out)}]
+    set grounded [expr {8 * (32 * [dict get $m cell_grounded total] + $hi)}]
+    list [near [dict get $m i_raised] $raised 1e-9] [near [dict get $m i_grounded] $grounded 1e-9] \
+        [near [dict get $m i_vssa_raised] [expr {8 * [dict get $m sink total]}] 1e-9] \
+        [near [dict get $m bound] [expr {$grounded / (8 * ($hi + $out))}] 1e-9] \
+        [expr {[dict get $m ratio] < [dict get $m ratio_vssa]}]
+} -result {1 1 1 1 1}
+
+test leakage-6.4 {high-node and bitline diffusions equal the committed schematic's} -body {
+    set d [::ashground::leakage::diffusions $::spec]
+    lassign [netrow ag_bitcell Xmn2] ad2 pd2 as2 ps2
+    lassign [netrow ag_bitcell Xma2] ada pda asa psa
+    lassign [netrow ag_bitcell Xma1] adb pdb asb psb
+    list [near [lindex [dict get $d cell_high] 0] [expr {$ad2 + $asa}] 1e-6] \
+        [near [lindex [dict get $d cell_high] 1] [expr {$pd2 + $psa}] 1e-6] \
+        [near [lindex [dict get $d cell_bl] 0] [expr {$ada + $adb}] 1e-6] \
+        [near [lindex [dict get $d cell_bl] 1] [expr {$pda + $pdb}] 1e-6]
+} -result {1 1 1 1}
+
+test leakage-6.5 {a pfet clamp's drains on VSSA are counted, an nfet clamp has none} -body {
+    set dp [::ashground::leakage::diffusions $::spec]
+    set dn [::ashground::leakage::diffusions $study]
+    list [expr {[lindex [dict get $dp clamp_vssa] 0] > 0}] [lindex [dict get $dn clamp_vssa] 0]
+} -result {1 0}
+
 # ERROR OF THE MODEL
 
 test leakage-4.1 {error in both orders: model above the simulation is positive, below negative} -body {

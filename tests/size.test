@@ -75,7 +75,7 @@ test sizer-4.1 {default spec: M_X and M_y from the model, each printed with its 
     set dir [makeDirectory sz]
     set out [exec [file join $::repo bin ashground-sizer] $::defaultspec --out $dir --stage size]
     list [regexp -line {^  footswitch .* 4 .* leakage model$} $out] [regexp -line {^  clamp .* 29 .* leakage model$} $out] \
-        [regexp {M_X: ratio = I_cell\(0\) / I_cell\(V_XGND\)} $out] [regexp {nf = 4: target 4 x not reached} $out] \
+        [regexp {M_X: ratio = I_supply\(0\) / I_supply\(V_XGND\)} $out] [regexp {nf = 4: target 4 x not reached} $out] \
         [regexp {nf = 29: V_XGND 0.28[0-9] to 0.33[0-9] V} $out]
 } -result {1 1 1 1 1}
 

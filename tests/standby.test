@@ -2,11 +2,15 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches standby_post.tcl]
 
 # A run.log of two pairs as benches/standby.sp prints it. Defaults, by hand: C = 100 fF a pair, raised
-# ground 0.2 V on both pairs, grounded 10 uV, I(VSSA) 1 nA raised and 5 nA grounded, no slope.
+# ground 0.2 V on both pairs, grounded 10 uV; supply current (the returns, and the Vdd branch alike)
+# 1.2 nA raised and 5.4 nA grounded (ratio 4.5,
+# 4.6875 and 21.09375 pA a bit over 256 bits); I(VSSA) 1 nA raised and 5 nA grounded (ratio 5); no slope.
 # q_switch = C * (2 * (0.2 - 1e-5) V) + 5 nA * 4.9 us = 3.9996e-14 + 2.45e-14 C.
 proc mklog {args} {
-    set m [dict create vx_stop 0.5 t_end 1e-05 stopped 0 t_raised 4.9e-06 t_grounded 9.9e-06 t_switch 4.9e-06 \
-        i_raised 1e-09 i_grounded 5e-09 q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 5e-9 * 4.9e-6}]]
+    set m [dict create bits 256 vx_stop 0.5 t_end 1e-05 vdd_run 1.2 stopped 0 t_raised 4.9e-06 \
+        t_grounded 9.9e-06 t_switch 4.9e-06 isupply_raised 1.2e-09 isupply_grounded 5.4e-09 \
+        ivdd_raised 1.2e-09 ivdd_grounded 5.4e-09 \
+        ivssa_raised 1e-09 ivssa_grounded 5e-09 q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 5e-9 * 4.9e-6}]]
     foreach p {0 1} {
         dict set m stored$p [expr {$p % 2}]
         dict set m vx${p}_r 0.2
@@ -25,42 +29,68 @@ proc mklog {args} {
 proc figs {args} { ::standby::figures [::standby::parse [mklog {*}$args]] }
 proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
 
-test standby-1 {settled log: ratio 5, both grounds 0.2 V, no data error, C 100 fF by hand} -body {
+test standby-1 {settled log: supply ratio 4.5, both grounds 0.2 V, no data error, C 100 fF by hand} -body {
     set f [figs]
-    list [dict get $f settled] [near [dict get $f leak_ratio] 5.0 1e-9] [dict get $f vxgnd] \
+    list [dict get $f settled] [near [dict get $f leak_ratio] 4.5 1e-9] [dict get $f vxgnd] \
         [dict get $f data_errors] [near [dict get $f c_f] 100e-15 1e-6]
 } -result {1 1 {0.2 0.2} 0 1}
 
-test standby-2 {report: the figures by name, vxgnd once per pair} -body {
+test standby-2 {report: the figures by name, vxgnd once per pair, I(VSSA) ratio and currents a bit beside} -body {
     set r [::standby::report [figs]]
-    list [regexp -all -line {^vxgnd = 0\.2000$} $r] [regexp -line {^leak_ratio = 5$} $r] \
+    list [regexp -all -line {^vxgnd = 0\.2000$} $r] [regexp -line {^leak_ratio = 4\.5$} $r] \
+        [regexp -line {^leak_ratio_vssa = 5$} $r] [regexp -line {^i_standby_raised_pa_bit = 4\.688$} $r] \
+        [regexp -line {^i_standby_grounded_pa_bit = 21\.09$} $r] \
         [regexp -line {^data_errors = 0$} $r] [regexp -line {^vxgnd_c_ff = 100$} $r]
-} -result {2 1 1 1}
+} -result {2 1 1 1 1 1 1}
 
-# C |dV/dt| / I = 100 fF * dV/dt / 1 nA: 1 % at 100 V/s
-test standby-settle-1 {raised slope just under 1 %: figures printed} -body {
-    set f [figs dvx0_r -99.0]
-    list [dict get $f settled] [near [dict get $f settle_pct] 0.99 1e-3]
+test standby-3 {raised and grounded in both orders: the ratio is grounded over raised, for both currents} -body {
+    set f [figs isupply_raised 5.4e-09 isupply_grounded 1.2e-09 ivssa_raised 2e-09 ivssa_grounded 1e-09 \
+        q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 1e-9 * 4.9e-6}]]
+    list [format %.6f [dict get $f leak_ratio]] [format %.6f [dict get $f leak_ratio_vssa]] \
+        [format %.4f [dict get $f i_raised_pa_bit]] [format %.4f [dict get $f i_grounded_pa_bit]]
+} -result {0.222222 0.500000 21.0938 4.6875}
+
+test standby-4 {the ratio is the supply's even where I(VSSA) is far apart (125 C: junctions to VSS)} -body {
+    set f [figs ivssa_raised 1e-10]
+    list [near [dict get $f leak_ratio] 4.5 1e-9] [near [dict get $f leak_ratio_vssa] 50.0 1e-9]
+} -result {1 1}
+
+test standby-5 {the Vdd branch against the returns: the phase that differs more, in both orders} -body {
+    list [format %.4f [dict get [figs ivdd_raised 1.32e-09 ivdd_grounded 5.13e-09] ivdd_pct]] \
+        [format %.4f [dict get [figs ivdd_raised 1.14e-09 ivdd_grounded 4.86e-09] ivdd_pct]] \
+        [regexp -line {^ivdd_direct_pct = 0$} [::standby::report [figs]]]
+} -result {10.0000 -10.0000 1}
+
+test standby-6 {a missing Vdd branch reading fails with its name} -body {
+    figs ivdd_grounded -unset
+} -returnCodes error -match glob -result {*ivdd_grounded*}
+
+# C |dV/dt| / I_supply = 100 fF * dV/dt / 1.2 nA: 1 % at 120 V/s. Against I(VSSA), 1 nA, 119 V/s would be
+# 1.19 %, so the first case also tells the two currents apart.
+test standby-settle-1 {raised slope just under 1 % of the supply current: figures printed} -body {
+    set f [figs dvx0_r -119.0]
+    list [dict get $f settled] [near [dict get $f settle_pct] [expr {119.0 / 120.0}] 1e-6]
 } -result {1 1}
 
 test standby-settle-2 {raised slope just past 1 %: ratio and vxgnd withheld, data errors still printed} -body {
-    set f [figs dvx0_r 101.0]
+    set f [figs dvx0_r 121.0]
     set r [::standby::report $f]
-    list [dict get $f settled] [near [dict get $f settle_pct] 1.01 1e-3] \
-        [regexp -line {^leak_ratio =} $r] [regexp -line {^vxgnd =} $r] [regexp -line {^data_errors = 0$} $r]
-} -result {0 1 0 0 1}
+    list [dict get $f settled] [near [dict get $f settle_pct] [expr {121.0 / 120.0}] 1e-6] \
+        [regexp -line {^leak_ratio} $r] [regexp -line {^i_standby} $r] [regexp -line {^vxgnd =} $r] \
+        [regexp -line {^data_errors = 0$} $r]
+} -result {0 1 0 0 0 1}
 
-# grounded: 100 fF * dV/dt / 5 nA: 1 % at 500 V/s
+# grounded: 100 fF * dV/dt / 5.4 nA: 1 % at 540 V/s
 test standby-settle-3 {grounded slope just past 1 % withholds the figures} -body {
-    dict get [figs dvx1_g 505.0] settled
+    dict get [figs dvx1_g 545.0] settled
 } -result 0
 
 test standby-settle-4 {the greater of the raised and grounded shares, raised greater} -body {
-    near [dict get [figs dvx0_r 50.0 dvx0_g 50.0] settle_pct] 0.5 1e-3
+    near [dict get [figs dvx0_r 60.0 dvx0_g 60.0] settle_pct] 0.5 1e-6
 } -result 1
 
 test standby-settle-5 {the greater of the raised and grounded shares, grounded greater} -body {
-    near [dict get [figs dvx0_r -10.0 dvx0_g 400.0] settle_pct] 0.8 1e-3
+    near [dict get [figs dvx0_r -12.0 dvx0_g 432.0] settle_pct] 0.8 1e-6
 } -result 1
 
 test standby-settle-6 {grounds that hardly move at the switch: C undecided, figures withheld} -body {
@@ -68,9 +98,10 @@ test standby-settle-6 {grounds that hardly move at the switch: C undecided, figu
     list [dict get $f settled] [string match *capacitance* [dict get $f why]]
 } -result {0 1}
 
-test standby-settle-7 {I(VSSA) not positive: figures withheld} -body {
-    dict get [figs i_raised -1e-12] settled
-} -result 0
+test standby-settle-7 {supply current or I(VSSA) not positive: figures withheld} -body {
+    list [dict get [figs isupply_raised -1e-12] settled] [dict get [figs isupply_grounded 0] settled] \
+        [dict get [figs ivssa_raised -1e-12] settled]
+} -result {0 0 0}
 
 test standby-data-1 {a cell storing 1 read low at the end counts once} -body {
     dict get [figs q1_g 0.3 qb1_g 1.1] data_errors
@@ -84,17 +115,55 @@ test standby-data-3 {equal Q and QB is no stored value} -body {
     dict get [figs q0_r 0.7 qb0_r 0.7] data_errors
 } -result 1
 
+# kept only when the nodes are (VDD - ground) / 2 apart, the right one high: 0.5 V over a 0.2 V raised
+# ground at 1.2 V, 0.599995 V over the grounded 10 uV
+test standby-data-4 {raised, storing 1: 0.51 V apart is kept, 0.49 V is lost} -body {
+    list [dict get [figs q1_r 0.71 qb1_r 0.2] data_errors] [dict get [figs q1_r 0.69 qb1_r 0.2] data_errors]
+} -result {0 1}
+
+test standby-data-5 {raised, storing 0: 0.51 V apart is kept, 0.49 V is lost} -body {
+    list [dict get [figs q0_r 0.2 qb0_r 0.71] data_errors] [dict get [figs q0_r 0.2 qb0_r 0.69] data_errors]
+} -result {0 1}
+
+test standby-data-6 {grounded: 0.6 V apart is kept, 0.59 V is lost, in both senses} -body {
+    list [dict get [figs q1_g 0.6 qb1_g 0.0] data_errors] [dict get [figs q1_g 0.59 qb1_g 0.0] data_errors] \
+        [dict get [figs q0_g 0.0 qb0_g 0.6] data_errors] [dict get [figs q0_g 0.0 qb0_g 0.59] data_errors]
+} -result {0 1 0 1}
+
+test standby-data-7 {the bound follows the run's VDD: at 1.08 V, 0.45 V apart over 0.2 V is kept, 0.43 V lost} -body {
+    list [dict get [figs vdd_run 1.08 q1_r 0.65 qb1_r 0.2] data_errors] \
+        [dict get [figs vdd_run 1.08 q1_r 0.63 qb1_r 0.2] data_errors]
+} -result {0 1}
+
+test standby-data-8 {a missing or garbled vdd_run fails} -body {
+    list [catch {figs vdd_run -unset} a] [string match *vdd_run* $a] [catch {figs vdd_run x} b] [string match *vdd_run* $b]
+} -result {1 1 1 1}
+
 test standby-bad-1 {a missing measure fails with its name} -body {
     figs dvx1_g -unset
 } -returnCodes error -match glob -result {*dvx1_g*}
 
 test standby-bad-2 {a garbled measure fails with its name} -body {
-    figs i_raised nan
-} -returnCodes error -match glob -result {*i_raised*garbled*}
+    figs ivssa_raised nan
+} -returnCodes error -match glob -result {*ivssa_raised*garbled*}
+
+test standby-bad-6 {a missing supply measure fails with its name, in either phase} -body {
+    list [catch {figs isupply_raised -unset} a] [string match *isupply_raised* $a] \
+        [catch {figs isupply_grounded -unset} b] [string match *isupply_grounded* $b]
+} -result {1 1 1 1}
+
+test standby-bad-7 {a garbled supply measure fails with its name} -body {
+    list [catch {figs isupply_grounded 5.4e-09x} a] [string match *isupply_grounded*garbled* $a] \
+        [catch {figs isupply_raised inf} b] [string match *isupply_raised*garbled* $b]
+} -result {1 1 1 1}
+
+test standby-bad-8 {a missing bit count fails} -body {
+    figs bits -unset
+} -returnCodes error -match glob -result {*bits*}
 
 test standby-bad-3 {a measure printed twice fails} -body {
-    ::standby::figures [::standby::parse "[mklog]\ni_grounded = 6e-09"]
-} -returnCodes error -match glob -result {*i_grounded*twice*}
+    ::standby::figures [::standby::parse "[mklog]\nisupply_grounded = 6e-09"]
+} -returnCodes error -match glob -result {*isupply_grounded*twice*}
 
 test standby-bad-4 {no probed cell fails} -body {
     figs stored0 -unset stored1 -unset
@@ -148,6 +217,14 @@ test standby-stop-7 {a missing or garbled stopped line fails} -body {
         [catch {figs stopped 2} b] [string match *stopped* $b]
 } -result {1 1 1 1}
 
+# DR-21: Q 1.173 V and QB 1.200 V over a 1.081 V ground (clamp gate on VXGND) had the right sign but not
+# the swing; stored 1 in pair 1
+test standby-stop-8 {stopped run: the review's collapsed cell is lost; 0.21 V apart over 0.8 V is kept, 0.19 V lost} -body {
+    list [dict get [stopfigs vx1_s 1.081 q1_s 1.200 qb1_s 1.173] data_errors] \
+        [dict get [stopfigs vx1_s 0.8 q1_s 1.0 qb1_s 0.79] data_errors] \
+        [dict get [stopfigs vx1_s 0.8 q1_s 1.0 qb1_s 0.81] data_errors]
+} -result {1 0 1}
+
 # the post script as signoff runs it: from the project's root, with the corner point in the environment
 proc post {d {drop ""}} {
     set vars [list SIGNOFF_DIR=$d SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.2]
@@ -164,7 +241,7 @@ test standby-script-1 {the script reads SIGNOFF_DIR/run.log and prints the figur
     set d [makeDirectory run1]
     makeFile [mklog] run.log $d
     lassign [post $d] rc out
-    list $rc [regexp -line {^leak_ratio = 5$} $out] [regexp -line {^data_errors = 0$} $out] \
+    list $rc [regexp -line {^leak_ratio = 4\.5$} $out] [regexp -line {^data_errors = 0$} $out] \
         [regexp -line {^leak_model_error} $out] [regexp -line {leakage model not run: the run names no spec} $out]
 } -result {0 1 1 0 1}
 
@@ -174,22 +251,25 @@ test standby-script-2 {the script with no run.log exits non-zero} -body {
     list $rc [string match *run.log* $out]
 } -result {1 1}
 
-test standby-script-3 {leak_model_error = 100 (model - sim) / sim, the model of spec tile16x16 at tt, 27 C, 1.2 V} -body {
+test standby-script-3 {leak_model_error = 100 (model - sim) / sim and the bound, the model of spec tile16x16 at tt, 27 C, 1.2 V} -body {
     set d [makeDirectory run3]
     makeFile "[mklog]\nashground spec tile16x16" run.log $d
     lassign [post $d] rc out
     set spec [::ashground::spec::load $::defaultspec]
     set fits [::ashground::kit::load [file join $::repo $::ashground::leakage::fixture]]
-    set m [dict get [::ashground::leakage::standby $fits $spec tt 27 1.2] ratio]
+    dict for {role dev} [::ashground::size::sizes $spec] { dict set spec $role $dev }
+    set m [::ashground::leakage::standby $fits $spec tt 27 1.2]
     regexp -line {^leak_model_error = (\S+)$} $out -> e
-    list $rc [near $e [expr {100.0 * ($m - 5.0) / 5.0}] 1e-3] [regexp -line {^leak_ratio_model = } $out]
-} -result {0 1 1}
+    regexp -line {^leak_ratio_bound = (\S+)$} $out -> b
+    list $rc [near $e [expr {100.0 * ([dict get $m ratio] - 4.5) / 4.5}] 1e-3] [regexp -line {^leak_ratio_model = } $out] \
+        [near $b [dict get $m bound] 1e-3]
+} -result {0 1 1 1}
 
 test standby-script-4 {a spec without its file: no leak_model_error, the run's other figures stand} -body {
     set d [makeDirectory run4]
     makeFile "[mklog]\nashground spec nokit_tile" run.log $d
     lassign [post $d] rc out
-    list $rc [regexp -line {^leak_model_error} $out] [regexp -line {^leak_ratio = 5$} $out] \
+    list $rc [regexp -line {^leak_model_error} $out] [regexp -line {^leak_ratio = 4\.5$} $out] \
         [regexp {leakage model not run} $out]
 } -result {0 0 1 1}
 

@@ -33,16 +33,21 @@ proc ::ashground::benches::standby {spec} {
         "* gmin stepping (fs, -40 C: in the source stepping) with the figures of the default path." \
         "* The run stops once any VXGND<p> passes vx_stop = $vx_stop V; the last point is then printed, and the" \
         "* ground that passed is a lower bound of where it would settle." \
+        "* The standby figures are the supply's: Vdd feeds the cells and the bitlines, and the current returns" \
+        "* through VSSA (channels), VSS (the n+ junctions, past VSSA) and the wordlines, each on its own source." \
+        "* isupply is the sum of those returns. The Vdd branch itself (ivdd) is printed beside it, but at cold" \
+        "* points it carries a numerical error of picoamperes that moves with the time step (5.9 pA at 100 ns and" \
+        "* 0.56 pA at 10 ns against 2.3 pA of returns, default spec, sf, -40 C, 1.08 V), so it is not the figure." \
         "* benches/standby_post.tcl turns the measures below into leak_ratio, vxgnd, data_errors, settle_pct," \
         "* and runs the tool's leakage model for the spec named in the log for leak_model_error."
     lappend l ".option gmin=1e-18 klu noinit method=gear noopiter gminsteps=16 srcsteps=20"
     set ports {}
     for {set c 0} {$c < $cols} {incr c} { lappend ports VDD VDD }
-    for {set r 0} {$r < $rows} {incr r} { lappend ports 0 }
+    for {set r 0} {$r < $rows} {incr r} { lappend ports WL }
     for {set p 0} {$p < $np} {incr p} { lappend ports fs }
-    lappend ports VDD 0 VSSA
+    lappend ports VDD VSUB VSSA
     lappend l "Xdut [join $ports] ag_tile"
-    lappend l "Vdd VDD 0 {vdd}" "Vssa VSSA 0 0" \
+    lappend l "Vdd VDD 0 {vdd}" "Vssa VSSA 0 0" "Vsub VSUB 0 0" "Vwl WL 0 0" \
         [format "Vfs fs 0 pwl(0 0 %g 0 %g {vdd})" $t1 [expr {$t1 + 1e-9}]]
     set ic {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -59,9 +64,10 @@ proc ::ashground::benches::standby {spec} {
     for {set p 0} {$p < $np} {incr p} {
         lappend l [format "stop when time > 1e-09 when v(xdut.vxgnd%d) > %g" $p $vx_stop]
     }
-    lappend l "tran 100n [format %g $t2]" "let npts = length(time)" "let t_end = time\[npts-1\]"
-    lappend l "echo \"ashground spec [dict get $spec name]\""
-    lappend l [format "echo \"vx_stop = %g\"" $vx_stop] {echo "t_end = $&t_end"} \
+    lappend l "tran 100n [format %g $t2]" "let npts = length(time)" "let t_end = time\[npts-1\]" \
+        "let vdd_run = v(vdd)\[npts-1\]"
+    lappend l "echo \"ashground spec [dict get $spec name]\"" [format "echo \"bits = %d\"" [expr {$rows * $cols}]]
+    lappend l [format "echo \"vx_stop = %g\"" $vx_stop] {echo "t_end = $&t_end"} {echo "vdd_run = $&vdd_run"} \
         [format "echo \"t_raised = %g\"" $ta] [format "echo \"t_grounded = %g\"" $tb] \
         [format "echo \"t_switch = %g\"" [expr {$tb - $t1}]]
     for {set p 0} {$p < $np} {incr p} {
@@ -80,8 +86,13 @@ proc ::ashground::benches::standby {spec} {
 
     # ran to the end: both phases
     lappend l "else" {echo "stopped = 0"}
-    lappend l [format "meas tran i_raised find i(vssa) at=%g" $ta] \
-        [format "meas tran i_grounded find i(vssa) at=%g" $tb] \
+    lappend l "let isupply = i(vssa) + i(vsub) + i(vwl)" "let ivdd = -i(vdd)" \
+        [format "meas tran isupply_raised find isupply at=%g" $ta] \
+        [format "meas tran isupply_grounded find isupply at=%g" $tb] \
+        [format "meas tran ivdd_raised find ivdd at=%g" $ta] \
+        [format "meas tran ivdd_grounded find ivdd at=%g" $tb] \
+        [format "meas tran ivssa_raised find i(vssa) at=%g" $ta] \
+        [format "meas tran ivssa_grounded find i(vssa) at=%g" $tb] \
         [format "meas tran q_switch integ i(vssa) from=%g to=%g" $t1 $tb]
     for {set p 0} {$p < $np} {incr p} {
         lappend l [format "let dvx%d = deriv(v(xdut.vxgnd%d))" $p $p]

@@ -21,8 +21,11 @@ proc ::ashground::leakage::device {fits spec role process temp vgs vds vsb} {
 # tool writes, so that the model and the LVS schematic carry the same AD, AS, PD and PS:
 #   cell_vx   n+ of one cell on the ground (both pull-down sources)
 #   cell_low  n+ of the low node (its pull-down's drain and access source)
+#   cell_high n+ of the high node, at VDD in both states
+#   cell_bl   n+ of both access drains, on the bitlines at VDD
 #   cell_lowp p+ of the low node (its pull-up's drain)
 #   footswitch, clamp: their diffusions on the ground (a pfet clamp's sources sit in the nwell on VDD)
+#   clamp_vssa: a pfet clamp's drains on VSSA, in the nwell on VDD
 proc ::ashground::leakage::diffusions {spec} {
     variable diffcache
     set key [list [dict get $spec access] [dict get $spec pulldown] [dict get $spec pullup] \
@@ -30,7 +33,8 @@ proc ::ashground::leakage::diffusions {spec} {
     if {[info exists diffcache($key)]} { return $diffcache($key) }
     set g [::ag::bitcell::geometry $spec]
     set cell [::ashground::netlist::bitcell_devices $spec $g "" BL BLB WL VDD VX VSS Q QB]
-    set out [dict create cell_vx {0 0} cell_low {0 0} cell_lowp {0 0} footswitch {0 0} clamp {0 0}]
+    set out [dict create cell_vx {0 0} cell_low {0 0} cell_high {0 0} cell_bl {0 0} cell_lowp {0 0} \
+        footswitch {0 0} clamp {0 0} clamp_vssa {0 0}]
     foreach line $cell {
         lassign [fetline $line] name d gate s b ad pd as ps
         if {$s eq "VX"} { dict set out cell_vx [addto [dict get $out cell_vx] $as $ps] }
@@ -38,6 +42,11 @@ proc ::ashground::leakage::diffusions {spec} {
             set a [expr {$d eq "Q" ? $ad : $as}]; set p [expr {$d eq "Q" ? $pd : $ps}]
             dict set out cell_low [addto [dict get $out cell_low] $a $p]
         }
+        if {$name in {Xmn2 Xma2}} {
+            set a [expr {$d eq "QB" ? $ad : $as}]; set p [expr {$d eq "QB" ? $pd : $ps}]
+            dict set out cell_high [addto [dict get $out cell_high] $a $p]
+        }
+        if {$name in {Xma1 Xma2}} { dict set out cell_bl [addto [dict get $out cell_bl] $ad $pd] }
         if {$name eq "Xmp1"} { dict set out cell_lowp [list $ad $pd] }
     }
     foreach line [::ashground::netlist::stack_devices mx footswitch $spec VSSA VX FS VSS] {
@@ -51,6 +60,7 @@ proc ::ashground::leakage::diffusions {spec} {
         lassign [fetline $line] name d gate s b ad pd as ps
         if {$d eq "VX"} { dict set out clamp [addto [dict get $out clamp] $ad $pd] }
         if {$s eq "VX"} { dict set out clamp [addto [dict get $out clamp] $as $ps] }
+        if {$p && $d eq "VSSA"} { dict set out clamp_vssa [addto [dict get $out clamp_vssa] $ad $pd] }
     }
     set diffcache($key) $out
     return $out
@@ -82,8 +92,9 @@ proc ::ashground::leakage::junction {fits spec role process temp diff part v} {
 # pull-down (gate and source at v, body at VSS), and the access device of the low side (bitline at VDD, gate
 # at 0, source at v), the channel currents summed in total. Junctions: the pull-up's drain at the low node
 # (reverse bias VDD - v) feeds the ground through the on pull-down (junction_in); the n+ of the ground and
-# of the low node leak to VSS (junction_out, reverse bias v). Returns dict pullup pulldown access total
-# junction_in junction_out (A).
+# of the low node leak to VSS (junction_out, reverse bias v); the n+ of the high node and of both bitline
+# drains leak to VSS from VDD in both states (junction_high, reverse bias VDD). Returns dict pullup pulldown
+# access total junction_in junction_out junction_high (A).
 proc ::ashground::leakage::cell {fits spec process temp vdd v} {
     set vds [expr {$vdd - $v}]
     set out [dict create]
@@ -95,14 +106,18 @@ proc ::ashground::leakage::cell {fits spec process temp vdd v} {
     dict set out junction_in [junction $fits $spec pullup $process $temp $diff cell_lowp $vds]
     dict set out junction_out [expr {[junction $fits $spec pulldown $process $temp $diff cell_vx $v] \
         + [junction $fits $spec pulldown $process $temp $diff cell_low $v]}]
+    dict set out junction_high [expr {[junction $fits $spec pulldown $process $temp $diff cell_high $vdd] \
+        + [junction $fits $spec access $process $temp $diff cell_bl $vdd]}]
     return $out
 }
 
 # What carries a pair's ground away with the footswitch off: the footswitch's off current (gate and source
 # at 0) and the diode-connected clamp into VSSA (total), and the junctions of their diffusions on the ground
-# (junction, positive out of the ground). A pfet clamp has gate and drain on VSSA, source at v and its nwell
-# on VDD, so its junction feeds the ground; an nfet clamp has gate and drain at v, source on VSSA and its
-# body on VSS. Returns dict footswitch clamp total junction (A).
+# (junction, positive out of the ground; junction_vss, the part that leaves to VSS). A pfet clamp has gate
+# and drain on VSSA, source at v and its nwell on VDD, so its junction feeds the ground, and its drains leak
+# from the nwell into VSSA (feed_vssa); feed is all that its nwell draws from VDD. An nfet clamp has gate and
+# drain at v, source on VSSA and its body on VSS. Returns dict footswitch clamp total junction junction_vss
+# feed feed_vssa (A).
 proc ::ashground::leakage::sink {fits spec process temp vdd v} {
     set out [dict create]
     dict set out footswitch [device $fits $spec footswitch $process $temp 0.0 $v 0.0]
@@ -111,13 +126,21 @@ proc ::ashground::leakage::sink {fits spec process temp vdd v} {
     dict set out clamp [device $fits $spec clamp $process $temp $v $v $vsb]
     dict set out total [expr {[dict get $out footswitch] + [dict get $out clamp]}]
     set diff [diffusions $spec]
-    set j [junction $fits $spec footswitch $process $temp $diff footswitch $v]
+    set jvss [junction $fits $spec footswitch $process $temp $diff footswitch $v]
+    set feed 0.0; set feed_vssa 0.0
     if {$p} {
-        set j [expr {$j - [junction $fits $spec clamp $process $temp $diff clamp [expr {$vdd - $v}]]}]
+        set jin [junction $fits $spec clamp $process $temp $diff clamp [expr {$vdd - $v}]]
+        set feed_vssa [junction $fits $spec clamp $process $temp $diff clamp_vssa $vdd]
+        set feed [expr {$jin + $feed_vssa}]
+        set j [expr {$jvss - $jin}]
     } else {
-        set j [expr {$j + [junction $fits $spec clamp $process $temp $diff clamp $v]}]
+        set jvss [expr {$jvss + [junction $fits $spec clamp $process $temp $diff clamp $v]}]
+        set j $jvss
     }
     dict set out junction $j
+    dict set out junction_vss $jvss
+    dict set out feed $feed
+    dict set out feed_vssa $feed_vssa
     return $out
 }
 
@@ -150,9 +173,16 @@ proc ::ashground::leakage::excess {fits spec process temp vdd cells v} {
 
 # STANDBY FIGURES
 
-# The model's standby at one corner point: vxgnd (V), i_raised and i_grounded (A into VSSA, whole tile),
-# ratio = i_grounded / i_raised, and the cell and sink currents at the balance. Raised, only the channels of
-# the footswitch and clamp reach VSSA; grounded, the cells' channels and the pull-up drain junctions do.
+# The model's standby at one corner point, whole tile. The figures are the supply's: everything that VDD and
+# the bitlines deliver, which leaves through VSSA (channels) or to VSS (junctions).
+#   vxgnd                  the ground at the balance (V)
+#   i_raised, i_grounded   supply current (A), footswitch off and on; ratio = i_grounded / i_raised
+#   i_vssa_raised, i_vssa_grounded, ratio_vssa   the same through VSSA alone
+#   floor                  the raised supply with the footswitch and clamp channels at zero: junctions of the
+#                          high nodes and bitline drains (junction_high), of the ground and low nodes at the
+#                          balance, and a pfet clamp's drains; the raised ground cuts none of them
+#   bound = i_grounded / floor, which the ratio cannot exceed
+# and the cell and sink currents at the balance and at 0 V.
 proc ::ashground::leakage::standby {fits spec process temp vdd} {
     set pairs [expr {[dict get $spec rows] / 2}]
     set cells [expr {2 * [dict get $spec cols]}]
@@ -160,10 +190,22 @@ proc ::ashground::leakage::standby {fits spec process temp vdd} {
     set raised [cell $fits $spec $process $temp $vdd $v]
     set grounded [cell $fits $spec $process $temp $vdd 0.0]
     set sk [sink $fits $spec $process $temp $vdd $v]
-    set i_raised [expr {$pairs * [dict get $sk total]}]
-    set i_grounded [expr {$pairs * $cells * ([dict get $grounded total] + [dict get $grounded junction_in])}]
+    set sk0 [sink $fits $spec $process $temp $vdd 0.0]
+
+    set load {apply {{c} { expr {[dict get $c total] + [dict get $c junction_in] + [dict get $c junction_high]} }}}
+    set i_raised [expr {$pairs * ($cells * [{*}$load $raised] + [dict get $sk feed])}]
+    set i_grounded [expr {$pairs * ($cells * [{*}$load $grounded] + [dict get $sk0 feed])}]
+    set i_vssa_raised [expr {$pairs * ([dict get $sk total] + [dict get $sk feed_vssa])}]
+    set i_vssa_grounded [expr {$pairs * ($cells * ([dict get $grounded total] + [dict get $grounded junction_in]) \
+        + [dict get $sk0 feed])}]
+    set floor [expr {$pairs * ($cells * ([dict get $raised junction_out] + [dict get $raised junction_high]) \
+        + [dict get $sk junction_vss] + [dict get $sk feed_vssa])}]
+
     dict create vxgnd $v i_raised $i_raised i_grounded $i_grounded ratio [expr {$i_grounded / $i_raised}] \
-        cell_raised $raised cell_grounded $grounded sink $sk
+        i_vssa_raised $i_vssa_raised i_vssa_grounded $i_vssa_grounded \
+        ratio_vssa [expr {$i_vssa_grounded / $i_vssa_raised}] \
+        floor $floor bound [expr {$i_grounded / $floor}] \
+        cell_raised $raised cell_grounded $grounded sink $sk sink_grounded $sk0
 }
 
 # percent error of a model figure against the simulated one, 100 (model - sim) / sim

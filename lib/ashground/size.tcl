@@ -186,8 +186,8 @@ proc ::ashground::size::sizes {spec} {
 proc ::ashground::size::equation {role} {
     switch -- $role {
         footswitch {
-            return "M_X: ratio = I_cell(0) / I_cell(V_XGND), V_XGND from 2 cols I_cell(V) = I_MX(V) + I_My(V)\
-                (eq. 11 to 13 with every leaking device)"
+            return "M_X: ratio = I_supply(0) / I_supply(V_XGND), V_XGND from 2 cols I_cell(V) = I_MX(V) + I_My(V)\
+                + junctions to VSS (eq. 11 to 13 with every leaking device)"
         }
         clamp {
             return "M_y: nf I_My(V_XGND) + I_MX(V_XGND) = 2 cols I_cell(V_XGND), V_XGND inside the standby window"

@@ -10,9 +10,9 @@ that covers each finding, is doc/design_review.rst.
 ## Commands
 - `make` : the main job on the default spec `spec/tile16x16.tcl`: prints the sizes, writes the SPICE netlists
   and draws the layout (Magic) into `build/tile16x16/` (`netlist/`, `mag/`, `gds/`).
-- `make test` : the unit tests (tcltest, closing on "N passed, N failed"), then for each spec (the default
-  and the pull-up study, spec/tile16x16_study_pullup.tcl) the tool and `signoff run signoff/ashground.toml
-  -D spec=NAME`, then prints `signoff/pending`. `.ci/run` installs what is missing, sets HOME to an empty
+- `make test` : the tool on both specs (the default and the pull-up study, spec/tile16x16_study_pullup.tcl),
+  the unit tests (tcltest, closing on "N passed, N failed"), then for each spec the tool and `signoff run
+  signoff/ashground.toml -D spec=NAME`, then prints `signoff/pending`. `.ci/run` installs what is missing, sets HOME to an empty
   folder and calls it.
 
 The tool itself: `bin/ashground-sizer SPEC [--out DIR] [--stage size|netlist|layout ...]` (stages fit and views
@@ -28,7 +28,7 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 4, 8, 9, 10 and 11)
+## What is built (issues 2, 3, 4, 8, 9, 10, 11 and 16)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
@@ -40,9 +40,11 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
 The spec table (spec/tile16x16.tcl) gives the cell's sizes, the standby targets and the most fingers of
 M_X and M_y; the tool sizes their finger counts from the leakage model and prints each with its equation
 (doc/leakage.md). The footswitch control is one gate pin per pair (FS<p>); the retention logic (RET, row
-selects) comes with the row periphery. Benches: benches/<spec>/standby.sp (rows standby_leakage_ratio,
-standby_vxgnd, standby_data_kept, leakage_model) and benches/<spec>/snm.sp (hold_snm), written by the tool, with post scripts benches/*_post.tcl; figures and the three
-attempts on standby_leakage_ratio in doc/standby.md. Nothing of the column periphery, replica, controller
+selects) comes with the row periphery. Benches: benches/<spec>/standby.sp (rows standby_leakage_ratio, the
+project's standby_ratio_cool, standby_vxgnd, standby_data_kept, leakage_model) and benches/<spec>/snm.sp
+(hold_snm), written by the tool, with post scripts benches/*_post.tcl. The standby figures are the supply
+current (what VDD and the bitlines deliver, measured by its returns through VSSA, VSS and the wordlines), with
+I(VSSA) printed beside it; figures and the three attempts on standby_leakage_ratio in doc/standby.md. Nothing of the column periphery, replica, controller
 or views is built: `signoff/pending` lists every row, cell, fault, check, crossing run and review
 case not built or not met.
 
@@ -52,16 +54,18 @@ Planted faults (signoff's faults check, patches in tests/faults/):
 |---|---|---|---|
 | clamp_removed | no ag_clamp in the tile's layout or schematic | `make layout netlist SPEC=spec/$spec.tcl` | standby_vxgnd (pending on the study: the row fails without it) |
 | footswitch_wide | each M_X finger ten times the sizer's width in layout and schematic (layout.tcl, netlist.tcl) | `make layout netlist SPEC=spec/$spec.tcl` | standby_leakage_ratio (pending on both specs: the row fails without it) |
+| footswitch_wide_cool | the same patch | `make layout netlist SPEC=spec/$spec.tcl` | standby_ratio_cool, the project's row at -40 and 27 C (pending on both specs: the row is unmet on the default and has no figure at four cold points of the study) |
 | bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout SPEC=spec/$spec.tcl` | lvs |
 | bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout SPEC=spec/$spec.tcl` | drc |
 | sa_half_width | one of the sense amplifier's input devices keeps one working finger of two (layout and schematic) | `make layout netlist SPEC=spec/$spec.tcl` | sa_offset |
 
 The leakage model (lib/ashground/leakage.tcl, doc/leakage.md) predicts VXGND and the standby ratio from the kit
 fits (lib/ashground/kit.tcl, fixture views/kit/sky130A_fits.tcl, `make kit` over every spec in spec/); the
-standby bench's post script prints its error against the simulation (row leakage_model, met on the default
-spec). The pull-up study (doc/study_pullup.md) is a second spec with pfet_01v8 pull-ups and an nfet diode
-clamp: it meets standby_leakage_ratio and hold_snm wherever its bench converges, and misses standby_vxgnd at
-ss, 125 C. The benches are written per spec into benches/<spec>/.
+standby bench's post script prints its error against the simulated supply ratio (row leakage_model, met on
+the default spec and at the study's 26 converged points) and the model's hot-corner bound on the ratio. The
+pull-up study (doc/study_pullup.md) is a second spec with pfet_01v8 pull-ups and an nfet diode clamp: it
+meets standby_leakage_ratio at -40 and 27 C and hold_snm wherever its bench converges, but at ss, fs and tt,
+125 C junction leakage to the substrate bounds its ratio under 4 x, and it misses standby_vxgnd at ss, 125 C. The benches are written per spec into benches/<spec>/.
 
 The qcrit bench (benches/qcrit.tcl, a signoff command bench on the extracted ag_bitcell) finds the coupling
 capacitance that flips the cell for noise steps of 1, 200 and 300 ps, symmetric and one-sided, against the
@@ -131,7 +135,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | sizing of M_X and M_y by the model | `bin/ashground-sizer SPEC --stage size` | 0.8 s default, 1.1 s study (5 ms a corner point) | - |
 | whole sign-off of the default spec (SIGNOFF OPEN) | `signoff run signoff/ashground.toml -D spec=tile16x16 -v` | 7 min 9 s; spec 93 s, faults 335 s | 750 MB |
 | whole sign-off of the pull-up study (SIGNOFF FAIL before its pending rows) | `signoff run ... -D spec=tile16x16_study_pullup -v` | 5 min 56 s; spec 81 s | 750 MB |
-| schematic study, 30 standby points a candidate (9 candidates) | throw-away script in /tmp, 8 ngspice at once | about 50 s a candidate | - |
+| schematic study, 30 standby points a candidate (9 candidates) | throw-away script in a scratch folder, 8 ngspice at once | about 50 s a candidate | - |
 | whole `.ci/run` on clean clones of 62fb371, 3c06e92, 5c85b3a (one spec) | `CI=true bash .ci/run` | 6 min 15 s, 6 min 36 s, 7 min 9 s | 750 MB |
 
 ### Issue 4, leakage model (2026-12-24, working tree after commit 03ce2a9)

@@ -44,16 +44,46 @@ as follows:
 - a pfet clamp's sources feed the ground from its nwell (reverse bias VDD - V).
 
 V is found by bisection over 0 to VDD, 60 halvings, on the sign of load minus sink; a bracket without a sign
-change is an error. Raised, only the channels of the footswitch and clamp reach VSSA, so they are I(VSSA).
-With the footswitch on, V is 0 and I(VSSA) is the cells' channel current at 0 plus the pull-up drain
-junctions. The ratio is grounded over raised. Eq. 13 is the special case of one device type without DIBL or
-junctions, where exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN).
+change is an error. Eq. 13 is the special case of one device type without DIBL or junctions, where
+exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN).
+
+## Supply currents and the hot-corner bound
+The standby figures are the supply's, the current that VDD and the bitlines deliver, because that is what the
+sensor node pays for. It leaves the array by two roads: the channels of the footswitch and clamp into VSSA, and
+the junctions of the array's n+ diffusions into the substrate (VSS), which never pass VSSA. So the model sums,
+for each state, everything that the supply feeds:
+
+| term | what | bias | raised | grounded |
+|---|---|---|---|---|
+| I_ch | the cells' channel currents (pull-up, pull-down, access, table above) | V_DS = VDD - V | at V | at 0 |
+| J_pu | p+ of the low node's pull-up drain, fed from the nwell | VDD - V | at V | at VDD |
+| J_high | n+ of the high node (pull-down drain, access source) and of both access drains on the bitlines | VDD | yes | yes |
+| J_feed | a pfet clamp's p+ in its nwell on VDD (sources on the ground, drains on VSSA) | VDD - V, VDD | yes | yes |
+
+Raised, I_ch + J_pu + J_feed reach the ground, where the balance sends them on through the footswitch and
+clamp channels (I_sink) and through J_ground (n+ of the cells' grounds, the footswitch drains and an nfet
+clamp) and J_low (n+ of the low nodes), both at reverse bias V, to VSS. So
+
+    I_raised   = I_sink + J_ground(V) + J_low(V) + J_high + J_feed,VSSA
+    I_grounded = I_ch(0) + J_pu(VDD) + J_high + J_feed(0)
+
+and I(VSSA) is I_sink (plus J_feed,VSSA) raised and I_ch(0) + J_pu(VDD) grounded. The raised ground cuts I_ch
+and I_sink, but none of the junction terms, so with I_sink >= 0
+
+    ratio = I_grounded / I_raised <= bound = I_grounded / (J_high + J_ground(V) + J_low(V) + J_feed,VSSA)
+
+The post script prints the bound as `leak_ratio_bound` beside the ratio. With the specified parts the lvt
+pull-ups' channel current is 10^2 to 10^4 times the junctions at every point, so the bound lies above 40 x and
+the supply ratio equals the I(VSSA) ratio within 4 %. On the pull-up study at 125 C the cells' channel current
+is a few times the junctions, and the bound is 2.10 to 3.85 x at ss, fs and tt, under the 4 x limit, so there the
+row is out of reach whatever the footswitch and clamp do. At ff and sf, 125 C it is 7.6 to 10.8 x, and the
+row is met.
 
 The post script of the standby bench runs the model at the run's process, temperature and VDD for the spec
 that the deck names (`ashground spec NAME` in the log), with the finger counts that the sizer picks, and
-prints `leak_model_error` = 100 (model - sim) /
-sim, `leak_ratio_model` and `vxgnd_model`. A model that can't run prints no error, so leakage_model fails at
-that point. One corner point takes 4.7 ms (30 points in 140 ms, fixture load 2 ms, package load 40 ms).
+prints `leak_model_error` = 100 (model - sim) / sim of the supply ratio, `leak_ratio_model`,
+`leak_ratio_bound` and `vxgnd_model`. A model that can't run prints no error, so leakage_model fails at that
+point. One corner point takes 4.7 ms (30 points in 140 ms, fixture load 2 ms, package load 40 ms).
 
 ## Attempts on leakage_model
 | attempt | model | default spec | pull-up study | run |
@@ -62,6 +92,7 @@ that point. One corner point takes 4.7 ms (30 points in 140 ms, fixture load 2 m
 | 2 | dV through 0.1, 0.8 and 1.2 V (DIBL_hi), no junctions | -2.578 to +5.015 %: met | -93.5 to -8.0 % at 26 points | `signoff run signoff/ashground.toml -v`, 2026-12-24 12:48 (default); the study by tclsh on the figures of its 15:44 run |
 | 3 | junctions of every diffusion, I(VSSA) raised from the footswitch and clamp channels | -0.54 to +5.02 %: met | -54.3 to -7.5 % at 26 points | `signoff run ... -D spec=NAME -v`, 15:36 and 15:44 (study recomputed with the sized clamp by tclsh, below) |
 | 4 | as 3, with gamma fitted at V_SB 0.2 V instead of 0.4 V | -0.51 to +8.87 % | -53.0 to -4.1 % | tclsh on the same figures; not kept |
+| 5 | as 3, both states' supply currents with every junction to VSS, against the bench's supply ratio (DR-14) | -0.01 to +5.02 %: met | -24.91 to +9.42 % at 26 points: met there | `signoff run ... -D spec=NAME --only drc,lvs,pex,spec,rebuilt -v`, 2026-12-25 02:07 and 02:10 |
 
 Attempt 1 put every ratio 15 to 40 % high because the pull-up's DIBL is not linear in V_SD. A sweep of one
 pfet_01v8_lvt 0.42/0.35 um at V_SG 0 (ngspice, throw-away deck) gives:
@@ -78,50 +109,23 @@ From 0.1 to 1.2 V the current rises 1.56 e-folds a volt, but over the standby ra
 
 Attempt 2 missed the study by up to 93 % at 125 C, where the cells' channel current into the ground is met by
 junction leakage to VSS that never reaches VSSA. Attempt 3 adds the junctions and leaves the default spec
-where it was. On the study it still reads 24 to 54 % low at 125 C. There, at the simulated ground, the model's
-footswitch and clamp currents are within 8 % of the simulated I(VSSA) and its grounded current within 1 %, so
-the error lies in the balance, where the cells' channel current into the ground (2.3 nA a pair at fs 125 C)
-and the junction current out of it (1.9 nA) nearly cancel. Attempt 4 tried the body effect over the standby
-range and gained nothing. After these attempts leakage_model stands unmet on the study with attempt 3's
-figures, and met on the default spec.
+where it was. On the study it still read 24 to 54 % low at 125 C against I(VSSA). There, at the simulated
+ground, the model's footswitch and clamp currents were within 8 % of the simulated I(VSSA) and its grounded
+current within 1 %, so the error lay in the balance, where the cells' channel current into the ground (2.3 nA
+a pair at fs 125 C) and the junction current out of it (1.9 nA) nearly cancel, and I(VSSA) is their small
+difference. Attempt 4 tried the body effect over the standby range and gained nothing.
 
-## Figures of attempt 3, default spec
-Run of 2026-12-24 15:36 (above). vxgnd is the simulated ground of pair 0; vxgnd_model the model's.
+Attempt 5 compares like with like. The bench now reads the supply current, which carries the junctions as
+well as the channels, so an error in the balance moves it only by the share that the footswitch and clamp
+carry. The model then reads the study 3 to 9 % high at 125 C and 7 to 12 % low at -40 and 27 C, with its worst
+figure -24.91 % at tt, -40 C, 1.2 V, where the simulated raised current is 0.6 fA a cell. leakage_model is met
+on both specs wherever the bench gives a figure. The study's four cold points without a figure stand in
+signoff/pending (doc/study_pullup.md).
 
-| point | leak_ratio | leak_ratio_model | leak_model_error (%) | vxgnd (V) | vxgnd_model (V) |
-|---|---|---|---|---|---|
-| ff -40 C 1.08 V | 1.32 | 1.363 | 3.318 | 0.2898 | 0.3021 |
-| ff -40 C 1.2 V | 1.306 | 1.344 | 2.901 | 0.3085 | 0.3232 |
-| ff 27 C 1.08 V | 1.31 | 1.361 | 3.916 | 0.2990 | 0.3025 |
-| ff 27 C 1.2 V | 1.3 | 1.351 | 3.937 | 0.3194 | 0.3241 |
-| ff 125 C 1.08 V | 1.215 | 1.274 | 4.796 | 0.2933 | 0.3097 |
-| ff 125 C 1.2 V | 1.215 | 1.247 | 2.632 | 0.3148 | 0.3322 |
-| fs -40 C 1.08 V | 1.322 | 1.359 | 2.787 | 0.3038 | 0.3023 |
-| fs -40 C 1.2 V | 1.309 | 1.344 | 2.683 | 0.3229 | 0.3230 |
-| fs 27 C 1.08 V | 1.258 | 1.316 | 4.588 | 0.3016 | 0.3040 |
-| fs 27 C 1.2 V | 1.253 | 1.306 | 4.258 | 0.3216 | 0.3252 |
-| fs 125 C 1.08 V | 1.147 | 1.204 | 5.021 | 0.2861 | 0.3162 |
-| fs 125 C 1.2 V | 1.149 | 1.156 | 0.6009 | 0.3063 | 0.3390 |
-| sf -40 C 1.08 V | 12.36 | 12.68 | 2.53 | 0.2821 | 0.3000 |
-| sf -40 C 1.2 V | 13.47 | 13.89 | 3.174 | 0.3000 | 0.3212 |
-| sf 27 C 1.08 V | 3.083 | 3.122 | 1.269 | 0.2761 | 0.2911 |
-| sf 27 C 1.2 V | 3.123 | 3.186 | 2.03 | 0.2960 | 0.3132 |
-| sf 125 C 1.08 V | 1.62 | 1.611 | -0.5419 | 0.2763 | 0.2872 |
-| sf 125 C 1.2 V | 1.614 | 1.624 | 0.5786 | 0.2980 | 0.3094 |
-| ss -40 C 1.08 V | 1.322 | 1.352 | 2.251 | 0.2784 | 0.2959 |
-| ss -40 C 1.2 V | 1.314 | 1.351 | 2.838 | 0.2978 | 0.3185 |
-| ss 27 C 1.08 V | 1.274 | 1.293 | 1.527 | 0.2784 | 0.2932 |
-| ss 27 C 1.2 V | 1.269 | 1.298 | 2.278 | 0.2985 | 0.3155 |
-| ss 125 C 1.08 V | 1.248 | 1.258 | 0.856 | 0.2775 | 0.2868 |
-| ss 125 C 1.2 V | 1.246 | 1.27 | 1.925 | 0.2988 | 0.3086 |
-| tt -40 C 1.08 V | 1.297 | 1.331 | 2.619 | 0.2812 | 0.2982 |
-| tt -40 C 1.2 V | 1.286 | 1.325 | 3.04 | 0.3000 | 0.3200 |
-| tt 27 C 1.08 V | 1.287 | 1.318 | 2.422 | 0.2855 | 0.2985 |
-| tt 27 C 1.2 V | 1.279 | 1.313 | 2.639 | 0.3054 | 0.3203 |
-| tt 125 C 1.08 V | 1.243 | 1.281 | 3.105 | 0.2876 | 0.2952 |
-| tt 125 C 1.2 V | 1.241 | 1.285 | 3.567 | 0.3091 | 0.3170 |
-
-The model's ground sits up to 33 mV above the simulated one, and its ratio is up to 5 % high.
+## Figures
+The figures of attempt 5 at all 30 points are in doc/standby.md (default spec) and doc/study_pullup.md (pull-up
+study). On the default spec the model's ground sits up to 33 mV above the simulated one, and its ratio is up to
+5 % high.
 
 ## Tests
 | what | test |
@@ -133,6 +137,8 @@ The model's ground sits up to 33 mV above the simulated one, and its ratio is up
 | DIBL_hi against a hand calculation from two sweep rows (within 15 %, a factor of 2 fails), the model at V_DS 0.8 V against the sweep (10 %), the three points of dV | tests/kit.test kit-1.10 to 1.12, kit-1.7 |
 | the post script: leak_model_error against the model run in the test, no spec named, a spec without its file, a missing SIGNOFF_TEMP | tests/standby.test standby-script-1 to 5 |
 | diffusions against the committed schematic's AD, AS, PD, PS; junction signs of nfet and pfet clamps; the table's interpolation by hand | tests/leakage.test leakage-5.1 to 5.3 |
+| the raised supply equals the footswitch and clamp channels plus the floor (both specs, two points); ratio under the bound, and within 10 % of it at the study's ss 125 C 1.08 V; supply currents and bound by hand from the diffusions; high-node and bitline diffusions against the committed schematic; a pfet clamp's drains on VSSA | tests/leakage.test leakage-6.1 to 6.5 |
+| the model's bound printed by the post script against the model run in the test | tests/standby.test standby-script-3 |
 | J_A and J_P at 0.6 V against j.dat by hand (a factor of 2 fails); garbled, short and empty junction sweeps | tests/kit.test kit-1.13, kit-3.7 |
 
 ## Pull-up study, model only
@@ -164,14 +170,14 @@ choices. Hold SNM, write margin and area were not computed.
 ## Sizing of M_X and M_y
 lib/ashground/size.tcl sizes the finger counts of the footswitch and the clamp from this model and the spec's
 standby targets (ratio 4 x, ground 0.20 to 0.40 V); the spec's finger counts are upper bounds. M_X takes the
-most fingers whose least ratio over the 30 points meets the target, and keeps the spec's count when none
-does. Then M_y takes the count that leaves the ground the widest margin inside the window; that margin falls
+most fingers whose least ratio over the 30 points (by the supply current) meets the target, and keeps the
+spec's count when none does. Then M_y takes the count that leaves the ground the widest margin inside the window; that margin falls
 on one side as the other rises, so the count is found by bisection. The tool prints each count with its
 equation and the figures that set it:
 
 | spec | M_X | M_y |
 |---|---|---|
 | default | 4 x 2.00/0.15 um: 4 x not reached (best 1.16 x) | 29 x 0.70/0.45 um: ground 0.287 to 0.339 V, margin 61 mV, still growing at 29 |
-| pull-up study | 4 x 2.00/0.15 um: least ratio 4.23 x | 1 x 0.42/8.00 um: ground 0.199 to 0.325 V, 1 mV under the window at one finger |
+| pull-up study | 4 x 2.00/0.15 um: 4 x not reached by the supply current (best 1.82 x at one finger, fs 125 C 1.08 V; by I(VSSA) it read 4.23 x) | 1 x 0.42/8.00 um: ground 0.199 to 0.325 V, 1 mV under the window at one finger |
 
 One sizing takes 0.8 s (default) to 1.1 s (study), 5 ms a corner point.

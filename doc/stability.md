@@ -74,7 +74,7 @@ the pull-up at tt 27 C to 10 %).
 
 ## Attempts
 Runs: `signoff sim signoff/ashground.toml qcrit` on 2026-12-24 (default spec, and `-D
-spec=tile16x16_study_pullup` for the study), into /tmp, not committed.
+spec=tile16x16_study_pullup` for the study), into a scratch folder, not committed.
 
 | row | attempt | model | default spec | pull-up study | run |
 |---|---|---|---|---|---|

@@ -1,8 +1,9 @@
-# Standby and hold: benches, figures, and the three attempts on standby_leakage_ratio
+# Standby and hold
 
-Issue 3. Rows standby_leakage_ratio, standby_vxgnd, standby_data_kept (benches/standby.sp on the extracted
-ag_tile) and hold_snm (benches/snm.sp on the extracted ag_bitcell), judged by signoff at 30 points
-(tt ss ff sf fs x -40, 27, 125 C x 1.2, 1.08 V).
+The standby rows (standby_leakage_ratio, standby_ratio_cool, standby_vxgnd, standby_data_kept and
+leakage_model) come from one deck, benches/<spec>/standby.sp, on the extracted ag_tile, and hold_snm from
+benches/<spec>/snm.sp on the extracted ag_bitcell. signoff judges them at 30 points (tt ss ff sf fs x -40, 27,
+125 C x 1.2, 1.08 V), standby_ratio_cool at the 20 of them at -40 and 27 C.
 
 ## Benches
 - **standby.sp** (written by lib/ashground/benches.tcl): bitlines at VDD, wordlines low. FS<p> low until
@@ -14,22 +15,51 @@ ag_tile) and hold_snm (benches/snm.sp on the extracted ag_bitcell), judged by si
     operating point instead, so the raised phase starts at its DC balance (DR-3: no metastable latch, no
     millisecond settling).
   - gmin 1e-18 S (DR-2); gear integration: with the trapezoidal rule I(VSSA) rang at +/-13 uA for
-    microseconds after the footswitch edge (tt, -40 C, 1.2 V, run /tmp/st1/run4.sp); with gear it read
-    3.565 nA, steady.
-  - benches/standby_post.tcl prints `data_errors` (probed cells, one per pair, both stored values, at the end
-    of both phases; always), `settle_pct` = C |dV/dt| over I(VSSA) at the end of each phase (the greater),
-    `vxgnd_c_ff` (C of one pair's ground, from the charge that left the grounds when the footswitches
-    closed), and `leak_ratio` and `vxgnd` (one line per pair) only when settle_pct < 1 %.
+    microseconds after the footswitch edge (tt, -40 C, 1.2 V); with gear it read 3.565 nA, steady.
+  - The figures are the supply's (below). VSSA, the substrate VSS and the wordlines each return to their own
+    0 V source, and `isupply` is the sum of those returns in each phase. I(VSSA) and the Vdd branch's own
+    reading are measured beside it.
+  - benches/standby_post.tcl prints `data_errors` (probed cells, one per pair, at the end of both phases;
+    always), `settle_pct` = C |dV/dt| of the grounds over the supply current at the end of each phase (the
+    greater), `vxgnd_c_ff` (C of one pair's ground, from the charge that left through VSSA when the
+    footswitches closed), and, only when settle_pct < 1 %, `leak_ratio` (supply current grounded over
+    raised), `leak_ratio_vssa` (the same by I(VSSA)), `i_standby_raised_pa_bit` and
+    `i_standby_grounded_pa_bit` (supply current over the 256 bits), `ivdd_direct_pct` (the Vdd branch against
+    the returns) and `vxgnd` (one line per pair). Then the leakage model's figures (doc/leakage.md).
+  - A probed cell counts as kept only when its nodes are at least (VDD - V_ground) / 2 apart, the high one
+    on the side it stores, in both phases (DR-21). The sign of Q - QB alone had counted a cell with Q
+    1.173 V and QB 1.200 V over a 1.081 V ground as kept.
 - **snm.sp**: two copies of the cell, ground at 0.40 V, WL low, bitlines at VDD; Q forced in one and QB in
   the other, swept from -0.15 to 1.15 x VDD so that both stable points lie inside the curves' common range.
   benches/snm_post.tcl: Seevinck's 45-degree construction at every vertex of both curves; a lobe is a stretch
   between two crossings; hold_snm = the smaller of the two largest lobes (0 when the cell has fewer than two).
 
+## Supply current
+The user pays for the current that the supply delivers, so the standby figures are taken from it, not from
+I(VSSA). At 125 C the junctions of the array's n+ diffusions (the grounds, the low and the high storage nodes,
+the bitline drains) leak to the substrate, and that current never passes VSSA (DR-14). With the specified
+parts the lvt pull-ups' channel current dwarfs the junctions, and the two ratios agree within 4 % (3.4 % at
+sf, 125 C, 1.08 V). On the pull-up study they part by up to 43 times (1.854 x by the supply against 80.41 x by
+I(VSSA) at ss, 125 C, 1.08 V).
+
+The supply is measured by its returns, because the Vdd branch's own current is not accurate at cold points.
+In a copy of the default deck at sf, -40 C, 1.08 V (ngspice by hand, the 02:07 run's netlist below) the Vdd
+branch read 5.91 pA raised with the deck's 100 ns step and 0.556 pA with a 10 ns step, while I(VSSA) read
+2.305 pA and I(VSS) 0.003 pA in both. The sum of the sources' currents was not zero there, so the error lies in
+the branch current of the supply, which carries picoamperes through the on pull-ups at almost no V_SD. abstol
+1e-16 A, vntol 1e-12 V and chgtol 1e-22 C left it as it was, and reltol 1e-5 or 1e-6 broke the raised phase.
+The returns flow through off channels and junctions and read the same at either step. By Kirchhoff's current
+law they are the supply current. `ivdd_direct_pct` shows the branch against them at every point: under
+0.02 % at 125 C, up to 156 % at sf, -40 C on the default spec and 737 % at tt, -40 C, 1.08 V on the study.
+
 ## Checks of the measurements (tests/)
 | what | test | result (run) |
 |---|---|---|
 | SNM against butterflies known by hand (lobes 0.3/0.5 V and 0.9/0.3 V, ground 0.4 V, 119.5/120.5 mV) | tests/snm.test | to 0.2 mV (`make unit`) |
-| settle check just past 1 % (raised and grounded), greater share in both orders, C by hand | tests/standby.test | pass (`make unit`) |
+| settle check just past 1 % of the supply current (raised and grounded), greater share in both orders, C by hand | tests/standby.test standby-settle-1 to 7 | pass (`make unit`) |
+| supply and I(VSSA) ratios grounded over raised in both orders, currents a bit by hand, the Vdd branch against the returns in both orders; a missing or garbled supply measure fails | tests/standby.test standby-1 to 6, standby-bad-6 to 8 | pass (`make unit`) |
+| data kept: cases just past (VDD - V_ground) / 2 in both senses, raised and grounded, at 1.08 V, and the review's collapsed cell | tests/standby.test standby-data-4 to 8, standby-stop-8 | pass (`make unit`) |
+| supply ratio, I(VSSA) ratio and currents a bit against a second simulation: one pair of the study written flat from the committed schematics, DC operating points, fs, 125 C, 1.08 V | tests/standby_supply.test | bench 1.86 x, flat pair 1.86 x (I(VSSA): 26.15 x and 26.14 x; 123.3 and 229.4 pA a bit in both); bound 10 %, a factor of 14 apart |
 | DR-2: figures move under 1 % between gmin 1e-18 and 1e-16 S at ss, -40 C, 1.08 V | tests/standby_sim.test standby-dr2-1 | worst 0.033 % (`tclsh tests/standby_sim.test`, starting clamp) |
 | C of a pair's ground: switch charge against a second simulation (1 nA step into vxgnd0) | tests/standby_sim.test standby-cap-1 | 231.2 fF against 202.6 fF (same run, starting clamp); bound 25 % |
 | netlist AD/AS/PD/PS against Magic's extraction of the drawn cells | tests/netlist.test | the q region's perimeter was wrong for pull-down W != 2 access W; found and fixed |
@@ -37,8 +67,8 @@ ag_tile) and hold_snm (benches/snm.sp on the extracted ag_bitcell), judged by si
 ## Extraction of ag_tile: capacitance only
 signoff/ashground.toml sets `parasitics = "c"` for ag_tile (ag_bitcell keeps rc). The standby deck's
 operating point on the rc netlist took 75 to 105 s (19,296 resistors) against 11 s on the c netlist, for
-I(VSSA) 3.268364 nA (rc) and 3.268367 nA (c) at tt, -40 C, 1.2 V (runs /tmp/st1 op2*.sp). The figures
-of these rows are DC; the read bench (later) will say whether its timing needs rc.
+I(VSSA) 3.268364 nA (rc) and 3.268367 nA (c) at tt, -40 C, 1.2 V (decks run by hand on both netlists). The
+figures of these rows are DC; the read bench (later) will say whether its timing needs rc.
 
 ## hold_snm and the pull-down
 With the issue-2 starting sizes (pull-down 0.84/0.15 um) hold_snm was 48.07 mV at fs, 125 C, 1.08 V
@@ -85,9 +115,58 @@ which squeezes the spread; what remains is mostly VDD (1.2 V points about 20 mV 
 columns of five fingers (the last four) under the upper row's VXGND rail; the tile's VDD rail of each odd row
 runs on into the clamp column's ntap.
 
-## Figures on the extracted tile (run "spec3")
+## Figures on the extracted tile by the supply current
+`signoff run signoff/ashground.toml -D spec=tile16x16 --only drc,lvs,pex,spec,rebuilt -v`, 2026-12-25 02:07,
+on the sizes of run "spec3" below, with the deck and post script that read the supply current. drc, lvs, pex:
+pass; the spec check took 149 s on 8 cores. data_errors was 0 at every point, and settle_pct at most 0.21 %
+(sf, -40 C, 1.2 V). leak_ratio_model, leak_model_error and leak_ratio_bound come from the leakage model
+(doc/leakage.md).
+
+| point | leak_ratio (x) | leak_ratio_vssa (x) | leak_ratio_model (x) | leak_model_error (%) | leak_ratio_bound (x) | vxgnd (V) | vxgnd_model (V) | raised, grounded (pA a bit) |
+|---|---|---|---|---|---|---|---|---|
+| ff -40 C 1.08 V | 1.32 | 1.32 | 1.363 | 3.318 | 3.137e+08 | 0.2898 | 0.3021 | 857.1, 1131 |
+| ff -40 C 1.2 V | 1.306 | 1.306 | 1.344 | 2.901 | 2.681e+08 | 0.3085 | 0.3232 | 952.9, 1245 |
+| ff 125 C 1.08 V | 1.215 | 1.215 | 1.273 | 4.802 | 6353 | 0.2933 | 0.3097 | 3.952e+05, 4.801e+05 |
+| ff 125 C 1.2 V | 1.215 | 1.215 | 1.247 | 2.637 | 6877 | 0.3148 | 0.3322 | 4.239e+05, 5.151e+05 |
+| ff 27 C 1.08 V | 1.31 | 1.31 | 1.361 | 3.916 | 5.198e+06 | 0.2990 | 0.3025 | 3.27e+04, 4.282e+04 |
+| ff 27 C 1.2 V | 1.3 | 1.3 | 1.351 | 3.937 | 5.81e+06 | 0.3194 | 0.3241 | 3.608e+04, 4.689e+04 |
+| fs -40 C 1.08 V | 1.322 | 1.322 | 1.359 | 2.787 | 2.775e+09 | 0.3038 | 0.3023 | 7671, 1.014e+04 |
+| fs -40 C 1.2 V | 1.309 | 1.309 | 1.344 | 2.683 | 2.373e+09 | 0.3229 | 0.3230 | 8493, 1.112e+04 |
+| fs 125 C 1.08 V | 1.147 | 1.147 | 1.204 | 5.024 | 9889 | 0.2861 | 0.3162 | 6.374e+05, 7.309e+05 |
+| fs 125 C 1.2 V | 1.149 | 1.149 | 1.156 | 0.6042 | 1.041e+04 | 0.3063 | 0.3390 | 6.711e+05, 7.709e+05 |
+| fs 27 C 1.08 V | 1.258 | 1.258 | 1.316 | 4.588 | 1.637e+07 | 0.3016 | 0.3040 | 1.029e+05, 1.294e+05 |
+| fs 27 C 1.2 V | 1.253 | 1.253 | 1.306 | 4.259 | 1.806e+07 | 0.3216 | 0.3252 | 1.117e+05, 1.4e+05 |
+| sf -40 C 1.08 V | 12.35 | 12.36 | 12.67 | 2.608 | 2.661e+04 | 0.2819..0.2821 | 0.3000 | 0.009014, 0.1113 |
+| sf -40 C 1.2 V | 13.45 | 13.47 | 13.89 | 3.236 | 2.254e+04 | 0.3000..0.3002 | 0.3212 | 0.009121, 0.1227 |
+| sf 125 C 1.08 V | 1.565 | 1.62 | 1.565 | -0.0055 | 40.49 | 0.2763 | 0.2872 | 2625, 4109 |
+| sf 125 C 1.2 V | 1.564 | 1.614 | 1.581 | 1.064 | 44.11 | 0.2980 | 0.3094 | 2837, 4438 |
+| sf 27 C 1.08 V | 3.079 | 3.083 | 3.119 | 1.281 | 2371 | 0.2761 | 0.2911 | 7.379, 22.72 |
+| sf 27 C 1.2 V | 3.119 | 3.123 | 3.183 | 2.041 | 2585 | 0.2960 | 0.3132 | 7.898, 24.64 |
+| ss -40 C 1.08 V | 1.322 | 1.322 | 1.352 | 2.252 | 2.739e+04 | 0.2784 | 0.2959 | 0.08675, 0.1147 |
+| ss -40 C 1.2 V | 1.314 | 1.314 | 1.351 | 2.85 | 2.304e+04 | 0.2978 | 0.3185 | 0.09509, 0.1249 |
+| ss 125 C 1.08 V | 1.235 | 1.248 | 1.248 | 1.023 | 100.9 | 0.2775 | 0.2868 | 8139, 1.005e+04 |
+| ss 125 C 1.2 V | 1.234 | 1.246 | 1.26 | 2.078 | 109.8 | 0.2988 | 0.3086 | 8775, 1.083e+04 |
+| ss 27 C 1.08 V | 1.274 | 1.274 | 1.293 | 1.529 | 6576 | 0.2784 | 0.2932 | 48.91, 62.3 |
+| ss 27 C 1.2 V | 1.269 | 1.269 | 1.298 | 2.28 | 7204 | 0.2985 | 0.3155 | 53.29, 67.61 |
+| tt -40 C 1.08 V | 1.297 | 1.297 | 1.331 | 2.619 | 3.082e+06 | 0.2812 | 0.2982 | 9.795, 12.7 |
+| tt -40 C 1.2 V | 1.286 | 1.286 | 1.325 | 3.04 | 2.619e+06 | 0.3000 | 0.3200 | 10.84, 13.94 |
+| tt 125 C 1.08 V | 1.241 | 1.243 | 1.28 | 3.126 | 1047 | 0.2876 | 0.2952 | 7.696e+04, 9.553e+04 |
+| tt 125 C 1.2 V | 1.239 | 1.241 | 1.284 | 3.587 | 1149 | 0.3091 | 0.3170 | 8.326e+04, 1.032e+05 |
+| tt 27 C 1.08 V | 1.287 | 1.287 | 1.318 | 2.422 | 2.544e+05 | 0.2855 | 0.2985 | 1738, 2237 |
+| tt 27 C 1.2 V | 1.279 | 1.279 | 1.313 | 2.639 | 2.815e+05 | 0.3054 | 0.3203 | 1912, 2445 |
+
+- standby_leakage_ratio: unmet at 28 of 30 points, least 1.147 x at fs, 125 C, 1.08 V, as by I(VSSA); met
+  only at sf, -40 C (12.35 and 13.45 x). standby_ratio_cool: unmet at 18 of 20 points, least 1.253 x at fs,
+  27 C, 1.2 V.
+- The supply and I(VSSA) ratios agree within 4 % (sf, 125 C: 1.565 against 1.620 x), because the lvt
+  pull-ups' channel current is 40 times the junctions or more at every point (leak_ratio_bound 40.49 x at
+  least).
+- leakage_model: met, -0.01 to +5.02 %.
+
+## Figures on the extracted tile by I(VSSA) (run "spec3")
 `signoff run signoff/ashground.toml --only drc,lvs,pex,spec,rebuilt`, 2026-12-24 05:50, at commit of the
-clamp (same sizes as now); standby and snm at 30 points took 79 s on 8 cores. drc, lvs, pex: pass.
+clamp (same sizes as now); standby and snm at 30 points took 79 s on 8 cores. drc, lvs, pex: pass. Here
+leak_ratio was I(VSSA) grounded over raised, which the table above shows to be within 4 % of the supply's.
 
 | point | leak_ratio | vxgnd (V), 8 pairs | data_errors | settle_pct | C/pair (fF) | hold_snm (mV) |
 |---|---|---|---|---|---|---|
@@ -133,11 +212,14 @@ the bench now reads dV/dt vectors: 0.013 % at ss, -40 C, 1.08 V (signoff sim, sa
 ## standby_leakage_ratio: three attempts within the specified parts
 Limit 4 x at every point; unchanged. Each attempt is a full signoff spec run at 30 points.
 
-| attempt | change | leak_ratio, least .. greatest | points under 4 x | run |
-|---|---|---|---|---|
-| 1 | issue-2 starting values: clamp 2 x 2.00/0.35 um (VXGND 0.08 to 0.34 V), pull-down 0.84/0.15 um, footswitch 4 x 2.00/0.15 um | 1.062 .. 3.662 | 30 | spec1, 04:48, rc |
-| 2 | pull-down 3.36/0.50 um (hold_snm), same clamp | 1.083 .. 4.008 | 29 | spec2, 05:30 |
-| 3 | clamp 29 x 0.70/0.45 um, nwell on VDD: VXGND 0.28 to 0.32 V | 1.147 .. 13.47 | 28 | spec3, 05:50 |
+The attempts were judged by I(VSSA). The design of attempt 3 is the one drawn now, and its re-run by the
+supply current (02:07 above) stands beside it.
+
+| attempt | change | leak_ratio by I(VSSA), least .. greatest | points under 4 x | run | by the supply, re-run |
+|---|---|---|---|---|---|
+| 1 | issue-2 starting values: clamp 2 x 2.00/0.35 um (VXGND 0.08 to 0.34 V), pull-down 0.84/0.15 um, footswitch 4 x 2.00/0.15 um | 1.062 .. 3.662 | 30 | spec1, 04:48, rc | design not kept |
+| 2 | pull-down 3.36/0.50 um (hold_snm), same clamp | 1.083 .. 4.008 | 29 | spec2, 05:30 | design not kept |
+| 3 | clamp 29 x 0.70/0.45 um, nwell on VDD: VXGND 0.28 to 0.32 V | 1.147 .. 13.47 | 28 | spec3, 05:50 | 1.147 .. 13.45, 28 under 4 x |
 | (sweep) | 14 clamp designs putting VXGND anywhere from 0.08 to 0.95 V (table above) | least 1.06 .. 1.55 | all | schematic harness |
 | (fault) | footswitch ten times wide (tests/faults/footswitch_wide.patch) | see the faults run in the README | | |
 
@@ -148,7 +230,7 @@ that put VXGND at 0.49 to 0.77 V, outside standby_vxgnd; clamps that kept VXGND 
 least ratios of 1.15 to 1.18. A wider pull-up scales its term in both states and leaves the ratio where it
 is; 0.42 um is the least width on the model bins. The footswitch's off current is a small part of I(VSSA)
 (DR-1: M_X 4 to 40 um moves I(VSSA) by under 0.1 %). The row stays in signoff/pending with its best figure;
-the pull-up study (issue 4) takes up other pull-ups.
+the pull-up study (doc/study_pullup.md) takes up other pull-ups.
 
 ## Planted faults
 The faults check of issue 3 (`signoff run signoff/ashground.toml --only faults`, 2026-12-24 06:12, 19 min
@@ -162,7 +244,7 @@ The faults check of issue 3 (`signoff run signoff/ashground.toml --only faults`,
 Both builds are `make layout netlist` (one tool run). About 16 of the 19 minutes were the clamp fault's
 runs, where a pair's ground climbs towards VDD while the cells lose their data.
 
-## Issue 8: stopping a collapsing raised phase
+## Stopping a collapsing raised phase
 Without a clamp, a pair's ground has no DC path to VSSA but the footswitch's off current, so its balance lies
 near VDD, where the pull-ups' drain voltage has almost vanished. At -40 C that balance is reached over
 seconds, and the operating point that should find it is badly conditioned. We changed two things in the deck.
