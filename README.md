@@ -100,6 +100,20 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
 
+### Issue 16, standby figures from the supply current (2026-12-25, working tree after commit 2695561)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| drc, lvs, pex and spec of the default (standby by the supply current at 30 points) | `signoff run signoff/ashground.toml -D spec=tile16x16 --only drc,lvs,pex,spec,rebuilt -v` (02:07) | 2 min 30 s wall (926 s user, 51 s sys); spec 149 s | - |
+| the same for the pull-up study | `... -D spec=tile16x16_study_pullup ...` (02:10) | 2 min 41 s wall; spec 160 s | - |
+| faults check of the study (six faults; the clean spec rerun on one job first, 946 s) | `signoff run ... -D spec=tile16x16_study_pullup --only faults -v` (02:13) | 21 min 4 s wall (2417 s user, 90 s sys) | 912 MB |
+| faults check of the default (clean spec 881 s first) | `signoff run ... -D spec=tile16x16 --only faults -v` (02:34) | 18 min 9 s wall (1978 s user, 73 s sys) | 752 MB |
+| each bench alone, both specs | `signoff sim signoff/ashground.toml BENCH -D spec=NAME -j 8` | standby 84 s and 67 s, snm 4 s, qcrit 47 s and 45 s, saoffset 59 s and 51 s wall (core-min in "CI budget") | - |
+| unit tests (342) | `tclsh tests/all.tcl` | 94.6 s wall (100.7 s user, 4.4 s sys) | - |
+| whole `.ci/run` on a clean clone of d355002 | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 19 min 23 s wall (4659 s user, 186 s sys: 80.8 core-min; 342 unit tests; spec checks 137 s and 138 s, faults checks 346 s and 412 s; both SIGNOFF OPEN) | 912 MB |
+
+With `--only faults` signoff reruns the clean spec check on one job before the faults, so those two runs
+took longer than the faults check within a whole run.
+
 ### Review repairs and attempt 3 of the one-sided model (2026-12-24, working tree after commit 364c5b2)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|
@@ -163,28 +177,28 @@ ngspice run beside one other), because the direct iteration, which failed at 25 
 iterations, is skipped.
 
 ### CI budget
-Projection per spec, in core-minutes on 8 cores, from the plan (../shared/architecture.md, "Budgets"), beside
-what was measured. The plan's target is 40 min of wall clock on 8 cores for everything, the study variant's
-sign-off included, and the specification's limit is 60 min. CI signs off two specs now.
+CI must end within 60 min on 2 cores as well as on 8, so the budget is counted in core-minutes (user plus sys):
+at most 110 in all, and no chain of runs that must follow one another longer than 25 min. Each bench's share
+is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 16: each bench alone
+by `/usr/bin/time signoff sim signoff/ashground.toml BENCH -D spec=NAME -j 8` (its extraction included), the
+faults from the faults checks of 02:13 and 02:34 less their clean spec runs, and the whole from the CI run of
+d355002 on a clean clone.
 
-| stage | projection (core-min, one spec) | measured, issue 8 | measured, issue 4 (default; study) | measured, CI of 8a64a2e (default; study) | state |
-|---|---|---|---|---|---|
-| unit tests | 2 | 1.1 (64.8 s CPU, 58.2 s wall) | see the CI row | 320 tests, 98.5 s wall alone | built |
-| drc, lvs, pex | 2 | 15 s wall | 21 s; 16 s wall | 14 s; 15 s wall | built |
-| standby (30 launches) | 13 | spec check 76 s wall with snm, at most 10 core-min | spec check 93 s; 81 s wall | within the spec check | built |
-| snm (30 launches) | 1 | within the spec check | within the spec check | within the spec check | built |
-| qcrit | 8 | - | issue 9: 67 s; 66 s wall for 30 points, about 7 core-min | within the spec check; alone 2 min 18 s and 2 min 26 s wall on 4 jobs | built |
-| saoffset | 10 | - | issue 11: within the spec check of 183 s; its fault re-runs 40 samples | within the spec check (226 s; 244 s for the whole check) | built |
-| read (30 launches of at most 1 min) | 30 | - | - | - | steps 6 to 8 |
-| pattern (3 points of at most 20 min) | 60 | - | - | - | step 9 |
-| faults | 70 | 274 s wall, at most 37 core-min | 335 s; about 250 s wall (issue 11: 586 s with sa_half_width) | 689 s; 738 s wall, each fault's run on one job (-j 1), the clamp and footswitch faults 30 points each | built: 5 faults on each spec |
-| whole sign-off of one spec | 196 | 22.6 core-min CPU (1357 s user and sys), 351 s wall | 7 min 9 s; 5 min 56 s wall | about 16 min; 17 min wall | |
-| whole `.ci/run` | 40 min wall target, 60 min limit | 6 min 15 s wall on a clean clone, one spec | 15 min 46 s wall, two specs (a79599f); 31 min 27 s with the sense amplifier (38c8f70), of which the two faults checks 21 min | 34 min 32 s wall, of which the two faults checks 23 min 47 s | |
+| bench or check | share (core-min) | measured, default; study (core-min) | state |
+|---|---|---|---|
+| unit tests | 2 | 1.75 (342 tests, 100.7 s user, 4.4 s sys) | within |
+| drc, lvs, pex | 2 | 0.4 for both specs | within |
+| standby (30 launches) | 4 | 7.2; 7.1 (9.4 s a launch alone: 3.8 s netlist loading and expansion, 3.1 s operating point, 2.9 s transient) | over: listed in signoff/pending (ag:budget:standby) |
+| snm (30 launches) | 1 | 0.35; 0.33 | within |
+| qcrit (30 points) | 6 | 5.5; 5.4 | within |
+| saoffset (40 samples) | 5 | 6.6; 6.2 | over: listed (ag:budget:saoffset) |
+| write, read, pattern, Liberty | 4, 10, 12, 10 | not built | steps 6 to 10 |
+| faults of the default | 35 | about 19.5 (clamp 340 s, M_X 298 s, M_X on the cool row 207 s, sense amplifier 296 s, the two layout faults 17 s; each on one job) | within |
+| the study's array | 19 | 32.5: standby 7.1, snm 0.33, qcrit 5.4, and the faults on its array 19.7 (clamp 454 s, M_X 407 s, M_X on the cool row 318 s); it also runs saoffset (6.2) and the sense amplifier's fault (5.8 core-min), which the study's own configuration of step 6 drops | over: listed (ag:budget:study_array) |
+| whole `.ci/run` | 110 | 80.8 (19 min 23 s wall on 8 cores) | within |
 
-The faults checks now take most of CI. Each fault's run gets one job, so the clamp fault's and the
-footswitch fault's 30 standby points run one after another (a faulted -40 C point took 67 to 79 s in the
-sign-off of 18:25). Issue 8's bar of 5 min for the faults check, met at 6d6b07f with four faults, does not
-hold with five.
+The longest chain is the study's clamp fault, 30 standby points on one job in 454 s (7.6 min). The two
+specs' sign-offs do not depend on each other, although `make test` runs them one after the other.
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
