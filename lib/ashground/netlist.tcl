@@ -103,7 +103,8 @@ proc ::ashground::netlist::clamp {spec sizes {g ""}} {
     return [join $l \n]\n
 }
 
-# sense amplifier: one line a finger, dummies included, from the rows that layout/ag_sense_amp.tcl draws.
+# sense amplifier: one line a finger, from the rows that layout/ag_sense_amp.tcl draws; its dummies are poly
+# over field and no devices.
 # Each diffusion region between two gates is split evenly between them; an end region belongs to its finger.
 proc ::ashground::netlist::sense_amp_devices {row} {
     set w [dict get $row w]; set l [dict get $row l]
@@ -131,7 +132,7 @@ proc ::ashground::netlist::sense_amp_devices {row} {
             set left $k; set right [expr {$k + 1}]
             if {[lindex $nets $left] ne $d} { lassign [list $right $left] left right }
             set as [lindex $area $right]; set ps [lindex $perim $right]
-            # Magic writes a finger with both sides on one net (the centre dummies) once, on the drain
+            # Magic writes a finger with both sides on one net once, on the drain
             if {$d eq $s} { set as 0; set ps 0 }
             lappend out [fet $name $d $g $s $body $type $w $l [lindex $area $left] [lindex $perim $left] $as $ps]
             incr k

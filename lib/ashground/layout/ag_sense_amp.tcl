@@ -2,19 +2,42 @@ namespace eval ::ag::sense {
     variable parts {input latchn latchp tail precharge}
 }
 
-# One diffusion island of vertical gates at one pitch: contact columns 0.145 um in from the ends, each
+# One diffusion island of vertical gates at one pitch: contact columns END um in from the ends, each
 # finger {name gate drain source} centred between two columns. NETS holds the columns' nets left to right.
-proc ::ag::sense::island {x0 pitch l nets fingers} {
+proc ::ag::sense::island {x0 pitch l nets fingers {end 0.145}} {
     set cols {}; set gates {}
     set n [llength $fingers]
-    for {set k 0} {$k <= $n} {incr k} { lappend cols [expr {$x0 + 0.145 + $k * $pitch}] }
+    for {set k 0} {$k <= $n} {incr k} { lappend cols [expr {$x0 + $end + $k * $pitch}] }
     set k 0
     foreach f $fingers {
-        set c [expr {$x0 + 0.145 + ($k + 0.5) * $pitch}]
+        set c [expr {$x0 + $end + ($k + 0.5) * $pitch}]
         lappend gates [list [expr {$c - $l / 2.0}] [expr {$c + $l / 2.0}] {*}$f]
         incr k
     }
-    dict create x0 $x0 x1 [expr {[lindex $cols end] + 0.145}] cols $cols nets $nets gates $gates
+    dict create x0 $x0 x1 [expr {[lindex $cols end] + $end}] cols $cols nets $nets gates $gates
+}
+
+# Islands and dummy gates left to right from X0: each item is {island PITCH L NETS FINGERS END}, or
+# {dummy NAME L} for poly of length L over field, SPACE from the diffusion beside it; islands are 0.27 um
+# apart. Returns {islands dummies x}, x the right end.
+proc ::ag::sense::strip {x0 items space} {
+    set islands {}; set dummies {}
+    set x $x0
+    set last ""
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$last ne ""} { set x [expr {$x + ($kind eq "island" && $last eq "island" ? 0.27 : $space)}] }
+        if {$kind eq "dummy"} {
+            lassign $item - name l
+            lappend dummies [list $x [expr {$x + $l}] $name]
+            set x [expr {$x + $l}]
+        } else {
+            lappend islands [island $x {*}[lrange $item 1 end]]
+            set x [dict get [lindex $islands end] x1]
+        }
+        set last $kind
+    }
+    list $islands $dummies $x
 }
 
 # x of the pc on a gate centred at G whose column at G + SIDE * HALF carries li1, for an li1 pad that
@@ -49,41 +72,40 @@ proc ::ag::sense::geometry {sizes bitg} {
     set xc [expr {$w / 2.0}]
     # diffusion 0.135 um or more from the cell's sides keeps abutted cells 0.27 um apart
     set edge 0.14
+    set end 0.14                        ;# island end past its contact column, input and latch rows
+    set field 0.075                     ;# dummy poly over field to diffusion (poly.4)
     set g [dict create w $w xc $xc]
 
-    # -- input row: one island, the halves mirrored about a centre dummy
-    # Read outwards from the centre each half runs B A A B .., so X2 shares diffusion with the centre dummy
-    # exactly as X1 does with the end dummies, and both drains get the same columns and neighbours.
-    set pitch [expr {0.28 + $D(input,l)}]
-    set n [expr {2 * $nf + 3}]
-    set len [expr {0.29 + $n * $pitch}]
-    if {$len > $w - 2 * $edge} {
-        error [format "spec key 'sense_amp.input.nf': value '%d': %d fingers of l %.2f um make a row %.2f um long, and the cell is %.2f um wide (two bit-cell pitches)" $nf $n $D(input,l) $len $w]
-    }
+    # -- input row: the halves mirrored about the centre, each one island
+    # Read outwards from the centre each half runs B A A B .., so X1 ends both islands at the outside and X2
+    # at the centre. The dummies are poly over field, one beyond each end and one between the halves, so no
+    # dummy touches X1 or X2. Island ends 0.14 um past their contact columns make an end column exactly as
+    # large as a shared one, so X1 and X2 carry equal diffusion whatever nf is.
+    set l $D(input,l)
+    set pitch [expr {0.28 + $l}]
     set half {}
     for {set j 0} {$j < $nf} {incr j} {
         set half [linsert $half 0 [expr {$j % 4 == 0 || $j % 4 == 3 ? "B" : "A"}]]
     }
-    set order [concat D $half M [lreverse $half] D]
-    set drain {A X1 B X2 M X2}
-    set nets [list VSS]
-    foreach f [lrange $order 0 end-1] next [lrange $order 1 end] {
-        if {$f eq "D"} { lappend nets [dict get $drain $next] } elseif {$next eq "D" || $f eq $next || "M" in [list $f $next]} {
-            lappend nets [dict get $drain $f]
-        } else { lappend nets TAIL }
+    set drain {A X1 B X2}
+    set nets [list X1]
+    foreach f [lrange $half 0 end-1] next [lrange $half 1 end] {
+        lappend nets [expr {$f eq $next ? [dict get $drain $f] : "TAIL"}]
     }
-    lappend nets VSS
+    lappend nets X2
     set fingers {}
-    set ka 0; set kb 0; set kd 0
-    foreach f $order left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
-        switch $f {
-            A { lappend fingers [list a$ka INP X1 TAIL]; incr ka }
-            B { lappend fingers [list b$kb INN X2 TAIL]; incr kb }
-            M { lappend fingers {dummy_in2 VSS X2 X2} }
-            D { lappend fingers [list dummy_in$kd VSS [expr {$kd ? $left : $right}] VSS]; incr kd }
-        }
+    set ka 0; set kb 0
+    foreach f [concat $half [lreverse $half]] {
+        if {$f eq "A"} { lappend fingers [list a$ka INP X1 TAIL]; incr ka } else { lappend fingers [list b$kb INN X2 TAIL]; incr kb }
     }
-    set I(input) [list [island [snap [expr {$xc - $len / 2.0}]] $pitch $D(input,l) $nets $fingers]]
+    set items [list [list dummy dummy_in0 $l] \
+        [list island $pitch $l $nets [lrange $fingers 0 [expr {$nf - 1}]] $end] [list dummy dummy_in2 $l] \
+        [list island $pitch $l [lreverse $nets] [lrange $fingers $nf end] $end] [list dummy dummy_in1 $l]]
+    set len [lindex [strip 0 $items $field] 2]
+    if {$len > $w - 2 * $edge} {
+        error [format "spec key 'sense_amp.input.nf': value '%d': %d fingers of l %.2f um and three dummies make a row %.2f um long, and the cell is %.2f um wide (two bit-cell pitches)" $nf [expr {2 * $nf}] $l $len $w]
+    }
+    lassign [strip [snap [expr {$xc - $len / 2.0}]] $items $field] I(input) M(input)
     dict set g x_inp [expr {$xc - $pitch / 2.0}]
     dict set g x_inn [expr {$xc + $pitch / 2.0}]
 
@@ -95,31 +117,29 @@ proc ::ag::sense::geometry {sizes bitg} {
     for {set k 0} {$k < $D(tail,nf)} {incr k} { lappend fingers [list tail$k SAE TAIL VSS] }
     set I(tail) [list [island [snap [expr {$xc - $len / 2.0}]] $pitch $D(tail,l) $nets $fingers]]
 
-    # -- latch rows, gates of N1/P1 and N2/P2 shared. N1 and N2 have no node in common, so a diffusion break
-    # parts them. The nfet row is laid out like the input row, X1 shared with the end dummies and X2 with the
-    # centre one, and OUTN and OUTP each end two islands. The pfet row has no dummies, which keeps it inside
-    # the nwell's 0.18 um enclosure.
-    set pitch [expr {0.28 + max($D(latchn,l), $D(latchp,l))}]
-    set long [expr {0.29 + 2 * $pitch}]
-    set mid [expr {0.29 + 3 * $pitch}]
-    set len [expr {2 * $long + $mid + 2 * 0.27}]
+    # -- latch rows, gates of N1/P1 and N2/P2 shared. N1 and N2 have no node in common, so every device is
+    # an island of its own, X1 at the outer ends and X2 at the centre, with dummies over field as in the
+    # input row. The pfet row has no dummies, which keeps it inside the nwell's 0.18 um enclosure.
+    set ln $D(latchn,l)
+    set pitch [expr {0.28 + max($ln, $D(latchp,l))}]
+    set items [list [list dummy dummy_n0 $ln] \
+        [list island $pitch $ln {X1 OUTN} {{n1_0 OUTP OUTN X1}} $end] \
+        [list island $pitch $ln {OUTP X2} {{n2_0 OUTN OUTP X2}} $end] [list dummy dummy_n2 $ln] \
+        [list island $pitch $ln {X2 OUTP} {{n2_1 OUTN OUTP X2}} $end] \
+        [list island $pitch $ln {OUTN X1} {{n1_1 OUTP OUTN X1}} $end] [list dummy dummy_n1 $ln]]
+    set len [lindex [strip 0 $items $field] 2]
     if {$len > $w - 2 * $edge} {
-        set part [expr {$D(latchp,l) > $D(latchn,l) ? "latchp" : "latchn"}]
-        set most [expr {floor(100.0 * (($w - 2 * $edge - 3 * 0.29 - 2 * 0.27) / 7.0 - 0.28) + 1e-6) / 100.0}]
+        set part [expr {$D(latchp,l) > $ln ? "latchp" : "latchn"}]
+        set most [expr {floor(100.0 * ($w - 2 * $edge - 8 * $end - 4 * 0.28 - 2 * 0.27 - 4 * $field) / 7.0 + 1e-6) / 100.0}]
         error [format "spec key 'sense_amp.%s.l': value '%s': the latch rows need %.2f um, and the cell is %.2f um wide (l %.2f um at most)" $part $D($part,l) $len $w $most]
     }
-    set x0 [snap [expr {$xc - $len / 2.0}]]
-    set x1 [expr {$x0 + $long + 0.27}]
-    set x2 [expr {$x1 + $mid + 0.27}]
-    set I(latchn) [list \
-        [island $x0 $pitch $D(latchn,l) {VSS X1 OUTN} {{dummy_n0 VSS X1 VSS} {n1_0 OUTP OUTN X1}}] \
-        [island $x1 $pitch $D(latchn,l) {OUTP X2 X2 OUTP} {{n2_0 OUTN OUTP X2} {dummy_n2 VSS X2 X2} {n2_1 OUTN OUTP X2}}] \
-        [island $x2 $pitch $D(latchn,l) {OUTN X1 VSS} {{n1_1 OUTP OUTN X1} {dummy_n1 VSS X1 VSS}}]]
-    set I(latchp) [list \
-        [island [expr {$x0 + $pitch}] $pitch $D(latchp,l) {VDD OUTN} {{p1_0 OUTP OUTN VDD}}] \
-        [island $x1 $pitch $D(latchp,l) {OUTP VDD} {{p2_0 OUTN OUTP VDD}}] \
-        [island [expr {$x1 + 2 * $pitch}] $pitch $D(latchp,l) {VDD OUTP} {{p2_1 OUTN OUTP VDD}}] \
-        [island $x2 $pitch $D(latchp,l) {OUTN VDD} {{p1_1 OUTP OUTN VDD}}]]
+    lassign [strip [snap [expr {$xc - $len / 2.0}]] $items $field] I(latchn) M(latchn)
+    set I(latchp) {}
+    foreach isl $I(latchn) nets {{VDD OUTN} {OUTP VDD} {VDD OUTP} {OUTN VDD}} name {p1_0 p2_0 p2_1 p1_1} {
+        set drain [lindex {OUTN OUTP} [string match p2* $name]]
+        set gate [lindex {OUTP OUTN} [string match p2* $name]]
+        lappend I(latchp) [island [dict get $isl x0] $pitch $D(latchp,l) $nets [list [list $name $gate $drain VDD]] $end]
+    }
 
     # -- precharge row: two islands mirrored about the centre, the SAE pc in the gap between them
     set pitch [expr {0.28 + $D(precharge,l)}]
@@ -143,14 +163,14 @@ proc ::ag::sense::geometry {sizes bitg} {
     set y(spc) 0.81
     set y(p0) 1.13
     set y(p1) [expr {$y(p0) + $D(precharge,w)}]
-    set y(jog) [expr {$y(p1) + 0.30}]
-    set y(outn) [expr {$y(jog) + 0.42}]
-    set y(vstrap) [expr {$y(outn) + 0.42}]
+    set y(vstrap) [expr {$y(p1) + 0.30}]
     set y(lp0) [expr {$y(vstrap) + 0.30}]
     set y(lp1) [expr {$y(lp0) + $D(latchp,w)}]
-    set y(crossp) [expr {$y(lp1) + 0.33}]
+    set y(glow) [expr {$y(lp1) + 0.33}]
+    set y(crossp) [expr {$y(glow) + 0.42}]
     set y(crossn) [expr {$y(crossp) + 0.42}]
-    set y(ln0) [expr {$y(crossn) + 0.33}]
+    set y(ghigh) [expr {$y(crossn) + 0.42}]
+    set y(ln0) [expr {$y(ghigh) + 0.33}]
     set y(ln1) [expr {$y(ln0) + $D(latchn,w)}]
     set y(sjog) [expr {$y(ln1) + 0.35}]
     set y(x2) [expr {$y(sjog) + 0.42}]
@@ -173,31 +193,40 @@ proc ::ag::sense::geometry {sizes bitg} {
 
     foreach {row y0 y1} [list input $y(in0) $y(in1) tail $y(t0) $y(t1) latchn $y(ln0) $y(ln1) \
         latchp $y(lp0) $y(lp1) precharge $y(p0) $y(p1)] {
-        dict set g rows $row [dict create type $D($row,type) w $D($row,w) l $D($row,l) y0 $y0 y1 $y1 islands $I($row)]
+        if {![info exists M($row)]} { set M($row) {} }
+        dict set g rows $row [dict create type $D($row,type) w $D($row,w) l $D($row,l) y0 $y0 y1 $y1 \
+            islands $I($row) dummies $M($row)]
     }
 
     # -- what the sizes can push into each other
-    set in [lindex $I(input) 0]
-    if {[dict get [lindex $I(tail) 0] x0] + 0.06 < [lindex [dict get $in cols] 0] + 0.255} {
-        error "spec key 'sense_amp.tail.nf': value '$D(tail,nf)': the tail row reaches over the input row's end contacts"
+    # The VSS columns run down each side over the end dummies of the input row, and on over those of the
+    # latch nfets below the channel.
+    array set mid {0 {} end {}}
+    foreach row {input latchn} {
+        foreach k {0 end} {
+            lassign [lindex $M($row) $k] a b
+            lappend mid($k) [expr {($a + $b) / 2.0}]
+        }
+    }
+    if {[dict get [lindex $I(tail) 0] x0] < [lindex $mid(0) 0] + 0.195} {
+        error "spec key 'sense_amp.tail.nf': value '$D(tail,nf)': the tail row reaches over the VSS column beside the input row"
     }
     if {abs([dict get $g x_x1] - [dict get $g x_inp]) < 0.42} {
         error "spec key 'sense_amp.input.l': value '$D(input,l)': INP's metal2 meets X1's"
     }
     # li1 columns that cross the channel between the input and latch rows, {x end net}: the input row's
-    # run down to their end, the latch's up. The VSS spine of each side jogs from the input row's end
-    # contact to the latch's under the dummies' pcs, or else just above the latch row.
+    # run down to their end, the latch's up. The VSS column of each side jogs from the input row's dummy
+    # to the latch's under the dummies' pcs, or else just above the latch row.
     set down {}; set up {}
-    foreach x [dict get $in cols] net [dict get $in nets] {
-        if {$net in {X1 X2}} { lappend down $x $y([string tolower $net]) $net }
-    }
-    foreach isl $I(latchn) {
-        foreach x [dict get $isl cols] net [dict get $isl nets] {
-            if {$net in {X1 X2}} { lappend up $x $y([string tolower $net]) $net }
+    foreach row {input latchn} {
+        foreach isl $I($row) {
+            foreach x [dict get $isl cols] net [dict get $isl nets] {
+                if {$net ni {X1 X2}} { continue }
+                if {$row eq "input"} { lappend down $x $y([string tolower $net]) $net } else { lappend up $x $y([string tolower $net]) $net }
+            }
         }
     }
-    set ends [list [lindex [dict get $in cols] 0] [lindex [dict get [lindex $I(latchn) 0] cols] 0] \
-        [lindex [dict get $in cols] end] [lindex [dict get [lindex $I(latchn) end] cols] end]]
+    set ends [concat $mid(0) $mid(end)]
     foreach spine [list $y(dpc) $y(sjog)] {
         set bad ""
         set d $down; set u $up
@@ -215,7 +244,7 @@ proc ::ag::sense::geometry {sizes bitg} {
         if {$bad eq ""} { break }
     }
     if {$bad ne ""} {
-        error [format "spec key 'sense_amp.latchn.l': value '%s': the latch's %s contact at x %.3f um comes within li1 spacing of the input row's %s contact" $D(latchn,l) {*}$bad]
+        error [format "spec key 'sense_amp.latchn.l': value '%s': the latch's %s column at x %.3f um comes within li1 spacing of the input row's %s column" $D(latchn,l) {*}$bad]
     }
     dict set g y_spine $spine
     return $g
@@ -257,7 +286,8 @@ proc ::ag::sense::gatepad {gate x y {along v}} {
     pcpad $x $y $along 0
 }
 
-# diffusion, gates with 0.13 um end caps, and contact columns with their li1 for every island of row R
+# diffusion, gates with 0.13 um end caps, and contact columns with their li1 for every island of row R;
+# the dummies' poly as long as the gates
 proc ::ag::sense::row {r} {
     namespace import -force ::ag::draw::*
     set type [dict get $r type]
@@ -275,6 +305,10 @@ proc ::ag::sense::row {r} {
             rect poly $g1 [expr {$y0 - 0.13}] $g2 [expr {$y1 + 0.13}]
             rect $dev $g1 $y0 $g2 $y1
         }
+    }
+    foreach dummy [dict get $r dummies] {
+        lassign $dummy g1 g2
+        rect poly $g1 [expr {$y0 - 0.13}] $g2 [expr {$y1 + 0.13}]
     }
 }
 
@@ -365,17 +399,21 @@ proc ::ag::sense::draw {sizes bitg} {
     strap {*}[span [land [cols $tail TAIL] $y_t0 [cols $input TAIL] $y_in1 $y_tail]] $y_tail
 
     # -- input pair: A gates up to a bar above the row, B gates down to a bar below it, both bars as long
-    # as the row of A fingers and as far from it. INP leaves one pitch left of the centre and INN one pitch
-    # right, each by a pc, an mcon, a metal1 pad half a pitch long and a via to metal2 that runs to the top
-    # edge; INP's metal2 goes on down to the depth of INN's via, so that both gate nets are drawn alike.
+    # as the row of A fingers and as far from it. INP leaves over the innermost finger left of the centre
+    # and INN over the one right of it, each by a pc, an mcon, a metal1 pad and a via to metal2 half a pitch
+    # from the centre that runs to the top edge; INP's metal2 goes on down to the depth of INN's via, so
+    # that both gate nets are drawn alike.
     set ag [gates $input INP]; set bg [gates $input INN]
     set ax1 [lindex $ag 0 0]; set ax2 [lindex $ag end 1]
     foreach gate $ag { rect poly [lindex $gate 0] $y_in1 [lindex $gate 1] $y_abar }
     foreach gate $bg { rect poly [lindex $gate 0] $y_bbar [lindex $gate 1] $y_in0 }
     rect poly $ax1 [expr {$y_abar - 0.135}] $ax2 [expr {$y_abar + 0.135}]
     rect poly $ax1 [expr {$y_bbar - 0.135}] $ax2 [expr {$y_bbar + 0.135}]
-    set pitch [expr {$x_inn - $x_inp}]
-    foreach {xp xv yb s} [list [expr {$xc - $pitch}] $x_inp $y_abar -1 [expr {$xc + $pitch}] $x_inn $y_bbar 1] {
+    set inner [lmap k {0 end} i {end 0} {
+        lassign [lindex [dict get [lindex [dict get $input islands] $k] gates] $i] g1 g2
+        expr {($g1 + $g2) / 2.0}
+    }]
+    foreach {xp xv yb s} [list [lindex $inner 0] $x_inp $y_abar -1 [lindex $inner 1] $x_inn $y_bbar 1] {
         pcpad $xp $yb v 0
         cut mcon $xp $yb
         rect m1 [expr {min($xv - $s * 0.16, $xp + $s * 0.145)}] [expr {$yb - 0.13}] \
@@ -385,57 +423,47 @@ proc ::ag::sense::draw {sizes bitg} {
     }
 
     # -- centre dummies: the input row's pc sits between the row and the A bar, the latch's above the X2
-    # strap, where the X2 columns no longer crowd the centre. One li1 column joins both and runs up across
-    # the input row and the TAIL strap to the tail row's centre VSS column.
-    set md [lindex [gates $input VSS] 1]
+    # strap, where the X2 columns no longer crowd the centre. One li1 column joins both and runs up between
+    # the input row's halves and across the TAIL strap to the tail row's centre VSS column. It also runs
+    # down over the latch's centre dummy, so that the X2 columns have VSS beside them as the X1 columns
+    # have at the sides (otherwise X1 carries 2 fF more to VSS in the extraction).
+    set md [lindex [dict get $input dummies] 1]
     rect poly [lindex $md 0] $y_in1 [lindex $md 1] [expr {$y_mpc + 0.165}]
     gatepad $md $xc $y_mpc v
-    set md [lindex [gates $latchn VSS] 1]
+    set md [lindex [dict get $latchn dummies] 1]
     rect poly [lindex $md 0] $y_ln1 [lindex $md 1] [expr {$y_lpc + 0.165}]
     gatepad $md $xc $y_lpc v
-    lic $xc [expr {$y_lpc - 0.175}] [expr {$y_t0 + 0.05}]
+    lic $xc [expr {$y_ln0 + 0.04}] [expr {$y_t0 + 0.05}]
 
-    # -- dummies of the input row and the latch nfets: a pc beside the row on each dummy gate, tied on
-    # li1 to the end contact; the end contacts join the VSS spine up to the ptap. A ptap beside the spine
-    # and one under the latch nfets keep every nfet within 15 um of a tap (LU.2).
-    set isl [lindex [dict get $input islands] 0]
-    set ic [dict get $isl cols]
-    set ig [dict get $isl gates]
-    foreach side {0 1} {
-        set s [expr {$side ? -1 : 1}]
-        set end [expr {$side ? "end" : 0}]
-        set ie [lindex $ic $end]
-        set id [lindex $ig $end]
-        set dc [padx [expr {([lindex $id 0] + [lindex $id 1]) / 2.0}] [expr {$pitch / 2.0}] $s 0.175]
-        rect poly [lindex $id 0] [expr {$y_dpc - 0.165}] [lindex $id 1] $y_in0
-        gatepad $id $dc $y_dpc h
-        lic $ie $y_spine [expr {$h - 0.095}]
-        rect li [expr {min($ie, $dc) - 0.085}] [expr {$y_dpc - 0.085}] [expr {max($ie, $dc) + 0.085}] [expr {$y_dpc + 0.085}]
+    # -- end dummies: a pc on each, under the input row and above the latch nfets, on a VSS li1 column
+    # down each side from the ptap rail over both dummies to a ptap under the latch nfets. The column jogs
+    # between the two dummies at y_spine. A ptap in the channel and the one under the latch nfets keep every
+    # nfet within 15 um of a tap (LU.2).
+    foreach k {0 end} {
+        lassign [lindex [dict get $input dummies] $k] a b
+        set xi [expr {($a + $b) / 2.0}]
+        rect poly $a [expr {$y_dpc - 0.165}] $b $y_in0
+        gatepad [list $a $b] $xi $y_dpc h
+        lic $xi $y_spine [expr {$h - 0.095}]
 
-        set nisl [lindex [dict get $latchn islands] $end]
-        set nc [dict get $nisl cols]
-        set ne [lindex $nc $end]
-        set nd [lindex [dict get $nisl gates] $end]
+        lassign [lindex [dict get $latchn dummies] $k] a b
+        set xn [expr {($a + $b) / 2.0}]
         set yd [expr {$y_ln1 + 0.275}]
-        set dn [padx [expr {([lindex $nd 0] + [lindex $nd 1]) / 2.0}] [expr {([lindex $nc 1] - [lindex $nc 0]) / 2.0}] $s 0.175]
-        rect poly [lindex $nd 0] $y_ln1 [lindex $nd 1] $yd
-        gatepad $nd $dn $yd h
-        rect li [expr {min($ne, $dn) - 0.085}] [expr {$yd - 0.085}] [expr {max($ne, $dn) + 0.085}] [expr {$yd + 0.085}]
-        lic $ne [expr {$y_ln1 - 0.05}] $y_spine
-        rect li [expr {min($ie, $ne) - 0.085}] [expr {$y_spine - 0.085}] [expr {max($ie, $ne) + 0.085}] [expr {$y_spine + 0.085}]
+        rect poly $a $y_ln1 $b [expr {$yd + 0.165}]
+        gatepad [list $a $b] $xn $yd v
+        rect li [expr {min($xi, $xn) - 0.085}] [expr {$y_spine - 0.085}] [expr {max($xi, $xn) + 0.085}] [expr {$y_spine + 0.085}]
 
-        set xt [expr {$y_spine == $y_dpc ? $ne : $ie}]
+        set xt [expr {$y_spine == $y_dpc ? $xn : $xi}]
         set tap1 [expr {$y_ln1 + 0.70}]
         set tap2 [expr {$y_bbar - 0.20}]
         rect psd [expr {$xt - 0.145}] $tap1 [expr {$xt + 0.145}] $tap2
         cutcol psc $xt [expr {$tap1 + 0.12}] [expr {$tap2 - 0.12}]
 
-        # a second ptap under the row, for latch fingers too tall for the one above to cover
         set tap2 [expr {$y_ln0 - 0.27}]
         set tap1 [expr {$tap2 - 0.42}]
-        rect psd [expr {$ne - 0.145}] $tap1 [expr {$ne + 0.145}] $tap2
-        cutcol psc $ne [expr {$tap1 + 0.12}] [expr {$tap2 - 0.12}]
-        lic $ne [expr {$tap1 + 0.04}] [expr {$y_ln0 + 0.05}]
+        rect psd [expr {$xn - 0.145}] $tap1 [expr {$xn + 0.145}] $tap2
+        cutcol psc $xn [expr {$tap1 + 0.12}] [expr {$tap2 - 0.12}]
+        lic $xn [expr {$tap1 + 0.04}] $y_spine
     }
 
     # -- X1 and X2 straps under the input row, metal2 down to the precharge drains
@@ -496,26 +524,23 @@ proc ::ag::sense::draw {sizes bitg} {
         rect m1 $a [expr {$yp - 0.13}] $b [expr {$yp + 0.13}]
     }
 
-    # -- VDD strap under the latch pfets, metal1 down both sides to the rail
+    # -- VDD strap under the latch pfets, and one each side of the output straps in the gap, so that OUTP
+    # and OUTN have the same neighbours there (otherwise OUTP, next to the pfet row, carries 0.17 fF more
+    # to VDD than OUTN); metal1 down both sides to the rail
     drop $latchp VDD $y_vstrap
-    strap 0 $w $y_vstrap
-    rect m1 0 0 0.30 $y_vstrap
-    rect m1 [expr {$w - 0.30}] 0 $w $y_vstrap
+    foreach yy [list $y_vstrap $y_glow $y_ghigh] { strap 0 $w $yy }
+    rect m1 0 0 0.30 [expr {$y_ghigh + 0.14}]
+    rect m1 [expr {$w - 0.30}] 0 $w [expr {$y_ghigh + 0.14}]
 
-    # -- OUTN strap over both latch columns and the precharge drain; OUTP jogs to its precharge drain;
-    # metal2 from each to the bottom edge
-    drop $latchp OUTN $y_outn
-    lic $x_outn [expr {$y_p1 - 0.05}] [expr {$y_outn + 0.085}]
-    cut mcon $x_outn $y_outn
-    strap {*}[span [cols $latchn OUTN]] $y_outn
-    cut via1 $x_outn $y_outn
-    rect m2 [expr {$x_outn - 0.14}] 0 [expr {$x_outn + 0.14}] [expr {$y_outn + 0.20}]
-    drop $latchp OUTP $y_jog
-    lic $x_outp [expr {$y_p1 - 0.05}] [expr {$y_jog + 0.085}]
-    cut mcon $x_outp $y_jog
-    strap {*}[span [concat [cols $latchp OUTP] $x_outp]] $y_jog
-    cut via1 $x_outp $y_jog
-    rect m2 [expr {$x_outp - 0.14}] 0 [expr {$x_outp + 0.14}] [expr {$y_jog + 0.20}]
+    # -- outputs: metal2 from the bottom edge over each precharge drain, where a via stack lands it, up to
+    # the output's strap in the latch gap. Both run up to the upper strap, so that OUTP and OUTN carry the
+    # same metal2; the straps already join each output's latch columns.
+    set top [expr {$y_crossn + 0.20}]
+    foreach xv [list $x_outn $x_outp] yv [list $y_crossn $y_crossp] {
+        stackvia $xv [expr {($y_p0 + $y_p1) / 2.0}]
+        rect m2 [expr {$xv - 0.14}] 0 [expr {$xv + 0.14}] $top
+        cut via1 $xv $yv
+    }
 
     # -- precharge sources to the ntap
     foreach x [cols $precharge VDD] { lic $x 0.30 [expr {$y_p0 + 0.05}] }
