@@ -36,8 +36,8 @@ test: specs unit
 signoff:
 	@rc=0; for s in $(SPECS); do \
 	  $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; \
-	  echo "$(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN"; \
-	  $(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN || rc=1; \
+	  echo "$(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN"; \
+	  $(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN || rc=1; \
 	  echo "signoff run signoff/ashground.toml -D spec=$$s"; \
 	  signoff run signoff/ashground.toml -D spec=$$s || rc=1; \
 	done; \

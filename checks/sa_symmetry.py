@@ -11,6 +11,9 @@ DIFF = (65, 20)
 IMPLANT = {"nfet": (93, 44), "pfet": (94, 20)}
 ROUTE_WIDTH = {"poly": 0.15, "li1": 0.17, "met1": 0.14, "met2": 0.14}  # um, minimum width
 
+LICON = (66, 44)
+IMPLANTS = {"nfet": (93, 44), "pfet": (94, 20)}
+
 # TOLERANCES
 # A row drawn symmetric before the 5 nm snap can land each finger centre half a step off, in opposite
 # directions for the two sides, so centroids and dummy pitch are allowed one full step. Finger sizes
@@ -19,9 +22,15 @@ GRID = 0.005  # um
 # A mirrored route gives equal figures. A strap drawn over one side's fingers only comes out at least
 # a finger pitch shorter, which is several percent of any gate route in the cell.
 ROUTE_SHARE = 0.01  # of the longer route, on every layer
+# A dummy over field stands clear of the row's end diffusion by the poly-to-diffusion spacing (poly.4), so
+# it can sit this much further out than one pitch.
+FIELD_SPACE = 0.075  # um
+# Drain nets get no tolerance: Magic reports each diffusion region as drawn, and equal drawing is the aim.
 
 CHECKS = ("count", "shape", "centroid", "dummies", "route")
+NODE_CHECKS = ("diffusion",)
 DEFAULT_PAIRS = [["INP", "INN"], ["OUTP", "OUTN"]]
+DEFAULT_NODES = [["X1", "X2"], ["OUTP", "OUTN"]]
 
 
 class Unrunnable(Exception):
@@ -62,6 +71,25 @@ class Finger:
         return (self.axis, round(self.length, 6), round(self.width, 6), self.rectangle)
 
 
+class Dummy:
+    def __init__(self, polygon, dbu):
+        self.box = polygon.bbox()
+        self.rectangle = polygon.is_box()
+        _, self.x, self.y = centroid(polygon)
+        self.dbu = dbu
+
+    def along(self, axis):
+        return self.x if axis == "x" else self.y
+
+    def cross_span(self, axis):
+        if axis == "x":
+            return self.box.bottom, self.box.top
+        return self.box.left, self.box.right
+
+    def length(self, axis):
+        return (self.box.width() if axis == "x" else self.box.height()) * self.dbu
+
+
 def centroid(polygon):
     points = list(polygon.each_point_hull())
     twice = cx = cy = 0.0
@@ -92,6 +120,10 @@ class Cell:
         typed = self.diff & self.region(IMPLANT[device])
         self.gates = (self.conductor["poly"] & typed).merged()
         self.source_drain = typed - self.conductor["poly"]
+        self.all_gates = (self.conductor["poly"] & self.diff).merged()
+        self.all_source_drain = (self.diff - self.conductor["poly"]).merged()
+        self.implants = {kind: self.region(spec) for kind, spec in IMPLANTS.items()}
+        self.licon = self.region(LICON)
 
     def region(self, spec):
         index = self.layout.find_layer(*spec)
@@ -139,6 +171,27 @@ class Cell:
 
     def fingers(self, region):
         return [Finger(polygon, self.source_drain, self.dbu) for polygon in region.each()]
+
+    # poly other than the pair's cut to the row's band across, as dummies on diffusion or over field
+    def dummies(self, nets, axis, low, high):
+        bbox = self.cell.bbox()
+        band = db.Box(bbox.left, low, bbox.right, high) if axis == "x" else db.Box(low, bbox.bottom, high, bbox.top)
+        pieces = (self.conductor["poly"] - nets[0]["poly"] - nets[1]["poly"]) & db.Region(band)
+        return [Dummy(polygon, self.dbu) for polygon in pieces.merged().each()]
+
+    # the diffusion regions of a net, by device type, and the gates that have it on both sides
+    def diffusion(self, name, net):
+        contacts = self.licon.interacting(net["li1"]) & self.diff
+        regions = self.all_source_drain.interacting(contacts)
+        if regions.is_empty():
+            raise Unrunnable(f"net {name} has no diffusion")
+        sizes = {}
+        for kind, implant in self.implants.items():
+            typed = regions.interacting(implant)
+            sizes[kind] = (typed.area() * self.dbu ** 2, typed.perimeter() * self.dbu)
+        shorted = sum(1 for gate in self.all_gates.interacting(regions).each()
+                      if regions.interacting(db.Region(gate)).count() > 1)
+        return sizes, shorted
 
     def route(self, net):
         lengths = {}
@@ -192,7 +245,8 @@ def check_centroid(pair, sides, dbu):
                   f"offset dx {um(dx)} dy {um(dy)} um (tolerance {um(GRID)} um)")
 
 
-def check_dummies(pair, sides, others, dbu):
+def check_dummies(pair, sides, cell, nets):
+    dbu = cell.dbu
     row = sides[0] + sides[1]
     axes = {finger.axis for finger in row}
     if len(axes) != 1 or None in axes:
@@ -210,8 +264,13 @@ def check_dummies(pair, sides, others, dbu):
     # finger could share, so its row can be broken between them and the wider spacings say nothing.
     pitch = min(later.along(axis) - earlier.along(axis) for earlier, later in zip(row, row[1:])) * dbu
 
+    # A dummy is the nearest other poly beyond each end finger, on diffusion or over field. It must cross
+    # the whole row, have the fingers' L, and stand one pitch out, or up to FIELD_SPACE further over field,
+    # at the same spacing at both ends.
+    others = cell.dummies(nets, axis, low, high)
     good = True
     words = [f"row pitch {um(pitch)} um"]
+    spacings = []
     for end, outward, name in ((row[0], -1, names[0]), (row[-1], 1, names[1])):
         start, stop = end.cross_span(axis)
         beyond = [other for other in others
@@ -223,13 +282,18 @@ def check_dummies(pair, sides, others, dbu):
             continue
         dummy = min(beyond, key=lambda other: abs(other.along(axis) - end.along(axis)))
         spacing = abs(dummy.along(axis) - end.along(axis)) * dbu
-        fits = (abs(spacing - pitch) <= GRID + 1e-9 and dummy.axis == axis
-                and abs(dummy.length - end.length) < 1e-6)
+        spacings.append(spacing)
+        crosses = dummy.rectangle and dummy.cross_span(axis) == (low, high)
+        fits = (pitch - GRID - 1e-9 <= spacing <= pitch + FIELD_SPACE + GRID + 1e-9 and crosses
+                and abs(dummy.length(axis) - end.length) < 1e-6)
         good = good and fits
-        turned = "" if dummy.axis == axis else f", length along {dummy.axis}"
+        short = "" if crosses else ", not across the row"
         words.append(f"{name}: dummy at {um(spacing)} um from the {owner[id(end)]} finger, "
-                     f"L {um(dummy.length)} um{turned}")
-    return good, "; ".join(words) + f" (tolerance {um(GRID)} um)"
+                     f"L {um(dummy.length(axis))} um{short}")
+    if len(spacings) == 2 and abs(spacings[0] - spacings[1]) > GRID + 1e-9:
+        good = False
+        words.append("the two ends differ")
+    return good, "; ".join(words) + (f" (one pitch to {um(FIELD_SPACE)} um past it, tolerance {um(GRID)} um)")
 
 
 def check_route(pair, routes):
@@ -243,24 +307,51 @@ def check_route(pair, routes):
 
 
 def check_pair(cell, pair):
-    if pair[0] == pair[1]:
-        raise Unrunnable(f"{pair[0]} is named twice")
-    nets = [cell.trace(name) for name in pair]
-    if any(not (nets[0][layer] & nets[1][layer]).is_empty() for layer in CONDUCTORS):
-        raise Unrunnable(f"{pair[0]} and {pair[1]} are one net")
+    nets = trace_pair(cell, pair)
     regions = [cell.gates.interacting(net["poly"]) for net in nets]
     for name, region in zip(pair, regions):
         if region.is_empty():
             raise Unrunnable(f"net {name} has no {cell.device} gate")
     sides = [cell.fingers(region) for region in regions]
-    others = cell.fingers(cell.gates.not_interacting(nets[0]["poly"] + nets[1]["poly"]))
     return {
         "count": check_count(pair, sides),
         "shape": check_shape(pair, sides),
         "centroid": check_centroid(pair, sides, cell.dbu),
-        "dummies": check_dummies(pair, sides, others, cell.dbu),
+        "dummies": check_dummies(pair, sides, cell, nets),
         "route": check_route(pair, [cell.route(net) for net in nets]),
     }
+
+
+def trace_pair(cell, pair):
+    if pair[0] == pair[1]:
+        raise Unrunnable(f"{pair[0]} is named twice")
+    nets = [cell.trace(name) for name in pair]
+    if any(not (nets[0][layer] & nets[1][layer]).is_empty() for layer in CONDUCTORS):
+        raise Unrunnable(f"{pair[0]} and {pair[1]} are one net")
+    return nets
+
+
+# Drawn diffusion area and perimeter of two drain nets, for each device type, equal to the grid unit; and no
+# gate with one of the nets on both sides, because Magic gives such a finger no source area.
+def check_nodes(cell, pair):
+    nets = trace_pair(cell, pair)
+    (sizes_a, shorted_a), (sizes_b, shorted_b) = [cell.diffusion(name, net) for name, net in zip(pair, nets)]
+    good = True
+    words = []
+    for kind in IMPLANTS:
+        (area_a, perimeter_a), (area_b, perimeter_b) = sizes_a[kind], sizes_b[kind]
+        if area_a == area_b == 0:
+            continue
+        same = (round(area_a / cell.dbu ** 2) == round(area_b / cell.dbu ** 2)
+                and round(perimeter_a / cell.dbu) == round(perimeter_b / cell.dbu))
+        good = good and same
+        words.append(f"{kind} {pair[0]} {area_a:.4f} um2 {perimeter_a:.3f} um, "
+                     f"{pair[1]} {area_b:.4f} um2 {perimeter_b:.3f} um")
+    for name, shorted in zip(pair, (shorted_a, shorted_b)):
+        if shorted:
+            good = False
+            words.append(f"{shorted} gate(s) with {name} on both sides")
+    return {"diffusion": (good, "; ".join(words))}
 
 
 def main():
@@ -269,8 +360,13 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--cell", default="ag_sense_amp")
     parser.add_argument("--pair", nargs=2, action="append", metavar=("A", "B"))
+    parser.add_argument("--nodes", nargs=2, action="append", metavar=("A", "B"),
+                        help="drain nets whose drawn diffusion must be equal")
     parser.add_argument("--device", choices=sorted(IMPLANT), default="nfet")
     args = parser.parse_args()
+    pairs, nodes = args.pair, args.nodes
+    if not pairs and not nodes:
+        pairs, nodes = DEFAULT_PAIRS, DEFAULT_NODES
 
     try:
         cell = Cell(args.gds, args.cell, args.device)
@@ -279,13 +375,14 @@ def main():
         return 1
 
     failed = False
-    for pair in args.pair or DEFAULT_PAIRS:
+    for pair, run, checks in [(pair, check_pair, CHECKS) for pair in pairs or []] + \
+            [(pair, check_nodes, NODE_CHECKS) for pair in nodes or []]:
         label = "/".join(pair)
         try:
-            results = check_pair(cell, pair)
+            results = run(cell, pair)
         except Unrunnable as error:
-            results = {check: (False, f"cannot run: {error}") for check in CHECKS}
-        for check in CHECKS:
+            results = {check: (False, f"cannot run: {error}") for check in checks}
+        for check in checks:
             good, text = results[check]
             failed = failed or not good
             print(f"{'PASS' if good else 'FAIL'} {check} {label}: {text}")

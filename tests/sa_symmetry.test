@@ -139,9 +139,51 @@ test sa-6.6 {two labels on one net fail} -body {
     list $rc [line $out count]
 } -result {1 {FAIL count INP/INN: cannot run: INP and INN are one net}}
 
-test sa-6.7 {by default both pairs are checked, and the missing OUTP/OUTN fails the run} -body {
+test sa-6.7 {by default both pairs and both drain pairs are checked, and the missing OUTP/OUTN fails the run} -body {
     lassign [symmetry clean.gds] rc out
-    list $rc [verdicts $out] [verdicts $out OUTP/OUTN]
-} -result [list 1 $::allpass {count FAIL shape FAIL centroid FAIL dummies FAIL route FAIL}]
+    list $rc [verdicts $out] [verdicts $out OUTP/OUTN] [verdicts $out X1/X2]
+} -result [list 1 $::allpass {count FAIL shape FAIL centroid FAIL dummies FAIL route FAIL diffusion FAIL} {diffusion FAIL}]
+
+# DUMMIES OVER FIELD
+test sa-7.1 {dummies over field, past a diffusion break and 0.075 um past one pitch, pass} -body {
+    lassign [symmetry field.gds --pair INP INN] rc out
+    list $rc [verdicts $out] [string match {*left: dummy at 0.675 um*right: dummy at 0.675 um*} [line $out dummies]]
+} -result [list 0 $::allpass 1]
+
+test sa-7.2 {0.080 um past one pitch is the tolerance and passes, 0.081 um fails} -body {
+    lassign [symmetry field_at.gds --pair INP INN] rc1 out1
+    lassign [symmetry field_over.gds --pair INP INN] rc2 out2
+    list $rc1 [dict get [verdicts $out1] dummies] $rc2 [verdicts $out2]
+} -result {0 PASS 1 {count PASS shape PASS centroid PASS dummies FAIL route PASS}}
+
+test sa-7.3 {one dummy over field and one on diffusion fail, either way round} -body {
+    lmap name {field_left field_right} {
+        lassign [symmetry $name.gds --pair INP INN] rc out
+        list $rc [dict get [verdicts $out] dummies] [string match {*the two ends differ*} [line $out dummies]]
+    }
+} -result {{1 FAIL 1} {1 FAIL 1}}
+
+# DRAIN DIFFUSION
+test sa-8.1 {X1 and X2 each ending two islands carry equal diffusion and pass} -body {
+    lassign [symmetry nodes.gds --nodes X1 X2] rc out
+    list $rc $out
+} -result {0 {PASS diffusion X1/X2: nfet X1 0.5600 um2 5.120 um, X2 0.5600 um2 5.120 um}}
+
+test sa-8.2 {one column more on X1, or on X2, fails} -body {
+    lassign [symmetry nodes_x1_more.gds --nodes X1 X2] rc1 out1
+    lassign [symmetry nodes_x2_more.gds --nodes X1 X2] rc2 out2
+    list $rc1 $out1 $rc2 $out2
+} -result {1 {FAIL diffusion X1/X2: nfet X1 0.8400 um2 7.680 um, X2 0.5600 um2 5.120 um} 1 {FAIL diffusion X1/X2: nfet X1 0.5600 um2 5.120 um, X2 0.8400 um2 7.680 um}}
+
+test sa-8.3 {equal diffusion with a gate between two X2 columns fails, because the extraction drops one side} -body {
+    lassign [symmetry nodes_shared.gds --nodes X1 X2] rc out
+    list $rc [string match {FAIL diffusion X1/X2: *X2 0.5600 um2 5.120 um; 1 gate(s) with X2 on both sides} $out]
+} -result {1 1}
+
+test sa-8.4 {a drain net without diffusion or without a label fails} -body {
+    lassign [symmetry nodes.gds --nodes X1 X3] rc1 out1
+    lassign [symmetry nodes.gds --nodes X1 X4] rc2 out2
+    list $rc1 $out1 $rc2 [string match {FAIL diffusion X1/X4: cannot run: no label X4 *} $out2]
+} -result {1 {FAIL diffusion X1/X3: cannot run: net X3 has no diffusion} 1 1}
 
 finish

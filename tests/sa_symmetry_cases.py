@@ -32,17 +32,19 @@ class Row:
 
 # A row of fingers along x (INP above the diffusion, INN mirrored below it, dummies unconnected).
 # roles: one slot a pitch wide per letter, A for INP, B for INN, D for a dummy, | for a break in the
-# diffusion; shift: x offset (um) of the fingers of a role; extra: um added to the INN strap; notch:
-# slot of a finger drawn at half width; short: a met1 bar joining the two straps.
-def draw(row, roles, shift=None, extra=0.0, notch=None, labels=True, short=False):
+# diffusion, F for a dummy over field moved FIELD um outwards; shift: x offset (um) of the fingers of a
+# role; extra: um added to the INN strap; notch: slot of a finger drawn at half width; short: a met1 bar
+# joining the two straps.
+def draw(row, roles, shift=None, extra=0.0, notch=None, labels=True, short=False, field=0.075):
     shift = shift or {}
     left = -0.40
     right = (len(roles) - 1) * PITCH + L + 0.40
     diffusion = db.Region()
     start = 0
     for k in range(len(roles) + 1):
-        if k == len(roles) or roles[k] == "|":
-            diffusion.insert(db.Box(nm(start * PITCH - 0.40), 0, nm((k - 1) * PITCH + L + 0.40), nm(W)))
+        if k == len(roles) or roles[k] in "|F":
+            if k > start:
+                diffusion.insert(db.Box(nm(start * PITCH - 0.40), 0, nm((k - 1) * PITCH + L + 0.40), nm(W)))
             start = k + 1
     if notch is not None:
         x = notch * PITCH + shift.get(roles[notch], 0.0)
@@ -57,7 +59,9 @@ def draw(row, roles, shift=None, extra=0.0, notch=None, labels=True, short=False
         centre = x + L / 2
         if role == "|":
             continue
-        if role == "D":
+        if role == "F":
+            x += field if 2 * k > len(roles) else -field
+        if role in "DF":
             row.rect(POLY, x, -0.13, x + L, W + 0.13)
             continue
         side = 1 if role == "A" else -1
@@ -87,6 +91,34 @@ def draw(row, roles, shift=None, extra=0.0, notch=None, labels=True, short=False
     row.rect(MET1, left, -2.00, right, -1.72)
     if labels:
         row.label("VSS", MET1, middle, -1.86)
+
+
+# Islands of contacted diffusion columns along x, each column labelled on li1 with its net; ISLANDS holds
+# the nets of each island's columns, with a gate between neighbours. Island ends reach 0.14 um past their
+# columns, so an end region is as large as a shared one. loose: a labelled li1 bar on no diffusion.
+def drains(folder, name, islands, loose=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    row = Row(layout, layout.create_cell("ag_sense_amp"))
+    pitch = 0.28 + L
+    x = 0.0
+    for island in islands:
+        nets = island.split()
+        end = x + 0.28 + (len(nets) - 1) * pitch
+        row.rect(DIFF, x, 0, end, W)
+        for k, net in enumerate(nets):
+            column = x + 0.14 + k * pitch
+            row.square(LICON, column, W / 2, 0.085)
+            row.rect(LI1, column - 0.085, 0.10, column + 0.085, W - 0.10)
+            row.label(net, LI1, column, W / 2)
+            if k:
+                row.rect(POLY, column - 0.14 - L, -0.13, column - 0.14, W + 0.13)
+        x = end + 0.50
+    row.rect(NSDM, -0.125, -0.125, x - 0.375, W + 0.125)
+    if loose:
+        row.rect(LI1, x, 0.10, x + 0.17, W - 0.10)
+        row.label(loose, LI1, x + 0.085, W / 2)
+    layout.write(os.path.join(folder, name + ".gds"))
 
 
 def write(folder, name, roles="DABBAD", rotate=False, **options):
@@ -120,6 +152,16 @@ def main():
     write(folder, "half_width", notch=1)
     write(folder, "nolabels", labels=False)
     write(folder, "shorted", short=True)
+    write(folder, "field", roles="FABBAF")
+    write(folder, "field_at", roles="FABBAF", field=0.080)
+    write(folder, "field_over", roles="FABBAF", field=0.081)
+    write(folder, "field_left", roles="FABBAD")
+    write(folder, "field_right", roles="DABBAF")
+
+    drains(folder, "nodes", ["X1 T X2", "X2 T X1"], loose="X3")
+    drains(folder, "nodes_x1_more", ["X1 T X2", "X2 T X1 T X1"])
+    drains(folder, "nodes_x2_more", ["X1 T X2 T X2", "X2 T X1"])
+    drains(folder, "nodes_shared", ["X1 T X2 X2 T X1"])
 
     with open(clean, "rb") as source:
         data = source.read()
