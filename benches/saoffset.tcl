@@ -2,6 +2,7 @@ namespace eval ::saoffset {
     variable below 0.025                ;# V: common mode VDD - 25 mV, a bitline pair just after precharge
     variable span 0.200                 ;# V: bracket -span to +span
     variable resolution 0.5e-3          ;# V: last bracket no wider than this
+    variable fine 0.05e-3               ;# V: the same without mismatch, judged against +/- 1 mV
     variable tsae 1e-9                  ;# SAE rises
     variable edge 20e-12
     # The decision is read 20 ns after SAE rises. The latch pfets are lvt, because pfet_01v8 ones of
@@ -40,6 +41,19 @@ proc ::saoffset::decision {text vdd} {
         error [format "saoffset: the latch has not resolved at the decision time (OUTP %.4g V, OUTN %.4g V)" $vp $vn]
     }
     dict create high [expr {$dv > 0}] dv $dv
+}
+
+# Whether the kit's header draws mismatch (MC_MM_SWITCH 1) or not (0); anything else fails, because the
+# run would print a figure for the wrong row.
+proc ::saoffset::mismatch {header} {
+    set found {}
+    foreach line [split $header \n] {
+        if {[regexp -nocase {^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$} $line -> v]} { lappend found $v }
+    }
+    if {[llength $found] != 1} { error "saoffset: the header sets MC_MM_SWITCH [llength $found] times, not once" }
+    set v [lindex $found 0]
+    if {$v ni {0 1}} { error "saoffset: MC_MM_SWITCH is '$v', not 0 or 1" }
+    return $v
 }
 
 # SEARCH
@@ -108,6 +122,7 @@ proc ::saoffset::decide {session record vdd d} {
 proc ::saoffset::main {} {
     variable span
     variable resolution
+    variable fine
     foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} { error "saoffset: $name is not set" }
     }
@@ -124,6 +139,9 @@ proc ::saoffset::main {} {
     set f [open $netlist]
     set ports [ports [read $f]]
     close $f
+    set f [open $header]
+    set sampled [mismatch [read $f]]
+    close $f
     cd $dir
     spiceinit $dir
     set ::env(SPICE_USERINIT_DIR) $dir
@@ -135,11 +153,14 @@ proc ::saoffset::main {} {
     set record [open decisions.txt w]
     puts $record "d_mV dv_V outp_high"
     set session [start sa.sp sa.log]
-    set failed [catch {search [list ::saoffset::decide $session $record $vdd] -$span $span [steps $span $resolution]} d]
+    # a run without mismatch is the corner's systematic offset, searched finer
+    set step [expr {$sampled ? $resolution : $fine}]
+    set failed [catch {search [list ::saoffset::decide $session $record $vdd] -$span $span [steps $span $step]} d]
     close $record
     if {[catch {stop $session} msg] && !$failed} { error $msg }
     if {$failed} { error $d }
     puts [format "offset = %.3f" [expr {1e3 * $d}]]
+    if {!$sampled} { puts [format "offset_systematic = %.3f" [expr {1e3 * $d}]] }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -1,6 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches saoffset.tcl]
 
+# kit headers of a mismatch sample and of a run without mismatch
+set ::sampled "* models\n.param MC_MM_SWITCH=1\n.param vdd=1.2"
+set ::nominal "* models\n.param MC_MM_SWITCH=0\n.param vdd=1.2"
+
 # an amplifier whose OUTP ends high above a fixed input differential (V); every call is counted
 proc threshold {offset d} {
     incr ::calls
@@ -87,6 +91,19 @@ test saoffset-decision-5 {no output at all fails} -body {
     ::saoffset::decision "" 1.2
 } -returnCodes error -match glob -result {*printed no*}
 
+# MISMATCH SWITCH
+
+test saoffset-mismatch-1 {the header's MC_MM_SWITCH tells a mismatch sample from a run without} -body {
+    list [::saoffset::mismatch $::sampled] [::saoffset::mismatch $::nominal] \
+        [::saoffset::mismatch "* tt\n.PARAM mc_mm_switch = 0\n.param MC_PR_SWITCH=1"]
+} -result {1 0 0}
+
+test saoffset-mismatch-2 {a switch that is missing, set twice or not 0 or 1 fails} -body {
+    list [catch {::saoffset::mismatch "* tt\n.param MC_PR_SWITCH=0"} a] $a \
+        [catch {::saoffset::mismatch "$::nominal\n.param MC_MM_SWITCH=1"} b] $b \
+        [catch {::saoffset::mismatch "* tt\n.param MC_MM_SWITCH=0.5"} c] $c
+} -result {1 {saoffset: the header sets MC_MM_SWITCH 0 times, not once} 1 {saoffset: the header sets MC_MM_SWITCH 2 times, not once} 1 {saoffset: MC_MM_SWITCH is '0.5', not 0 or 1}}
+
 # DECK
 
 set cell {* ag_sense_amp, extracted
@@ -148,9 +165,12 @@ puts $f "#!/bin/sh\nexec tclsh $fake"
 close $f
 file attributes [file join $bin ngspice] -permissions 0755
 
+# the bench in a fresh folder, with a mismatch header unless -header gives another
 proc script {args} {
+    set header $::sampled
+    if {[lindex $args 0] eq "-header"} { set args [lassign $args - header] }
     set d [makeDirectory run[incr ::runs]]
-    makeFile "* models\n.param vdd=1.2" header.spice $d
+    makeFile $header header.spice $d
     makeFile $::cell cells.spice $d
     set vars [list PATH=$::bin:$::env(PATH) SIGNOFF_DIR=$d SIGNOFF_HEADER=$d/header.spice SIGNOFF_NETLIST=$d/cells.spice \
         SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_PROCESS=tt SIGNOFF_CORNER=tt SIGNOFF_SEED=1 {*}$args]
@@ -198,5 +218,46 @@ test saoffset-script-6 {a missing variable or netlist stops the script} -body {
     lassign [script FAKE_OFFSET=0 SIGNOFF_NETLIST=/nonexistent/cells.spice] rc2 out2
     list $rc1 [string match *SIGNOFF_HEADER* $out1] $rc2 [string match {*can't read /nonexistent/cells.spice*} $out2]
 } -result {1 1 1 1}
+
+# THE SYSTEMATIC OFFSET
+# Without mismatch the search runs 13 bisections (0.05 mV), so an offset 0.03 mV past the row's 1 mV reads
+# past it and one 0.03 mV inside reads inside.
+
+proc systematic {offset} {
+    lassign [script -header $::nominal FAKE_OFFSET=$offset] rc out
+    if {![regexp -line {^offset_systematic = (\S+)$} $out -> v]} { return [list $rc none] }
+    list $rc [format %.2f $v]
+}
+
+test saoffset-systematic-1 {a run without mismatch prints offset and offset_systematic, the same value} -body {
+    lassign [script -header $::nominal FAKE_OFFSET=0.00337] rc out
+    list $rc [llength [figures $out]] [regexp -line {^offset = 3.3\d\d$} $out] [regexp -line {^offset_systematic = 3.3\d\d$} $out]
+} -result {0 2 1 1}
+
+test saoffset-systematic-2 {0.03 mV past 1 mV reads past it in both senses, 0.03 mV inside reads inside} -body {
+    lmap offset {0.00103 -0.00103 0.00097 -0.00097} {
+        lassign [systematic $offset] rc v
+        list $rc [expr {abs($v) > 1}]
+    }
+} -result {{0 1} {0 1} {0 0} {0 0}}
+
+test saoffset-systematic-3 {without mismatch both ends and 13 bisections are decided; with it, 10 and no systematic figure} -body {
+    lassign [script -header $::nominal FAKE_OFFSET=0.0005] rc1 out1
+    set f [open [file join $::testtmp run$::runs decisions.txt]]
+    set n1 [expr {[llength [split [string trim [read $f]] \n]] - 1}]
+    close $f
+    lassign [script FAKE_OFFSET=0.0005] rc2 out2
+    set f [open [file join $::testtmp run$::runs decisions.txt]]
+    set n2 [expr {[llength [split [string trim [read $f]] \n]] - 1}]
+    close $f
+    list $rc1 $n1 $rc2 $n2 [regexp offset_systematic $out2]
+} -result {0 15 0 12 0}
+
+test saoffset-systematic-4 {a header without the switch, or a garbled or missing output, fails with no figure} -body {
+    lassign [script -header "* models\n.param vdd=1.2" FAKE_OFFSET=0] rc1 out1
+    lassign [script -header $::nominal FAKE_OFFSET=0 FAKE_MODE=garbled] rc2 out2
+    lassign [script -header $::nominal FAKE_OFFSET=0 FAKE_MODE=missing] rc3 out3
+    list $rc1 [figures $out1] [string match {*MC_MM_SWITCH 0 times*} $out1] $rc2 [figures $out2] $rc3 [figures $out3]
+} -result {1 {} 1 1 {} 1 {}}
 
 finish
