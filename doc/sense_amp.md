@@ -20,8 +20,8 @@ step adds.
 | P1, P2 (latch pfets) | OUTN, OUTP | OUTP, OUTN | VDD |
 | precharge (4) | OUTP, OUTN, X1, X2 | SAE | VDD |
 
-Every nfet body is on VSS and every pfet body on VDD. The dummies are in the schematic as drawn, with
-their gates on VSS.
+Every nfet body is on VSS and every pfet body on VDD. The dummies are poly over field with their gates
+on VSS, so they are no devices and the schematic has none.
 
 ## Sizes
 The tool sizes the input pair and the latch nfets by Pelgrom's law (lib/ashground/size.tcl), with A_VT
@@ -55,30 +55,70 @@ sigma = offset / 3, with the spec's offset of 18 mV (half the specification's 36
 | tail | 2 x 2.00/0.30 um, nfet_01v8 | spec |
 | precharge | 0.42/0.15 um, pfet_01v8 | spec |
 
-The latch length of 0.39 um is the longest that the balanced latch row below fits in two pitches.
+The latch rows below fit two pitches up to a latch length of 0.43 um.
+
+By hand, Pelgrom puts the input-referred sigma at sqrt(4.24^2 + 4.24^2 + 1.7^2) = 6.2 mV: the input pair
+4.24 mV, the latch nfets 2.12 mV times latch_gain 2, and the latch pfets 14.29 mV um / sqrt(2 x 1.00 x
+0.35 um^2) = 17.1 mV times the 0.10 of the sensitivity run. The A_VT values are the table's, taken at
+1.00/0.50 and 2.00/1.00 um. We have not run the mismatch fixture at the drawn geometries (3.11/0.50,
+15.90/0.39 and 1.00/0.35 um), so the estimate still carries that difference.
 
 ## Floor plan
 The cell is exactly two bit-cell pitches wide (6.38 um, centred on the pair of columns), so the column
-periphery places one amplifier for every two columns, and about 32 um tall. Rows from the bottom: VDD rail,
+periphery places one amplifier for every two columns, and 31.0 um tall. Rows from the bottom: VDD rail,
 precharge row, latch pfets, latch nfets, input pair, tail, SAE and VSS rails.
 
-| row | fingers, left to right | diffusion columns |
+| row | fingers, left to right (islands in brackets) | diffusion columns |
 |---|---|---|
-| input pair | D A B Dm B A D | VSS X1 TAIL X2 X2 TAIL X1 VSS |
-| latch nfets | [D N1] [N2 Dm N2] [N1 D] | VSS X1 OUTN, OUTP X2 X2 OUTP, OUTN X1 VSS |
+| input pair | D [A B] Dm [B A] D | X1 TAIL X2, X2 TAIL X1 |
+| latch nfets | D [N1] [N2] Dm [N2] [N1] D | X1 OUTN, OUTP X2, X2 OUTP, OUTN X1 |
 | latch pfets | [P1] [P2] [P2] [P1] | VDD OUTN, OUTP VDD, VDD OUTP, OUTN VDD |
 
-D is an end dummy and Dm a centre dummy, both with their gates on VSS. The input pair is common-centroid
-(A B B A about the centre) with a dummy one pitch beyond each end finger; the latch nfets likewise. INP and
-INN leave one pitch left and right of the centre on mirrored routes. X1 and X2 carry equal drawn diffusion,
-and so do OUTP and OUTN: the first drawing shared one X2 column against two X1 columns and both dummies'
-columns, and read a systematic offset of about 170 mV at tt on its own schematic.
+D is an end dummy and Dm a centre dummy. Each is poly over field as long as the row's gates, 0.075 um
+(poly.4) from the islands beside it, with its gate on VSS. The input pair is common-centroid (A B B A about
+the centre) and the latch nfets likewise, so X1 ends every island at the outside and X2 at the centre. In
+the input and latch rows an island ends 0.14 um past its contact column, which makes an end region exactly
+as large as a region shared by two gates (0.28 um between gate and edge). No finger has drain and source on
+one net, so Magic reports every region as drawn and the schematic, which splits each shared region between
+its two gates, carries the same areas. In the extraction of the default spec:
 
-What remains: Magic reports no source area for a finger whose drain and source are one net, so each centre
-dummy loses half of one X2 region in the extraction (0.435 um^2 in the input row, 2.23 um^2 in the latch
-row), and the schematic follows Magic. That leaves a systematic offset without mismatch of 10.4 mV at tt
-on the schematic and 14.3 mV on the extracted cell (13.1 to 15.4 mV over the five corners); with the drawn
-areas in the schematic it is -0.2 mV.
+| net | nfet AD + AS | nfet PD + PS | pfet AD + AS | pfet PD + PS |
+|---|---|---|---|---|
+| X1, X2 | 10.6456 um^2 each | 78.28 um each | 0.1197 um^2 each | 1.41 um each |
+| OUTP, OUTN | 8.9040 um^2 each | 64.72 um each | 0.7197 um^2 each | 6.61 um each |
+
+Two earlier drawings did not manage this. The first shared one X2 column against two X1 columns and read a
+systematic offset of about 170 mV at tt on its own schematic. The second kept the dummies on diffusion
+with a centre dummy between two X2 columns. Magic gives no source area to a finger whose drain and source
+are one net, so X2 lost half a region in each row (0.435 and 2.23 um^2), and the extracted cell read
+14.3 mV.
+
+The wiring is drawn for equal loads as well. INP and INN leave over the innermost finger each side of the
+centre on mirrored routes. OUTP and OUTN run on metal2 from the bottom edge straight up to their straps in
+the latch gap, both to the upper strap's height, and the gap straps sit between two VDD straps, so that
+each output has VDD on one side and the other output on the other. The VSS li1 column over each end
+dummy is matched by one over the centre dummies, so that X1 and X2 columns each have VSS beside them.
+
+## Systematic offset
+Without mismatch the offset on the schematic is -0.2 mV at tt. On the extracted cell it is larger, from
+the wiring alone. Run of 2026-12-25 03:41 (`signoff sim signoff/ashground.toml saoffset -D spec=tile16x16
+-j 3`), searched to 0.05 mV:
+
+| corner | offset_systematic |
+|---|---|
+| tt | +3.442 mV |
+| ss | +2.856 mV |
+| ff | +4.126 mV |
+| sf | +4.224 mV |
+| fs | +2.808 mV |
+
+sa_systematic_offset (limit +/- 1 mV) is missed at every corner. On the tt deck, dropping every wiring
+capacitance leaves +1.10 mV and shorting every wiring resistance leaves +1.10 mV (both only +0.02 mV with
+neither). Most of the capacitive part is SAE: Magic gives OUTN 0.676 fF to SAE against 0.611 fF for OUTP,
+and cutting SAE's metal2 down the centre between 5 and 21 um (over the latch nfets) takes 52 aF off that
+difference. The centre track passes 0.41 um from the N2 gates (OUTN) and 1.63 um from the N1 gates
+(OUTP). A metal1 screen over the X columns did not change it. Of the resistive part, about 0.9 mV is in the
+INP, INN and TAIL routes and 0.5 mV in X1 and X2.
 
 ## Symmetry check
 checks/sa_symmetry.py (KLayout's Python module, `make test` runs it on each spec's GDS with `--pair INP
@@ -94,9 +134,21 @@ It fails unless:
 | dummies | each end of the row has a dummy gate with the same orientation and L, one row pitch out | 0.005 um |
 | route | the two nets' route lengths (conductor area over the layer's minimum width) agree on every layer | 1 % of the longer total |
 
-A check that can't run (a missing or garbled GDS, a missing cell or label, a net without gates) fails.
-On ag_sense_amp every check passes (INP and INN at (3.190, 25.020) um, route 30.387 um each). The latch
-pair is not checked for route length, because OUTP and OUTN are drain nets as well as gate nets.
+A dummy is the nearest other poly beyond the end finger, on diffusion or over field. It must cross the
+whole row with the fingers' L, stand one pitch out or up to 0.075 um (poly.4) further, and stand at the
+same spacing at both ends, to 0.005 um.
+
+With `--nodes A B` the check also traces two drain nets down through licon to their diffusion regions and
+compares them (`make test` passes `--nodes X1 X2 --nodes OUTP OUTN`):
+
+| check | passes when | tolerance |
+|---|---|---|
+| diffusion | drawn area and perimeter of the nets' regions are equal for nfets and for pfets, and no gate has one of the nets on both sides | exact |
+
+A check that can't run (a missing or garbled GDS, a missing cell or label, a net without gates or without
+diffusion) fails. On ag_sense_amp every check passes (INP and INN at (3.190, 25.020) um, route 30.796 um
+each, dummies 0.855 um from the end fingers, diffusion as in the table above). The latch pair is not
+checked for route length, because OUTP and OUTN are drain nets as well as gate nets.
 
 ## The saoffset bench
 benches/saoffset.tcl runs once a mismatch sample on the extracted cell. INP and INN sit at VDD - 25 mV
@@ -106,32 +158,43 @@ plus and minus half the differential d; SAE rises at 1 ns. One ngspice session d
 v(OUTP) - v(OUTN) 20 ns after SAE, with both outputs first checked at VDD when SAE rose and at least
 0.8 VDD apart at the decision. It prints offset, the d at which OUTP turns high (mV, signed).
 
-Run of 2026-12-24 18:22 (`signoff run signoff/ashground.toml -D spec=tile16x16 -v`), 40 samples at tt,
-27 C, 1.2 V on the extracted cell:
+The kit header tells a mismatch sample (MC_MM_SWITCH 1) from a run without (0), and a header that sets it
+other than once fails the run. A run without mismatch searches 13 bisections to 0.05 mV and prints the
+same value again as offset_systematic, for the row sa_systematic_offset at each of the five corners. So
+the systematic figure costs one run a corner and none in the 40 samples.
+
+| figure | printed in | row |
+|---|---|---|
+| offset | every run | sa_offset (40 samples at tt, 3 sigma about the mean) |
+| offset_systematic | runs without mismatch | sa_systematic_offset (every corner, +/- 1 mV) |
+
+Run of 2026-12-25 03:41 (above), 40 samples at tt, 27 C, 1.2 V on the extracted cell:
 
 | figure | value |
 |---|---|
-| mean offset | +15.19 mV |
-| sigma | 5.30 mV |
-| mean - 3 sigma to mean + 3 sigma | -0.70 to +31.07 mV |
-| sa_offset (limit +/- 36 mV) | 31.07 mV: met |
+| mean offset | +5.25 mV |
+| sigma | 7.85 mV |
+| mean - 3 sigma to mean + 3 sigma | -18.28 to +28.79 mV |
+| sa_offset (limit +/- 36 mV) | 28.79 mV: met |
 
-The mean is the systematic offset of the extraction (14.3 mV without mismatch, above), so |mean| + 3 sigma
-misses the sizer's own target of 18 mV while it meets the specification. By hand, Pelgrom gives
-sigma = sqrt(4.24^2 + 4.24^2) = 6.0 mV for the input pair and the latch nfets with latch_gain 2, against
-5.30 mV from the 40 samples. With the decision read 100 ns after SAE the 40 samples took 5 min 14 s of wall
-clock on 8 cores (39 core-min); read after 20 ns, which gave the same offsets, the whole spec check with
-every bench took 183 s.
+The hand estimate of 6.2 mV (Sizes) is 21 % under the 7.85 mV of the samples. The previous drawing gave
+5.30 mV on its 40 samples (run of 2026-12-24 18:22). Its dummies on diffusion loaded X1 and X2 with their
+overlap and junction capacitance, and without that load the latch may fire after less gain of the input
+pair. We have not run the sensitivity runs again to confirm this. The run took 118.7 s of wall clock on
+3 jobs and 5.8 core-min (user and system time, 40 samples and the five runs without mismatch).
 
 ## Planted fault
-tests/faults/sa_half_width.patch ties the input row's column between A's last finger and its end dummy to
-TAIL, so A keeps one working finger of two, in layout and schematic both.
+tests/faults/sa_half_width.patch ties the input row's last column, beside A's last finger at the right
+end, to TAIL, so A keeps one working finger of two, in layout and schematic both.
 
-The same run's faults check caught it: sa_offset read 142.82 to 176.24 mV (mean + 3 sigma 176.24 mV,
-mean 159.5 mV, sigma 5.6 mV), inside the +/- 200 mV bracket, so the offset was measured and not clipped.
-Less the clean mean of 15.2 mV, the fault adds 144 mV. A second simulation, a DC sweep of the faulted input
-pair alone at the start of evaluation (X1 and X2 at VDD, the tail on, INN at VDD - 25 mV, tt, 27 C), puts
-A's current equal to B's at INP - INN = 135.8 mV, 6 % under the bench's figure.
+We judged its row by hand on a copy with the patch applied (`make layout netlist SPEC=spec/tile16x16.tcl`,
+then `signoff sim signoff/ashground.toml saoffset -D spec=tile16x16 --corner tt --samples 40 -j 3`, run of
+2026-12-25 03:44). sa_offset read 129.79 to 177.30 mV (mean + 3 sigma 177.30 mV, mean 153.5 mV, sigma
+7.92 mV), inside the +/- 200 mV bracket, so the offset was measured and not clipped, and the row fails.
+Less the clean mean of 5.25 mV, the fault adds 148.3 mV. A second simulation on the previous drawing, whose
+input devices are the same, a DC sweep of the faulted input pair alone at the start of evaluation (X1 and
+X2 at VDD, the tail on, INN at VDD - 25 mV, tt, 27 C), puts A's current equal to B's at INP - INN =
+135.8 mV, 8 % under the bench's figure.
 
 ## Tests
 | what | test |
@@ -140,4 +203,6 @@ A's current equal to B's at INP - INN = 135.8 mV, 6 % under the bench's figure.
 | sigma and A_VT by hand from made-up V_GS lists, a factor of 2 in sigma, garbled and missing ngspice output, the fixture | tests/mismatch.test |
 | the search on a made-up decision (13.37 mV), an offset of 150 mV measured, brackets deciding alike in every order, garbled, missing and unresolved output | tests/saoffset.test |
 | the symmetry check on synthetic rows: clean, turned 90 degrees, a centroid 5 nm and 6 nm off, either dummy removed, dummies two pitches out, 3 against 2 fingers both ways, one finger at half width, a longer strap, missing, garbled and truncated files, no labels, a shorted pair | tests/sa_symmetry.test |
+| dummies over field 0.075, 0.080 and 0.081 um past one pitch, one over field and one on diffusion both ways; drain diffusion equal, one column more on X1 and on X2, a gate between two X2 columns, a net without diffusion or label | tests/sa_symmetry.test sa-7.1 to 8.4 |
+| the mismatch switch read from the header, missing, doubled or not 0 or 1; offset_systematic printed only without mismatch, 0.03 mV past and inside 1 mV in both senses, 13 bisections against 10, garbled and missing output | tests/saoffset.test saoffset-mismatch-1 to saoffset-systematic-4 |
 | spec keys of the amplifier | tests/spec.test spec-2.33 to 2.38 |
