@@ -120,6 +120,45 @@ difference. The centre track passes 0.41 um from the N2 gates (OUTN) and 1.63 um
 (OUTP). A metal1 screen over the X columns did not change it. Of the resistive part, about 0.9 mV is in the
 INP, INN and TAIL routes and 0.5 mV in X1 and X2.
 
+We split the tt figure further on copies of the tt deck of a run on the same drawing (`signoff sim
+signoff/ashground.toml saoffset -D spec=tile16x16 -j 3 --samples 0`, 2026-12-25 03:49), each with one group
+of wiring elements removed or shorted to 1 mOhm and searched by benches/saoffset.tcl as it is:
+
+| change to the extracted netlist | offset_systematic at tt |
+|---|---|
+| none | +3.442 mV |
+| every coupling to SAE removed | +0.952 mV |
+| SAE to OUTP and OUTN removed | +0.708 mV |
+| SAE to OUTP alone removed (0.614 fF) | +31.470 mV |
+| SAE to OUTN alone removed (0.678 fF) | -27.271 mV |
+| SAE to X1 and X2 removed | +3.735 mV |
+| SAE to INP, INN or TAIL removed | +3.442 mV |
+| INP and INN routes shorted | +2.563 mV |
+| X1 and X2 routes shorted | +2.808 mV |
+| TAIL route shorted | +3.540 mV |
+
+So SAE to the outputs carries about 2.7 mV, close to 0.045 mV for every aF that OUTN has over OUTP,
+and the two must agree to about 10 aF (0.45 mV) once the other parts are balanced. The input gate routes
+carry 0.9 mV. In the rc netlist the INP fingers sit 793 and 488 Ohm from the pin and the INN fingers 395
+and 611 Ohm. The X routes carry 0.6 mV, although the drain-to-latch resistances agree to about 1 %
+(971 Ohm mean on X1, 960 Ohm on X2).
+
+We also tried SAE on metal3, down both halves over the gap between the N1 and N2 islands (each half of the
+latch rows mirrors there, OUTP onto OUTN and X1 onto X2), with the X tracks moved onto the same axes and
+SAE's metal2 removed (the same command, runs of 2026-12-25 03:54 and 03:57). It made matters worse, so it was
+not kept:
+
+| SAE wiring | C(SAE, OUTN) | C(SAE, OUTP) | offset_systematic, five corners |
+|---|---|---|---|
+| metal2 down the centre (drawn now) | 0.678 fF | 0.614 fF | +2.81 to +4.22 mV |
+| metal3 on both axes, metal3 bar under the precharge row to a pc at the centre | 0.727 fF | 0.602 fF | +4.42 to +6.91 mV |
+| the same, with pcs at both ends of the precharge bar and no metal3 bar | 0.634 fF | 0.524 fF | +3.98 to +6.27 mV |
+
+The last drawing also failed DRC (licon.8a at the bar's ends). In Magic's extraction a floating piece of
+metal3 over the latch rows in the left half alone couples more to OUTN than to OUTP (0.254 against
+0.242 fF between 5.0 and 21.2 um), and the pieces' couplings do not add up to the whole track's, so the
+imbalance is not where the drawing's mirror suggests. We have not found its source.
+
 ## Symmetry check
 checks/sa_symmetry.py (KLayout's Python module, `make test` runs it on each spec's GDS with `--pair INP
 INN`) finds the input pair's fingers by their gate nets: it traces each label through poly, licon, li1,
