@@ -152,7 +152,7 @@ proc ::ag::sense::geometry {sizes bitg} {
     set I(precharge) [list $left $right]
 
     # -- metal2 tracks
-    dict set g x_sae 0.40
+    dict set g x_sae 0.33
     dict set g x_x1 [lindex [dict get $left cols] 0]
     dict set g x_x2 [lindex [dict get $right cols] 2]
     dict set g x_outn [lindex [dict get $left cols] 2]
@@ -413,11 +413,18 @@ proc ::ag::sense::draw {sizes bitg} {
         lassign [lindex [dict get [lindex [dict get $input islands] $k] gates] $i] g1 g2
         expr {($g1 + $g2) / 2.0}
     }]
-    foreach {xp xv yb s} [list [lindex $inner 0] $x_inp $y_abar -1 [lindex $inner 1] $x_inn $y_bbar 1] {
+    # INN's pc stands as far right of the right B finger as INP's stands right of the left A finger, so
+    # that each pc is 0.78 and 2.49 um along its bar from its two fingers at nf 2. Over the inner B finger
+    # INN's gate resistances were 395 and 611 Ohm against INP's 488 and 793 Ohm, which cost 1.4 mV of
+    # systematic offset. Both metal1 runs are as long as INN's, INP's reaching past its mcon.
+    set a0 [expr {([lindex $ag 0 0] + [lindex $ag 0 1]) / 2.0}]
+    set xb [expr {[lindex $inner 1] + [lindex $inner 0] - $a0}]
+    set run [expr {$xb - $x_inn + 0.305}]
+    foreach {xp xv yb s} [list [lindex $inner 0] $x_inp $y_abar -1 $xb $x_inn $y_bbar 1] {
         pcpad $xp $yb v 0
         cut mcon $xp $yb
-        rect m1 [expr {min($xv - $s * 0.16, $xp + $s * 0.145)}] [expr {$yb - 0.13}] \
-            [expr {max($xv - $s * 0.16, $xp + $s * 0.145)}] [expr {$yb + 0.13}]
+        set e [expr {$xv - $s * 0.16}]
+        rect m1 [expr {min($e, $e + $s * $run)}] [expr {$yb - 0.13}] [expr {max($e, $e + $s * $run)}] [expr {$yb + 0.13}]
         cut via1 $xv $yb
         rect m2 [expr {$xv - 0.14}] [expr {$y_bbar - 0.20}] [expr {$xv + 0.14}] $h
     }
@@ -476,13 +483,22 @@ proc ::ag::sense::draw {sizes bitg} {
         stackvia $xv $yp
     }
 
-    # -- SAE: metal2 down the left side from the rail, a metal1 jog to the centre, metal2 down to the
-    # precharge gates' bar
-    cut via1 $x_sae $y_sae
-    rect m2 [expr {$x_sae - 0.14}] [expr {$y_sjog - 0.20}] [expr {$x_sae + 0.14}] [expr {$y_sae + 0.20}]
-    strap [expr {$x_sae - 0.16}] [expr {$xc + 0.16}] $y_sjog
-    cut via1 $x_sae $y_sjog
-    cut via1 $xc $y_sjog
+    # -- SAE: metal2 down both sides from the rail to a metal1 strap under the precharge row, which feeds
+    # the precharge gates' pc at the centre, and metal2 from that pc up the centre over the latch rows
+    # The centre track couples SAE to the N2 gates (OUTN) and the X2 columns beside it, and each side track
+    # to an N1 gate (OUTP) and an X1 column, like the centre's image about the gap between N1 and N2. With
+    # only the centre track over the latch rows OUTN had 64 aF more to SAE than OUTP, with all three 16 aF.
+    # The side tracks stand 0.15 um further out than the image, which leaves X1 34 aF over X2, not 72 aF.
+    foreach xt [list $x_sae [expr {$w - $x_sae}]] s {1 -1} {
+        cut via1 $xt $y_sae
+        rect m2 [expr {$xt - 0.14}] [expr {$y_spc - 0.165}] [expr {$xt + 0.14}] [expr {$y_sae + 0.20}]
+        # via clear of the VDD metal1 down the side
+        set xv [expr {$xt + $s * 0.24}]
+        rect m2 [expr {min($xt - 0.14, $xv - 0.16)}] [expr {$y_spc - 0.165}] [expr {max($xt + 0.14, $xv + 0.16)}] [expr {$y_spc + 0.165}]
+        rect m1 [expr {$xv - 0.13}] [expr {$y_spc - 0.16}] [expr {$xv + 0.13}] [expr {$y_spc + 0.16}]
+        cut via1 $xv $y_spc
+    }
+    strap [expr {$x_sae + 0.11}] [expr {$w - $x_sae - 0.11}] $y_spc
     rect m2 [expr {$xc - 0.14}] [expr {$y_spc - 0.20}] [expr {$xc + 0.14}] [expr {$y_sjog + 0.20}]
     set pg [concat {*}[lmap isl [dict get $precharge islands] { dict get $isl gates }]]
     foreach gate $pg { rect poly [lindex $gate 0] $y_spc [lindex $gate 1] $y_p0 }

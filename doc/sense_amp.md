@@ -93,9 +93,10 @@ with a centre dummy between two X2 columns. Magic gives no source area to a fing
 are one net, so X2 lost half a region in each row (0.435 and 2.23 um^2), and the extracted cell read
 14.3 mV.
 
-The wiring is drawn for equal loads as well. INP and INN leave over the innermost finger each side of the
-centre on mirrored routes. OUTP and OUTN run on metal2 from the bottom edge straight up to their straps in
-the latch gap, both to the upper strap's height, and the gap straps sit between two VDD straps, so that
+The wiring is drawn for equal loads as well. INP leaves the A bar over the innermost finger left of the
+centre, and INN leaves the B bar as far right of its right finger as INP stands right of its left A finger,
+so that both gate nets reach their fingers through the same lengths of bar (0.78 and 2.49 um). OUTP and
+OUTN run on metal2 from the bottom edge straight up to their straps in the latch gap, both to the upper strap's height, and the gap straps sit between two VDD straps, so that
 each output has VDD on one side and the other output on the other. The VSS li1 column over each end
 dummy is matched by one over the centre dummies, so that X1 and X2 columns each have VSS beside them.
 
@@ -150,14 +151,61 @@ not kept:
 
 | SAE wiring | C(SAE, OUTN) | C(SAE, OUTP) | offset_systematic, five corners |
 |---|---|---|---|
-| metal2 down the centre (drawn now) | 0.678 fF | 0.614 fF | +2.81 to +4.22 mV |
+| metal2 down the centre (previous drawing) | 0.678 fF | 0.614 fF | +2.81 to +4.22 mV |
 | metal3 on both axes, metal3 bar under the precharge row to a pc at the centre | 0.727 fF | 0.602 fF | +4.42 to +6.91 mV |
 | the same, with pcs at both ends of the precharge bar and no metal3 bar | 0.634 fF | 0.524 fF | +3.98 to +6.27 mV |
 
 The last drawing also failed DRC (licon.8a at the bar's ends). In Magic's extraction a floating piece of
 metal3 over the latch rows in the left half alone couples more to OUTN than to OUTP (0.254 against
 0.242 fF between 5.0 and 21.2 um), and the pieces' couplings do not add up to the whole track's, so the
-imbalance is not where the drawing's mirror suggests. We have not found its source.
+imbalance is not where the drawing's mirror suggests.
+
+The source is the mirror itself. The mirror about the cell's centre maps OUTN onto OUTN, so a track on the
+centre line sees the N2 gates (OUTN) of both halves 0.41 um away and OUTP only further out. Only the mirror
+of each half about the gap between its N1 and N2 islands swaps OUTP with OUTN and X1 with X2, and it maps
+the centre onto x = 0.48 um and 5.90 um. On a drawing with SAE on metal2 at the centre and at both of those
+places, floating pieces of each track over the latch nfets (5.2 to 20.8 um, Magic's capacitance extraction
+with the kit's magicrc) read:
+
+| piece over the latch nfets | C to OUTN | C to OUTP | C to X1 | C to X2 |
+|---|---|---|---|---|
+| centre track | 143.5 aF | 94.4 aF | 588.7 aF | 754.1 aF |
+| left track | 54.8 aF | 71.8 aF | 630.1 aF | 0 |
+| right track | 54.8 aF | 71.8 aF | 82.7 aF | 547.4 aF |
+
+The side tracks' X couplings are mostly to the X1 and X2 metal2, 1.1 um away. We now draw SAE down both
+sides from the rail to a metal1 strap under the precharge row, which feeds the precharge bar's pc at the
+centre, and up the centre from that pc over the latch rows, with no jog. We also moved INN's pc so that
+its gate resistances match INP's. Each step on the tt deck of the default spec (2026-12-25 04:05 to 04:16),
+its extracted netlist searched by benches/saoffset.tcl:
+
+| drawing | C(SAE, OUTN) | C(SAE, OUTP) | C(SAE, X1) | C(SAE, X2) | offset_systematic at tt |
+|---|---|---|---|---|---|
+| previous | 677.7 aF | 613.9 aF | 935.0 aF | 958.4 aF | +3.442 mV |
+| left track alone at 0.40 um, to a strap under the precharge row | 184.5 aF | 185.4 aF | 864.4 aF | 43.2 aF | +3.442 mV |
+| three tracks, side tracks at 0.48 um, left jog kept | 827.4 aF | 806.5 aF | 1851.1 aF | 1692.0 aF | +3.003 mV |
+| three tracks, strap under the precharge row | 856.6 aF | 836.6 aF | 1685.8 aF | 1609.3 aF | +2.417 mV |
+| the same, INN's pc moved | 856.6 aF | 836.6 aF | 1681.8 aF | 1609.3 aF | +1.050 mV |
+| side tracks at 0.38 um | 845.4 aF | 828.1 aF | 1601.2 aF | 1560.9 aF | +0.708 mV |
+| side tracks at 0.33 um (drawn) | 839.6 aF | 823.2 aF | 1573.2 aF | 1539.0 aF | +0.659 mV |
+
+With SAE alone on the left, the outputs agree to 1 aF, but X1 has 821 aF more than X2, and removing SAE's
+couplings to X1 and X2 from that netlist moves the offset from +3.442 to -3.198 mV, about 0.008 mV an aF.
+The side tracks stand 0.15 um further out than the image, which takes X1's excess from 72 to 34 aF. Run of
+2026-12-25 04:29 on the drawing (`signoff sim signoff/ashground.toml saoffset -D spec=tile16x16 -j 3
+--samples 0`), searched to 0.05 mV:
+
+| corner | offset_systematic |
+|---|---|
+| tt | +0.659 mV |
+| ss | +0.610 mV |
+| ff | +0.708 mV |
+| sf | +0.610 mV |
+| fs | +0.659 mV |
+
+sa_systematic_offset is met at every corner. What remains is OUTN's 16 aF over OUTP and X1's 34 aF over X2,
+together about 1.0 mV by the two slopes above, so by that estimate the rest of the wiring gives about
+-0.3 mV. We have not split it further, and the X routes (0.6 mV before) are as they were.
 
 ## Symmetry check
 checks/sa_symmetry.py (KLayout's Python module, `make test` runs it on each spec's GDS with `--pair INP
@@ -215,6 +263,11 @@ Run of 2026-12-25 03:41 (above), 40 samples at tt, 27 C, 1.2 V on the extracted 
 | sigma | 7.85 mV |
 | mean - 3 sigma to mean + 3 sigma | -18.28 to +28.79 mV |
 | sa_offset (limit +/- 36 mV) | 28.79 mV: met |
+
+On the present drawing, with SAE down both sides (Systematic offset), the 40 samples read a mean of
+2.33 mV, sigma 7.34 mV and -19.67 to +24.34 mV, so sa_offset is met at 24.34 mV (run of 2026-12-25
+04:33, `signoff sim signoff/ashground.toml saoffset -D spec=tile16x16 -j 3 --corner tt --samples 40`).
+The mean is 1.4 standard errors (1.16 mV) above the systematic 0.66 mV.
 
 The hand estimate of 6.2 mV (Sizes) is 21 % under the 7.85 mV of the samples. The previous drawing gave
 5.30 mV on its 40 samples (run of 2026-12-24 18:22). Its dummies on diffusion loaded X1 and X2 with their
