@@ -318,9 +318,25 @@ Third review: DR-14 to DR-21
        cell does not have, because Magic gives no source area to a centre dummy whose drain and source are one
        net.
      - High
-     - Open: issue 17 (no device with drain and source on one net; the symmetry check compares the drawn
-       diffusion of X1/X2 and OUTP/OUTN; the systematic offset printed, under 1 mV).
-     - Open: issue 17.
+     - The dummies of the input and latch-nfet rows are poly over field, 0.075 um (poly.4) from the
+       diffusion, and every X1, X2, OUTP and OUTN column ends an island 0.14 um past its contacts, so no
+       finger has drain and source on one net and the extraction carries the drawn diffusion (X1 and X2
+       10.6456 um^2 and 78.28 um of nfet diffusion each, OUTP and OUTN 8.9040 um^2 and 64.72 um). The bench
+       prints the systematic offset (a run without mismatch, searched to 0.05 mV), judged by the project
+       row sa_systematic_offset within +/- 1 mV at the five corners.
+
+       The wiring's own offset was then balanced: SAE runs on metal2 down both sides of the cell and the
+       centre, fed by a metal1 strap under the precharge row, because a centre track alone sees the N2 gates
+       (OUTN) of both halves from 0.41 um and OUTP only from further out; INN's gate contact stands as far
+       from its fingers as INP's. The systematic offset fell from 14.3 mV to +0.61 to +0.71 mV at the five
+       corners, about 0.3 mV inside the limit at ff.
+     - checks/sa_symmetry.py ``--nodes`` compares the drawn diffusion area and perimeter of X1/X2 and
+       OUTP/OUTN and fails a gate with one of them on both sides (tests/sa_symmetry.test sa-8.1 to 8.4, one
+       column more on either net; sa-7.1 to 7.3 the dummies over field). tests/saoffset.test
+       saoffset-systematic-1 to 4 (the new figure, just past 1 mV in both senses, missing or garbled).
+       saoffset runs of 2026-12-25 04:29 and 04:33 on the final drawing: systematic offset +0.61 to
+       +0.71 mV at the five corners, sa_offset 24.34 mV (mean +2.33, sigma 7.34 mV) over 40 samples. The
+       sa_half_width fault is judged in signoff's faults check (README's run log).
    * - DR-16
      - qcrit decides at 400 ns with |v(q) - v(qb)| of 4 to 37 mV of a 680 mV swing at ss, -40 C.
      - High

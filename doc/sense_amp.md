@@ -114,8 +114,9 @@ the wiring alone. Run of 2026-12-25 03:41 (`signoff sim signoff/ashground.toml s
 | fs | +2.808 mV |
 
 sa_systematic_offset (limit +/- 1 mV) is missed at every corner. On the tt deck, dropping every wiring
-capacitance leaves +1.10 mV and shorting every wiring resistance leaves +1.10 mV (both only +0.02 mV with
-neither). Most of the capacitive part is SAE: Magic gives OUTN 0.676 fF to SAE against 0.611 fF for OUTP,
+capacitance leaves +1.10 mV (+0.02 mV with the resistance shorted too). Shorting every wiring resistance
+left +1.10 mV in one run and +2.22 mV in a second run on the same drawing, and we have not traced the
+difference. Most of the capacitive part is SAE: Magic gives OUTN 0.676 fF to SAE against 0.611 fF for OUTP,
 and cutting SAE's metal2 down the centre between 5 and 21 um (over the latch nfets) takes 52 aF off that
 difference. The centre track passes 0.41 um from the N2 gates (OUTN) and 1.63 um from the N1 gates
 (OUTP). A metal1 screen over the X columns did not change it. Of the resistive part, about 0.9 mV is in the
