@@ -37,15 +37,39 @@ test qcrit-steps-1 {a bracket of 16 x comes down to 1 % in 9 bisections, not 8} 
     list [::qcrit::steps 16 0.01] [expr {pow(16, 1.0 / 2**9) <= 1.01}] [expr {pow(16, 1.0 / 2**8) <= 1.01}]
 } -result {9 1 0}
 
+# as threshold, but unresolved within width (relative) of the limit
+proc blurred {limit width cn} {
+    incr ::calls
+    if {abs($cn / $limit - 1.0) < $width} { return unresolved }
+    expr {$cn > $limit}
+}
+
 test qcrit-search-1 {flips above 37.5 fF, bracket 7.5 to 120 fF from a model of 30 fF: 37.5 fF within 1 %, 11 decisions} -body {
     set ::calls 0
-    set c [::qcrit::search [list threshold 37.5e-15] 7.5e-15 120e-15 9]
-    list [near $c 37.5e-15 0.01] $::calls
-} -result {1 11}
+    set r [::qcrit::search [list threshold 37.5e-15] 7.5e-15 120e-15 9]
+    list [near [dict get $r cn] 37.5e-15 0.01] [dict get $r unresolved] $::calls
+} -result {1 0 11}
 
 test qcrit-search-2 {a threshold near the low end of the bracket is found as well} -body {
-    near [::qcrit::search [list threshold 8e-15] 7.5e-15 120e-15 9] 8e-15 0.01
+    near [dict get [::qcrit::search [list threshold 8e-15] 7.5e-15 120e-15 9] cn] 8e-15 0.01
 } -result 1
+
+# middles 30, 60, 42.43, 35.68, 38.91, 37.26 (0.64 % off) and 38.07 fF decide; 37.66 fF (0.43 % off) does not
+test qcrit-search-3 {a middle decision left unresolved ends the search there, with that C_n, after 10 decisions} -body {
+    set ::calls 0
+    set r [::qcrit::search [list blurred 37.5e-15 0.005] 7.5e-15 120e-15 9]
+    list [near [dict get $r cn] 37.66e-15 0.001] [dict get $r unresolved] $::calls
+} -result {1 1 10}
+
+test qcrit-search-4 {an unresolved end is no bracket, the low end and the high end} -body {
+    set r {}
+    foreach limit {7.5e-15 120e-15} {
+        set ::calls 0
+        lappend r [catch {::qcrit::search [list blurred $limit 0.001] 7.5e-15 120e-15 9} msg] \
+            [string match {*no bracket, an end is unresolved*} $msg] $::calls
+    }
+    set r
+} -result {1 1 2 1 1 2}
 
 test qcrit-bracket-1 {both ends flipped: no C_n, and the search stops after the two ends} -body {
     set ::calls 0
@@ -95,7 +119,19 @@ test qcrit-report-2 {no line other than the figures is in "name = number" form} 
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=} $line -> n]} { lappend names $n }
     }
     lsort -unique $names
-} -result {cm_ff cn_onesided_error cn_onesided_model_ff cn_onesided_sim_ff cn_symmetric_error cn_symmetric_model_ff cn_symmetric_sim_ff qm_fc}
+} -result {cm_ff cn_onesided_error cn_onesided_model_ff cn_onesided_sim_ff cn_symmetric_error cn_symmetric_model_ff cn_symmetric_sim_ff qm_fc searches_unresolved}
+
+test qcrit-report-4 {time constants printed in ns; a search ended at the threshold keeps its figures, says so and is counted} -body {
+    set results [searched "200e-12 onesided" [list blurred 37.5e-15 0.005]]
+    foreach dt $::qcrit::dts {
+        dict set results $dt symmetric tau 1.2e-6
+        dict set results $dt onesided tau 6.5e-7
+    }
+    lassign [::qcrit::report $results 12.1e-15 9.7e-15] lines ok
+    list $ok [figures $lines tau_symmetric_ns] [figures $lines tau_onesided_ns] [llength [figures $lines cn_onesided_sim_ff]] \
+        [regexp -all -line {^qcrit: onesided at 200 ps ended at the threshold, 37\.66 fF still unresolved 16 time constants after the noise$} $lines] \
+        [figures $lines searches_unresolved] [llength [figures $lines symmetric_over_onesided]]
+} -result {1 {1200 1200 1200} {650 650 650} 3 1 1 1}
 
 test qcrit-report-3 {no Q_m from the model: the other figures stand, failed} -body {
     lassign [::qcrit::report [searched] 12.1e-15 ""] lines ok
@@ -185,12 +221,20 @@ proc decisionlog {args} {
     join $l \n
 }
 
-test qcrit-decision-1 {kept and flipped by the sign of v(q) - v(qb)} -body {
-    list [dict get [::qcrit::decision [decisionlog] 1.2] flipped] \
-        [dict get [::qcrit::decision [decisionlog vq 0.40 vqb 1.19] 1.2] flipped] \
-        [dict get [::qcrit::decision [decisionlog vq 0.6 vqb 0.59] 1.2] flipped] \
-        [dict get [::qcrit::decision [decisionlog vq 0.59 vqb 0.6] 1.2] flipped]
-} -result {0 1 0 1}
+# at 1.2 V a decision counts from |dq| = 0.40 V, at 1.08 V from 0.34 V
+test qcrit-decision-1 {kept and flipped once |v(q) - v(qb)| reaches half of VDD - V_XGND, open just under it, both signs} -body {
+    lmap {vq vqb} {1.2 0.79 0.79 1.2 1.0 0.61 0.61 1.0 0.8 0.4 0.4 0.8} {
+        dict get [::qcrit::decision [decisionlog vq $vq vqb $vqb] 1.2] state
+    }
+} -result {kept flipped open open kept flipped}
+
+test qcrit-decision-1b {the limit follows VDD: 0.35 V counts at 1.08 V and not at 1.2 V, 0.33 V at neither} -body {
+    list [dict get [::qcrit::decision [decisionlog vq0 1.08 vq 0.75 vqb 0.40] 1.08] state] \
+        [dict get [::qcrit::decision [decisionlog vq0 1.08 vq 0.40 vqb 0.75] 1.08] state] \
+        [dict get [::qcrit::decision [decisionlog vq 0.75 vqb 0.40] 1.2] state] \
+        [dict get [::qcrit::decision [decisionlog vq0 1.08 vq 0.73 vqb 0.40] 1.08] state] \
+        [format %.2f [dict get [::qcrit::decision [decisionlog vq0 1.08 vq 0.40 vqb 0.73] 1.08] dq]]
+} -result {kept flipped open open -0.33}
 
 test qcrit-decision-2 {a missing value fails with its name} -body {
     list [catch {::qcrit::decision [decisionlog vq -unset] 1.2} a] [string match *'vq'* $a] \
@@ -216,21 +260,72 @@ test qcrit-decision-6 {no output at all fails} -body {
     ::qcrit::decision "" 1.2
 } -returnCodes error -match glob -result {*printed no*}
 
+# METASTABLE POINT AND TIME CONSTANT
+
+test qcrit-metastable-1 {V_M from the print of the tied run; missing, garbled or outside the ground and VDD fails} -body {
+    set log "Circuit: qcrit: metastable point\nvm = 8.001873e-01"
+    list [::qcrit::metastable $log 1.08] \
+        [catch {::qcrit::metastable "Circuit: qcrit" 1.08} a] [string match {*'vm'*} $a] \
+        [catch {::qcrit::metastable "vm = nan" 1.08} b] [string match {*vm*garbled*} $b] \
+        [catch {::qcrit::metastable "vm = 3.9e-01" 1.08} c] [string match {*not between*} $c] \
+        [catch {::qcrit::metastable "vm = 1.09" 1.08}]
+} -result {8.001873e-01 1 1 1 1 1 1 1}
+
+proc conductancelog {args} {
+    set m [dict create gqq -1.40117e-09 gqb -3.36514e-08 gbq -3.36514e-08 gbb -1.40117e-09]
+    foreach {k v} $args { if {$v eq "-unset"} { dict unset m $k } else { dict set m $k $v } }
+    set l {"Circuit: qcrit: conductances at the metastable point"}
+    dict for {k v} $m { lappend l "$k = $v" }
+    join $l \n
+}
+
+test qcrit-conductances-1 {the four conductances; one missing or garbled fails with its name} -body {
+    list [dict get [::qcrit::conductances [conductancelog]] gqb] \
+        [catch {::qcrit::conductances [conductancelog gbq -unset]} a] [string match {*'gbq'*} $a] \
+        [catch {::qcrit::conductances [conductancelog gqq -1.4e-09x]} b] [string match {*gqq*garbled*} $b]
+} -result {-3.36514e-08 1 1 1 1}
+
+# symmetric by hand: the difference of the nodes grows at (g_m - g_ds) / (C_m + C_n + C_qqb),
+#   (3.36514e-8 - 1.40117e-9) / (10.13 + 23.5 + 3.58) fF = 3.22502e-8 / 37.21e-15 = 8.66708e5 /s, tau 1.15379 us
+test qcrit-tau-1 {tau of the symmetric case by hand; twice the capacitance shows} -body {
+    set g [::qcrit::conductances [conductancelog]]
+    set t [::qcrit::tau $g 10.13e-15 3.58e-15 23.5e-15 23.5e-15]
+    set t2 [::qcrit::tau $g 20.26e-15 3.58e-15 23.5e-15 23.5e-15]
+    list [near $t 1.15379e-6 1e-5] [near $t2 1.15379e-6 0.25]
+} -result {1 0}
+
+# one-sided by hand, without coupling or g_ds: s^2 C_a C_b = g_m^2, so 1 / tau = 3e-8 / sqrt(40 x 10) fF
+#   = 1.5e6 /s, tau 666.67 ns, with C_n on either node
+test qcrit-tau-2 {tau of unequal nodes by hand, C_n on Q and on QB} -body {
+    set g {gqq 0.0 gqb -3e-8 gbq -3e-8 gbb 0.0}
+    list [near [::qcrit::tau $g 10e-15 0.0 30e-15 0.0] 666.67e-9 1e-5] [near [::qcrit::tau $g 10e-15 0.0 0.0 30e-15] 666.67e-9 1e-5]
+} -result {1 1}
+
+test qcrit-tau-3 {a cell whose pair gains less than its output conductance does not regenerate, and fails} -body {
+    ::qcrit::tau {gqq -3e-8 gqb -1e-8 gbq -1e-8 gbb -3e-8} 10e-15 3e-15 20e-15 0.0
+} -returnCodes error -match glob -result {*does not regenerate*}
+
 # SESSION
 
-# a stand-in for ngspice in pipe mode: echoes the marks, answers the measures with VQ and VQB, and ends
-# after DIE lines when DIE is set
+# a stand-in for ngspice in pipe mode: echoes the marks and answers the measures of the n-th look at a
+# decision with the n-th word of VQ and VQB (the last one once they run out); writes what it reads to INPUT,
+# ends after DIE lines and garbles the vq of look GARBLE, each when set
 set fake [makeFile {
 n=0
+look=0
+word() { echo "$1" | awk -v k="$2" '{ print (k <= NF) ? $k : $NF }'; }
 while IFS= read -r line; do
     n=$((n + 1))
+    if [ -n "$INPUT" ]; then echo "$line" >> "$INPUT"; fi
     if [ -n "$DIE" ] && [ $n -gt "$DIE" ]; then exit 0; fi
     case "$line" in
         "echo "*) echo "${line#echo }" ;;
         "meas tran vq0 "*) echo "vq0                 =  1.200000e+00" ;;
         "meas tran vqb0 "*) echo "vqb0                =  4.000010e-01" ;;
-        "meas tran vq "*) echo "vq                  =  $VQ" ;;
-        "meas tran vqb "*) echo "vqb                 =  $VQB" ;;
+        "meas tran vq "*)
+            look=$((look + 1))
+            if [ "$look" = "$GARBLE" ]; then echo "vq                  =  nan"; else echo "vq                  =  $(word "$VQ" $look)"; fi ;;
+        "meas tran vqb "*) echo "vqb                 =  $(word "$VQB" $look)" ;;
         quit) exit ${QUIT:-0} ;;
     esac
 done
@@ -243,39 +338,71 @@ proc session {args} {
     dict create channel $channel log [open $log w] path $log
 }
 
-test qcrit-session-1 {a decision through a session: kept, then flipped, each written to the record} -body {
+# one decision through a fake session with tau 10 ns; returns the decision and the record's lines
+proc decided {args} {
     set rec [makeFile {} decisions.txt]
-    set r {}
-    foreach {vq vqb} {1.199 0.401 0.401 1.199} {
-        set s [session VQ=$vq VQB=$vqb]
-        set f [open $rec a]
-        lappend r [::qcrit::decide $s $f onesided 1.2 1e-12 30e-15]
-        close $f
-        ::qcrit::stop $s
-    }
-    set f [open $rec]; set text [read $f]; close $f
-    list $r [regexp -all -line {^onesided 1e-12 3\.000000e-14 [-+]0\.7980 [01]$} $text]
-} -result {{0 1} 2}
+    set s [session {*}$args]
+    set f [open $rec w]
+    set d [::qcrit::decide $s $f onesided 1.2 1e-12 10e-9 30e-15]
+    close $f
+    ::qcrit::stop $s
+    set f [open $rec]; set text [string trim [read $f]]; close $f
+    list $d [split $text \n]
+}
 
-test qcrit-session-2 {ngspice ending in the middle of a decision fails it} -body {
+test qcrit-session-1 {resolved at the first look, kept and then flipped, each written to the record} -body {
+    lassign [decided VQ=1.199 VQB=0.401] d1 r1
+    lassign [decided VQ=0.401 VQB=1.199] d2 r2
+    list $d1 $r1 $d2 $r2
+} -result {0 {{onesided 1e-12 3.000000e-14 1.0000e-08 1.0000e-08 +0.7980 kept}} 1 {{onesided 1e-12 3.000000e-14 1.0000e-08 1.0000e-08 -0.7980 flipped}}}
+
+test qcrit-session-2 {open at three looks, flipped at the fourth, 4 tau after the noise} -body {
+    lassign [decided "VQ=0.80 0.79 0.75 0.40" "VQB=0.81 0.83 0.90 1.19"] d r
+    list $d [llength $r] [lmap line $r { lindex $line 6 }] [lindex $r end 4]
+} -result {1 4 {extended extended extended flipped} 4.0000e-08}
+
+test qcrit-session-3 {the extension count just past its limit: resolved at the 15th extension counts, still open there is unresolved} -body {
+    set open [lrepeat 15 0.80]
+    lassign [decided "VQ=[join $open] 1.199" "VQB=[join $open] 0.401"] d1 r1
+    lassign [decided "VQ=[join $open] 0.80" "VQB=[join $open] 0.79"] d2 r2
+    list $d1 [llength $r1] [lindex $r1 end 6] [lindex $r1 end 4] $d2 [llength $r2] [lindex $r2 end-1 6] [lindex $r2 end 6] [lindex $r2 end 4]
+} -result {0 16 kept 1.6000e-07 unresolved 16 extended unresolved 1.6000e-07}
+
+test qcrit-session-4 {ngspice ending in the middle of a decision fails it} -body {
     set s [session VQ=1.199 VQB=0.401 DIE=2]
-    set r [catch {::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 30e-15} msg]
+    set r [catch {::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 10e-9 30e-15} msg]
     catch {::qcrit::stop $s}
     list $r [string match {*ended before*} $msg]
 } -result {1 1}
 
-test qcrit-session-3 {a value ngspice garbled fails the decision} -body {
-    set s [session VQ=1.199 VQB=nan]
-    set r [catch {::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 30e-15} msg]
-    ::qcrit::stop $s
-    list $r [string match {*vqb*garbled*} $msg]
-} -result {1 1}
+test qcrit-session-5 {a value ngspice garbled fails the decision, at the first look and at an extension} -body {
+    set r {}
+    foreach {vq vqb garble} {1.199 nan 0 {0.8 0.8 0.8} {0.8 0.8 0.8} 3} {
+        set s [session "VQ=$vq" "VQB=$vqb" GARBLE=$garble]
+        lappend r [catch {::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 10e-9 30e-15} msg] [string match {*garbled*} $msg]
+        ::qcrit::stop $s
+    }
+    set r
+} -result {1 1 1 1}
 
-test qcrit-session-4 {ngspice leaving with an error at the end fails} -body {
+test qcrit-session-6 {ngspice leaving with an error at the end fails} -body {
     set s [session VQ=1.199 VQB=0.401 QUIT=3]
-    ::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 30e-15
+    ::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 10e-9 30e-15
     ::qcrit::stop $s
 } -returnCodes error -match glob -result {*ngspice ended with*}
+
+# noise over 1 ps from 100 ps, tau 10 ns: looks at 10.101 and 20.101 ns, the transient to 16 tau and two
+# steps of tau / 500 past the noise
+test qcrit-session-7 {the commands of a decision: a stop before each look, one transient, a resume for the extension} -body {
+    set input [makeFile {} input.txt]
+    set s [session "VQ=0.80 0.40" "VQB=0.81 1.19" INPUT=$input]
+    ::qcrit::decide $s [open /dev/null w] symmetric 1.2 1e-12 10e-9 30e-15
+    ::qcrit::stop $s
+    set f [open $input]; set text [read $f]; close $f
+    list [regexp -all -line {^tran } $text] [regexp -all -line {^resume$} $text] [regexp -all -line {^delete all$} $text] \
+        [regexp -all -inline -line {^stop when time > \S+$} $text] [regexp -inline -line {^tran .*$} $text] \
+        [regexp -all -line {^meas tran vq find v\(xdut.q\) at=2.010100e-08$} $text]
+} -result {1 1 2 {{stop when time > 1.010100e-08} {stop when time > 2.010100e-08}} {{tran 10p 1.601410e-07 0 2.000000e-11}} 1}
 
 # DECKS
 
@@ -305,6 +432,87 @@ test qcrit-deck-3 {title first, header and netlist included, Cq only in the symm
         [regexp -line {^Cq } $o] [regexp -line {^\.ic v\(xdut.q\)=\{vdd\} v\(xdut.qb\)=0.40$} $o] \
         [regexp -nocase {uic} $s] [regexp -all {\{t0\+dt\*} $o] [regexp {\{t0\+dt\*1\} \{vdd\*0\}\)} $o]
 } -result {1 1 1 1 0 1 0 20 1}
+
+test qcrit-deck-4 {the metastable deck ties Q to QB; the conductance deck holds both at V_M and sweeps each by 1 mV} -body {
+    set p {BL BLB WL VDD VXGND VSS}
+    set m [::qcrit::metastable_deck /h.spice /n.spice $p]
+    set g [::qcrit::conductance_deck /h.spice /n.spice $p 0.8001873]
+    list [string match qcrit:* [lindex [split $m \n] 0]] [regexp -line {^Vtie xdut.q xdut.qb 0$} $m] \
+        [regexp -line {^op$} $m] [regexp -line {^print vm$} $m] \
+        [regexp -line {^Vfq xdut.q 0 0.800187$} $g] [regexp -line {^Vfqb xdut.qb 0 0.800187$} $g] \
+        [regexp -all -line {^dc Vfqb? 0.799187 0.801187 0.001000$} $g] \
+        [regexp -line {^let gbq = \(i\(vfqb\)\[2\] - i\(vfqb\)\[0\]\) / 2.000000e-03$} $g] \
+        [regexp -all -line {^print g(qq|qb|bq|bb)$} $g]
+} -result {1 1 1 1 1 1 2 1 4}
+
+# TIME CONSTANT BY A SECOND SIMULATION
+
+# The corner's section of the spec's model library with its includes made absolute. ngspice took 3.3 s to
+# read the library through .lib against 0.2 s for the same files included.
+proc section {corner} {
+    set model [dict get [::ashground::spec::load $::defaultspec] model]
+    set f [open $model]; set text [read $f]; close $f
+    if {![regexp "\n\\.lib $corner\n(.*?)\n\\.endl $corner" $text -> body]} { error "no section $corner in $model" }
+    join [lmap line [split $body \n] { regsub {^\.include (\S+)} $line ".include [file dirname $model]/\\1" }] \n
+}
+
+# The schematic cell at a corner point, C_n = 2.3 C_m on Q (one-sided) or on both nodes (symmetric): tau by
+# the bench's equation from its own C_m, V_M and conductance runs, and by a transient written here that
+# releases the cell from V_M + 1 mV and V_M - 1 mV and times v(q) - v(qb) from 4 to 16 mV. Returns
+# {equation growth} for each case.
+proc taus {corner temp vdd} {
+    set dir [makeDirectory tau_${corner}_$temp]
+    set header [makeFile "[section $corner]\n.temp $temp\n.param vdd=$vdd" header.spice $dir]
+    set netlist [file join $::repo views netlist tile16x16 ag_bitcell.spice]
+    set f [open $netlist]; set ports [::qcrit::ports [read $f]]; close $f
+    set here [pwd]
+    cd $dir
+    ::qcrit::spiceinit $dir
+    set ::env(OMP_NUM_THREADS) 1
+    try {
+        ::qcrit::write cm.sp [::qcrit::cm_deck $header $netlist $ports]
+        set log [::qcrit::batch cm.sp cm.log]
+        set cm [::qcrit::cm $log $vdd]
+        set cc [::qcrit::cc $log $vdd]
+        ::qcrit::write metastable.sp [::qcrit::metastable_deck $header $netlist $ports]
+        set vm [::qcrit::metastable [::qcrit::batch metastable.sp metastable.log] $vdd]
+        ::qcrit::write conductance.sp [::qcrit::conductance_deck $header $netlist $ports $vm]
+        set g [::qcrit::conductances [::qcrit::batch conductance.sp conductance.log]]
+        set r {}
+        foreach case {onesided symmetric} {
+            set cn [expr {2.3 * $cm}]
+            set cnb [expr {$case eq "symmetric" ? $cn : 0.0}]
+            set tau [::qcrit::tau $g $cm $cc $cn $cnb]
+            set step [expr {$tau / 200.0}]
+            set deck [list "growth at the metastable point" ".include \"$header\"" ".include \"$netlist\"" \
+                "Xdut vdd vdd 0 vdd vx 0 ag_bitcell" "Vdd vdd 0 {vdd}" "Vx vx 0 0.40" "Ca xdut.q 0 $cn"]
+            if {$cnb > 0} { lappend deck "Cb xdut.qb 0 $cnb" }
+            lappend deck [format ".ic v(xdut.q)=%.6f v(xdut.qb)=%.6f" [expr {$vm + 1e-3}] [expr {$vm - 1e-3}]] .control \
+                [format "tran %g %g 0 %g" $step [expr {12 * $tau}] $step] "let d = v(xdut.q) - v(xdut.qb)" \
+                "meas tran ta when d=4e-3 rise=1" "meas tran tb when d=16e-3 rise=1" .endc .end
+            ::qcrit::write growth_$case.sp [join $deck \n]
+            set m [::qcrit::parse [::qcrit::batch growth_$case.sp growth_$case.log]]
+            set grown [expr {([::qcrit::get $m tb] - [::qcrit::get $m ta]) / log(4.0)}]
+            puts [format "qcrit-tau-sim: %s %g C %g V %s: tau %.4g ns by the equation, %.4g ns grown (V_M %.4f V, C_m %.4g fF)" \
+                $corner $temp $vdd $case [expr {1e9 * $tau}] [expr {1e9 * $grown}] $vm [expr {1e15 * $cm}]]
+            lappend r [list $tau $grown]
+        }
+    } finally {
+        cd $here
+    }
+    return $r
+}
+
+test qcrit-tau-sim-1 {tau by the equation within 25 % of the growth simulated at ss -40 C 1.08 V and ff 125 C 1.2 V, both cases; twice or half does not} -body {
+    set r {}
+    foreach point {{ss -40 1.08} {ff 125 1.2}} {
+        foreach pair [taus {*}$point] {
+            lassign $pair tau grown
+            lappend r [near $tau $grown 0.25] [near [expr {2 * $tau}] $grown 0.25] [near [expr {$tau / 2}] $grown 0.25]
+        }
+    }
+    set r
+} -result {1 0 0 1 0 0 1 0 0 1 0 0}
 
 # THE SCRIPT AS SIGNOFF RUNS IT
 

@@ -2,12 +2,12 @@ namespace eval ::ashground::stability {
     variable vxgnd 0.40                       ;# cell ground of the model and the qcrit deck (DR-7)
     variable fixture [file normalize [file join [file dirname [info script]] .. .. views kit sky130A_fits.tcl]]
     variable fits ""
-    # The bench decides 400 ns after the noise, because at ss and sf, -40 C, 1.08 V a one-sided C_n 1 % from
-    # its threshold regenerates fully only after about that time (a 100 ns wait moved results by 0.5 %).
-    # The model decides when the bench does. With the pull-up study's pfet_01v8 at sf, -40 C, 1.08 V the
-    # nodes were not yet 0.6 (VDD - V_XGND) apart 20 ns after the noise, and a decision then gave a one-sided
-    # C_n of 123.3 fF at 1 ps against 60.8 fF at 400 ns (simulated 78.2 fF).
-    variable settle 400e-9                    ;# decision after the noise, here and in benches/qcrit.tcl
+    # The model decides by the sign of V_Q - V_QB 400 ns after the noise unless the nodes are 0.6 (VDD -
+    # V_XGND) apart before. With the pull-up study's pfet_01v8 at sf, -40 C, 1.08 V the nodes were not yet
+    # that far apart 20 ns after the noise, and a decision then gave a one-sided C_n of 123.3 fF at 1 ps
+    # against 60.8 fF at 400 ns. The bench now waits for half the swing (benches/qcrit.tcl), which takes
+    # up to milliseconds there, longer than this integration's 1 ns steps can follow.
+    variable settle 400e-9                    ;# latest decision after the noise
 }
 
 # CHARGE AND CAPACITANCE
