@@ -491,7 +491,9 @@ proc taus {corner temp vdd} {
                 [format "tran %g %g 0 %g" $step [expr {12 * $tau}] $step] "let d = v(xdut.q) - v(xdut.qb)" \
                 "meas tran ta when d=4e-3 rise=1" "meas tran tb when d=16e-3 rise=1" .endc .end
             ::qcrit::write growth_$case.sp [join $deck \n]
-            set m [::qcrit::parse [::qcrit::batch growth_$case.sp growth_$case.log]]
+            set log [::qcrit::batch growth_$case.sp growth_$case.log]
+            ::qcrit::check $log
+            set m [::qcrit::parse $log]
             set grown [expr {([::qcrit::get $m tb] - [::qcrit::get $m ta]) / log(4.0)}]
             puts [format "qcrit-tau-sim: %s %g C %g V %s: tau %.4g ns by the equation, %.4g ns grown (V_M %.4f V, C_m %.4g fF)" \
                 $corner $temp $vdd $case [expr {1e9 * $tau}] [expr {1e9 * $grown}] $vm [expr {1e15 * $cm}]]
