@@ -8,7 +8,7 @@ simulated. The third (DR-14 to DR-21, the second review of ../shared/design-revi
 built at 2695561 against second simulations written apart from its benches, and read the changed plan. This
 table gives, for each finding and case, the failing case, its severity, the fix taken or the reason for none,
 and the test or run that covers it. Where nothing covers it yet, the entry says "open" and names the step of
-the plan's order of work or the issue that will build the cover. The entries below stand as of issue 16. The
+the plan's order of work or the issue that will build the cover. The entries below stand as of issue 17. The
 table is read by people and used by no command.
 
 The reference design is "Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array
@@ -340,9 +340,20 @@ Third review: DR-14 to DR-21
    * - DR-16
      - qcrit decides at 400 ns with |v(q) - v(qb)| of 4 to 37 mV of a 680 mV swing at ss, -40 C.
      - High
-     - Open: issue 17 (a decision counts at half the swing; the wait follows the regeneration time constant;
-       a fixed count of extensions).
-     - Open: issue 17.
+     - A decision counts only once \|v(q) - v(qb)\| has reached half of VDD - V_XGND. The bench looks one
+       regeneration time constant tau after the noise and after each of up to 15 extensions of one tau, in
+       one transient stopped and resumed at each look. tau comes from the cell's conductances at its
+       metastable point with the measured C_m and C_qqb and the model's C_n (0.71 ns to 1.51 us on the
+       default spec, 23 ns to 0.80 ms on the study). A middle decision still open at 16 tau ends its search
+       there, printed as such and counted in searches_unresolved; an open end fails the search.
+     - tests/qcrit.test qcrit-decision-1 and 1b, qcrit-session-1 to 7 (the 15th extension and one past it,
+       garbled output), qcrit-search-3 and 4, qcrit-report-4, qcrit-tau-1 to 3, and qcrit-tau-sim-1 (tau by
+       the equation within 25 % of a simulated growth at ss, -40 C, 1.08 V and ff, 125 C, 1.2 V; 4 to 13 %
+       long).
+
+       qcrit runs of 2026-12-25 04:13 and 04:15 (both specs, 30 points): no search ended unresolved, every
+       decision taken at \|v(q) - v(qb)\| of 0.341 V or more. The study's sf, -40 C, 1.08 V, 1 ps value moved
+       from -22.68 to -13.37 %, because the old 400 ns decision came long before the cell resolved.
    * - DR-17
      - From step 6 one VDD pin would feed the periphery too, whose leakage is the same in both states: about
        39 pA of it moves leak_model_error by 25 % on the study.

@@ -28,13 +28,13 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 4, 8, 9, 10, 11 and 16)
+## What is built (issues 2, 3, 4, 8, 9, 10, 11, 16 and 17)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
 | ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD, six columns of fingers; in the study, a diode-connected nfet on its side (gate and drain on VXGND<p>, body on VSS) | pfet_01v8_lvt 29 x 0.70/0.45 um; study nfet_01v8 1 x 0.42/8.00 um |
-| ag_sense_amp | StrongARM latch for one column (INP, INN, SAE, OUTP, OUTN, VDD, VSS), input pair and latch nfets common-centroid with dummies, two bit-cell pitches wide (doc/sense_amp.md); not placed in the tile yet | input nfet_01v8 2 x 3.11/0.50 um and latch nfets 2 x 15.90/0.39 um by Pelgrom (A_VT from views/kit/sky130A_mismatch.tcl), latch pfets pfet_01v8_lvt 2 x 1.00/0.35 um |
+| ag_sense_amp | StrongARM latch for one column (INP, INN, SAE, OUTP, OUTN, VDD, VSS), input pair and latch nfets common-centroid with dummies as poly over field, so X1/X2 and OUTP/OUTN carry equal extracted diffusion, and SAE routed alike to both outputs; two bit-cell pitches wide (doc/sense_amp.md); not placed in the tile yet | input nfet_01v8 2 x 3.11/0.50 um and latch nfets 2 x 15.90/0.39 um by Pelgrom (A_VT from views/kit/sky130A_mismatch.tcl), latch pfets pfet_01v8_lvt 2 x 1.00/0.35 um |
 | ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
 
 The spec table (spec/tile16x16.tcl) gives the cell's sizes, the standby targets and the most fingers of
@@ -70,10 +70,12 @@ meets standby_leakage_ratio at -40 and 27 C and hold_snm wherever its bench conv
 The qcrit bench (benches/qcrit.tcl, a signoff command bench on the extracted ag_bitcell) finds the coupling
 capacitance that flips the cell for noise steps of 1, 200 and 300 ps, symmetric and one-sided, against the
 tool's model (lib/ashground/stability.tcl, doc/stability.md): rows charge_model_symmetric,
-charge_model_onesided and onesided_weaker.
+charge_model_onesided and onesided_weaker. A decision counts only once the storage nodes are half the swing
+apart, looked at in multiples of the cell's regeneration time constant at the point.
 
 The sense amplifier's input offset is measured by the saoffset bench (benches/saoffset.tcl, 40 mismatch
-samples at tt, row sa_offset), and its common-centroid layout by the project's own check,
+samples at tt, row sa_offset; a run without mismatch at each of the five corners for the project row
+sa_systematic_offset, within +/- 1 mV), and its common-centroid layout by the project's own check,
 checks/sa_symmetry.py (KLayout's Python module; `make test` runs it on each spec's GDS and needs
 $PYTHON_EXE, or a python3 with the klayout module).
 
@@ -190,8 +192,8 @@ d355002 on a clean clone.
 | drc, lvs, pex | 2 | 0.4 for both specs | within |
 | standby (30 launches) | 4 | 7.2; 7.1 (9.4 s a launch alone: 3.8 s netlist loading and expansion, 3.1 s operating point, 2.9 s transient) | over: listed in signoff/pending (ag:budget:standby) |
 | snm (30 launches) | 1 | 0.35; 0.33 | within |
-| qcrit (30 points) | 6 | 5.5; 5.4 | within |
-| saoffset (40 samples) | 5 | 6.6; 6.2 | over: listed (ag:budget:saoffset) |
+| qcrit (30 points) | 6 | 5.5; 5.4 (issue 17, resolved decisions: 4.6; 3.8) | within |
+| saoffset (40 samples) | 5 | 6.6; 6.2 (issue 17, with the five runs without mismatch: 5.8 on the default) | over: listed (ag:budget:saoffset) |
 | write, read, pattern, Liberty | 4, 10, 12, 10 | not built | steps 6 to 10 |
 | faults of the default | 35 | about 19.5 (clamp 340 s, M_X 298 s, M_X on the cool row 207 s, sense amplifier 296 s, the two layout faults 17 s; each on one job) | within |
 | the study's array | 19 | 32.5: standby 7.1, snm 0.33, qcrit 5.4, and the faults on its array 19.7 (clamp 454 s, M_X 407 s, M_X on the cool row 318 s); it also runs saoffset (6.2) and the sense amplifier's fault (5.8 core-min), which the study's own configuration of step 6 drops | over: listed (ag:budget:study_array) |

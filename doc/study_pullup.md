@@ -48,8 +48,8 @@ the fewest allowed, with the model's ground at 0.199 to 0.325 V.
 ## Row by row
 Sign-off runs of 2026-12-25 (`signoff run signoff/ashground.toml -D spec=NAME --only drc,lvs,pex,spec,rebuilt
 -v`; default 02:07, variant 02:10) with the standby figures from the supply current. The rows of the qcrit
-bench come from `signoff sim signoff/ashground.toml qcrit -D spec=NAME` runs of 2026-12-24 21:20 with the
-model's attempt 3 (doc/stability.md).
+bench come from `signoff sim signoff/ashground.toml qcrit -D spec=NAME -j 3` runs of 2026-12-25 04:13 and
+04:15 with resolved decisions (DR-16) and the model's attempt 3 (doc/stability.md).
 
 | row | limit | default | study variant |
 |---|---|---|---|
@@ -60,8 +60,8 @@ model's attempt 3 (doc/stability.md).
 | hold_snm | >= 120 mV | 130.57 mV at fs 27 C 1.08 V: met | 164.47 mV at sf -40 C 1.08 V: met |
 | leakage_model | within +/- 25 % | -0.01 to +5.02 %: met | -24.91 to +9.42 % at 26 points, met there; no figure at 4 cold points |
 | charge_model_symmetric | within +/- 20 % | -0.27 to +14.81 %: met | -0.27 to +2.47 %: met |
-| charge_model_onesided | within +/- 20 % | -9.53 to +1.36 %: met | -24.34 to +0.82 %, 2 of 90 outside at sf -40 C: unmet |
-| onesided_weaker | >= 1 x | 0.8369 x at sf -40 C 1.08 V, 3 of 30 points under 1: unmet | 0.2805 to 0.9694 x, every point under 1: unmet |
+| charge_model_onesided | within +/- 20 % | -9.04 to +1.36 %: met | -23.10 to +2.47 %, 1 of 90 outside at sf -40 C 1.2 V: unmet |
+| onesided_weaker | >= 1 x | 0.8415 x at sf -40 C 1.08 V, 3 of 30 points under 1: unmet | 0.2836 to 0.9694 x, every point under 1: unmet |
 | critical_charge (stretch) | | 6.888 to 10.73 fC | 6.917 to 10.41 fC |
 | area_per_bit (stretch) | | ag_tile 6816.9 um^2, 26.629 um^2 a bit | ag_tile 6829.8 um^2, 26.679 um^2 a bit |
 | faults | | clamp_removed caught; footswitch_wide and footswitch_wide_cool catch nothing (their rows are unmet) | clamp_removed, footswitch_wide and footswitch_wide_cool catch nothing, because their rows fail without them |
