@@ -102,6 +102,16 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
 
+### Issue 17, sense amplifier without the extraction's systematic offset, and resolved qcrit decisions (2026-12-25, branches merged after commit 387e69f)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| saoffset, 40 samples and the five corners without mismatch, first drawing with dummies over field | `signoff sim signoff/ashground.toml saoffset -D spec=tile16x16 -j 3` (03:41) | 118.7 s wall (340.3 s user, 6.5 s sys: 5.8 core-min) | - |
+| saoffset without mismatch, final drawing (SAE on both sides and the centre) | `signoff sim ... saoffset -D spec=tile16x16 -j 3 --samples 0` (04:29) | +0.61 to +0.71 mV at the five corners | - |
+| saoffset, 40 samples, final drawing | `signoff sim ... saoffset -D spec=tile16x16 -j 3` (04:33) | sa_offset 24.34 mV (mean +2.33, sigma 7.34 mV) | - |
+| qcrit with resolved decisions, 30 points | `signoff sim signoff/ashground.toml qcrit -D spec=tile16x16 -j 3` (04:13), the study (04:15) | 97 s and 81 s wall (4.6 and 3.8 core-min) | - |
+| unit tests (369) | `tclsh tests/all.tcl` | about 105 s wall | - |
+| whole `.ci/run` on a clean clone of 854ece0 | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 19 min 29 s wall (4369 s user, 197 s sys: 76.1 core-min; 369 unit tests; spec checks 130 s and 124 s, faults checks 382 s and 411 s; both SIGNOFF OPEN) | 912 MB |
+
 ### Issue 16, standby figures from the supply current (2026-12-25, working tree after commit 2695561)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|

@@ -57,11 +57,23 @@ sigma = offset / 3, with the spec's offset of 18 mV (half the specification's 36
 
 The latch rows below fit two pitches up to a latch length of 0.43 um.
 
-By hand, Pelgrom puts the input-referred sigma at sqrt(4.24^2 + 4.24^2 + 1.7^2) = 6.2 mV: the input pair
-4.24 mV, the latch nfets 2.12 mV times latch_gain 2, and the latch pfets 14.29 mV um / sqrt(2 x 1.00 x
-0.35 um^2) = 17.1 mV times the 0.10 of the sensitivity run. The A_VT values are the table's, taken at
-1.00/0.50 and 2.00/1.00 um. We have not run the mismatch fixture at the drawn geometries (3.11/0.50,
-15.90/0.39 and 1.00/0.35 um), so the estimate still carries that difference.
+By hand, Pelgrom puts the input-referred sigma at sqrt(4.16^2 + 4.38^2 + 2.06^2) = 6.4 mV, with A_VT at
+the drawn geometries. We ran the fixture's Monte Carlo deck (lib/ashground/mismatch.tcl, section tt_mm,
+27 C, seed 1, 200 diode-connected instances a geometry) at those geometries in a scratch folder on
+2026-12-25; the committed fixture keeps its two geometries.
+
+| devices | drawn finger | A_VT | sigma of the pair | weight | input-referred |
+|---|---|---|---|---|---|
+| input pair, nfet_01v8 | 3.11/0.50 um, 2 fingers | 5.19 mV um | 4.16 mV | 1 | 4.16 mV |
+| latch nfets, nfet_01v8 | 15.90/0.39 um, 2 fingers | 5.46 mV um | 2.19 mV | 2 (latch_gain) | 4.38 mV |
+| latch pfets, pfet_01v8_lvt | 1.00/0.35 um, 2 fingers | 12.55 and 11.78 mV um (two groups of 200) | 20.6 mV | 0.10 (sensitivity run) | 2.06 mV |
+
+A_VT of nfet_01v8 at the drawn fingers is 30 % under the table's 7.47 mV um, because the card scales the
+mismatch draw with W and L, so the sizer's widths carry that margin. The second simulation of the review put
+the latch pfets at 2.1 to 3.4 mV of input offset and the latch nfets at 1.7 to 2.2 mV. With those in place of
+the weights above the estimate is 5.1 to 5.8 mV. The 40 samples on the final drawing give 7.34 mV, so the
+hand estimate reads 13 to 30 % low. The weights come from sensitivity runs on the first sizes and were not
+repeated on this drawing.
 
 ## Floor plan
 The cell is exactly two bit-cell pitches wide (6.38 um, centred on the pair of columns), so the column
