@@ -37,7 +37,18 @@ class Unrunnable(Exception):
     pass
 
 
-class Finger:
+# a box with its centroid, in database units
+class Placed:
+    def along(self, axis):
+        return self.x if axis == "x" else self.y
+
+    def cross_span(self, axis):
+        if axis == "x":
+            return self.box.bottom, self.box.top
+        return self.box.left, self.box.right
+
+
+class Finger(Placed):
     def __init__(self, polygon, source_drain, dbu):
         self.box = polygon.bbox()
         self.rectangle = polygon.is_box()
@@ -59,32 +70,18 @@ class Finger:
         self.length = along * dbu
         self.width = across * dbu
 
-    def along(self, axis):
-        return self.x if axis == "x" else self.y
-
-    def cross_span(self, axis):
-        if axis == "x":
-            return self.box.bottom, self.box.top
-        return self.box.left, self.box.right
 
     def size(self):
         return (self.axis, round(self.length, 6), round(self.width, 6), self.rectangle)
 
 
-class Dummy:
+class Dummy(Placed):
     def __init__(self, polygon, dbu):
         self.box = polygon.bbox()
         self.rectangle = polygon.is_box()
         _, self.x, self.y = centroid(polygon)
         self.dbu = dbu
 
-    def along(self, axis):
-        return self.x if axis == "x" else self.y
-
-    def cross_span(self, axis):
-        if axis == "x":
-            return self.box.bottom, self.box.top
-        return self.box.left, self.box.right
 
     def length(self, axis):
         return (self.box.width() if axis == "x" else self.box.height()) * self.dbu
