@@ -111,6 +111,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | qcrit with resolved decisions, 30 points | `signoff sim signoff/ashground.toml qcrit -D spec=tile16x16 -j 3` (04:13), the study (04:15) | 97 s and 81 s wall (4.6 and 3.8 core-min) | - |
 | unit tests (369) | `tclsh tests/all.tcl` | about 105 s wall | - |
 | whole `.ci/run` on a clean clone of 854ece0 | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 19 min 29 s wall (4369 s user, 197 s sys: 76.1 core-min; 369 unit tests; spec checks 130 s and 124 s, faults checks 382 s and 411 s; both SIGNOFF OPEN) | 912 MB |
+| whole `.ci/run` on a clean clone of 3a2c9bb (the symmetry check's classes share one base) | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 20 min 7 s wall (4487 s user, 199 s sys: 78.1 core-min; 369 unit tests; spec checks 132 s and 129 s, faults checks 393 s and 412 s; both SIGNOFF OPEN) | 912 MB |
 
 ### Issue 16, standby figures from the supply current (2026-12-25, working tree after commit 2695561)
 | stage | command | time | peak memory (largest process) |
@@ -207,7 +208,7 @@ d355002 on a clean clone.
 | write, read, pattern, Liberty | 4, 10, 12, 10 | not built | steps 6 to 10 |
 | faults of the default | 35 | about 19.5 (clamp 340 s, M_X 298 s, M_X on the cool row 207 s, sense amplifier 296 s, the two layout faults 17 s; each on one job) | within |
 | the study's array | 19 | 32.5: standby 7.1, snm 0.33, qcrit 5.4, and the faults on its array 19.7 (clamp 454 s, M_X 407 s, M_X on the cool row 318 s); it also runs saoffset (6.2) and the sense amplifier's fault (5.8 core-min), which the study's own configuration of step 6 drops | over: listed (ag:budget:study_array) |
-| whole `.ci/run` | 110 | 80.8 (19 min 23 s wall on 8 cores) | within |
+| whole `.ci/run` | 110 | 80.8 (19 min 23 s wall on 8 cores); issue 17: 78.1 (20 min 7 s) | within |
 
 The longest chain is the study's clamp fault, 30 standby points on one job in 454 s (7.6 min). The two
 specs' sign-offs do not depend on each other, although `make test` runs them one after the other.
