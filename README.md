@@ -207,7 +207,7 @@ d355002 on a clean clone.
 | saoffset (40 samples) | 5 | 6.6; 6.2 (issue 17, with the five runs without mismatch: 5.8 on the default) | over: listed (ag:budget:saoffset) |
 | write, read, pattern, Liberty | 4, 10, 12, 10 | not built | steps 6 to 10 |
 | faults of the default | 35 | about 19.5 (clamp 340 s, M_X 298 s, M_X on the cool row 207 s, sense amplifier 296 s, the two layout faults 17 s; each on one job) | within |
-| the study's array | 19 | 32.5: standby 7.1, snm 0.33, qcrit 5.4, and the faults on its array 19.7 (clamp 454 s, M_X 407 s, M_X on the cool row 318 s); it also runs saoffset (6.2) and the sense amplifier's fault (5.8 core-min), which the study's own configuration of step 6 drops | over: listed (ag:budget:study_array) |
+| the study's array | 19 | 32.5 (issue 17: 30.9 with qcrit at 3.8): standby 7.1, snm 0.33, qcrit 5.4, and the faults on its array 19.7 (clamp 454 s, M_X 407 s, M_X on the cool row 318 s); it also runs saoffset (6.2) and the sense amplifier's fault (5.8 core-min), which the study's own configuration of step 6 drops | over: listed (ag:budget:study_array) |
 | whole `.ci/run` | 110 | 80.8 (19 min 23 s wall on 8 cores); issue 17: 78.1 (20 min 7 s) | within |
 
 The longest chain is the study's clamp fault, 30 standby points on one job in 454 s (7.6 min). The two
