@@ -17,4 +17,7 @@ dict create \
     clamp      {type nfet_01v8     w 0.42 l 8.00 nf 4} \
     sense_amp  {offset 18 latch_gain 2.0 input {type nfet_01v8 l 0.50 nf 2} latchn {type nfet_01v8 l 0.39 nf 2}
                 latchp {type pfet_01v8_lvt w 1.00 l 0.35 nf 2} tail {type nfet_01v8 w 2.00 l 0.30 nf 2}
-                precharge {type pfet_01v8 w 0.42 l 0.15 nf 1}}
+                precharge {type pfet_01v8 w 0.42 l 0.15 nf 1}} \
+    periphery  {precharge {type pfet_01v8 l 0.15 time_ns 1.0} equaliser {type pfet_01v8 w 0.42 l 0.15 nf 1}
+                write_driver {type nfet_01v8 l 0.15 time_ns 1.0} logic_n {type nfet_01v8 w 0.42 l 0.15 nf 1}
+                logic_p {type pfet_01v8 w 0.84 l 0.15 nf 1}}

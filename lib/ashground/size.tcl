@@ -178,6 +178,19 @@ proc ::ashground::size::sizes {spec} {
     lassign [sense_amp $spec] sa wsa
     dict set out sense_amp $sa
     dict set why sense_amp $wsa
+    dict for {part dev} [periphery $spec] { dict set out $part $dev }
+    return $out
+}
+
+# COLUMN PERIPHERY
+# Every part as a device dict {type w l nf}. The precharge and the write driver are the sizer's: until their
+# equations are written they are one finger of 1.00 um.
+proc ::ashground::size::periphery {spec} {
+    set out [dict create]
+    dict for {part dev} [dict get $spec periphery] {
+        if {[dict exists $dev time_ns]} { set dev [dict merge [dict remove $dev time_ns] {w 1.00 nf 1}] }
+        dict set out $part [dict create type [dict get $dev type] w [dict get $dev w] l [dict get $dev l] nf [dict get $dev nf]]
+    }
     return $out
 }
 

@@ -1,5 +1,5 @@
 namespace eval ::ashground::spec {
-    variable keys    {name kit model rows cols vdd standby access pulldown pullup footswitch clamp sense_amp}
+    variable keys    {name kit model rows cols vdd standby access pulldown pullup footswitch clamp sense_amp periphery}
     variable devkeys {type w l nf}
     variable roles   {access pulldown pullup footswitch clamp}
     # sense amplifier: its devices and the types allowed; the input pair's width is the sizer's
@@ -10,6 +10,16 @@ namespace eval ::ashground::spec {
         latchp    {pfet_01v8 pfet_01v8_lvt}
         tail      {nfet_01v8 nfet_01v8_lvt}
         precharge {pfet_01v8 pfet_01v8_lvt}
+    }
+    # column periphery: its devices and the types allowed; precharge and write_driver are sized for time_ns
+    variable pe_parts {precharge equaliser write_driver logic_n logic_p}
+    variable pe_sized {precharge write_driver}
+    variable pe_types {
+        precharge    {pfet_01v8}
+        equaliser    {pfet_01v8}
+        write_driver {nfet_01v8}
+        logic_n      {nfet_01v8}
+        logic_p      {pfet_01v8}
     }
     # device types allowed per role
     variable types {
@@ -134,7 +144,38 @@ proc ::ashground::spec::validate {d} {
         device $role [dict get $d $role] [dict get $d model]
     }
     sense_amp [dict get $d sense_amp] [dict get $d model]
+    periphery [dict get $d periphery] [dict get $d model]
     return $d
+}
+
+# Column periphery: one device dict a part. The precharge and the write driver carry time_ns (the time
+# the sizer sizes them for) and no w or nf; the others are drawn as given.
+proc ::ashground::spec::periphery {t model} {
+    variable pe_parts
+    variable pe_sized
+    variable pe_types
+    variable types
+    if {[catch {dict size $t}] || [llength $t] % 2} { error "spec key 'periphery': value '$t' is not a dict" }
+    exactkeys $t $pe_parts periphery. "periphery keys"
+    foreach part $pe_parts {
+        set dev [dict get $t $part]
+        if {[catch {dict size $dev}] || [llength $dev] % 2} {
+            error "spec key 'periphery.$part': value '$dev' is not a dict"
+        }
+        if {$part in $pe_sized} {
+            exactkeys $dev {type l time_ns} periphery.$part. "$part keys (w and nf are sized)"
+            set v [dict get $dev time_ns]
+            if {![isnumber $v] || !($v > 0)} {
+                error "spec key 'periphery.$part.time_ns': value '$v' is not a positive number (ns)"
+            }
+            set dev [dict merge [dict remove $dev time_ns] {w 1.0 nf 1}]
+        }
+        set keep $types
+        set types [dict create periphery.$part [dict get $pe_types $part]]
+        set r [catch {device periphery.$part $dev $model} msg]
+        set types $keep
+        if {$r} { error $msg }
+    }
 }
 
 # Sense amplifier: offset (mV, the target of |mean| + 3 sigma for the Pelgrom sizing), latch_gain (the latch
