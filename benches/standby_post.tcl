@@ -1,6 +1,8 @@
 namespace eval ::standby {
-    # settled: C |dV/dt| under this share of the supply current, in % (DR-3)
+    # settled: C |dV/dt| under this share of I(VDDA), in % (DR-3)
     variable settle_limit_pct 1.0
+    # I(VDDA) + I(VDDP) against the returns, in %: past this the readings are not trusted
+    variable supply_check_limit_pct 5.0
 }
 
 # "name = value" lines -> dict; a wanted name whose value is not a finite number, or that was printed
@@ -35,11 +37,13 @@ proc ::standby::lost {want q qb vx vdd} {
 }
 
 # the figures from the measures: dict with data_errors, settle_pct (or "" when it can't be decided),
-# settled (0/1), why (when not settled), leak_ratio and leak_ratio_vssa, i_raised_pa_bit and
-# i_grounded_pa_bit (supply current over the bits), ivdd_pct (the Vdd branch's reading against the
-# returns, in %), vxgnd (list over pairs), stopped (0/1)
+# settled (0/1: figures printed), why (when not), leak_ratio and leak_ratio_vssa, i_raised_pa_bit and
+# i_grounded_pa_bit (I(VDDA) over the bits), ivddp_raised and ivddp_grounded (A), ivdda_direct_pct (the
+# branch read with the grounds at 0 V against I(VDDA), in %), supply_check_pct (I(VDDA) + I(VDDP) against
+# the returns, in %), vxgnd (list over pairs), stopped (0/1)
 proc ::standby::figures {m} {
     variable settle_limit_pct
+    variable supply_check_limit_pct
     set np 0
     while {[dict exists $m stored$np]} { incr np }
     if {$np == 0} { error "standby: the run printed no stored0 (no probed cell)" }
@@ -51,9 +55,10 @@ proc ::standby::figures {m} {
     set stopped [get $m stopped]
     if {$stopped ni {0 1}} { error "standby: stopped is '$stopped', not 0 or 1" }
     if {$stopped} { return [stopfigures $m $np $vdd] }
-    foreach n {isupply_raised isupply_grounded ivdd_raised ivdd_grounded ivssa_raised ivssa_grounded q_switch t_switch bits} {
-        set $n [get $m $n]
+    foreach phase {raised grounded} {
+        foreach n {ivdda ivddp ivdda_direct ivddp_direct ireturn ivssa} { set ${n}_$phase [get $m ${n}_$phase] }
     }
+    foreach n {q_switch t_switch bits} { set $n [get $m $n] }
     set errors 0; set vx {}; set dv_sw 0.0; set slope_r 0.0; set slope_g 0.0
     for {set p 0} {$p < $np} {incr p} {
         set want [get $m stored$p]
@@ -69,12 +74,16 @@ proc ::standby::figures {m} {
         set slope_g [expr {$slope_g + abs([get $m dvx${p}_g])}]
     }
     set out [dict create data_errors $errors settle_pct "" settled 0 why "" vxgnd $vx leak_ratio "" stopped 0]
-    if {$isupply_raised <= 0 || $isupply_grounded <= 0} {
-        dict set out why "supply current not positive (raised $isupply_raised A, grounded $isupply_grounded A)"
+    if {$ivdda_raised <= 0 || $ivdda_grounded <= 0} {
+        dict set out why "I(VDDA) not positive (raised $ivdda_raised A, grounded $ivdda_grounded A)"
         return $out
     }
     if {$ivssa_raised <= 0 || $ivssa_grounded <= 0} {
         dict set out why "I(VSSA) not positive (raised $ivssa_raised A, grounded $ivssa_grounded A)"
+        return $out
+    }
+    if {$ireturn_raised <= 0 || $ireturn_grounded <= 0} {
+        dict set out why "the returns are not positive (raised $ireturn_raised A, grounded $ireturn_grounded A)"
         return $out
     }
 
@@ -90,27 +99,36 @@ proc ::standby::figures {m} {
         return $out
     }
 
-    # settled: the grounds' C |dV/dt| against the supply current of the same phase
-    set pr [expr {100.0 * $c * $slope_r / $isupply_raised}]
-    set pg [expr {100.0 * $c * $slope_g / $isupply_grounded}]
+    # settled: the grounds' C |dV/dt| against I(VDDA) of the same phase
+    set pr [expr {100.0 * $c * $slope_r / $ivdda_raised}]
+    set pg [expr {100.0 * $c * $slope_g / $ivdda_grounded}]
     set pct [expr {max($pr, $pg)}]
     dict set out settle_pct $pct
     dict set out c_f $c
-    if {$pct < $settle_limit_pct} {
-        dict set out settled 1
-        dict set out leak_ratio [expr {$isupply_grounded / $isupply_raised}]
-        dict set out leak_ratio_vssa [expr {$ivssa_grounded / $ivssa_raised}]
-        dict set out i_raised_pa_bit [expr {1e12 * $isupply_raised / $bits}]
-        dict set out i_grounded_pa_bit [expr {1e12 * $isupply_grounded / $bits}]
-        # the Vdd branch's own reading against the returns, the phase that differs more
-        set dr [expr {100.0 * ($ivdd_raised - $isupply_raised) / $isupply_raised}]
-        set dg [expr {100.0 * ($ivdd_grounded - $isupply_grounded) / $isupply_grounded}]
-        dict set out ivdd_pct [expr {abs($dr) >= abs($dg) ? $dr : $dg}]
+    dict set out supply_check_pct [worse \
+        [expr {100.0 * ($ivdda_raised + $ivddp_raised - $ireturn_raised) / $ireturn_raised}] \
+        [expr {100.0 * ($ivdda_grounded + $ivddp_grounded - $ireturn_grounded) / $ireturn_grounded}]]
+    if {$pct >= $settle_limit_pct} {
+        dict set out why [format "C |dV/dt| is %.3g %% of I(VDDA) at the end (raised %.3g %%, grounded %.3g %%)" $pct $pr $pg]
+    } elseif {abs([dict get $out supply_check_pct]) > $supply_check_limit_pct} {
+        dict set out why [format "I(VDDA) + I(VDDP) is %.3g %% off the returns" [dict get $out supply_check_pct]]
     } else {
-        dict set out why [format "C |dV/dt| is %.3g %% of the supply current at the end (raised %.3g %%, grounded %.3g %%)" $pct $pr $pg]
+        dict set out settled 1
+        dict set out leak_ratio [expr {$ivdda_grounded / $ivdda_raised}]
+        dict set out leak_ratio_vssa [expr {$ivssa_grounded / $ivssa_raised}]
+        dict set out i_raised_pa_bit [expr {1e12 * $ivdda_raised / $bits}]
+        dict set out i_grounded_pa_bit [expr {1e12 * $ivdda_grounded / $bits}]
+        dict set out ivddp_raised $ivddp_raised
+        dict set out ivddp_grounded $ivddp_grounded
+        dict set out ivdda_direct_pct [worse \
+            [expr {100.0 * ($ivdda_direct_raised - $ivdda_raised) / $ivdda_raised}] \
+            [expr {100.0 * ($ivdda_direct_grounded - $ivdda_grounded) / $ivdda_grounded}]]
     }
     return $out
 }
+
+# of two signed shares, the one farther from 0
+proc ::standby::worse {a b} { expr {abs($a) >= abs($b) ? $a : $b} }
 
 # a run stopped early: data errors at the last point, and the grounds that passed vx_stop
 # A ground still climbing when the deck stopped would settle higher, so its value is printed as a lower
@@ -137,6 +155,7 @@ proc ::standby::report {f} {
     if {[dict get $f settle_pct] ne ""} {
         lappend l [format "settle_pct = %.4g" [dict get $f settle_pct]]
         lappend l [format "vxgnd_c_ff = %.4g" [expr {1e15 * [dict get $f c_f]}]]
+        lappend l [format "supply_check_pct = %.4g" [dict get $f supply_check_pct]]
     }
     if {[dict get $f stopped]} {
         foreach v [dict get $f vxgnd] { lappend l [format "vxgnd = %.4f" $v] }
@@ -146,10 +165,12 @@ proc ::standby::report {f} {
         lappend l [format "leak_ratio_vssa = %.4g" [dict get $f leak_ratio_vssa]]
         lappend l [format "i_standby_raised_pa_bit = %.4g" [dict get $f i_raised_pa_bit]]
         lappend l [format "i_standby_grounded_pa_bit = %.4g" [dict get $f i_grounded_pa_bit]]
-        lappend l [format "ivdd_direct_pct = %.4g" [dict get $f ivdd_pct]]
+        lappend l [format "i_vddp_raised_pa = %.4g" [expr {1e12 * [dict get $f ivddp_raised]}]]
+        lappend l [format "i_vddp_grounded_pa = %.4g" [expr {1e12 * [dict get $f ivddp_grounded]}]]
+        lappend l [format "ivdda_direct_pct = %.4g" [dict get $f ivdda_direct_pct]]
         foreach v [dict get $f vxgnd] { lappend l [format "vxgnd = %.4f" $v] }
     } else {
-        lappend l "standby: not settled, leak_ratio and vxgnd withheld: [dict get $f why]"
+        lappend l "standby: leak_ratio and vxgnd withheld: [dict get $f why]"
     }
     return [join $l \n]
 }

@@ -2,14 +2,16 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $::repo benches standby_post.tcl]
 
 # A run.log of two pairs as benches/standby.sp prints it. Defaults, by hand: C = 100 fF a pair, raised
-# ground 0.2 V on both pairs, grounded 10 uV; supply current (the returns, and the Vdd branch alike)
-# 1.2 nA raised and 5.4 nA grounded (ratio 4.5,
-# 4.6875 and 21.09375 pA a bit over 256 bits); I(VSSA) 1 nA raised and 5 nA grounded (ratio 5); no slope.
+# ground 0.2 V on both pairs, grounded 10 uV; I(VDDA) (read at 0 V, and the branch with the grounds at 0 V
+# alike) 1.2 nA raised and 5.4 nA grounded (ratio 4.5, 4.6875 and 21.09375 pA a bit over 256 bits); I(VDDP)
+# 0.1 nA in both phases; the returns 1.3 nA and 5.5 nA (I(VDDA) + I(VDDP)); I(VSSA) 1 nA raised and 5 nA
+# grounded (ratio 5); no slope.
 # q_switch = C * (2 * (0.2 - 1e-5) V) + 5 nA * 4.9 us = 3.9996e-14 + 2.45e-14 C.
 proc mklog {args} {
-    set m [dict create bits 256 vx_stop 0.5 t_end 1e-05 vdd_run 1.2 stopped 0 t_raised 4.9e-06 \
-        t_grounded 9.9e-06 t_switch 4.9e-06 isupply_raised 1.2e-09 isupply_grounded 5.4e-09 \
-        ivdd_raised 1.2e-09 ivdd_grounded 5.4e-09 \
+    set m [dict create bits 256 vx_stop 0.5 t_end 1e-05 vdd_run 1.2 stopped 0 t_raised 4e-06 \
+        t_grounded 9.9e-06 t_switch 4.9e-06 ivdda_raised 1.2e-09 ivdda_grounded 5.4e-09 \
+        ivdda_direct_raised 1.2e-09 ivdda_direct_grounded 5.4e-09 ivddp_raised 1e-10 ivddp_grounded 1e-10 \
+        ivddp_direct_raised 1e-10 ivddp_direct_grounded 1e-10 ireturn_raised 1.3e-09 ireturn_grounded 5.5e-09 \
         ivssa_raised 1e-09 ivssa_grounded 5e-09 q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 5e-9 * 4.9e-6}]]
     foreach p {0 1} {
         dict set m stored$p [expr {$p % 2}]
@@ -29,45 +31,73 @@ proc mklog {args} {
 proc figs {args} { ::standby::figures [::standby::parse [mklog {*}$args]] }
 proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
 
-test standby-1 {settled log: supply ratio 4.5, both grounds 0.2 V, no data error, C 100 fF by hand} -body {
+test standby-1 {settled log: I(VDDA) ratio 4.5, both grounds 0.2 V, no data error, C 100 fF by hand} -body {
     set f [figs]
     list [dict get $f settled] [near [dict get $f leak_ratio] 4.5 1e-9] [dict get $f vxgnd] \
         [dict get $f data_errors] [near [dict get $f c_f] 100e-15 1e-6]
 } -result {1 1 {0.2 0.2} 0 1}
 
-test standby-2 {report: the figures by name, vxgnd once per pair, I(VSSA) ratio and currents a bit beside} -body {
+test standby-2 {report: the figures by name, vxgnd once per pair, I(VSSA) ratio, currents a bit and I(VDDP) beside} -body {
     set r [::standby::report [figs]]
     list [regexp -all -line {^vxgnd = 0\.2000$} $r] [regexp -line {^leak_ratio = 4\.5$} $r] \
         [regexp -line {^leak_ratio_vssa = 5$} $r] [regexp -line {^i_standby_raised_pa_bit = 4\.688$} $r] \
         [regexp -line {^i_standby_grounded_pa_bit = 21\.09$} $r] \
-        [regexp -line {^data_errors = 0$} $r] [regexp -line {^vxgnd_c_ff = 100$} $r]
-} -result {2 1 1 1 1 1 1}
+        [regexp -line {^data_errors = 0$} $r] [regexp -line {^vxgnd_c_ff = 100$} $r] \
+        [regexp -line {^i_vddp_raised_pa = 100$} $r] [regexp -line {^i_vddp_grounded_pa = 100$} $r]
+} -result {2 1 1 1 1 1 1 1 1}
 
 test standby-3 {raised and grounded in both orders: the ratio is grounded over raised, for both currents} -body {
-    set f [figs isupply_raised 5.4e-09 isupply_grounded 1.2e-09 ivssa_raised 2e-09 ivssa_grounded 1e-09 \
+    set f [figs ivdda_raised 5.4e-09 ivdda_grounded 1.2e-09 ivdda_direct_raised 5.4e-09 ivdda_direct_grounded 1.2e-09 \
+        ireturn_raised 5.5e-09 ireturn_grounded 1.3e-09 ivssa_raised 2e-09 ivssa_grounded 1e-09 \
         q_switch [expr {100e-15 * 2 * (0.2 - 1e-5) + 1e-9 * 4.9e-6}]]
     list [format %.6f [dict get $f leak_ratio]] [format %.6f [dict get $f leak_ratio_vssa]] \
         [format %.4f [dict get $f i_raised_pa_bit]] [format %.4f [dict get $f i_grounded_pa_bit]]
 } -result {0.222222 0.500000 21.0938 4.6875}
 
-test standby-4 {the ratio is the supply's even where I(VSSA) is far apart (125 C: junctions to VSS)} -body {
+test standby-4 {the ratio is I(VDDA)'s even where I(VSSA) is far apart (125 C: junctions to VSS)} -body {
     set f [figs ivssa_raised 1e-10]
     list [near [dict get $f leak_ratio] 4.5 1e-9] [near [dict get $f leak_ratio_vssa] 50.0 1e-9]
 } -result {1 1}
 
-test standby-5 {the Vdd branch against the returns: the phase that differs more, in both orders} -body {
-    list [format %.4f [dict get [figs ivdd_raised 1.32e-09 ivdd_grounded 5.13e-09] ivdd_pct]] \
-        [format %.4f [dict get [figs ivdd_raised 1.14e-09 ivdd_grounded 4.86e-09] ivdd_pct]] \
-        [regexp -line {^ivdd_direct_pct = 0$} [::standby::report [figs]]]
+# I(VDDP) 1 nA raised and 2 nA grounded, the returns following: by the returns the ratio would be 3.35
+test standby-4b {the ratio and the currents a bit are I(VDDA)'s alone, with a large I(VDDP) in the returns} -body {
+    set f [figs ivddp_raised 1e-09 ivddp_grounded 2e-09 ireturn_raised 2.2e-09 ireturn_grounded 7.4e-09]
+    list [near [dict get $f leak_ratio] 4.5 1e-9] [near [dict get $f i_raised_pa_bit] 4.6875 1e-9] \
+        [near [dict get $f ivddp_grounded] 2e-9 1e-9] [near [dict get $f supply_check_pct] 0.0 1e-9]
+} -result {1 1 1 1}
+
+test standby-5 {the branch with the grounds at 0 V against I(VDDA): the phase that differs more, in both orders} -body {
+    list [format %.4f [dict get [figs ivdda_direct_raised 1.32e-09 ivdda_direct_grounded 5.13e-09] ivdda_direct_pct]] \
+        [format %.4f [dict get [figs ivdda_direct_raised 1.14e-09 ivdda_direct_grounded 4.86e-09] ivdda_direct_pct]] \
+        [regexp -line {^ivdda_direct_pct = 0$} [::standby::report [figs]]]
 } -result {10.0000 -10.0000 1}
 
-test standby-6 {a missing Vdd branch reading fails with its name} -body {
-    figs ivdd_grounded -unset
-} -returnCodes error -match glob -result {*ivdd_grounded*}
+test standby-6 {a missing branch or VDDP reading fails with its name} -body {
+    list [catch {figs ivdda_direct_grounded -unset} a] [string match *ivdda_direct_grounded* $a] \
+        [catch {figs ivddp_raised -unset} b] [string match *ivddp_raised* $b] \
+        [catch {figs ireturn_grounded -unset} c] [string match *ireturn_grounded* $c]
+} -result {1 1 1 1 1 1}
 
-# C |dV/dt| / I_supply = 100 fF * dV/dt / 1.2 nA: 1 % at 120 V/s. Against I(VSSA), 1 nA, 119 V/s would be
-# 1.19 %, so the first case also tells the two currents apart.
-test standby-settle-1 {raised slope just under 1 % of the supply current: figures printed} -body {
+# (1.2 + 0.1 - 1.326) / 1.326 = -1.961 %; (5.4 + 0.1 - 5.0) / 5.0 = 10 % withholds
+test standby-check-1 {supply check: I(VDDA) + I(VDDP) against the returns, the phase that differs more, in both orders} -body {
+    list [format %.3f [dict get [figs ireturn_raised 1.326e-09] supply_check_pct]] \
+        [format %.3f [dict get [figs ireturn_grounded 5.4e-09 ireturn_raised 1.31e-09] supply_check_pct]] \
+        [regexp -line {^supply_check_pct = \S+$} [::standby::report [figs]]] \
+        [expr {abs([dict get [figs] supply_check_pct]) < 1e-9}]
+} -result {-1.961 1.852 1 1}
+
+test standby-check-2 {supply check just under 5 % prints the figures, past 5 % withholds them with the reason} -body {
+    set a [figs ireturn_grounded [expr {5.5e-09 / 1.0499}]]
+    set b [figs ireturn_grounded [expr {5.5e-09 / 1.0501}]]
+    set r [::standby::report $b]
+    list [dict get $a settled] [dict get $b settled] [regexp -line {^leak_ratio} $r] \
+        [regexp {withheld: I\(VDDA\) \+ I\(VDDP\) is 5\.01 % off the returns} $r] [regexp -line {^supply_check_pct = 5\.01$} $r]
+} -result {1 0 0 1 1}
+
+# C |dV/dt| / I(VDDA) = 100 fF * dV/dt / 1.2 nA: 1 % at 120 V/s. Against I(VSSA), 1 nA, 119 V/s would be
+# 1.19 %, and against the returns, 1.3 nA, 121 V/s would be 0.93 %, so the first two cases also tell the
+# currents apart.
+test standby-settle-1 {raised slope just under 1 % of I(VDDA): figures printed} -body {
     set f [figs dvx0_r -119.0]
     list [dict get $f settled] [near [dict get $f settle_pct] [expr {119.0 / 120.0}] 1e-6]
 } -result {1 1}
@@ -98,10 +128,10 @@ test standby-settle-6 {grounds that hardly move at the switch: C undecided, figu
     list [dict get $f settled] [string match *capacitance* [dict get $f why]]
 } -result {0 1}
 
-test standby-settle-7 {supply current or I(VSSA) not positive: figures withheld} -body {
-    list [dict get [figs isupply_raised -1e-12] settled] [dict get [figs isupply_grounded 0] settled] \
-        [dict get [figs ivssa_raised -1e-12] settled]
-} -result {0 0 0}
+test standby-settle-7 {I(VDDA), I(VSSA) or the returns not positive: figures withheld} -body {
+    list [dict get [figs ivdda_raised -1e-12] settled] [dict get [figs ivdda_grounded 0] settled] \
+        [dict get [figs ivssa_raised -1e-12] settled] [dict get [figs ireturn_grounded 0] settled]
+} -result {0 0 0 0}
 
 test standby-data-1 {a cell storing 1 read low at the end counts once} -body {
     dict get [figs q1_g 0.3 qb1_g 1.1] data_errors
@@ -147,14 +177,14 @@ test standby-bad-2 {a garbled measure fails with its name} -body {
     figs ivssa_raised nan
 } -returnCodes error -match glob -result {*ivssa_raised*garbled*}
 
-test standby-bad-6 {a missing supply measure fails with its name, in either phase} -body {
-    list [catch {figs isupply_raised -unset} a] [string match *isupply_raised* $a] \
-        [catch {figs isupply_grounded -unset} b] [string match *isupply_grounded* $b]
+test standby-bad-6 {a missing I(VDDA) measure fails with its name, in either phase} -body {
+    list [catch {figs ivdda_raised -unset} a] [string match *ivdda_raised* $a] \
+        [catch {figs ivdda_grounded -unset} b] [string match *ivdda_grounded* $b]
 } -result {1 1 1 1}
 
-test standby-bad-7 {a garbled supply measure fails with its name} -body {
-    list [catch {figs isupply_grounded 5.4e-09x} a] [string match *isupply_grounded*garbled* $a] \
-        [catch {figs isupply_raised inf} b] [string match *isupply_raised*garbled* $b]
+test standby-bad-7 {a garbled I(VDDA) or I(VDDP) measure fails with its name} -body {
+    list [catch {figs ivdda_grounded 5.4e-09x} a] [string match *ivdda_grounded*garbled* $a] \
+        [catch {figs ivddp_raised inf} b] [string match *ivddp_raised*garbled* $b]
 } -result {1 1 1 1}
 
 test standby-bad-8 {a missing bit count fails} -body {
@@ -162,8 +192,8 @@ test standby-bad-8 {a missing bit count fails} -body {
 } -returnCodes error -match glob -result {*bits*}
 
 test standby-bad-3 {a measure printed twice fails} -body {
-    ::standby::figures [::standby::parse "[mklog]\nisupply_grounded = 6e-09"]
-} -returnCodes error -match glob -result {*isupply_grounded*twice*}
+    ::standby::figures [::standby::parse "[mklog]\nivdda_grounded = 6e-09"]
+} -returnCodes error -match glob -result {*ivdda_grounded*twice*}
 
 test standby-bad-4 {no probed cell fails} -body {
     figs stored0 -unset stored1 -unset

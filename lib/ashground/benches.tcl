@@ -5,6 +5,16 @@ namespace eval ::ashground::benches {
     # the run stops once any array ground passes this (V), 0.10 V above standby_vxgnd's 0.40 V and 0.18 V
     # above the highest clean figure: without a working clamp the arrays otherwise collapse for minutes a point
     variable vx_stop 0.5
+    # standby readings (s): the returns, slopes and data with the grounds at 0 V, the supplies averaged over a
+    # window with the supplies at 0 V; the frame moves over ramp s between them
+    variable frames {raised_returns 4.0e-6 raised_from 4.3e-6 raised_to 4.8e-6 grounded_from 8.4e-6
+        grounded_to 8.9e-6 grounded_returns 9.9e-6 ramp 0.1e-6}
+    # write cycle (ns from each cycle's start): precharge off at 0 and on again at precharge, WEN and WL0 high
+    # between their on and off times; cells are read settle ns before the next cycle; fixed max step (ps)
+    variable write_cycle {start 0.5 period 4.5 wen_on 0.25 wl_on 1.0 wl_off 2.0 wen_off 2.25 precharge 2.5
+        settle 0.1 edge 0.05 step 100}
+    # the raised grounds of the pairs not written start here (V), the top of standby_vxgnd's window
+    variable write_vx 0.40
 }
 
 proc ::ashground::benches::header {spec name what} {
@@ -17,41 +27,52 @@ proc ::ashground::benches::stored {r c} { expr {($r + $c) % 2 == 0} }
 
 # standby (ag_tile): data by .ic on the high node of every cell, raised ground then grounded array
 proc ::ashground::benches::standby {spec} {
-    variable t1; variable t2; variable vx_stop
+    variable t1; variable t2; variable vx_stop; variable frames
     set rows [dict get $spec rows]; set cols [dict get $spec cols]; set np [expr {$rows / 2}]
+    dict with frames {}
     set l [header $spec standby "ag_tile standby leakage: raised array ground, then grounded"]
     lappend l \
-        "* Bitlines at VDD, wordlines low. FS<p> low until t1 = $t1 s (raised ground: clamps hold VXGND<p>)," \
-        "* then high until t2 = $t2 s (grounded). Data: .ic of the high node of every cell (checkerboard; the" \
-        "* nodes are labelled so in the tile's top cell), applied through the initial operating point" \
-        "* (.ic without uic: with rc parasitics uic reaches only" \
-        "* the named piece of a net), so the raised phase starts at its DC balance (DR-3). gmin 1e-18 S (DR-2);" \
-        "* gear integration (trapezoidal rings for microseconds after the footswitch edge)." \
+        "* Precharge on (PRE_B low), WEN, DIN<c>, SAE and the wordlines low. FS<p> low until t1 = $t1 s (raised" \
+        "* ground: clamps hold VXGND<p>), then high until t2 = $t2 s (grounded). Data: .ic of the high node of" \
+        "* every cell (checkerboard; the nodes are labelled so in the tile's top cell), applied through the" \
+        "* initial operating point (.ic without uic: with rc parasitics uic reaches only the named piece of a" \
+        "* net), so the raised phase starts at its DC balance (DR-3). gmin 1e-18 S (DR-2); gear integration" \
+        "* (trapezoidal rings for microseconds after the footswitch edge)." \
         "* Operating point: gmin stepping over 16 decades from 1e-2 S down to gmin, then source stepping in 20" \
         "* steps, then ngspice's transient operating point. Without a clamp the default dynamic and true gmin" \
         "* stepping took 3 to 10 min a point at -40 C before failing; a tile with its clamp converges in the" \
         "* gmin stepping (fs, -40 C: in the source stepping) with the figures of the default path." \
-        "* The run stops once any VXGND<p> passes vx_stop = $vx_stop V; the last point is then printed, and the" \
-        "* ground that passed is a lower bound of where it would settle." \
-        "* The standby figures are the supply's: Vdd feeds the cells and the bitlines, and the current returns" \
-        "* through VSSA (channels), VSS (the n+ junctions, past VSSA) and the wordlines, each on its own source." \
-        "* isupply is the sum of those returns. The Vdd branch itself (ivdd) is printed beside it, but at cold" \
-        "* points it carries a numerical error of picoamperes that moves with the time step (5.9 pA at 100 ns and" \
-        "* 0.56 pA at 10 ns against 2.3 pA of returns, default spec, sf, -40 C, 1.08 V), so it is not the figure." \
-        "* benches/standby_post.tcl turns the measures below into leak_ratio, vxgnd, data_errors, settle_pct," \
-        "* and runs the tool's leakage model for the spec named in the log for leak_model_error."
+        "* The run stops once any VXGND<p> passes vx_stop = $vx_stop V above VSSA; the last point is then" \
+        "* printed, and the ground that passed is a lower bound of where it would settle." \
+        "* Every source hangs from node base. A supply's branch current is the small difference of large" \
+        "* conductance terms at its own node, and it is exact only where that node sits near 0 V: at sf, -40 C" \
+        "* the Vdd branch read 5.9 pA at a 100 ns step and 0.56 pA at 10 ns against 2.3 pA of returns. So" \
+        "* base steps to -VDD for the supply readings (VDDA and VDDP at 0 V) and back to 0 for the returns" \
+        "* (the sum of every other source's current, VDDA's and VDDP's together by Kirchhoff), the slopes and" \
+        "* the data. Raised: returns at [format %g $raised_returns] s, supplies averaged from [format %g $raised_from] s to" \
+        "* [format %g $raised_to] s; grounded: supplies from [format %g $grounded_from] s to [format %g $grounded_to] s, returns at [format %g $grounded_returns] s." \
+        "* benches/standby_post.tcl turns the measures into leak_ratio (by I(VDDA)), vxgnd, data_errors," \
+        "* settle_pct and the checks, and runs the tool's leakage model for leak_model_error."
     lappend l ".option gmin=1e-18 klu noinit method=gear noopiter gminsteps=16 srcsteps=20"
-    set ports {}
-    for {set c 0} {$c < $cols} {incr c} { lappend ports VDD VDD }
-    for {set r 0} {$r < $rows} {incr r} { lappend ports WL }
-    for {set p 0} {$p < $np} {incr p} { lappend ports fs }
-    lappend ports VDD VSUB VSSA
-    lappend l "Xdut [join $ports] ag_tile"
-    lappend l "Vdd VDD 0 {vdd}" "Vssa VSSA 0 0" "Vsub VSUB 0 0" "Vwl WL 0 0" \
-        [format "Vfs fs 0 pwl(0 0 %g 0 %g {vdd})" $t1 [expr {$t1 + 1e-9}]]
+    set nodes {}
+    foreach port [tile_ports $spec] {
+        switch -regexp -- $port {
+            {^DOUT} { lappend nodes [string tolower $port] }
+            {^WL} { lappend nodes wl }
+            {^FS} { lappend nodes fs }
+            {^V} { lappend nodes $port }
+            default { lappend nodes low }
+        }
+    }
+    lappend l "Xdut [join $nodes] ag_tile"
+    lappend l [format "Vbase base 0 pwl(0 0 %g 0 %s %g {-vdd} %g 0)" [expr {$raised_returns + $ramp / 2}] \
+        [format "%g {-vdd}" [expr {$raised_returns + 1.5 * $ramp}]] [expr {$grounded_to + $ramp / 2}] \
+        [expr {$grounded_to + 1.5 * $ramp}]]
+    lappend l "Vdda VDDA base {vdd}" "Vddp VDDP base {vdd}" "Vssa VSSA base 0" "Vss VSS base 0" "Vwl wl base 0" \
+        "Vlow low base 0" [format "Vfs fs base pwl(0 0 %g 0 %g {vdd})" $t1 [expr {$t1 + 1e-9}]]
+    for {set p 0} {$p < $np} {incr p} { lappend l "Evx$p vx$p 0 xdut.vxgnd$p VSSA 1" }
     set ic {}
     for {set r 0} {$r < $rows} {incr r} {
-        set p [expr {$r / 2}]
         for {set c 0} {$c < $cols} {incr c} {
             set q [::ag::tile::node_name $spec $r $c q]
             set qb [::ag::tile::node_name $spec $r $c qb]
@@ -59,50 +80,55 @@ proc ::ashground::benches::standby {spec} {
         }
     }
     for {set i 0} {$i < [llength $ic]} {incr i 8} { lappend l ".ic [join [lrange $ic $i [expr {$i + 7}]]]" }
-    set ta [expr {$t1 - 0.02 * $t1}]; set tb [expr {$t2 - 0.02 * ($t2 - $t1)}]
     lappend l ".control"
     for {set p 0} {$p < $np} {incr p} {
-        lappend l [format "stop when time > 1e-09 when v(xdut.vxgnd%d) > %g" $p $vx_stop]
+        lappend l [format "stop when time > 1e-09 when v(vx%d) > %g" $p $vx_stop]
     }
     lappend l "tran 100n [format %g $t2]" "let npts = length(time)" "let t_end = time\[npts-1\]" \
-        "let vdd_run = v(vdd)\[npts-1\]"
+        "let vdd_run = v(vdda)\[npts-1\] - v(vss)\[npts-1\]"
     lappend l "echo \"ashground spec [dict get $spec name]\"" [format "echo \"bits = %d\"" [expr {$rows * $cols}]]
     lappend l [format "echo \"vx_stop = %g\"" $vx_stop] {echo "t_end = $&t_end"} {echo "vdd_run = $&vdd_run"} \
-        [format "echo \"t_raised = %g\"" $ta] [format "echo \"t_grounded = %g\"" $tb] \
-        [format "echo \"t_switch = %g\"" [expr {$tb - $t1}]]
+        [format "echo \"t_raised = %g\"" $raised_returns] [format "echo \"t_grounded = %g\"" $grounded_returns] \
+        [format "echo \"t_switch = %g\"" [expr {$grounded_returns - $t1}]]
     for {set p 0} {$p < $np} {incr p} {
         lassign [::ag::tile::probe_cell $spec $p] r c
         lappend l [format "echo \"stored%d = %d\"" $p [stored $r $c]]
+    }
+    for {set p 0} {$p < $np} {incr p} {
+        lappend l [format "let q%d = v(xdut.q_p%d) - v(vss)" $p $p] [format "let qb%d = v(xdut.qb_p%d) - v(vss)" $p $p]
     }
 
     # stopped early: the last point of every ground and probed cell
     lappend l [format "if t_end < %g" [expr {$t2 - 0.01 * ($t2 - $t1)}]] {echo "stopped = 1"}
     for {set p 0} {$p < $np} {incr p} {
-        foreach {tag node} [list vx vxgnd$p q q_p$p qb qb_p$p] {
-            lappend l [format "let %s%d_s = v(xdut.%s)\[npts-1\]" $tag $p $node] \
-                [format "echo \"%s%d_s = \$&%s%d_s\"" $tag $p $tag $p]
+        foreach tag {vx q qb} {
+            set v [expr {$tag eq "vx" ? "v(vx$p)" : "$tag$p"}]
+            lappend l [format "let %s%d_s = %s\[npts-1\]" $tag $p $v] [format "echo \"%s%d_s = \$&%s%d_s\"" $tag $p $tag $p]
         }
     }
 
     # ran to the end: both phases
     lappend l "else" {echo "stopped = 0"}
-    lappend l "let isupply = i(vssa) + i(vsub) + i(vwl)" "let ivdd = -i(vdd)" \
-        [format "meas tran isupply_raised find isupply at=%g" $ta] \
-        [format "meas tran isupply_grounded find isupply at=%g" $tb] \
-        [format "meas tran ivdd_raised find ivdd at=%g" $ta] \
-        [format "meas tran ivdd_grounded find ivdd at=%g" $tb] \
-        [format "meas tran ivssa_raised find i(vssa) at=%g" $ta] \
-        [format "meas tran ivssa_grounded find i(vssa) at=%g" $tb] \
-        [format "meas tran q_switch integ i(vssa) from=%g to=%g" $t1 $tb]
+    lappend l "let ireturn = i(vssa) + i(vss) + i(vwl) + i(vlow) + i(vfs)" "let ivdda = -i(vdda)" "let ivddp = -i(vddp)"
+    foreach {tag at from to} [list raised $raised_returns $raised_from $raised_to \
+            grounded $grounded_returns $grounded_from $grounded_to] {
+        foreach n {ivdda ivddp} {
+            lappend l [format "meas tran %s_%s avg %s from=%g to=%g" $n $tag $n $from $to]
+            lappend l [format "meas tran %s_direct_%s find %s at=%g" $n $tag $n $at]
+        }
+        lappend l [format "meas tran ireturn_%s find ireturn at=%g" $tag $at] \
+            [format "meas tran ivssa_%s find i(vssa) at=%g" $tag $at]
+    }
+    lappend l [format "meas tran q_switch integ i(vssa) from=%g to=%g" $t1 $grounded_returns]
     for {set p 0} {$p < $np} {incr p} {
-        lappend l [format "let dvx%d = deriv(v(xdut.vxgnd%d))" $p $p]
-        foreach {tag t} [list r $ta g $tb] {
-            lappend l [format "meas tran vx%d_%s find v(xdut.vxgnd%d) at=%g" $p $tag $p $t]
+        lappend l [format "let dvx%d = deriv(v(vx%d))" $p $p]
+        foreach {tag t} [list r $raised_returns g $grounded_returns] {
+            lappend l [format "meas tran vx%d_%s find v(vx%d) at=%g" $p $tag $p $t]
             lappend l [format "meas tran dvx%d_%s find dvx%d at=%g" $p $tag $p $t]
         }
-        foreach {tag t} [list r $ta g $tb] {
-            lappend l [format "meas tran q%d_%s find v(xdut.q_p%d) at=%g" $p $tag $p $t]
-            lappend l [format "meas tran qb%d_%s find v(xdut.qb_p%d) at=%g" $p $tag $p $t]
+        foreach {tag t} [list r $raised_returns g $grounded_returns] {
+            lappend l [format "meas tran q%d_%s find q%d at=%g" $p $tag $p $t]
+            lappend l [format "meas tran qb%d_%s find qb%d at=%g" $p $tag $p $t]
         }
     }
     lappend l "end"
@@ -126,12 +152,137 @@ proc ::ashground::benches::snm {spec} {
     return [join $l \n]\n
 }
 
+# the tile's ports in order
+proc ::ashground::benches::tile_ports {spec} {
+    set rows [dict get $spec rows]; set cols [dict get $spec cols]
+    set ports {}
+    foreach base {DIN DOUT} { for {set c 0} {$c < $cols} {incr c} { lappend ports $base$c } }
+    for {set r 0} {$r < $rows} {incr r} { lappend ports WL$r }
+    for {set p 0} {$p < $rows / 2} {incr p} { lappend ports FS$p }
+    lappend ports PRE_B WEN SAE VDDA VDDP VSS VSSA
+}
+
+# pwl text of a level list {0 v0 t1 v1 ...} (ns, values as deck text), each step taking edge ns
+proc ::ashground::benches::pwl {levels edge} {
+    set out [list 0 [lindex $levels 1]]
+    set v [lindex $levels 1]
+    foreach {t next} [lrange $levels 2 end] {
+        lappend out [format %gn $t] $v [format %gn [expr {$t + $edge}]] $next
+        set v $next
+    }
+    return "pwl([join $out])"
+}
+
+# write (ag_tile): row 0 written through DIN and WEN to the opposite of the stored checkerboard and back
+proc ::ashground::benches::write_deck {spec} {
+    variable write_cycle; variable write_vx
+    set rows [dict get $spec rows]; set cols [dict get $spec cols]; set np [expr {$rows / 2}]
+    dict with write_cycle {}
+    set far [expr {$cols - 1}]
+    set l [header $spec write "ag_tile write of both values into row 0 through DIN and WEN"]
+    lappend l \
+        "* Stored data: .ic of every cell's high node (checkerboard). FS0 high grounds pair 0; FS1..FS7 low leave" \
+        "* the other pairs on their raised grounds, as in operation, so the written columns' bitline swing disturbs" \
+        "* cells at their weakest hold. Two cycles of $period ns from $start ns: precharge off, WEN, WL0 pulse, WEN" \
+        "* off, precharge on; DIN holds the opposite values in the first cycle and the stored ones in the second." \
+        "* benches/write_post.tcl counts write_errors and prints t_write_ns and t_restore_ns of the far cell" \
+        "* (row 0, column $far: q_p0, qb_p0)."
+    lappend l ".option gmin=1e-18 klu method=gear"
+    set nodes {}
+    foreach port [tile_ports $spec] {
+        switch -regexp -matchvar m -- $port {
+            {^(DIN|DOUT)(\d+)$} { lappend nodes [string tolower $port] }
+            {^WL0$} { lappend nodes wl0 }
+            {^WL} { lappend nodes wloff }
+            {^FS0$} { lappend nodes fs0 }
+            {^FS} { lappend nodes fsoff }
+            {^V} { lappend nodes $port }
+            default { lappend nodes [string tolower $port] }
+        }
+    }
+    lappend l "Xdut [join $nodes] ag_tile"
+
+    # SOURCES
+    set t1 $start; set t2 [expr {$start + $period}]
+    set e $edge
+    lappend l "Vdda VDDA 0 {vdd}" "Vddp VDDP 0 {vdd}" "Vss VSS 0 0" "Vssa VSSA 0 0" "Vwloff wloff 0 0" "Vfs0 fs0 0 {vdd}" "Vfsoff fsoff 0 0" \
+        "Vsae sae 0 0"
+    set pre {}; set wen {}; set wl {}
+    foreach t [list $t1 $t2] {
+        lappend pre $t {{vdd}} [expr {$t + $precharge}] 0
+        lappend wen [expr {$t + $wen_on}] {{vdd}} [expr {$t + $wen_off}] 0
+        lappend wl [expr {$t + $wl_on}] {{vdd}} [expr {$t + $wl_off}] 0
+    }
+    lappend l "Vpre pre_b 0 [pwl [list 0 0 {*}$pre] $e]" "Vwen wen 0 [pwl [list 0 0 {*}$wen] $e]" \
+        "Vwl0 wl0 0 [pwl [list 0 0 {*}$wl] $e]"
+    for {set c 0} {$c < $cols} {incr c} {
+        set first [expr {![stored 0 $c]}]
+        lappend l "Vdin$c din$c 0 [pwl [list 0 [expr {$first ? {{vdd}} : 0}] \
+            [expr {$t1 + $precharge}] [expr {$first ? 0 : {{vdd}}}]] $e]"
+    }
+    set ic {}
+    for {set c 0} {$c < $cols} {incr c} {
+        lappend ic "v(xdut.[::ag::tile::node_name $spec 0 $c [expr {[stored 0 $c] ? "q" : "qb"}]])=\{vdd\}"
+    }
+    for {set p 1} {$p < $np} {incr p} {
+        lassign [::ag::tile::probe_cell $spec $p] r c
+        lappend ic "v(xdut.[expr {[stored $r $c] ? "q" : "qb"}]_p$p)=\{vdd\}" "v(xdut.vxgnd$p)=$write_vx"
+    }
+    for {set i 0} {$i < [llength $ic]} {incr i 8} { lappend l ".ic [join [lrange $ic $i [expr {$i + 7}]]]" }
+
+    # MEASURES
+    lappend l ".control" [format "tran %gp %gn 0 %gp" $step [expr {$t2 + $period}] $step]
+    lappend l "let npts = length(time)" "let vdd_run = v(vdda)\[npts-1\]" "echo \"vdd_run = \$&vdd_run\"" \
+        "let wl_mid = v(wl0) - v(vdda) / 2" "let pre_mid = v(pre_b) - v(vdda) / 2" \
+        "let q_far = v(xdut.q_p0) - v(xdut.qb_p0)" \
+        "let bl_far = v(xdut.bl$far) - v(vdda)" "let blb_far = v(xdut.blb$far) - v(vdda)"
+    foreach k {1 2} t [list $t1 $t2] {
+        set want [expr {$k == 1 ? ![stored 0 $far] : [stored 0 $far]}]
+        lappend l [format "meas tran t_write_%d trig wl_mid val=0 rise=%d targ q_far val=0 cross=1 td=%gn" $k $k [expr {$t + $wl_on}]]
+        lappend l [format "meas tran t_restore_%d trig pre_mid val=0 fall=%d targ %s val=-0.05 rise=1 td=%gn" \
+            $k $k [expr {$want ? "blb_far" : "bl_far"}] [expr {$t + $precharge}]]
+    }
+    foreach k {1 2} t [list $t2 [expr {$t2 + $period}]] {
+        set at [format %gn [expr {$t - $settle}]]
+        lappend l "meas tran vx0_$k find v(xdut.vxgnd0) at=$at"
+        for {set c 0} {$c < $cols} {incr c} {
+            lappend l [format "echo \"want%d_c%d = %d\"" $k $c [expr {$k == 1 ? ![stored 0 $c] : [stored 0 $c]}]]
+            foreach n {q qb} {
+                lappend l "meas tran ${n}${k}_c$c find v(xdut.[::ag::tile::node_name $spec 0 $c $n]) at=$at"
+            }
+        }
+        for {set p 1} {$p < $np} {incr p} {
+            lassign [::ag::tile::probe_cell $spec $p] r c
+            if {$k == 1} { lappend l [format "echo \"stored_p%d = %d\"" $p [stored $r $c]] }
+            lappend l "meas tran vx${k}_p$p find v(xdut.vxgnd$p) at=$at"
+            foreach n {q qb} { lappend l "meas tran ${n}${k}_p$p find v(xdut.${n}_p$p) at=$at" }
+        }
+    }
+    lappend l ".endc" ".end"
+    return [join $l \n]\n
+}
+
+# trip (ag_bitcell): BL lowered from VDD under an open wordline until the cell, holding Q = 1, flips
+proc ::ashground::benches::trip {spec} {
+    set l [header $spec trip "ag_bitcell write trip point, BL lowered from VDD with the wordline at VDD"]
+    lappend l \
+        "* WL, BLB and VDD at VDD, cell ground and VSS at 0; Q starts high (.nodeset of the first point)." \
+        "* BL = u * VDD, u swept from 1 down to 0: the sweep stays on the Q = 1 branch until it ends, and" \
+        "* trip_margin is V(BL) in mV where Q falls through QB (larger is easier to write)."
+    lappend l ".option gmin=1e-18" \
+        "Xc bl VDD VDD VDD 0 0 ag_bitcell" "Vdd VDD 0 {vdd}" "Vu u 0 1" "Ebl bl 0 u 0 {vdd}" \
+        ".nodeset v(xc.q)={vdd} v(xc.qb)=0"
+    lappend l ".control" "dc Vu 1 0 -0.0005" "let dq = v(xc.q) - v(xc.qb)" "let bl_mv = 1000 * v(bl)" \
+        "meas dc trip_margin find bl_mv when dq=0 cross=1" ".endc" ".end"
+    return [join $l \n]\n
+}
+
 # writes DIR/benches/*.sp (called by stage netlist)
 proc ::ashground::benches::write {spec dir} {
     file mkdir [file join $dir benches]
-    foreach name {standby snm} {
+    foreach {name deck} {standby standby snm snm write write_deck trip trip} {
         set f [open [file join $dir benches $name.sp] w]
-        puts -nonewline $f [$name $spec]
+        puts -nonewline $f [$deck $spec]
         close $f
     }
 }
