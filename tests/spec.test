@@ -4,7 +4,7 @@ test spec-1.1 {the default spec loads, with $PDK_ROOT expanded} -body {
     set d [::ashground::spec::load $::defaultspec]
     list [dict get $d name] [dict size $d] \
         [expr {[dict get $d model] eq "$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"}]
-} -result {tile16x16 13 1}
+} -result {tile16x16 14 1}
 
 test spec-1.2 {a spec written back by the helper loads the same} -body {
     expr {[::ashground::spec::load [specfile same]] eq [::ashground::spec::load $::defaultspec]}
@@ -50,6 +50,14 @@ set cases {
     2.36 {pmos input pair}            {{sense_amp input type} pfet_01v8}    sense_amp.input.type {pfet_01v8}
     2.37 {latch pfet off the bins}    {{sense_amp latchp l} 0.10}           sense_amp.latchp.l {0.10}
     2.38 {tail missing}               {{sense_amp tail} -unset}             sense_amp.tail {missing}
+    2.39 {no periphery}               {periphery -unset}                    periphery  {missing}
+    2.40 {precharge given a width}    {{periphery precharge w} 1.0}         periphery.precharge.w {1.0}
+    2.41 {write time of zero}         {{periphery write_driver time_ns} 0}  periphery.write_driver.time_ns {0}
+    2.42 {write time garbled}         {{periphery write_driver time_ns} 1ns} periphery.write_driver.time_ns {1ns}
+    2.43 {lvt precharge}              {{periphery precharge type} pfet_01v8_lvt} periphery.precharge.type {pfet_01v8_lvt}
+    2.44 {equaliser off the bins}     {{periphery equaliser w} 0.30}        periphery.equaliser.w {0.30}
+    2.45 {logic pfet without nf}      {{periphery logic_p nf} -unset}       periphery.logic_p.nf {missing}
+    2.46 {periphery with extra part}  {{periphery latch} {type nfet_01v8}}  periphery.latch {unknown}
 }
 foreach {id what change key value} $cases {
     test spec-$id "bad spec fails naming its key: $what" -body {
