@@ -47,25 +47,37 @@ test netlist-clamp-1 {ag_clamp: 29 fingers in 6 columns of 5, 5, 5, 5, 5, 4; bod
     {Xmy5_3 VSSA VSSA VXGND VDD sky130_fd_pr__pfet_01v8_lvt w=0.70 l=0.45 ad=0.098 pd=0.98 as=0.1995 ps=1.97} \
     {.ends ag_clamp}]
 
-test netlist-tile-1 {ag_tile of 2 x 2: instances, the probed cell flat with q_p0/qb_p0, children after} -body {
+test netlist-tile-1 {ag_tile of 2 x 2: instances, the probed cell flat with q_p0/qb_p0, the column, children after} -body {
     body [::ashground::netlist::tile [dict create name t rows 2 cols 2] $::sizes0 $::g0]
 } -match glob -result [list \
-    {.subckt ag_tile BL0 BLB0 BL1 BLB1 WL0 WL1 FS0 VDD VSS VSSA} \
-    {Xr0c0 BL0 BLB0 WL0 VDD vxgnd0 VSS ag_bitcell} \
-    {Xr0c1_ma1 BL1 WL0 q_p0 VSS *} \
-    {Xr0c1_ma2 BLB1 WL0 qb_p0 VSS *} \
+    {.subckt ag_tile DIN0 DIN1 DOUT0 DOUT1 WL0 WL1 FS0 PRE_B WEN SAE VDDA VDDP VSS VSSA} \
+    {Xr0c0 bl0 blb0 WL0 VDDA vxgnd0 VSS ag_bitcell} \
+    {Xr0c1_ma1 bl1 WL0 q_p0 VSS *} \
+    {Xr0c1_ma2 blb1 WL0 qb_p0 VSS *} \
     {Xr0c1_mn1 q_p0 qb_p0 vxgnd0 VSS *} \
     {Xr0c1_mn2 qb_p0 q_p0 vxgnd0 VSS *} \
-    {Xr0c1_mp1 q_p0 qb_p0 VDD VDD *} \
-    {Xr0c1_mp2 qb_p0 q_p0 VDD VDD *} \
-    {Xr1c0 BL0 BLB0 WL1 VDD vxgnd0 VSS ag_bitcell} \
-    {Xr1c1 BL1 BLB1 WL1 VDD vxgnd0 VSS ag_bitcell} \
+    {Xr0c1_mp1 q_p0 qb_p0 VDDA VDDA *} \
+    {Xr0c1_mp2 qb_p0 q_p0 VDDA VDDA *} \
+    {Xr1c0 bl0 blb0 WL1 VDDA vxgnd0 VSS ag_bitcell} \
+    {Xr1c1 bl1 blb1 WL1 VDDA vxgnd0 VSS ag_bitcell} \
     {Xfs0 vxgnd0 VSSA FS0 VSS ag_footswitch} \
-    {Xcl0 vxgnd0 VSSA VDD ag_clamp} \
+    {Xcl0 vxgnd0 VSSA VDDA ag_clamp} \
+    {Xpre0 bl0 blb0 PRE_B VDDA ag_precharge} \
+    {Xwd0 bl0 blb0 WEN DIN0 VDDP VSS ag_write_driver} \
+    {Xsa0 bl0 blb0 SAE outp0 outn0 VDDP VSS ag_sense_amp} \
+    {Xol0 outp0 outn0 DOUT0 VDDP VSS ag_output_latch} \
+    {Xpre1 bl1 blb1 PRE_B VDDA ag_precharge} \
+    {Xwd1 bl1 blb1 WEN DIN1 VDDP VSS ag_write_driver} \
+    {Xsa1 bl1 blb1 SAE outp1 outn1 VDDP VSS ag_sense_amp} \
+    {Xol1 outp1 outn1 DOUT1 VDDP VSS ag_output_latch} \
     {.ends ag_tile} \
     {.subckt ag_bitcell *} * * * * * * {.ends ag_bitcell} \
     {.subckt ag_footswitch *} * * * * {.ends ag_footswitch} \
-    {.subckt ag_clamp *} * * * * * * * * * * * * * * * * * * * * * * * * * * * * * {.ends ag_clamp}]
+    {.subckt ag_clamp *} * * * * * * * * * * * * * * * * * * * * * * * * * * * * * {.ends ag_clamp} \
+    {.subckt ag_precharge BL BLB PRE_B VDDA} * {.ends ag_precharge} \
+    {.subckt ag_write_driver BL BLB WEN DIN VDDP VSS} * {.ends ag_write_driver} \
+    {.subckt ag_sense_amp INP INN SAE OUTP OUTN VDD VSS} * {.ends ag_sense_amp} \
+    {.subckt ag_output_latch OUTP OUTN DOUT VDDP VSS} * {.ends ag_output_latch}]
 
 test netlist-geometry-1 {a pull-up too long for the strip stops with the key named} -body {
     set s $::sizes0

@@ -154,40 +154,91 @@ proc ::ashground::netlist::sense_amp {spec sizes {g ""}} {
 
 proc ::ashground::netlist::tile_ports {spec} {
     set p {}
-    for {set c 0} {$c < [dict get $spec cols]} {incr c} { lappend p BL$c BLB$c }
+    foreach name {DIN DOUT} {
+        for {set c 0} {$c < [dict get $spec cols]} {incr c} { lappend p $name$c }
+    }
     for {set r 0} {$r < [dict get $spec rows]} {incr r} { lappend p WL$r }
     for {set k 0} {$k < [dict get $spec rows] / 2} {incr k} { lappend p FS$k }
-    lappend p VDD VSS VSSA
+    lappend p PRE_B WEN SAE VDDA VDDP VSS VSSA
     return $p
 }
 
-# the tile: cells by instance; the probed cell of each pair written flat so that its storage nodes
-# are the tile's nets q_p<p>, qb_p<p>, as labelled in the layout's top cell (DR-4)
+# the tile: cells by instance, the bitlines inner nets bl<c> and blb<c>; the probed cell of each pair written
+# flat so that its storage nodes are the tile's nets q_p<p>, qb_p<p>, as labelled in the layout's top cell
+# (DR-4). VDDA feeds the array and the precharge, VDDP the rest of the column.
 proc ::ashground::netlist::tile {spec sizes g} {
     set rows [dict get $spec rows]; set cols [dict get $spec cols]
-    set l [list [header $spec ag_tile] "* cells: ag_bitcell ag_footswitch ag_clamp (their subcircuits follow the tile)"]
+    set parts {ag_bitcell ag_footswitch ag_clamp ag_precharge ag_write_driver ag_sense_amp ag_output_latch}
+    set l [list [header $spec ag_tile] "* cells: [join $parts] (their subcircuits follow the tile)"]
     lappend l ".subckt ag_tile [join [tile_ports $spec]]"
     for {set r 0} {$r < $rows} {incr r} {
         set p [expr {$r / 2}]
         for {set c 0} {$c < $cols} {incr c} {
             if {[list $r $c] eq [::ag::tile::probe_cell $spec $p]} {
                 lappend l "* probed cell r${r}c${c}, flat"
-                lappend l {*}[bitcell_devices $sizes $g "r${r}c${c}_" BL$c BLB$c WL$r VDD vxgnd$p VSS q_p$p qb_p$p]
+                lappend l {*}[bitcell_devices $sizes $g "r${r}c${c}_" bl$c blb$c WL$r VDDA vxgnd$p VSS q_p$p qb_p$p]
             } else {
-                lappend l "Xr${r}c${c} BL$c BLB$c WL$r VDD vxgnd$p VSS ag_bitcell"
+                lappend l "Xr${r}c${c} bl$c blb$c WL$r VDDA vxgnd$p VSS ag_bitcell"
             }
         }
     }
+    set well [expr {[lindex [clamp_ports $sizes] 2] eq "VDD" ? "VDDA" : "VSS"}]
     for {set p 0} {$p < $rows / 2} {incr p} {
         lappend l "Xfs$p vxgnd$p VSSA FS$p VSS ag_footswitch"
-        lappend l "Xcl$p vxgnd$p VSSA [lindex [clamp_ports $sizes] 2] ag_clamp"
+        lappend l "Xcl$p vxgnd$p VSSA $well ag_clamp"
+    }
+    for {set c 0} {$c < $cols} {incr c} {
+        lappend l "Xpre$c bl$c blb$c PRE_B VDDA ag_precharge" \
+            "Xwd$c bl$c blb$c WEN DIN$c VDDP VSS ag_write_driver" \
+            "Xsa$c bl$c blb$c SAE outp$c outn$c VDDP VSS ag_sense_amp" \
+            "Xol$c outp$c outn$c DOUT$c VDDP VSS ag_output_latch"
     }
     lappend l ".ends ag_tile"
     set text [join $l \n]\n
-    foreach part [list [bitcell $spec $sizes $g] [footswitch $spec $sizes] [clamp $spec $sizes $g]] {
+    foreach part [list [bitcell $spec $sizes $g] [footswitch $spec $sizes] [clamp $spec $sizes $g] \
+            [precharge $spec $sizes $g] [write_driver $spec $sizes $g] [sense_amp $spec $sizes $g] \
+            [output_latch $spec $sizes $g]] {
         append text "\n" [join [lrange [split $part \n] 1 end] \n]
     }
     return $text
+}
+
+# STAND-IN COLUMN CELLS
+# Subcircuits without diffusion areas, until the drawn cells' instance lists replace them.
+proc ::ashground::netlist::standin {spec cell ports devices} {
+    set l [list [header $spec $cell] ".subckt $cell $ports"]
+    foreach d $devices {
+        lassign $d name dn gn sn bn role sizes
+        set dev [dict get $sizes $role]
+        for {set k 0} {$k < [dict get $dev nf]} {incr k} {
+            lappend l [format "X%s%d %s %s %s %s sky130_fd_pr__%s w=%s l=%s" $name $k $dn $gn $sn $bn \
+                [dict get $dev type] [dict get $dev w] [dict get $dev l]]
+        }
+    }
+    lappend l ".ends $cell"
+    return [join $l \n]\n
+}
+
+proc ::ashground::netlist::precharge {spec sizes {g ""}} {
+    standin $spec ag_precharge "BL BLB PRE_B VDDA" [list \
+        [list mpbl BL PRE_B VDDA VDDA precharge $sizes] [list mpblb BLB PRE_B VDDA VDDA precharge $sizes] \
+        [list meq BL PRE_B BLB VDDA equaliser $sizes]]
+}
+
+proc ::ashground::netlist::write_driver {spec sizes {g ""}} {
+    standin $spec ag_write_driver "BL BLB WEN DIN VDDP VSS" [list \
+        [list mwbl BL WEN n VSS write_driver $sizes] [list mdbl n DINB VSS VSS write_driver $sizes] \
+        [list mwblb BLB WEN m VSS write_driver $sizes] [list mdblb m DIN VSS VSS write_driver $sizes] \
+        [list minvn DINB DIN VSS VSS logic_n $sizes] [list minvp DINB DIN VDDP VDDP logic_p $sizes]]
+}
+
+proc ::ashground::netlist::output_latch {spec sizes {g ""}} {
+    standin $spec ag_output_latch "OUTP OUTN DOUT VDDP VSS" [list \
+        [list mp1a DB OUTP VDDP VDDP logic_p $sizes] [list mp1b DB D VDDP VDDP logic_p $sizes] \
+        [list mn1a DB OUTP s1 VSS logic_n $sizes] [list mn1b s1 D VSS VSS logic_n $sizes] \
+        [list mp2a D OUTN VDDP VDDP logic_p $sizes] [list mp2b D DB VDDP VDDP logic_p $sizes] \
+        [list mn2a D OUTN s2 VSS logic_n $sizes] [list mn2b s2 DB VSS VSS logic_n $sizes] \
+        [list mon DOUT DB VSS VSS logic_n $sizes] [list mop DOUT DB VDDP VDDP logic_p $sizes]]
 }
 
 # stage netlist: writes DIR/netlist/CELL.spice for every cell and DIR/benches/*.sp
