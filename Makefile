@@ -32,15 +32,17 @@ specs:
 test: specs unit
 	$(MAKE) signoff
 
-# signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict
+# signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict.
+# The default spec is signed off whole by signoff/ashground.toml, the pull-up study by its own configuration
+# on what differs from the default (its array).
 signoff:
-	@rc=0; for s in $(SPECS); do \
-	  $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; \
-	  echo "$(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN"; \
-	  $(PYTHON_EXE) checks/sa_symmetry.py build/$$s/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN || rc=1; \
-	  echo "signoff run signoff/ashground.toml -D spec=$$s"; \
-	  signoff run signoff/ashground.toml -D spec=$$s || rc=1; \
-	done; \
+	@rc=0; for s in $(SPECS); do $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; done; \
+	echo "$(PYTHON_EXE) checks/sa_symmetry.py build/tile16x16/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN"; \
+	$(PYTHON_EXE) checks/sa_symmetry.py build/tile16x16/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN || rc=1; \
+	echo "signoff run signoff/ashground.toml -D spec=tile16x16"; \
+	signoff run signoff/ashground.toml -D spec=tile16x16 || rc=1; \
+	echo "signoff run signoff/study_pullup.toml"; \
+	signoff run signoff/study_pullup.toml || rc=1; \
 	echo "---- signoff/pending (not built or not met) ----"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$rc
 
 # kit fits: single-device sweeps at 5 processes x 3 temperatures for every device of every spec in spec/,
