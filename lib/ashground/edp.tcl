@@ -139,7 +139,9 @@ proc ::ashground::edp::lines {path} {
         if {![string is double -strict $c]} { error "edp: capacitor line with a value that is not a number: $line" }
         foreach node [lrange $w 1 2] {
             set net [regsub {__.*$} $node ""]
-            if {[regexp {^(BLB|BL|WL)([0-9]+)$} $net -> kind k]} {
+            # the bitlines are inner nets of the tile (bl<c>, blb<c>) since the column periphery
+            if {[regexp -nocase {^(BLB|BL|WL)([0-9]+)$} $net -> kind k]} {
+                set kind [string toupper $kind]
                 if {![info exists sum($kind,$k)]} { set sum($kind,$k) 0.0 }
                 set sum($kind,$k) [expr {$sum($kind,$k) + $c}]
             }
