@@ -4,8 +4,8 @@ proc ::ag::column::geometry {cell sizes bitg} {
     set w [dict get $bitg w]
     switch $cell {
         ag_precharge { dict create w $w h 3.0 pre_b_y {0.60 0.90} vdda_y {2.40 2.80} }
-        ag_write_driver { dict create w $w h 5.0 gap 0 wen_y {0.50 0.80} vss_y {1.20 1.60} vddp_y {4.20 4.60} din_x 1.595 }
-        ag_output_latch { dict create w $w h 6.0 vddp_y {5.40 5.80} vss_y {0.50 0.90} outp_x 2.00 outn_x 1.20 dout_x 1.60 }
+        ag_write_driver { dict create w $w h 5.0 wen_y {0.50 0.80} vss_y {1.20 1.60} vddp_y {4.20 4.60} x_din 1.595 }
+        ag_output_latch { dict create w $w h 6.0 vddp_y {5.40 5.80} vss_y {0.50 0.90} x_outp 2.00 x_outn 1.20 x_dout 1.60 }
     }
 }
 proc ::ag::column::draw {cell sizes bitg} {
@@ -19,10 +19,10 @@ proc ::ag::column::draw {cell sizes bitg} {
     foreach {k name} {pre_b_y PRE_B vdda_y VDDA wen_y WEN vss_y VSS vddp_y VDDP} {
         if {[dict exists $g $k]} { lassign [dict get $g $k] a b; rect m1 0 $a $w $b; pin $name m1 1.0 $a 1.2 $b }
     }
-    if {$cell eq "ag_write_driver"} { set x [dict get $g din_x]; rect m2 [expr {$x-0.14}] [expr {$h-1}] [expr {$x+0.14}] $h; pin DIN m2 [expr {$x-0.14}] [expr {$h-0.3}] [expr {$x+0.14}] $h }
+    if {$cell eq "ag_write_driver"} { set x [dict get $g x_din]; rect m2 [expr {$x-0.14}] [expr {$h-1}] [expr {$x+0.14}] $h; pin DIN m2 [expr {$x-0.14}] [expr {$h-0.3}] [expr {$x+0.14}] $h }
     if {$cell eq "ag_output_latch"} {
-        foreach k {outp_x outn_x} n {OUTP OUTN} { set x [dict get $g $k]; rect m2 [expr {$x-0.14}] [expr {$h-1}] [expr {$x+0.14}] $h; pin $n m2 [expr {$x-0.14}] [expr {$h-0.3}] [expr {$x+0.14}] $h }
-        set x [dict get $g dout_x]; rect m2 [expr {$x-0.14}] 0 [expr {$x+0.14}] 1; pin DOUT m2 [expr {$x-0.14}] 0 [expr {$x+0.14}] 0.3
+        foreach k {x_outp x_outn} n {OUTP OUTN} { set x [dict get $g $k]; rect m2 [expr {$x-0.14}] [expr {$h-1}] [expr {$x+0.14}] $h; pin $n m2 [expr {$x-0.14}] [expr {$h-0.3}] [expr {$x+0.14}] $h }
+        set x [dict get $g x_dout]; rect m2 [expr {$x-0.14}] 0 [expr {$x+0.14}] 1; pin DOUT m2 [expr {$x-0.14}] 0 [expr {$x+0.14}] 0.3
     }
     return $g
 }

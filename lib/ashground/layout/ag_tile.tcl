@@ -128,11 +128,11 @@ proc ::ag::tile::draw {spec sizes bitg perg sag colg} {
     set idx 1
     set yt $yT
     for {set c 0} {$c < $cols} {incr c} {
-        set x [expr {$c * $W + [dict get $wg din_x]}]
+        set x [expr {$c * $W + [dict get $wg x_din]}]
         pin DIN$c m2 [expr {$x - 0.14}] [expr {$yt - 0.30}] [expr {$x + 0.14}] $yt $idx; incr idx
     }
     for {set c 0} {$c < $cols} {incr c} {
-        set x [expr {$c * $W + [dict get $lg dout_x]}]
+        set x [expr {$c * $W + [dict get $lg x_dout]}]
         pin DOUT$c m2 [expr {$x - 0.14}] $yL0 [expr {$x + 0.14}] [expr {$yL0 + 0.30}] $idx; incr idx
     }
     for {set r 0} {$r < $rows} {incr r} {
@@ -279,8 +279,8 @@ proc ::ag::tile::column_bottom {spec sizes bitg sag lag} {
         # gap 3: OUTN jogs above OUTP to the latch's inputs
         place ag_output_latch $x0 $yL0
         identify xol$c
-        jog [expr {$x0 + $xon}] [expr {$yB0 - 0.40}] [expr {$yB0 - 0.90}] [expr {$x0 + [dict get $lag outn_x]}] $yL1
-        jog [expr {$x0 + $xop}] [expr {$yB0 - 0.40}] [expr {$yB0 - 1.50}] [expr {$x0 + [dict get $lag outp_x]}] $yL1
+        jog [expr {$x0 + $xon}] [expr {$yB0 - 0.40}] [expr {$yB0 - 0.90}] [expr {$x0 + [dict get $lag x_outn]}] $yL1
+        jog [expr {$x0 + $xop}] [expr {$yB0 - 0.40}] [expr {$yB0 - 1.50}] [expr {$x0 + [dict get $lag x_outp]}] $yL1
         pin outn$c m2 [expr {$x0 + $xon - 0.14}] [expr {$yB0 - 0.90 - 0.14}] [expr {$x0 + $xon + 0.14}] [expr {$yB0 - 0.90 + 0.14}]
         pin outp$c m2 [expr {$x0 + $xop - 0.14}] [expr {$yB0 - 1.50 - 0.14}] [expr {$x0 + $xop + 0.14}] [expr {$yB0 - 1.50 + 0.14}]
         pin bl$c m2 [expr {$x0 + $xbl - 0.14}] -0.30 [expr {$x0 + $xbl + 0.14}] -0.10
@@ -289,26 +289,19 @@ proc ::ag::tile::column_bottom {spec sizes bitg sag lag} {
     dict create yA0 $yA0 yA1 $yA1 yB0 $yB0 yB1 $yB1 yL0 $yL0 yL1 $yL1
 }
 
-# Above the array: the precharge row abuts the array's top edge, the write drivers sit over it (gap apart when
-# their wells differ); returns a dict of the rows' y
+# Above the array: the precharge row abuts the array's top edge and the write drivers abut the precharge row;
+# returns a dict of the rows' y
 proc ::ag::tile::column_top {spec bitg pg wg ytop} {
     set cols [dict get $spec cols]
     set W [dict get $bitg w]
     set yP0 $ytop
-    set yW0 [expr {$yP0 + [dict get $pg h] + [dict get $wg gap]}]
+    set yW0 [expr {$yP0 + [dict get $pg h]}]
     for {set c 0} {$c < $cols} {incr c} {
         set x0 [expr {$c * $W}]
         place ag_precharge $x0 $yP0
         identify xpre$c
         place ag_write_driver $x0 $yW0
         identify xwd$c
-        # bitlines across the gap between the rows
-        if {[dict get $wg gap] > 0} {
-            foreach key {bl_x blb_x} {
-                lassign [dict get $bitg $key] a b
-                ::ag::draw::rect m2 [expr {$x0 + $a}] [expr {$yP0 + [dict get $pg h]}] [expr {$x0 + $b}] $yW0
-            }
-        }
     }
     dict create yP0 $yP0 yW0 $yW0 yT [expr {$yW0 + [dict get $wg h]}]
 }
