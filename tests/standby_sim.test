@@ -42,8 +42,8 @@ proc logof {d} { set f [open [file join $d run.log]]; set t [read $f]; close $f;
 
 set ::run [simpoint]
 set ::g16 [variant $::run g16 {".option gmin=1e-18" ".option gmin=1e-16"}]
-set ::cstep [variant $::run cstep [list "Vssa VSSA 0 0" "Vssa VSSA 0 0\nIinj 0 xdut.vxgnd0 pwl(0 0 3.9e-06 0 3.901e-06 1e-09)" \
-    ".endc" "meas tran vstep0 find v(xdut.vxgnd0) at=3.9e-06\n.endc"]]
+set ::cstep [variant $::run cstep [list "Vssa VSSA base 0" "Vssa VSSA base 0\nIinj 0 xdut.vxgnd0 pwl(0 0 3e-06 0 3.001e-06 1e-09)" \
+    ".endc" "meas tran vstep0 find v(vx0) at=3e-06\n.endc"]]
 set ::codes [ngrun [list $::g16 $::cstep]]
 
 test standby-dr2-1 {DR-2: leak_ratio and every vxgnd move under 1 % between gmin 1e-18 (signoff's run) and 1e-16 S} -body {
@@ -59,7 +59,7 @@ test standby-dr2-1 {DR-2: leak_ratio and every vxgnd move under 1 % between gmin
 
 test standby-cap-1 {C of one pair's ground from the switch charge within 25 % of a 1 nA step's dV/dt} -body {
     set m [::standby::parse [logof $::cstep]]
-    # the step starts at 3.9 us (vstep0); vx0_r is 1 us later: C = 1 nA * 1 us / dV
+    # the step starts at 3 us (vstep0); vx0_r is 1 us later, before the supplies' frame moves: C = 1 nA * 1 us / dV
     set dv [expr {[::standby::get $m vx0_r] - [::standby::get $m vstep0]}]
     set c2 [expr {1e-9 * 1e-6 / $dv}]
     set c1 [dict get [::standby::figures [::standby::parse [logof $::run]]] c_f]

@@ -12,7 +12,7 @@ namespace eval ::ashground::benches {
     # write cycle (ns from each cycle's start): precharge off at 0 and on again at precharge, WEN and WL0 high
     # between their on and off times; cells are read settle ns before the next cycle; fixed max step (ps)
     variable write_cycle {start 0.5 period 4.5 wen_on 0.25 wl_on 1.0 wl_off 2.0 wen_off 2.25 precharge 2.5
-        settle 0.1 edge 0.05 step 100}
+        settle 0.1 edge 0.05 step 200}
     # the raised grounds of the pairs not written start here (V), the top of standby_vxgnd's window
     variable write_vx 0.40
 }
@@ -55,7 +55,7 @@ proc ::ashground::benches::standby {spec} {
         "* settle_pct and the checks, and runs the tool's leakage model for leak_model_error."
     lappend l ".option gmin=1e-18 klu noinit method=gear noopiter gminsteps=16 srcsteps=20"
     set nodes {}
-    foreach port [tile_ports $spec] {
+    foreach port [::ashground::netlist::tile_ports $spec] {
         switch -regexp -- $port {
             {^DOUT} { lappend nodes [string tolower $port] }
             {^WL} { lappend nodes wl }
@@ -79,6 +79,9 @@ proc ::ashground::benches::standby {spec} {
             lappend ic [expr {[stored $r $c] ? "v(xdut.$q)=\{vdd\}" : "v(xdut.$qb)=\{vdd\}"}]
         }
     }
+    # a symmetric latch starts metastable from the operating point and draws crowbar current until
+    # it falls over, so every output latch starts with DOUT low
+    for {set c 0} {$c < $cols} {incr c} { lappend ic "v(xdut.xol$c.d)=0" }
     for {set i 0} {$i < [llength $ic]} {incr i 8} { lappend l ".ic [join [lrange $ic $i [expr {$i + 7}]]]" }
     lappend l ".control"
     for {set p 0} {$p < $np} {incr p} {
@@ -152,16 +155,6 @@ proc ::ashground::benches::snm {spec} {
     return [join $l \n]\n
 }
 
-# the tile's ports in order
-proc ::ashground::benches::tile_ports {spec} {
-    set rows [dict get $spec rows]; set cols [dict get $spec cols]
-    set ports {}
-    foreach base {DIN DOUT} { for {set c 0} {$c < $cols} {incr c} { lappend ports $base$c } }
-    for {set r 0} {$r < $rows} {incr r} { lappend ports WL$r }
-    for {set p 0} {$p < $rows / 2} {incr p} { lappend ports FS$p }
-    lappend ports PRE_B WEN SAE VDDA VDDP VSS VSSA
-}
-
 # pwl text of a level list {0 v0 t1 v1 ...} (ns, values as deck text), each step taking edge ns
 proc ::ashground::benches::pwl {levels edge} {
     set out [list 0 [lindex $levels 1]]
@@ -181,17 +174,20 @@ proc ::ashground::benches::write_deck {spec} {
     set far [expr {$cols - 1}]
     set l [header $spec write "ag_tile write of both values into row 0 through DIN and WEN"]
     lappend l \
-        "* Stored data: .ic of every cell's high node (checkerboard). FS0 high grounds pair 0; FS1..FS7 low leave" \
-        "* the other pairs on their raised grounds, as in operation, so the written columns' bitline swing disturbs" \
-        "* cells at their weakest hold. Two cycles of $period ns from $start ns: precharge off, WEN, WL0 pulse, WEN" \
-        "* off, precharge on; DIN holds the opposite values in the first cycle and the stored ones in the second." \
+        "* FS0 high grounds pair 0. FS1..FS7 stay low, as in operation, so the other pairs hold their data on" \
+        "* raised grounds (.ic $write_vx V, the top of standby_vxgnd) while the written columns' bitlines swing." \
+        "* Two cycles of $period ns from $start ns: precharge off, WEN, WL0 pulse, WEN off, precharge on. DIN holds" \
+        "* the opposite of the stored checkerboard in the first cycle and the stored values in the second." \
+        "* Data by .ic on the high node of row 0's cells and of each pair's probed cell only: ngspice clears an" \
+        "* .ic node's row against every node of the circuit at each iteration of the operating point, and" \
+        "* the whole checkerboard took 6 s of operating point. The other cells start where it leaves them." \
         "* benches/write_post.tcl counts write_errors and prints t_write_ns and t_restore_ns of the far cell" \
-        "* (row 0, column $far: q_p0, qb_p0)."
-    lappend l ".option gmin=1e-18 klu method=gear"
+        "* (row 0, column $far: q_p0, qb_p0), the farthest from the write drivers."
+    lappend l ".option gmin=1e-18 klu"
     set nodes {}
-    foreach port [tile_ports $spec] {
-        switch -regexp -matchvar m -- $port {
-            {^(DIN|DOUT)(\d+)$} { lappend nodes [string tolower $port] }
+    foreach port [::ashground::netlist::tile_ports $spec] {
+        switch -regexp -- $port {
+            {^D} { lappend nodes [string tolower $port] }
             {^WL0$} { lappend nodes wl0 }
             {^WL} { lappend nodes wloff }
             {^FS0$} { lappend nodes fs0 }
@@ -205,8 +201,8 @@ proc ::ashground::benches::write_deck {spec} {
     # SOURCES
     set t1 $start; set t2 [expr {$start + $period}]
     set e $edge
-    lappend l "Vdda VDDA 0 {vdd}" "Vddp VDDP 0 {vdd}" "Vss VSS 0 0" "Vssa VSSA 0 0" "Vwloff wloff 0 0" "Vfs0 fs0 0 {vdd}" "Vfsoff fsoff 0 0" \
-        "Vsae sae 0 0"
+    lappend l "Vdda VDDA 0 {vdd}" "Vddp VDDP 0 {vdd}" "Vss VSS 0 0" "Vssa VSSA 0 0" "Vfs0 fs0 0 {vdd}" \
+        "Vfsoff fsoff 0 0" "Vwloff wloff 0 0" "Vsae sae 0 0"
     set pre {}; set wen {}; set wl {}
     foreach t [list $t1 $t2] {
         lappend pre $t {{vdd}} [expr {$t + $precharge}] 0
