@@ -152,6 +152,61 @@ proc ::ashground::netlist::sense_amp {spec sizes {g ""}} {
     return [join $l \n]\n
 }
 
+# Devices of one island of the column cells (layout/ag_column.tcl), along its axis whichever way it lies.
+# Each diffusion region between two gates is split evenly between them, an end region belongs to its finger,
+# as for the sense amplifier.
+proc ::ashground::netlist::island_devices {isl} {
+    set w [dict get $isl w]; set l [dict get $isl l]
+    set edges [list [dict get $isl lo]]
+    foreach gate [dict get $isl gates] { lappend edges {*}[lrange $gate 0 1] }
+    lappend edges [dict get $isl hi]
+    set n [llength [dict get $isl gates]]
+    set area {}; set perim {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set len [expr {round(1e4 * ([lindex $edges [expr {2 * $k + 1}]] - [lindex $edges [expr {2 * $k}]])) / 1e4}]
+        set share [expr {$k == 0 || $k == $n ? 1.0 : 2.0}]
+        lappend area [expr {$w * $len / $share}]
+        lappend perim [expr {2 * ($w + $len) / $share}]
+    }
+    set nets [dict get $isl nets]
+    set out {}
+    set k 0
+    foreach gate [dict get $isl gates] {
+        lassign $gate - - name g d s
+        set dr $k; set sr [expr {$k + 1}]
+        if {[lindex $nets $dr] ne $d} { lassign [list $sr $dr] dr sr }
+        lappend out [fet $name $d $g $s [dict get $isl body] [dict get $isl type] $w $l \
+            [lindex $area $dr] [lindex $perim $dr] [lindex $area $sr] [lindex $perim $sr]]
+        incr k
+    }
+    return $out
+}
+
+proc ::ashground::netlist::column_cell {spec cell ports g} {
+    set l [list [header $spec $cell] ".subckt $cell $ports"]
+    foreach isl [dict get $g islands] { lappend l {*}[island_devices $isl] }
+    lappend l ".ends $cell"
+    return [join $l \n]\n
+}
+
+# precharge: the BL and BLB pfets and the equaliser, gates on PRE_B, nwell on VDDA
+proc ::ashground::netlist::precharge {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    column_cell $spec ag_precharge {BL BLB PRE_B VDDA} [::ag::column::precharge $sizes $g]
+}
+
+# write driver: WEN and DINB in series from BL to VSS, WEN and DIN from BLB, and the inverter making DINB
+proc ::ashground::netlist::write_driver {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    column_cell $spec ag_write_driver {BL BLB WEN DIN VDDP VSS} [::ag::column::write_driver $sizes $g]
+}
+
+# output latch: NAND2s DB = NAND(OUTP, D) and D = NAND(OUTN, DB), DOUT = NOT DB
+proc ::ashground::netlist::output_latch {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    column_cell $spec ag_output_latch {OUTP OUTN DOUT VDDP VSS} [::ag::column::output_latch $sizes $g]
+}
+
 proc ::ashground::netlist::tile_ports {spec} {
     set p {}
     for {set c 0} {$c < [dict get $spec cols]} {incr c} { lappend p BL$c BLB$c }
@@ -200,7 +255,10 @@ proc ::ashground::stage_netlist {spec dir} {
         ag_footswitch [::ashground::netlist::footswitch $spec $sizes] \
         ag_clamp      [::ashground::netlist::clamp $spec $sizes $g] \
         ag_tile       [::ashground::netlist::tile $spec $sizes $g] \
-        ag_sense_amp  [::ashground::netlist::sense_amp $spec $sizes $g]] {
+        ag_sense_amp  [::ashground::netlist::sense_amp $spec $sizes $g] \
+        ag_precharge  [::ashground::netlist::precharge $spec $sizes $g] \
+        ag_write_driver [::ashground::netlist::write_driver $spec $sizes $g] \
+        ag_output_latch [::ashground::netlist::output_latch $spec $sizes $g]] {
         set f [open [file join $dir netlist $cell.spice] w]
         puts -nonewline $f $text
         close $f

@@ -1,6 +1,6 @@
 namespace eval ::ashground::layout {
     variable here [file dirname [file normalize [info script]]]
-    variable cells {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp}
+    variable cells {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp ag_precharge ag_write_driver ag_output_latch}
 }
 
 proc ::ashground::layout::magicrc {spec} {
@@ -15,7 +15,7 @@ proc ::ashground::layout::driver {spec sizes} {
     variable here
     set l {}
     lappend l "# Magic driver written by bin/ashground-sizer (lib/ashground/layout/layout.tcl); runs in magic -dnull"
-    foreach f {draw.tcl ag_bitcell.tcl ag_periphery.tcl ag_tile.tcl ag_sense_amp.tcl} {
+    foreach f {draw.tcl ag_bitcell.tcl ag_periphery.tcl ag_tile.tcl ag_sense_amp.tcl ag_column.tcl} {
         lappend l [list source [file join $here $f]]
     }
     lappend l [list set spec $spec] [list set sizes $sizes]
@@ -30,13 +30,21 @@ proc ::ashground::layout::driver {spec sizes} {
     save ag_tile
     set sg [::ag::sense::draw $sizes $g]
     save ag_sense_amp
-    foreach c {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp} {
+    set cg [::ag::column::draw_precharge $sizes $g]
+    save ag_precharge
+    set wg [::ag::column::draw_write_driver $sizes $g]
+    save ag_write_driver
+    set lg [::ag::column::draw_output_latch $sizes $g]
+    save ag_output_latch
+    foreach c {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp ag_precharge ag_write_driver ag_output_latch} {
         load $c
         gds write ../gds/$c.gds
     }
     set f [open ../geometry.tcl w]
     puts $f "# cell geometry (um) written by bin/ashground-sizer (layout stage)"
-    puts $f [list dict create ag_bitcell $g ag_periphery $pg ag_tile $tg ag_sense_amp [dict remove $sg rows]]
+    puts $f [list dict create ag_bitcell $g ag_periphery $pg ag_tile $tg ag_sense_amp [dict remove $sg rows] \
+        ag_precharge [dict remove $cg islands] ag_write_driver [dict remove $wg islands] \
+        ag_output_latch [dict remove $lg islands]]
     close $f
 } msg]}
     lappend l {if {$status} { puts "AG_LAYOUT_ERROR: $msg" } else { puts "AG_LAYOUT_DONE" }}
