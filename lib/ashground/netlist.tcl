@@ -152,6 +152,61 @@ proc ::ashground::netlist::sense_amp {spec sizes {g ""}} {
     return [join $l \n]\n
 }
 
+# Devices of one island of the column cells (layout/ag_column.tcl), along its axis whichever way it lies.
+# Each diffusion region between two gates is split evenly between them, an end region belongs to its finger,
+# as for the sense amplifier.
+proc ::ashground::netlist::island_devices {isl} {
+    set w [dict get $isl w]; set l [dict get $isl l]
+    set edges [list [dict get $isl lo]]
+    foreach gate [dict get $isl gates] { lappend edges {*}[lrange $gate 0 1] }
+    lappend edges [dict get $isl hi]
+    set n [llength [dict get $isl gates]]
+    set area {}; set perim {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set len [expr {round(1e4 * ([lindex $edges [expr {2 * $k + 1}]] - [lindex $edges [expr {2 * $k}]])) / 1e4}]
+        set share [expr {$k == 0 || $k == $n ? 1.0 : 2.0}]
+        lappend area [expr {$w * $len / $share}]
+        lappend perim [expr {2 * ($w + $len) / $share}]
+    }
+    set nets [dict get $isl nets]
+    set out {}
+    set k 0
+    foreach gate [dict get $isl gates] {
+        lassign $gate - - name g d s
+        set dr $k; set sr [expr {$k + 1}]
+        if {[lindex $nets $dr] ne $d} { lassign [list $sr $dr] dr sr }
+        lappend out [fet $name $d $g $s [dict get $isl body] [dict get $isl type] $w $l \
+            [lindex $area $dr] [lindex $perim $dr] [lindex $area $sr] [lindex $perim $sr]]
+        incr k
+    }
+    return $out
+}
+
+proc ::ashground::netlist::column_cell {spec cell ports g} {
+    set l [list [header $spec $cell] ".subckt $cell $ports"]
+    foreach isl [dict get $g islands] { lappend l {*}[island_devices $isl] }
+    lappend l ".ends $cell"
+    return [join $l \n]\n
+}
+
+# precharge: the BL and BLB pfets and the equaliser, gates on PRE_B, nwell on VDDA
+proc ::ashground::netlist::precharge {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    column_cell $spec ag_precharge {BL BLB PRE_B VDDA} [::ag::column::precharge $sizes $g]
+}
+
+# write driver: WEN and DINB in series from BL to VSS, WEN and DIN from BLB, and the inverter making DINB
+proc ::ashground::netlist::write_driver {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    column_cell $spec ag_write_driver {BL BLB WEN DIN VDDP VSS} [::ag::column::write_driver $sizes $g]
+}
+
+# output latch: NAND2s DB = NAND(OUTP, D) and D = NAND(OUTN, DB), DOUT = NOT DB
+proc ::ashground::netlist::output_latch {spec sizes {g ""}} {
+    if {$g eq ""} { set g [::ag::bitcell::geometry $sizes] }
+    column_cell $spec ag_output_latch {OUTP OUTN DOUT VDDP VSS} [::ag::column::output_latch $sizes $g]
+}
+
 proc ::ashground::netlist::tile_ports {spec} {
     set p {}
     foreach name {DIN DOUT} {
@@ -203,44 +258,6 @@ proc ::ashground::netlist::tile {spec sizes g} {
     return $text
 }
 
-# STAND-IN COLUMN CELLS
-# Subcircuits without diffusion areas, until the drawn cells' instance lists replace them.
-proc ::ashground::netlist::standin {spec cell ports devices} {
-    set l [list [header $spec $cell] ".subckt $cell $ports"]
-    foreach d $devices {
-        lassign $d name dn gn sn bn role sizes
-        set dev [dict get $sizes $role]
-        for {set k 0} {$k < [dict get $dev nf]} {incr k} {
-            lappend l [format "X%s%d %s %s %s %s sky130_fd_pr__%s w=%s l=%s" $name $k $dn $gn $sn $bn \
-                [dict get $dev type] [dict get $dev w] [dict get $dev l]]
-        }
-    }
-    lappend l ".ends $cell"
-    return [join $l \n]\n
-}
-
-proc ::ashground::netlist::precharge {spec sizes {g ""}} {
-    standin $spec ag_precharge "BL BLB PRE_B VDDA" [list \
-        [list mpbl BL PRE_B VDDA VDDA precharge $sizes] [list mpblb BLB PRE_B VDDA VDDA precharge $sizes] \
-        [list meq BL PRE_B BLB VDDA equaliser $sizes]]
-}
-
-proc ::ashground::netlist::write_driver {spec sizes {g ""}} {
-    standin $spec ag_write_driver "BL BLB WEN DIN VDDP VSS" [list \
-        [list mwbl BL WEN n VSS write_driver $sizes] [list mdbl n DINB VSS VSS write_driver $sizes] \
-        [list mwblb BLB WEN m VSS write_driver $sizes] [list mdblb m DIN VSS VSS write_driver $sizes] \
-        [list minvn DINB DIN VSS VSS logic_n $sizes] [list minvp DINB DIN VDDP VDDP logic_p $sizes]]
-}
-
-proc ::ashground::netlist::output_latch {spec sizes {g ""}} {
-    standin $spec ag_output_latch "OUTP OUTN DOUT VDDP VSS" [list \
-        [list mp1a DB OUTP VDDP VDDP logic_p $sizes] [list mp1b DB D VDDP VDDP logic_p $sizes] \
-        [list mn1a DB OUTP s1 VSS logic_n $sizes] [list mn1b s1 D VSS VSS logic_n $sizes] \
-        [list mp2a D OUTN VDDP VDDP logic_p $sizes] [list mp2b D DB VDDP VDDP logic_p $sizes] \
-        [list mn2a D OUTN s2 VSS logic_n $sizes] [list mn2b s2 DB VSS VSS logic_n $sizes] \
-        [list mon DOUT DB VSS VSS logic_n $sizes] [list mop DOUT DB VDDP VDDP logic_p $sizes]]
-}
-
 # stage netlist: writes DIR/netlist/CELL.spice for every cell and DIR/benches/*.sp
 proc ::ashground::stage_netlist {spec dir} {
     set sizes [::ashground::size::sizes $spec]
@@ -251,7 +268,10 @@ proc ::ashground::stage_netlist {spec dir} {
         ag_footswitch [::ashground::netlist::footswitch $spec $sizes] \
         ag_clamp      [::ashground::netlist::clamp $spec $sizes $g] \
         ag_tile       [::ashground::netlist::tile $spec $sizes $g] \
-        ag_sense_amp  [::ashground::netlist::sense_amp $spec $sizes $g]] {
+        ag_sense_amp  [::ashground::netlist::sense_amp $spec $sizes $g] \
+        ag_precharge  [::ashground::netlist::precharge $spec $sizes $g] \
+        ag_write_driver [::ashground::netlist::write_driver $spec $sizes $g] \
+        ag_output_latch [::ashground::netlist::output_latch $spec $sizes $g]] {
         set f [open [file join $dir netlist $cell.spice] w]
         puts -nonewline $f $text
         close $f
