@@ -99,6 +99,8 @@ proc ::ag::tile::draw {spec sizes bitg perg sag colg} {
     railvia $xvss $yW0 [dict get $wg vss_y]
     rail $yL0 [dict get $lg vss_y] [lindex $vss_x 0] 0
     railvia $xvss $yL0 [dict get $lg vss_y]
+    rail $ytap {-0.115 0.115} [lindex $vss_x 0] [expr {$cols * $W}]
+    railvia $xvss $ytap {-0.115 0.115}
     foreach y0 [list $yA0 $yB0] x2 [list 0 $W] {
         rail $y0 [dict get $sag y_vss] [lindex $vss_x 0] $x2
         railvia $xvss $y0 [dict get $sag y_vss]
@@ -286,7 +288,15 @@ proc ::ag::tile::column_bottom {spec sizes bitg sag lag} {
         pin bl$c m2 [expr {$x0 + $xbl - 0.14}] -0.30 [expr {$x0 + $xbl + 0.14}] -0.10
         pin blb$c m2 [expr {$x0 + $xblb - 0.14}] -0.30 [expr {$x0 + $xblb + 0.14}] -0.10
     }
-    dict create yA0 $yA0 yA1 $yA1 yB0 $yB0 yB1 $yB1 yL0 $yL0 yL1 $yL1
+    # gap 3: a ptap strip over the latches. Row B's nwell and the latches' close a strip of substrate
+    # around the latches' NAND nfets whose only taps are at the row's ends, and Magic counts LU.2 inside
+    # such a strip (43 nfets past 15 um).
+    set yt [expr {$yL1 + 0.50}]
+    rect psd 0 [expr {$yt - 0.15}] [expr {$cols * $W}] [expr {$yt + 0.15}]
+    cutrow psc 0.13 [expr {$cols * $W - 0.13}] $yt
+    rect li 0 [expr {$yt - 0.085}] [expr {$cols * $W}] [expr {$yt + 0.085}]
+    cutrow mcon 0.13 [expr {$cols * $W - 0.13}] $yt 0.36
+    dict create yA0 $yA0 yA1 $yA1 yB0 $yB0 yB1 $yB1 yL0 $yL0 yL1 $yL1 ytap $yt
 }
 
 # Above the array: the precharge row abuts the array's top edge and the write drivers abut the precharge row;
