@@ -92,8 +92,8 @@ test edp-4.1 {line capacitance and the switched capacitance of one access by han
 
 test edp-4.1b {the tile's inner bitline nets bl<c> and blb<c> count as BL and BLB} -body {
     set l [::ashground::edp::lines [makeFile [string map {BL0 bl0 BLB0 blb0} $netlist] inner.spice]]
-    lmap x [list [dict get $l bl] [dict get $l blb] [dict get $l wl]] { format %.3g [expr {$x * 1e15}] }
-} -result {12 10 3.5}
+    lmap x [list [dict get $l bl] [dict get $l blb] [dict get $l wl] [dict get $l wl_max]] { format %.3g [expr {$x * 1e15}] }
+} -result {12 10 3.5 6}
 
 test edp-4.2 {a garbled capacitor, a netlist without bitlines, or a missing file fails} -body {
     list [catch {::ashground::edp::lines [makeFile [string map {2e-15 2ff} $netlist] g.spice]} m1] [string match {*not a number*} $m1] \
