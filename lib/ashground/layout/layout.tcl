@@ -29,10 +29,13 @@ proc ::ashground::layout::driver {spec sizes} {
     set sg [::ag::sense::draw $sizes $g]
     save ag_sense_amp
     set cg [dict create]
-    foreach c {ag_precharge ag_write_driver ag_output_latch} {
-        dict set cg $c [::ag::column::draw $c $sizes $g]
-        save $c
-    }
+    dict set cg ag_precharge [::ag::column::draw_precharge $sizes $g]
+    save ag_precharge
+    dict set cg ag_write_driver [::ag::column::draw_write_driver $sizes $g]
+    save ag_write_driver
+    dict set cg ag_output_latch [::ag::column::draw_output_latch $sizes $g]
+    save ag_output_latch
+    dict for {c d} $cg { dict set cg $c [dict remove $d islands] }
     set tg [::ag::tile::draw $spec $sizes $g $pg [dict remove $sg rows] $cg]
     save ag_tile
     foreach c {ag_bitcell ag_footswitch ag_clamp ag_tile ag_sense_amp ag_precharge ag_write_driver ag_output_latch} {
