@@ -9,10 +9,11 @@ namespace eval ::ashground::benches {
     # window with the supplies at 0 V; the frame moves over ramp s between them
     variable frames {raised_returns 4.0e-6 raised_from 4.3e-6 raised_to 4.8e-6 grounded_from 8.4e-6
         grounded_to 8.9e-6 grounded_returns 9.9e-6 ramp 0.1e-6}
-    # write cycle (ns from each cycle's start): precharge off at 0 and on again at precharge, WEN and WL0 high
-    # between their on and off times; cells are read settle ns before the next cycle; fixed max step (ps)
-    variable write_cycle {start 0.5 period 4.5 wen_on 0.25 wl_on 1.0 wl_off 2.0 wen_off 2.25 precharge 2.5
-        settle 0.1 edge 0.05 step 200}
+    # write cycle (ns): WEN rises as the precharge turns off and leads WL0 by the write driver's time_ns, WL0
+    # stays high for wl_width, then WEN falls as the precharge turns on for twice its time_ns; the cells are
+    # read settle ns before the next cycle. Edges and the fixed max step (ps) are few on purpose: every
+    # corner of a source is a breakpoint, after which ngspice restarts with a tenth of the gap to the next.
+    variable write_cycle {start 0.2 wl_width 1.0 wen_hold 0.25 settle 0.1 edge 0.2 step 200}
     # the raised grounds of the pairs not written start here (V), the top of standby_vxgnd's window
     variable write_vx 0.40
 }
@@ -171,13 +172,17 @@ proc ::ashground::benches::write_deck {spec} {
     variable write_cycle; variable write_vx
     set rows [dict get $spec rows]; set cols [dict get $spec cols]; set np [expr {$rows / 2}]
     dict with write_cycle {}
+    set wl_on [dict get $spec periphery write_driver time_ns]
+    set wl_off [expr {$wl_on + $wl_width}]
+    set precharge [expr {$wl_off + $wen_hold}]
+    set period [expr {$precharge + 2.0 * [dict get $spec periphery precharge time_ns]}]
     set far [expr {$cols - 1}]
     set l [header $spec write "ag_tile write of both values into row 0 through DIN and WEN"]
     lappend l \
         "* FS0 high grounds pair 0. FS1..FS7 stay low, as in operation, so the other pairs hold their data on" \
         "* raised grounds (.ic $write_vx V, the top of standby_vxgnd) while the written columns' bitlines swing." \
-        "* Two cycles of $period ns from $start ns: precharge off, WEN, WL0 pulse, WEN off, precharge on. DIN holds" \
-        "* the opposite of the stored checkerboard in the first cycle and the stored values in the second." \
+        "* Two cycles of $period ns from $start ns: precharge off and WEN high, WL0 pulse, WEN low and precharge on." \
+        "* DIN holds the opposite of the stored checkerboard in the first cycle and the stored values in the second." \
         "* Data by .ic on the high node of row 0's cells and of each pair's probed cell only: ngspice clears an" \
         "* .ic node's row against every node of the circuit at each iteration of the operating point, and" \
         "* the whole checkerboard took 6 s of operating point. The other cells start where it leaves them." \
@@ -206,7 +211,7 @@ proc ::ashground::benches::write_deck {spec} {
     set pre {}; set wen {}; set wl {}
     foreach t [list $t1 $t2] {
         lappend pre $t {{vdd}} [expr {$t + $precharge}] 0
-        lappend wen [expr {$t + $wen_on}] {{vdd}} [expr {$t + $wen_off}] 0
+        lappend wen $t {{vdd}} [expr {$t + $precharge}] 0
         lappend wl [expr {$t + $wl_on}] {{vdd}} [expr {$t + $wl_off}] 0
     }
     lappend l "Vpre pre_b 0 [pwl [list 0 0 {*}$pre] $e]" "Vwen wen 0 [pwl [list 0 0 {*}$wen] $e]" \
