@@ -6,26 +6,30 @@ benches/<spec>/snm.sp on the extracted ag_bitcell. signoff judges them at 30 poi
 125 C x 1.2, 1.08 V), standby_ratio_cool at the 20 of them at -40 and 27 C.
 
 ## Benches
-- **standby.sp** (written by lib/ashground/benches.tcl): bitlines at VDD, wordlines low. FS<p> low until
-  5 us (raised ground, the clamps hold VXGND<p>), high until 10 us (grounded array). Data: `.ic` of the
-  high node of every cell in a checkerboard; every storage node is labelled in ag_tile's top cell with its
-  flat name (xr<r>c<c>_q, q_p<p>), so the deck reaches it under a layout fault too (DR-4).
+- **standby.sp** (written by lib/ashground/benches.tcl): precharge on (PRE_B low), WEN, DIN<c>, SAE and
+  the wordlines low, VDDA and VDDP each on its own source. FS<p> low until 5 us (raised ground, the clamps
+  hold VXGND<p>), high until 10 us (grounded array). Data: `.ic` of the high node of every cell in a
+  checkerboard; every storage node is labelled in ag_tile's top cell with its flat name (xr<r>c<c>_q,
+  q_p<p>), so the deck reaches it under a layout fault too (DR-4). Every output latch starts with DOUT low
+  (`.ic` of its node D), because a symmetric latch comes out of the operating point metastable.
   - `.ic` without `uic`: with extracted pieces of a net, `uic` sets only the labelled piece, which carries
     no capacitance (seen on xr0c0_q in the rc netlist); ngspice holds the `.ic` nodes through the initial
     operating point instead, so the raised phase starts at its DC balance (DR-3: no metastable latch, no
     millisecond settling).
   - gmin 1e-18 S (DR-2); gear integration: with the trapezoidal rule I(VSSA) rang at +/-13 uA for
     microseconds after the footswitch edge (tt, -40 C, 1.2 V); with gear it read 3.565 nA, steady.
-  - The figures are the supply's (below). VSSA, the substrate VSS and the wordlines each return to their own
-    0 V source, and `isupply` is the sum of those returns in each phase. I(VSSA) and the Vdd branch's own
-    reading are measured beside it.
+  - The figures are I(VDDA)'s, read with the supplies at 0 V (below), with I(VDDP) printed beside them.
+    The returns (every other source's current), I(VSSA) and the supplies' branches read with the grounds
+    at 0 V are measured as checks.
   - benches/standby_post.tcl prints `data_errors` (probed cells, one per pair, at the end of both phases;
-    always), `settle_pct` = C |dV/dt| of the grounds over the supply current at the end of each phase (the
-    greater), `vxgnd_c_ff` (C of one pair's ground, from the charge that left through VSSA when the
-    footswitches closed), and, only when settle_pct < 1 %, `leak_ratio` (supply current grounded over
+    always), `settle_pct` = C |dV/dt| of the grounds over I(VDDA) at the end of each phase (the greater),
+    `vxgnd_c_ff` (C of one pair's ground, from the charge that left through VSSA when the footswitches
+    closed), `supply_check_pct` (I(VDDA) + I(VDDP) against the returns, the phase that differs more), and,
+    only when settle_pct < 1 % and the supply check is within 5 %, `leak_ratio` (I(VDDA) grounded over
     raised), `leak_ratio_vssa` (the same by I(VSSA)), `i_standby_raised_pa_bit` and
-    `i_standby_grounded_pa_bit` (supply current over the 256 bits), `ivdd_direct_pct` (the Vdd branch against
-    the returns) and `vxgnd` (one line per pair). Then the leakage model's figures (doc/leakage.md).
+    `i_standby_grounded_pa_bit` (I(VDDA) over the 256 bits), `i_vddp_raised_pa` and `i_vddp_grounded_pa`,
+    `ivdda_direct_pct` (the branch read with the grounds at 0 V against I(VDDA)) and `vxgnd` (one line per
+    pair). Then the leakage model's figures (doc/leakage.md).
   - A probed cell counts as kept only when its nodes are at least (VDD - V_ground) / 2 apart, the high one
     on the side it stores, in both phases (DR-21). The sign of Q - QB alone had counted a cell with Q
     1.173 V and QB 1.200 V over a 1.081 V ground as kept.
@@ -42,24 +46,43 @@ parts the lvt pull-ups' channel current dwarfs the junctions, and the two ratios
 sf, 125 C, 1.08 V). On the pull-up study they part by up to 43 times (1.854 x by the supply against 80.41 x by
 I(VSSA) at ss, 125 C, 1.08 V).
 
-The supply is measured by its returns, because the Vdd branch's own current is not accurate at cold points.
-In a copy of the default deck at sf, -40 C, 1.08 V (ngspice by hand, the 02:07 run's netlist below) the Vdd
-branch read 5.91 pA raised with the deck's 100 ns step and 0.556 pA with a 10 ns step, while I(VSSA) read
-2.305 pA and I(VSS) 0.003 pA in both. The sum of the sources' currents was not zero there, so the error lies in
-the branch current of the supply, which carries picoamperes through the on pull-ups at almost no V_SD. abstol
-1e-16 A, vntol 1e-12 V and chgtol 1e-22 C left it as it was, and reltol 1e-5 or 1e-6 broke the raised phase.
-The returns flow through off channels and junctions and read the same at either step. By Kirchhoff's current
-law they are the supply current. `ivdd_direct_pct` shows the branch against them at every point: under
-0.02 % at 125 C, up to 156 % at sf, -40 C on the default spec and 737 % at tt, -40 C, 1.08 V on the study.
+A supply's branch current is not accurate at cold points when its node sits at VDD. In a copy of the old
+deck at sf, -40 C, 1.08 V (ngspice by hand, the 02:07 run's netlist below) the Vdd branch read 5.91 pA raised
+with the deck's 100 ns step and 0.556 pA with a 10 ns step, while I(VSSA) read 2.305 pA and I(VSS) 0.003 pA in
+both. abstol 1e-16 A, vntol 1e-12 V and chgtol 1e-22 C left it as it was, and reltol 1e-5 or 1e-6 broke the
+raised phase. We take the error for rounding: the branch current comes from the supply node's row of the
+matrix, whose terms (the on pull-ups' conductance and the capacitor companions times the node's 1.08 V) are
+some 1e10 times the picoamperes they sum to. With the supply node at 0 V the error goes (table below). The
+returns flow through nodes near 0 V and read the same at either step, and the old deck took their sum as
+the figure, but with VDDP's periphery returning through VSS too they are no longer VDDA's alone.
+
+The deck therefore hangs every source from a node `base` and moves the whole circuit. base is 0 V for the
+operating point and the returns, slopes and data (4.0 us raised, 9.9 us grounded), and -VDD for the supply
+readings, averaged over 4.3 to 4.8 us and 8.4 to 8.9 us, so that VDDA and VDDP sit at 0 V there; it moves in
+100 ns, which shifts no node against another. A derivative read with the grounds at -VDD is as noisy as the
+branch was (0.01 V/s on VXGND), so the settle check stays with the grounds at 0 V. Readings on the extracted
+tile with its column periphery (signoff sim, 2026-12-25, the run folders rerun by hand for the 10 ns step):
+
+| point, step | I(VDDA) raised, grounded (pA) | I(VDDP) (pA) | returns raised, grounded (pA) | supply check | VDDA branch, grounds at 0 V (pA) |
+|---|---|---|---|---|---|
+| sf -40 C 1.08 V, 100 ns | 2.364, 28.53 | 0.1504 | 2.500, 28.68 | +0.57 % | -0.144, 25.75 |
+| sf -40 C 1.08 V, 10 ns | 2.344, 28.53 | 0.1504 | 2.496, 28.68 | -0.07 % | 2.194, 27.96 |
+| ss 125 C 1.08 V, 100 ns | 2.084e6, 2.575e6 | 1.308e5 | 2.215e6, 2.705e6 | -4.5e-6 % | within 5e-5 % |
+
+leak_ratio at sf, -40 C, 1.08 V is 12.07 x at 100 ns and 12.17 x at 10 ns (I(VSSA): 12.35 x in both),
+leak_model_error 4.98 %. At fs, 125 C, 1.08 V: 1.147 x, I(VDDP) 1.48 uA. The supply check also caught the
+output latches' metastable start, before their `.ic`: on a flat copy of the tile's schematic at sf, -40 C,
+I(VDDP) read 152 nA while the returns a microsecond later read 76 pA.
 
 ## Checks of the measurements (tests/)
 | what | test | result (run) |
 |---|---|---|
 | SNM against butterflies known by hand (lobes 0.3/0.5 V and 0.9/0.3 V, ground 0.4 V, 119.5/120.5 mV) | tests/snm.test | to 0.2 mV (`make unit`) |
-| settle check just past 1 % of the supply current (raised and grounded), greater share in both orders, C by hand | tests/standby.test standby-settle-1 to 7 | pass (`make unit`) |
-| supply and I(VSSA) ratios grounded over raised in both orders, currents a bit by hand, the Vdd branch against the returns in both orders; a missing or garbled supply measure fails | tests/standby.test standby-1 to 6, standby-bad-6 to 8 | pass (`make unit`) |
+| settle check just past 1 % of I(VDDA) (raised and grounded), greater share in both orders, C by hand | tests/standby.test standby-settle-1 to 7 | pass (`make unit`) |
+| I(VDDA) and I(VSSA) ratios grounded over raised in both orders, currents a bit by hand, I(VDDA) alone with a large I(VDDP), the branch with the grounds at 0 V in both orders; a missing or garbled measure fails | tests/standby.test standby-1 to 6, standby-bad-6 to 8 | pass (`make unit`) |
+| supply check by hand in both orders, 5 % bound | tests/standby.test standby-check-1, 2 | pass (`make unit`) |
 | data kept: cases just past (VDD - V_ground) / 2 in both senses, raised and grounded, at 1.08 V, and the review's collapsed cell | tests/standby.test standby-data-4 to 8, standby-stop-8 | pass (`make unit`) |
-| supply ratio, I(VSSA) ratio and currents a bit against a second simulation: one pair of the study written flat from the committed schematics, DC operating points, fs, 125 C, 1.08 V | tests/standby_supply.test | bench 1.86 x, flat pair 1.86 x (I(VSSA): 26.15 x and 26.14 x; 123.3 and 229.4 pA a bit in both); bound 10 %, a factor of 14 apart |
+| I(VDDA) ratio, I(VSSA) ratio, currents a bit and I(VDDP) against a second simulation: one pair of the study with the 16 columns of periphery and the periphery alone, flat from the committed schematics, DC operating points, fs, 125 C, 1.08 V (tile = 8 pairs less 7 peripheries) | tests/standby_supply.test | flat 1.857 x (I(VSSA) 26.14 x, 31.68 and 58.84 nA, I(VDDP) 1479 nA); the bench deck on the flat schematic tile 1.857 x, 26.15 x, 123.8 and 229.9 pA a bit, 1.479 uA; bound 10 % |
 | DR-2: figures move under 1 % between gmin 1e-18 and 1e-16 S at ss, -40 C, 1.08 V | tests/standby_sim.test standby-dr2-1 | worst 0.033 % (`tclsh tests/standby_sim.test`, starting clamp) |
 | C of a pair's ground: switch charge against a second simulation (1 nA step into vxgnd0) | tests/standby_sim.test standby-cap-1 | 231.2 fF against 202.6 fF (same run, starting clamp); bound 25 % |
 | netlist AD/AS/PD/PS against Magic's extraction of the drawn cells | tests/netlist.test | the q region's perimeter was wrong for pull-down W != 2 access W; found and fixed |

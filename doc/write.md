@@ -1,0 +1,56 @@
+# Write and write trip
+
+Row write_through_ports comes from benches/<spec>/write.sp on the extracted ag_tile, judged at 30 points
+(tt ss ff sf fs x -40, 27, 125 C x 1.2, 1.08 V). The stretch row write_trip_margin comes from
+benches/<spec>/trip.sp on the extracted ag_bitcell at the same points.
+
+## write.sp
+Row 0 is written through DIN<c> and WEN with a wordline pulse on WL0, first to the opposite of the stored
+checkerboard and then back, with a precharge after each write, in one transient.
+
+| step (ns from a cycle's start) | PRE_B | WEN | WL0 | DIN<c> |
+|---|---|---|---|---|
+| 0 | high (precharge off) | high | low | the value to write |
+| time_ns of the write driver (1.0) | | | high | |
+| + 1.0 | | | low | |
+| + 0.25 | low (precharge on) | low | | the next value |
+| + 2 x time_ns of the precharge | next cycle | | | |
+
+- FS0 is high, so pair 0 is grounded. FS1..FS7 stay low, as in operation, where only the accessed pair's
+  footswitch is on: the other pairs hold their data on raised grounds (started at 0.40 V, the top of
+  standby_vxgnd) while the written columns' bitlines swing under them.
+- Data by `.ic` on the high node of row 0's cells and of each pair's probed cell. ngspice clears the row of
+  every `.ic` node against all the circuit's nodes at each iteration of the operating point: the whole
+  checkerboard took 6 s of operating point on a flat copy of the tile's schematic, against 0.6 s for these
+  30 nodes. The other cells start where the operating point leaves them.
+- WEN leads WL0 by the write driver's time_ns, so that t_write is the cell's own: WL0 at 50 % rising to the
+  crossing of q_p0 and qb_p0 (row 0, column 15, the far cell from the write drivers), the worse of the
+  two writes. t_restore is PRE_B at 50 % falling to the written bitline of column 15 within 50 mV of VDDA,
+  the worse of the two precharges.
+- benches/write_post.tcl counts `write_errors`: every cell of row 0 that fails the half-swing rule of
+  standby_post.tcl (its nodes at least (VDD - VXGND0) / 2 apart, the high one on the side written) 0.1 ns
+  before the next cycle, once for each write, and every probed cell of pairs 1 to 7 that lost its data at
+  either read-out. A failed measure withholds t_write_ns or t_restore_ns with the reason, and write_errors
+  is printed all the same.
+- KLU, trapezoidal integration and a 200 ps max step. Edges take 200 ps and the precharge, WEN and DIN
+  change together, because each corner of a source is a breakpoint after which ngspice restarts with a
+  tenth of the gap to the next: the first deck, with 50 ps edges and six events a cycle, took 578
+  iterations where this one takes about 420.
+
+## trip.sp
+One cell with WL, BLB and VDD at VDD and its ground at 0 holds Q = 1 (`.nodeset` of the first point). BL =
+u x VDD is swept from u = 1 down to 0 in steps of 0.0005. The sweep stays on the Q = 1 branch until it
+ends, and `trip_margin` is V(BL) in mV where Q falls through QB: the larger, the easier the write.
+
+## Figures
+| what | run | result |
+|---|---|---|
+| write bench, extracted tile with the drawn column cells, ss 125 C 1.08 V | `signoff sim signoff/ashground.toml write --corner ss --at temp=125 --at vdd=1.08` | write_errors 16: no cell of row 0 takes the first write; t_write withheld, t_restore 1.41 ns |
+| the same deck on a flat copy of the tile's schematic with a write driver that also pulls the other bitline up and 30 fF a bitline (by hand) | ngspice, ss 125 C 1.08 V and sf -40 C 1.08 V | 0 errors at both; t_write 0.686 and 0.293 ns; t_restore 1.66 ns, withheld at sf -40 C (the 1 um precharge does not restore within 50 mV in 2 ns) |
+| trip margin, 30 points | `signoff sim signoff/ashground.toml trip -j 3` | 139.1 mV (fs -40 C 1.08 V) to 491.2 mV (sf 125 C 1.2 V); 357.4 mV at tt 27 C 1.2 V |
+| trip margin against a 10 us ramp of BL from Q = 1, tt 27 C 1.2 V | tests/trip.test | 357.39 mV by the sweep, 356.01 mV by the ramp; bound 2 % (a 1 us ramp lags by 7 mV) |
+
+On the drawn tile the write driver pulls one bitline low through two stacked 1.00/0.15 um nfets and leaves
+the other floating. At ss, 125 C, 1.08 V the written bitline is at 0.45 V when WL0 rises, and the cell's own
+read current then discharges the floating one from 1.0 V to 0.35 V, so both bitlines are low and the cell
+falls back when WL0 closes.
