@@ -44,6 +44,7 @@ signoff:
 	echo "---- signoff/pending (not built or not met) ----"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$rc
 
 # kit fits: single-device sweeps at 5 processes x 3 temperatures for every device of every spec in spec/,
+# with the capacitance of the bitline's devices and the output curves of the column periphery's sized parts,
 # cached in build/kit/ and depending only on kit.tcl and the model file; `make kit` copies them to the
 # committed fixture views/kit/sky130A_fits.tcl (not part of `make` or `make test`)
 MODEL := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice

@@ -255,4 +255,138 @@ test kit-4.4 {a sweep cut short before V_GS 0 stops the fit, not a fall back to 
     ::ashground::kit::refpoint $pts 0.1 a
 } -returnCodes error -match glob -result {*off the sweep*}
 
+# --- kit-6: capacitance and drive decks of the column periphery ---
+set fixture [file join $::repo views kit sky130A_fits.tcl]
+set capfix [::ashground::kit::loadcaps $fixture]
+set capdir [::ashground::kit::rundeck [::ashground::kit::capdir nfet_01v8 0.15 2.00 tt 27] \
+    [::ashground::kit::capdeck $model nfet_01v8 0.15 2.00 tt 27]]
+exec {*}[::ashground::kit::ngcmd $capdir]
+set cap [::ashground::kit::capcollect $capdir 2.00 0.15]
+
+test kit-6.1 {capacitance deck of nfet_01v8 2.00/0.15 um at tt, 27 C: the fixture holds what it gives} -body {
+    set f [::ashground::kit::get $capfix nfet_01v8 0.15 2.00 tt 27 "kit capacitance"]
+    set out {}
+    foreach k {CJ_A CJ_P CJ_W C_G} {
+        foreach a [dict get $f $k] b [dict get $cap $k] { lappend out [near $a $b 1e-5] }
+    }
+    list [lsort -unique $out] [llength [dict get $f C_G]]
+} -result {1 13}
+
+# By hand from the model card of nfet_01v8 (the bin of L 0.15 um, W 2.00 um in models_fet.spice; tt:
+# sw_nsd_pw_cj = 1.35e-3 F/m^2, mjs 0.44, pbs 0.729 V, tcj 7.92e-4 /K, tpb 1.2287e-3 V/K, tnom 30 C):
+#   cjs(27 C) = 1.35 (1 + 7.92e-4 (27 - 30)) = 1.34679 fF/um^2, pbs(27 C) = 0.729 + 1.2287e-3 x 3 = 0.732686 V
+#   CJ_A(0.6 V) = 1.34679 / (1 + 0.6 / 0.732686)^0.44 = 1.03513 fF/um^2
+test kit-6.2 {CJ_A at 0.6 V reverse bias against the model card by hand (3 %); a factor of 2 shows} -body {
+    set ja [::ashground::kit::captable $cap CJ_A 0.6]
+    list [near $ja 1.03513e-15 0.03] [near [expr {2.0 * $ja}] 1.03513e-15 0.5] [near [expr {0.5 * $ja}] 1.03513e-15 0.3]
+} -result {1 0 0}
+
+# A second simulation: the charge that a ramp of 0 to 1.2 V in 10 ns puts on an access drain of the bit cell
+# (AD 0.1197 um^2, PD 1.41 um, W 0.42 um) and on the gate of one of the sense amplifier's input fingers
+# (3.11/0.50 um, drain, source and body at 0), against the fixture's tables integrated over the ramp. The gate's
+# point is at the reference width, 2.00 um, so the gate checks the per-area scaling as well.
+set ramp [list "* charge over a ramp: an access drain and a sense amplifier input gate" ".lib \"$model\" tt" ".temp 27" \
+    "vd d 0 pwl(0 0 10n 1.2)" "xd d 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1197 as=0 pd=1.41 ps=0.42" \
+    "vg g 0 pwl(0 0 10n 1.2)" "xg 0 g 0 0 sky130_fd_pr__nfet_01v8 w=3.11 l=0.50 nf=1 ad=0 as=0 pd=3.11 ps=3.11" \
+    ".tran 5p 10n" ".meas tran qd integ i(vd) from=0 to=10n" ".meas tran qg integ i(vg) from=0 to=10n" ".end"]
+set rampdir [::ashground::kit::rundeck [file join $::ashground::kit::builddir ramp] [join $ramp \n]]
+exec {*}[::ashground::kit::ngcmd $rampdir]
+set f [open [file join $rampdir ngspice.log] r]
+set ramplog [read $f]
+close $f
+proc measured {name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $::ramplog -> v]} { error "no $name in the ramp's ngspice.log" }
+    expr {-$v}
+}
+proc charge {what args} {
+    set q 0.0
+    for {set k 0} {$k < 1200} {incr k} {
+        set v [expr {($k + 0.5) * 1e-3}]
+        set q [expr {$q + 1e-3 * [::ashground::kit::$what {*}$args $v]}]
+    }
+    return $q
+}
+
+test kit-6.3 {drain and gate charge over a ramp: the fixture against a transient of ngspice (5 %); a factor of 2 shows} -body {
+    set ca [::ashground::kit::get $capfix nfet_01v8_lvt 0.15 0.42 tt 27 "kit capacitance"]
+    set cg [::ashground::kit::get $capfix nfet_01v8 0.50 2.00 tt 27 "kit capacitance"]
+    set qd [charge cdrain $ca 0.1197 1.41 0.42]
+    set qg [charge cgate $cg [expr {3.11 * 0.50}]]
+    list [near $qd [measured qd] 0.05] [near $qg [measured qg] 0.05] [near [expr {2 * $qd}] [measured qd] 0.5] \
+        [near [expr {2 * $qg}] [measured qg] 0.5] [fmt $qd [measured qd] $qg [measured qg]]
+} -match glob -result {1 1 0 0 *}
+
+test kit-6.4 {a garbled, short or inductive capacitance output is an error} -body {
+    set f [open [file join $capdir c.dat] r]
+    set rows [split [string trim [read $f]] \n]
+    close $f
+    set bad [lreplace $rows 2 2 [string map {e- x-} [lindex $rows 2]]]
+    set flip [lreplace $rows 0 0 [regsub {(\S+\s+\S+\s+)-(\S+)} [lindex $rows 0] {\1\2}]]
+    list [catch {::ashground::kit::parsecap [join $bad \n] 2.00 0.15} m1] [string match {*line 3*not twelve numbers*} $m1] \
+        [catch {::ashground::kit::parsecap [join [lrange $rows 0 4] \n] 2.00 0.15} m2] [string match {*5 rows, expected 13*} $m2] \
+        [catch {::ashground::kit::parsecap [join $flip \n] 2.00 0.15} m3] [string match {*line 1, device xa*not capacitive*} $m3] \
+        [catch {::ashground::kit::parsecap "" 2.00 0.15} m4] [string match {*no data*} $m4]
+} -result {1 1 1 1 1 1 1 1}
+
+test kit-6.5 {a fixture without caps, a point without C_G, or a short table, fails naming it} -body {
+    set ok [dict create CJ_A [lrepeat 13 1e-15] CJ_P [lrepeat 13 1e-16] CJ_W [lrepeat 13 3e-16] C_G [lrepeat 13 8e-15]]
+    set k {pfet_01v8 0.15 2.00 ss 125}
+    set f0 [makeFile "dict create fits {} caps {{$k} {$ok}}" c0.tcl]
+    set f1 [makeFile "dict create fits {}" c1.tcl]
+    set f2 [makeFile "dict create caps {{$k} {[dict remove $ok C_G]}}" c2.tcl]
+    set f3 [makeFile "dict create caps {{$k} {[dict replace $ok CJ_P [lrepeat 12 1e-16]]}}" c3.tcl]
+    list [dict size [::ashground::kit::loadcaps $f0]] \
+        [catch {::ashground::kit::loadcaps $f1} m1] [string match "*c1.tcl': no key caps*" $m1] \
+        [catch {::ashground::kit::loadcaps $f2} m2] [string match "*c2.tcl': caps point '$k' has no C_G" $m2] \
+        [catch {::ashground::kit::loadcaps $f3} m3] [string match "*c3.tcl': caps point '$k' CJ_P holds 12 values, not 13" $m3] \
+        [catch {::ashground::kit::get [::ashground::kit::loadcaps $f0] pfet_01v8 0.15 2.00 tt 27 "kit capacitance"} m4] $m4
+} -result {1 1 1 1 1 1 1 1 {kit capacitance: no point pfet_01v8 L 0.15 um W 2.00 um tt 27 C}}
+
+test kit-6.6 {the periphery's sized parts are fitted at both ends of the bin of 2.00 um, and driven at both ends of each bin in 0.42 to 2.00 um} -body {
+    set s [::ashground::spec::load $::defaultspec]
+    list [lrange [::ashground::kit::devices $s] end-2 end] [::ashground::kit::drivewidths $model nfet_01v8 0.15] \
+        [llength [::ashground::kit::drivedevices $s]] [lrange [::ashground::kit::capdevices $s] 0 end]
+} -result {{{pfet_01v8 0.15 2.00} {pfet_01v8 0.15 1.00} {nfet_01v8 0.15 1.00}} {0.42 0.54 0.55 0.99 1.00 2.00} 12 {{nfet_01v8_lvt 0.15 0.42} {pfet_01v8 0.15 2.00} {nfet_01v8 0.15 2.00} {nfet_01v8 0.50 2.00}}}
+
+# A second simulation: dc sweeps of nfet_01v8 1.35/0.15 um and pfet_01v8 1.01/0.15 um at ss, 125 C, V_GS 1.08 V
+# (the sizes of the default spec), against the drive decks at 1.00 and 2.00 um, linear in 1 / W between them
+set sweep [list "* output curves of two finger widths between drive decks" ".lib \"$model\" ss" ".temp 125" \
+    "vdn dn 0 0" "vgn gn 0 1.08" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1" \
+    "vdp dp 0 0" "vgp gp 0 -1.08" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 nf=1" \
+    ".control" "dc vdn 0 1.2 0.01" "wrdata n.dat i(vdn)" "dc vdp 0 -1.2 -0.01" "wrdata p.dat i(vdp)" ".endc" ".end"]
+set sweepdir [::ashground::kit::rundeck [file join $::ashground::kit::builddir outsweep] [join $sweep \n]]
+exec {*}[::ashground::kit::ngcmd $sweepdir]
+proc swept {name v w} {
+    set f [open [file join $::sweepdir $name.dat] r]
+    set rows [split [string trim [read $f]] \n]
+    close $f
+    foreach r $rows {
+        if {abs(abs([lindex $r 0]) - $v) < 1e-6} { return [expr {abs([lindex $r 1]) / $w}] }
+    }
+    error "no row at $v V in $name.dat"
+}
+
+test kit-6.7 {drive: the kit's output curves between drive widths against a dc sweep at the sized width (3 %)} -body {
+    set drive [::ashground::kit::loaddrive $fixture]
+    set out {}
+    foreach {type w name} {nfet_01v8 1.35 n pfet_01v8 1.01 p} {
+        set p [::ashground::kit::get [::ashground::kit::load $fixture] $type 0.15 2.00 ss 125]
+        set nodes [lmap x [::ashground::kit::drivewidths $model $type 0.15] {
+            list $x [::ashground::kit::get $drive $type 0.15 $x ss 125 "kit drive"] }]
+        foreach v {1.08 0.5 0.1} {
+            lappend out [near [::ashground::kit::idrive $p $nodes $w 1.08 $v 0.0] [swept $name $v $w] 0.03]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test kit-6.8 {drive: a current against the channel, a short table or a width off the decks is an error} -body {
+    set rows [lrepeat 175 "0.5 1e-5"]
+    list [catch {::ashground::kit::parsedrive [join [lreplace $rows 3 3 "0.15 -2e-9"] \n] nfet_01v8 1.0} m1] \
+        [string match {*line 4*against the channel*} $m1] \
+        [dict size [::ashground::kit::parsedrive [join [lreplace $rows 0 0 "0.0 -5e-24"] \n] nfet_01v8 1.0]] \
+        [catch {::ashground::kit::parsedrive [join [lrange $rows 0 99] \n] nfet_01v8 1.0} m2] [string match {*100 rows, expected 175*} $m2] \
+        [catch {::ashground::kit::between {0.42 1.00 2.00} 2.5} m3] [string match {*2.5 um is outside*} $m3]
+} -result {1 1 1 1 1 1 1}
+
 finish

@@ -1,7 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 proc near {x want rel} { expr {abs($x - $want) <= $rel * abs($want)} }
+proc fmt {args} { lmap x $args { format %.4g $x } }
 set spec [::ashground::spec::load $::defaultspec]
+dict for {role dev} [::ashground::size::sizes $spec] { dict set spec $role $dev }
 set fits [::ashground::kit::load [file join $::repo $::ashground::leakage::fixture]]
 
 # BALANCE SOLVER
@@ -25,7 +27,7 @@ test leakage-1.3 {the sign change in the other sense is refused too} -body {
 
 # EQUATION 13, IDEAL CASE
 
-# One device type, no DIBL, no junctions: only the pull-down leaks (pull-up, access and clamp fitted at I_S 1e-40 A/um), and
+# One device type, no DIBL, no junctions: only the pull-down leaks (pull-up, access, clamp and write driver fitted at I_S 1e-40 A/um), and
 # the footswitch is the same device. At the balance, exp(-dV_TH / (S / ln 10)) = W_MX / (N W_MN) (eq. 13),
 # so the ratio is N W_MN / W_MX: N = 32 cells a pair, W_MN = 1 um, W_MX = 3.2 um gives 1/10 and 10 x. The
 # drain factors 1 - exp(-V_DS / V_T) are all that differ, under 1e-5 here.
@@ -35,7 +37,8 @@ proc ideal {wmx} {
     set off [dict replace $dev I_S 1e-40]
     set f [dict create]
     foreach {type l w d} [list nfet_01v8_lvt 0.15 1.0 $dev nfet_01v8_lvt 0.15 $wmx $dev \
-            pfet_01v8_lvt 0.35 0.42 $off nfet_01v8 0.15 0.42 $off pfet_01v8_lvt 0.45 0.70 $off] {
+            pfet_01v8_lvt 0.35 0.42 $off nfet_01v8 0.15 0.42 $off pfet_01v8_lvt 0.45 0.70 $off nfet_01v8 0.15 2.00 $off \
+            nfet_01v8 0.15 1.00 $off] {
         dict set f [list $type $l $w tt 27] $d
     }
     set s [dict replace $::spec \
@@ -166,8 +169,9 @@ test leakage-6.2 {the ratio never exceeds the bound; on the study at ss, 125 C, 
 } -result {1 1 1 1 1 1 1}
 
 # Ideal case of leakage-2.1 with 1 fA/um^2 of junction at every reverse bias on every nfet and nothing on the
-# pfets: the high nodes and bitline drains carry area_high + area_bl in both states, the ground and low nodes
-# area_vx + area_low raised only, the footswitch its drains raised only. By hand from the diffusions.
+# pfets: the high nodes and bitline drains carry area_high + area_bl in both states, and so do the write
+# drivers' drains on both bitlines of the 16 columns, the ground and low nodes area_vx + area_low raised only,
+# the footswitch its drains raised only. By hand from the diffusions.
 test leakage-6.3 {supply currents by hand from the diffusions and the model's channel currents} -body {
     lassign [ideal 3.2] f s
     set ja [concat 0.0 [lrepeat 24 1e-15]]
@@ -179,13 +183,14 @@ test leakage-6.3 {supply currents by hand from the diffusions and the model's ch
     foreach part {cell_vx cell_low cell_high cell_bl footswitch} { set area($part) [lindex [dict get $d $part] 0] }
     set hi [expr {32 * ($area(cell_high) + $area(cell_bl)) * 1e-15}]
     set out [expr {(32 * ($area(cell_vx) + $area(cell_low)) + $area(footswitch)) * 1e-15}]
-    set raised [expr {8 * ([dict get $m sink total] + $hi + $out)}]
-    set grounded [expr {8 * (32 * [dict get $m cell_grounded total] + $hi)}]
+    set wd [expr {16 * 2 * [lindex [::ashground::size::drains [dict get $s write_driver]] 0] * 1e-15}]
+    set raised [expr {8 * ([dict get $m sink total] + $hi + $out) + $wd}]
+    set grounded [expr {8 * (32 * [dict get $m cell_grounded total] + $hi) + $wd}]
     list [near [dict get $m i_raised] $raised 1e-9] [near [dict get $m i_grounded] $grounded 1e-9] \
         [near [dict get $m i_vssa_raised] [expr {8 * [dict get $m sink total]}] 1e-9] \
-        [near [dict get $m bound] [expr {$grounded / (8 * ($hi + $out))}] 1e-9] \
-        [expr {[dict get $m ratio] < [dict get $m ratio_vssa]}]
-} -result {1 1 1 1 1}
+        [near [dict get $m bound] [expr {$grounded / (8 * ($hi + $out) + $wd)}] 1e-9] \
+        [expr {[dict get $m ratio] < [dict get $m ratio_vssa]}] [near [dict get $m write_driver] $wd 1e-6]
+} -result {1 1 1 1 1 1}
 
 test leakage-6.4 {high-node and bitline diffusions equal the committed schematic's} -body {
     set d [::ashground::leakage::diffusions $::spec]
@@ -203,6 +208,66 @@ test leakage-6.5 {a pfet clamp's drains on VSSA are counted, an nfet clamp has n
     set dn [::ashground::leakage::diffusions $study]
     list [expr {[lindex [dict get $dp clamp_vssa] 0] > 0}] [lindex [dict get $dn clamp_vssa] 0]
 } -result {1 0}
+
+# WRITE DRIVERS
+
+# An operating point of one column's two write-driver stacks in ngspice, with the sized nfets and their
+# diffusions as the tool draws them: BL's lower nfet on (DINB at VDDA), BLB's both off, the bitlines on sources
+# of their own at VDDA. Each source's current is its stack's channel and the upper drain's junction.
+proc stacks {process temp vdd} {
+    set sz [dict create write_driver [dict get $::spec write_driver]]
+    set d [list "* write-driver stacks in standby: WEN and DIN low, bitlines at VDDA" ".lib \"[dict get $::spec model]\" $process" \
+        ".temp $temp" "vbl bl 0 $vdd" "vblb blb 0 $vdd" "vdinb dinb 0 $vdd"]
+    lappend d {*}[::ashground::netlist::stack_devices wu write_driver $sz m1 bl 0 0] \
+        {*}[::ashground::netlist::stack_devices wl write_driver $sz 0 m1 dinb 0] \
+        {*}[::ashground::netlist::stack_devices xu write_driver $sz m2 blb 0 0] \
+        {*}[::ashground::netlist::stack_devices xl write_driver $sz 0 m2 0 0]
+    lappend d ".option gmin=1e-18" ".control" "op" "print -i(vbl)" "print -i(vblb)" "print v(m2)" ".endc" ".end"
+    set dir [::ashground::kit::rundeck [file join [makeDirectory stacks] $process$temp] [join $d \n]]
+    exec {*}[::ashground::kit::ngcmd $dir]
+    set f [open [file join $dir ngspice.log] r]; set log [read $f]; close $f
+    foreach {name pattern} {bl {-i\(vbl\)} blb {-i\(vblb\)} vm {v\(m2\)}} {
+        if {![regexp -line "^$pattern = (\\S+)" $log -> x]} { error "no $pattern in the stacks' ngspice.log" }
+        dict set out $name $x
+    }
+    return $out
+}
+
+foreach {id process temp} {7.1 tt 27 7.2 ff 125} {
+    test leakage-$id "write drivers at $process $temp C 1.2 V against an op of both stacks in ngspice (30 %); a factor of 2 shows" -body {
+        set sim [stacks $process $temp 1.2]
+        set m [dict get [::ashground::leakage::standby $fits $spec $process $temp 1.2] write_driver_column]
+        set half [expr {[dict get $m junction] / 2.0}]
+        set bl [expr {[dict get $m bl] + $half}]
+        set blb [expr {[dict get $m blb] + $half}]
+        list [expr {$bl > 0 && $blb > 0 && [dict get $sim bl] > 0}] [near $bl [dict get $sim bl] 0.3] [near $blb [dict get $sim blb] 0.3] \
+            [near [expr {2 * $bl}] [dict get $sim bl] 0.3] [expr {abs([dict get $m vm] - [dict get $sim vm]) < 0.02}] \
+            [fmt $bl [dict get $sim bl] $blb [dict get $sim blb] [dict get $m vm] [dict get $sim vm]]
+    } -match glob -result {1 1 1 0 1 *}
+}
+
+test leakage-7.3 {the write drivers' current is in both supply currents and the floor, so it lowers the ratio} -body {
+    set out {}
+    foreach pt {{tt 27 1.2} {ff 125 1.2} {ss 125 1.08}} {
+        set m [::ashground::leakage::standby $fits $spec {*}$pt]
+        set wd [dict get $m write_driver]
+        set c [dict get $m write_driver_column]
+        set cr [dict get $m cell_raised]; set cg [dict get $m cell_grounded]
+        set raised [expr {8 * (32 * ([dict get $cr total] + [dict get $cr junction_in] + [dict get $cr junction_high]) \
+            + [dict get $m sink feed]) + $wd}]
+        set grounded [expr {8 * (32 * ([dict get $cg total] + [dict get $cg junction_in] + [dict get $cg junction_high]) \
+            + [dict get $m sink_grounded feed]) + $wd}]
+        lappend out [near $wd [expr {16 * ([dict get $c bl] + [dict get $c blb] + [dict get $c junction])}] 1e-9] \
+            [near [dict get $m i_raised] $raised 1e-9] [near [dict get $m i_grounded] $grounded 1e-9] \
+            [expr {[dict get $m ratio] < ($grounded - $wd) / ($raised - $wd)}] \
+            [near [dict get $m bound] [expr {$grounded / [dict get $m floor]}] 1e-9] [expr {[dict get $m floor] > $wd}]
+    }
+    lsort -unique $out
+} -result 1
+
+test leakage-7.4 {a spec without the sizer's write driver fails naming it} -body {
+    ::ashground::leakage::standby $fits [dict remove $spec write_driver] tt 27 1.2
+} -returnCodes error -match glob -result {*no sized write_driver*}
 
 # ERROR OF THE MODEL
 

@@ -100,10 +100,10 @@ test run-2.3 {stage list: an unknown stage} -body {
     list [catch {::ashground::stagelist bogus} m] $m
 } -match glob -result {1 {unknown stage 'bogus'*}}
 
-test size-1.1 {sizes: role -> type w l nf from the spec, and the sense amplifier} -body {
+test size-1.1 {sizes: role -> type w l nf from the spec, the sense amplifier and the column periphery} -body {
     set s [::ashground::size::sizes [::ashground::spec::load $::defaultspec]]
-    list [dict keys $s] [dict get $s pullup] [dict get $s footswitch]
-} -result {{access pulldown pullup footswitch clamp sense_amp} {type pfet_01v8_lvt w 0.42 l 0.35 nf 1} {type nfet_01v8 w 2.00 l 0.15 nf 4}}
+    list [dict keys $s] [dict get $s pullup] [dict get $s footswitch] [dict get $s equaliser]
+} -result {{access pulldown pullup footswitch clamp sense_amp precharge equaliser write_driver logic_n logic_p} {type pfet_01v8_lvt w 0.42 l 0.35 nf 1} {type nfet_01v8 w 2.00 l 0.15 nf 4} {type pfet_01v8 w 0.42 l 0.15 nf 1}}
 
 test size-1.2 {sizes.tcl: its first line names the generator and the spec; it reads back as the sizes dict} -body {
     set out [file join [makeDirectory s12] tile]

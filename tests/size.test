@@ -81,7 +81,9 @@ test sizer-4.1 {default spec: M_X and M_y from the model, each printed with its 
 
 test sizer-4.2 {the clamp's pick is a local best of the margin: one finger more or less is no wider} -body {
     set fits [::ashground::size::load_fits]
-    set s [::ashground::size::with $::spec1 clamp 48]
+    set s $::spec1
+    dict for {part dev} [lindex [::ashground::size::periphery $::spec1] 0] { dict set s $part $dev }
+    set s [::ashground::size::with $s clamp 48]
     lassign [::ashground::size::clamp $fits $s] n
     set m {}
     foreach k [list [expr {$n - 1}] $n [expr {$n + 1}]] {
@@ -125,5 +127,150 @@ test sizer-4.3 {a missing kit fixture fails naming the file} -body {
     set ::ashground::size::fixture $keep
     list $r [string match "*/nonexistent/sky130A_fits.tcl*" $msg]
 } -result {1 1}
+
+# COLUMN PERIPHERY
+set ::sized1 [::ashground::size::sizes $::spec1]
+proc periphery_sizes {spec} {
+    dict merge [lindex [::ashground::size::periphery $spec] 0] [dict create sense_amp [dict get $::sized1 sense_amp]]
+}
+proc timed {part ns} {
+    set s $::spec1
+    dict set s periphery $part time_ns $ns
+    return $s
+}
+
+test sizer-6.1 {default spec: precharge and write driver by their equations, each printed with its time} -body {
+    set dir [makeDirectory pe]
+    set out [exec [file join $::repo bin ashground-sizer] $::defaultspec --out $dir --stage size]
+    list [regexp -line {^  precharge +pfet_01v8 .* 2 +2\.020  time equation$} $out] \
+        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.350  time equation$} $out] \
+        [regexp {precharge: t = integral of C_BL\(V\) dV / I_D\(V\) from V_BL 0 to VDDA - 50 mV} $out] \
+        [regexp {write_driver: t = integral of C_BL\(V\) dV / I_stack\(V\) from V_BL VDDA to 0.1 VDDA} $out] \
+        [regexp {nf = 2: 2 x 1.01/0.15 um \(W 2.0[0-9]+ um needed, 1.00 um misses \(1.00[0-9]* ns\)\): t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V} $out] \
+        [regexp {nf = 1: 1 x 1.35/0.15 um .*: t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V; C_BL 4[0-9.]+ fF \(wiring 19.43, access} $out]
+} -result {1 1 1 1 1 1}
+
+test sizer-6.2 {just met and just missed: each part meets its time, a finger 0.01 um narrower misses it} -body {
+    set sizes [periphery_sizes $::spec1]
+    set out {}
+    foreach part {precharge write_driver} {
+        set sw [::ashground::size::swing $::spec1 $sizes $part]
+        set dev [dict get $sizes $part]
+        set narrower [dict replace $dev w [format %.2f [expr {[dict get $dev w] - 0.01}]]]
+        lappend out [expr {[::ashground::size::swingtime $sw $dev] <= 1e-9}] [expr {[::ashground::size::swingtime $sw $narrower] > 1e-9}]
+    }
+    set out
+} -result {1 1 1 1}
+
+# The time of one finger of 2.00 um, with the other parts as sized, set as time_ns: met by that finger, and
+# 0.1 % less needs a second one
+test sizer-6.3 {around the finger rule: one finger of 2.00 um just meets a time, 0.1 % less takes two} -body {
+    set sizes [periphery_sizes $::spec1]
+    set out {}
+    foreach part {precharge write_driver} {
+        set sw [::ashground::size::swing $::spec1 $sizes $part]
+        set t [::ashground::size::swingtime $sw [dict replace [dict get $sizes $part] nf 1 w 2.00]]
+        set a [::ashground::size::sizepart [timed $part [expr {1.000001e9 * $t}]] $sizes $part]
+        set b [::ashground::size::sizepart [timed $part [expr {0.999e9 * $t}]] $sizes $part]
+        lappend out [dict get $a dev nf] [dict get $a dev w] [dict get $b dev nf] [expr {[dict get $b t] <= 0.999 * $t}]
+    }
+    set out
+} -result {1 2.00 2 1 1 2.00 2 1}
+
+test sizer-6.4 {one finger suffices for a slow part, a fast one needs several of at most 2.00 um, the least is 0.42 um} -body {
+    set slow [lindex [::ashground::size::periphery [timed write_driver 5.0]] 0]
+    set fast [lindex [::ashground::size::periphery [timed precharge 0.25]] 0]
+    set least [lindex [::ashground::size::periphery [timed write_driver 100.0]] 0]
+    list [dict get $slow write_driver nf] [expr {[dict get $fast precharge nf] >= 4}] \
+        [expr {[dict get $fast precharge w] <= 2.00 && [dict get $fast precharge w] > 1.5}] \
+        [dict get $least write_driver nf] [dict get $least write_driver w]
+} -result {1 1 1 1 0.42}
+
+# A made-up swing: a constant capacitance C and a current I_on above V_dsat, I_on (2x - x^2) below it
+# (x = V / V_dsat), from 1.08 V to 50 mV. The closed form
+#   t = C / I_on [(V_DD - V_dsat) + V_dsat / 2 ln(2 V_dsat / dV - 1)]
+# gives 45 fF / 40 uA x [0.58 + 0.25 ln 19] = 1.4806 ns at V_dsat 0.5 V.
+test sizer-6.5 {the integral against the closed form on a made-up swing (0.5 %)} -body {
+    set sw [dict create dv [expr {1.03 / 200.0}] widths {0.42 2.00} i {} fixed {} own {} parts {}]
+    for {set k 0} {$k < 200} {incr k} {
+        set v [expr {0.05 + ($k + 0.5) * 1.03 / 200.0}]
+        set x [expr {min($v / 0.5, 1.0)}]
+        set i [expr {40e-6 * (2 * $x - $x * $x)}]
+        dict lappend sw i [list $i $i]
+        dict lappend sw fixed 45e-15
+        dict lappend sw own {0 0 0}
+    }
+    set t [::ashground::size::swingtime $sw {type pfet_01v8 w 1.00 l 0.15 nf 1}]
+    set closed [expr {45e-15 / 40e-6 * (0.58 + 0.25 * log(19.0))}]
+    list [format %.4g $closed] [expr {abs($t / $closed - 1) < 0.005}]
+} -result {1.481e-09 1}
+
+test sizer-6.6 {a missing or garbled lines.tcl, or a fixture without caps, drive or a point, fails naming it} -body {
+    set out {}
+    lappend out [catch {::ashground::size::wiring [dict replace $::spec1 name nosuch]} m] [string match {*views/netlist/nosuch/lines.tcl*} $m]
+    set keep $::ashground::edp::root
+    set root [makeDirectory garbled]
+    file mkdir [file join $root views netlist tile16x16]
+    set f [file join $root views netlist tile16x16 lines.tcl]
+    set ::ashground::edp::root $root
+    foreach text {"dict create bl 1.94e-14x bl_count 16" "dict create blb 1.9e-14" "file delete x"} {
+        set fh [open $f w]; puts $fh $text; close $fh
+        lappend out [catch {::ashground::size::periphery $::spec1} m] [string match "*bitline wiring '$f'*" $m]
+    }
+    set ::ashground::edp::root $keep
+
+    set whole [::ashground::spec::read $::ashground::size::fixture]
+    set keepfix $::ashground::size::fixture
+    set cases [list nocaps [dict remove $whole caps] nodrive [dict remove $whole drive] \
+        nopoint [dict replace $whole caps [dict remove [dict get $whole caps] {pfet_01v8 0.15 2.00 ss 125}]]]
+    foreach {name d} $cases {
+        set ::ashground::size::fixture [makeFile "dict create $d" $name.tcl]
+        set ::ashground::size::caps ""; set ::ashground::size::drive ""
+        lappend out [catch {::ashground::size::periphery $::spec1} m$name]
+    }
+    set ::ashground::size::fixture $keepfix
+    set ::ashground::size::caps ""; set ::ashground::size::drive ""
+    lappend out [string match "*nocaps.tcl': no key caps*" $mnocaps] [string match "*nodrive.tcl': no key drive*" $mnodrive] \
+        [string match "kit capacitance: no point pfet_01v8 L 0.15 um W 2.00 um ss 125 C" $mnopoint]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# A direct transient of both bitlines of a column at ss, 125 C, VDDA 1.08 V in ngspice, with the sized parts
+# and the devices the equations load the bitline with: 16 access drains, the equaliser (off), the precharge
+# or the write driver (off), the sense amplifier's input gates (drain, source and body at 0, as in the
+# capacitance decks) and the extracted wiring. One bitline is precharged from 0 V, the other written from VDDA.
+proc column {spec sizes tag bl pre wen din} {
+    set l {}
+    lappend l {*}[::ashground::netlist::stack_devices pre$tag precharge $sizes VDDA $bl $pre VDDA]
+    lappend l {*}[::ashground::netlist::stack_devices eq$tag equaliser $sizes VDDA $bl VDDA VDDA]
+    lappend l {*}[::ashground::netlist::stack_devices wu$tag write_driver $sizes mid$tag $bl $wen 0]
+    lappend l {*}[::ashground::netlist::stack_devices wl$tag write_driver $sizes 0 mid$tag $din 0]
+    set g [::ag::bitcell::geometry $spec]
+    set ma1 [lindex [::ashground::netlist::bitcell_devices $spec $g "" BL BLB WL VDD VX VSS Q QB] 0]
+    for {set r 0} {$r < 16} {incr r} { lappend l [string map [list "Xma1 BL WL Q VSS" "Xa${tag}_$r $bl 0 0 0"] $ma1] }
+    set in [dict get $sizes sense_amp input]
+    for {set k 0} {$k < [dict get $in nf]} {incr k} {
+        lappend l "Xsa${tag}_$k 0 $bl 0 0 sky130_fd_pr__[dict get $in type] w=[dict get $in w] l=[dict get $in l] ad=0 pd=0 as=0 ps=0"
+    }
+    lappend l "Cw$tag $bl 0 [::ashground::size::wiring $spec]"
+}
+
+test sizer-7.1 {both equations against a transient of the column's bitlines in ngspice at the slowest point (10 %)} -body {
+    set sizes [periphery_sizes $::spec1]
+    set d [list "* bitlines of one column: precharge of BLP from 0 V, write of BLW from VDDA" \
+        ".lib \"[dict get $::spec1 model]\" ss" ".temp 125" "VDDA VDDA 0 1.08"]
+    lappend d {*}[column $::spec1 $sizes p blp 0 0 0] {*}[column $::spec1 $sizes w blw VDDA VDDA VDDA]
+    lappend d ".ic v(blp)=0 v(blw)=1.08 v(midp)=0 v(midw)=0" ".tran 1p 3n uic" \
+        ".meas tran tpre when v(blp)=1.03 rise=1" ".meas tran twrite when v(blw)=0.108 fall=1" ".end"
+    set dir [::ashground::kit::rundeck [file join [makeDirectory column] run] [join $d \n]]
+    exec {*}[::ashground::kit::ngcmd $dir]
+    set f [open [file join $dir ngspice.log] r]; set log [read $f]; close $f
+    set out {}
+    foreach part {precharge write_driver} name {tpre twrite} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> sim]} { error "no $name in the column's ngspice.log" }
+        set t [::ashground::size::swingtime [::ashground::size::swing $::spec1 $sizes $part] [dict get $sizes $part]]
+        lappend out [expr {abs($sim / $t - 1) < 0.10}] [expr {abs($sim / (2 * $t) - 1) < 0.10}]
+    }
+    set out
+} -result {1 0 1 0}
 
 finish

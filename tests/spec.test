@@ -4,7 +4,7 @@ test spec-1.1 {the default spec loads, with $PDK_ROOT expanded} -body {
     set d [::ashground::spec::load $::defaultspec]
     list [dict get $d name] [dict size $d] \
         [expr {[dict get $d model] eq "$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"}]
-} -result {tile16x16 13 1}
+} -result {tile16x16 14 1}
 
 test spec-1.2 {a spec written back by the helper loads the same} -body {
     expr {[::ashground::spec::load [specfile same]] eq [::ashground::spec::load $::defaultspec]}

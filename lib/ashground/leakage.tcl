@@ -144,6 +144,52 @@ proc ::ashground::leakage::sink {fits spec process temp vdd v} {
     return $out
 }
 
+# WRITE DRIVERS
+# In standby PRE_B, WEN and DIN are low, so both bitlines sit at VDDA and DINB is high. BL's stack has its
+# lower nfet on, so the upper one sees V_GS 0 and V_DS VDDA. Both of BLB's are off, and the node between them
+# rises until the upper one carries what the lower one and the node's diffusions take to VSS. The upper
+# drains on BL and BLB leak to VSS from VDDA as well. The driver is the sizer's (write_driver {type w l nf} of
+# a sized spec). Its off current a um is log-linear in 1 / W between the fits at both ends of the reference
+# width's bin (::ashground::kit::fitwidths); a finger under that bin takes the lower end's, which overstates
+# it. Returns dict bl blb junction (A, one column: both stacks' channels, both upper drains), vm (V, BLB's
+# node between its nfets) and total (A, every column).
+proc ::ashground::leakage::write_driver {fits spec process temp vdd} {
+    if {![dict exists $spec write_driver w] || ![dict exists $spec write_driver nf]} {
+        error "leakage: the spec has no sized write_driver (w and nf): give the model the sizer's sizes"
+    }
+    set d [dict get $spec write_driver]
+    lassign [::ashground::kit::reference $d] type l
+    lassign [::ashground::kit::fitwidths [dict get $spec model] $type $l] wlo whi
+    set plo [::ashground::kit::get $fits $type $l $wlo $process $temp]
+    set phi [::ashground::kit::get $fits $type $l $whi $process $temp]
+    set x [expr {min(1.0, (1.0 / [dict get $d w] - 1.0 / $whi) / (1.0 / $wlo - 1.0 / $whi))}]
+    set off [list apply {{plo phi x w temp vgs vds vsb} {
+        set a [::ashground::kit::ioff $plo $w $vgs $vds $vsb $temp]
+        set b [::ashground::kit::ioff $phi $w $vgs $vds $vsb $temp]
+        if {!($a > 0 && $b > 0)} { return 0.0 }
+        expr {exp($x * log($a) + (1.0 - $x) * log($b))}
+    }} $plo $phi $x [expr {[dict get $d nf] * [dict get $d w]}] $temp]
+    set bl [{*}$off 0.0 $vdd 0.0]
+    set area 0.0; set perim 0.0
+    set sz [dict create write_driver $d]
+    foreach line [concat [::ashground::netlist::stack_devices u write_driver $sz M BL G B] \
+            [::ashground::netlist::stack_devices l write_driver $sz VSS M G B]] {
+        lassign [fetline $line] name dn g sn b ad pd as ps
+        if {$dn eq "M"} { set area [expr {$area + $ad}]; set perim [expr {$perim + $pd}] }
+        if {$sn eq "M"} { set area [expr {$area + $as}]; set perim [expr {$perim + $ps}] }
+    }
+    set excess [list apply {{off p area perim vdd v} {
+        expr {[{*}$off [expr {-$v}] [expr {$vdd - $v}] $v] - [{*}$off 0.0 $v 0.0]
+            - [::ashground::kit::junction $p $area $perim $v]}
+    }} $off $phi $area $perim $vdd]
+    set vm [balance $excess 0.0 $vdd]
+    set blb [{*}$off [expr {-$vm}] [expr {$vdd - $vm}] $vm]
+    lassign [::ashground::size::drains $d] ad edge width
+    set junction [expr {2.0 * [::ashground::kit::junction $phi $ad [expr {$edge + $width}] $vdd]}]
+    dict create bl $bl blb $blb junction $junction vm $vm \
+        total [expr {[dict get $spec cols] * ($bl + $blb + $junction)}]
+}
+
 # BALANCE
 
 # The v in lo..hi where the command prefix excess (called with v) changes sign from positive to negative,
@@ -182,7 +228,9 @@ proc ::ashground::leakage::excess {fits spec process temp vdd cells v} {
 #                          high nodes and bitline drains (junction_high), of the ground and low nodes at the
 #                          balance, and a pfet clamp's drains; the raised ground cuts none of them
 #   bound = i_grounded / floor, which the ratio cannot exceed
-# and the cell and sink currents at the balance and at 0 V.
+#   write_driver           the write drivers' off current from the bitlines (::write_driver), the same in both
+#                          states: it is in i_raised, i_grounded and floor, which stand for I(VDDA)
+# and the cell and sink currents at the balance and at 0 V, and write_driver_column.
 proc ::ashground::leakage::standby {fits spec process temp vdd} {
     set pairs [expr {[dict get $spec rows] / 2}]
     set cells [expr {2 * [dict get $spec cols]}]
@@ -201,10 +249,17 @@ proc ::ashground::leakage::standby {fits spec process temp vdd} {
     set floor [expr {$pairs * ($cells * ([dict get $raised junction_out] + [dict get $raised junction_high]) \
         + [dict get $sk junction_vss] + [dict get $sk feed_vssa])}]
 
+    set wd [write_driver $fits $spec $process $temp $vdd]
+    set i_wd [dict get $wd total]
+    set i_raised [expr {$i_raised + $i_wd}]
+    set i_grounded [expr {$i_grounded + $i_wd}]
+    set floor [expr {$floor + $i_wd}]
+
     dict create vxgnd $v i_raised $i_raised i_grounded $i_grounded ratio [expr {$i_grounded / $i_raised}] \
         i_vssa_raised $i_vssa_raised i_vssa_grounded $i_vssa_grounded \
         ratio_vssa [expr {$i_vssa_grounded / $i_vssa_raised}] \
         floor $floor bound [expr {$i_grounded / $floor}] \
+        write_driver $i_wd write_driver_column $wd \
         cell_raised $raised cell_grounded $grounded sink $sk sink_grounded $sk0
 }
 

@@ -9,6 +9,17 @@ namespace eval ::ashground::size {
     variable mismatch_file [file normalize [file join [file dirname [info script]] .. .. views kit sky130A_mismatch.tcl]]
     # why: role -> the line printed beside the size
     variable why {}
+    variable caps ""
+    variable drive ""
+    # currents({part type l slow vdda steps}): a part's current table over its swing, one column a drive width
+    variable currents
+    array set currents {}
+    # column periphery's equations: the slowest point {process temp supply}, the supply a fraction of vdd
+    variable slow [list {*}$::ashground::kit::drivepoint 0.9]
+    variable finger {0.42 2.00}               ;# least and widest finger of a sized part (um), w by 0.01 um
+    variable precharge_end 0.05               ;# V under VDDA where a precharge ends
+    variable write_end 0.1                    ;# fraction of VDDA where a write ends
+    variable steps 200                        ;# integration steps over a bitline's swing
 }
 
 proc ::ashground::size::load_fits {} {
@@ -157,13 +168,17 @@ proc ::ashground::size::sense_amp {spec} {
     list $out $why
 }
 
-# Sizes of every device role: dict role -> {type T w W l L nf NF}; w, l in um, w per finger; and sense_amp,
-# a dict of the amplifier's parts. M_X is sized first with the clamp at its most fingers, then M_y with that
-# M_X. Called by the netlist and layout code.
+# Sizes of every device role: dict role -> {type T w W l L nf NF}; w, l in um, w per finger; sense_amp, a
+# dict of the amplifier's parts; and the column periphery's parts. The periphery comes first, because the
+# leakage model carries the write drivers' off current; then M_X with the clamp at its most fingers, then
+# M_y with that M_X. Called by the netlist and layout code.
 proc ::ashground::size::sizes {spec} {
     variable roles
     variable why
     set fits [load_fits]
+    lassign [sense_amp $spec] sa wsa
+    lassign [periphery $spec $sa] pe wpe
+    dict for {part dev} $pe { dict set spec $part $dev }
     lassign [footswitch $fits $spec] nx wx
     set spec [with $spec footswitch $nx]
     lassign [clamp $fits $spec] ny wy
@@ -175,23 +190,334 @@ proc ::ashground::size::sizes {spec} {
         dict set out $role [dict create type [dict get $dev type] w [dict get $dev w] \
             l [dict get $dev l] nf [dict get $dev nf]]
     }
-    lassign [sense_amp $spec] sa wsa
     dict set out sense_amp $sa
     dict set why sense_amp $wsa
-    dict for {part dev} [periphery $spec] { dict set out $part $dev }
+    dict for {part dev} $pe { dict set out $part $dev }
+    dict for {part line} $wpe { dict set why $part $line }
     return $out
 }
 
 # COLUMN PERIPHERY
-# Every part as a device dict {type w l nf}. The precharge and the write driver are the sizer's: until their
-# equations are written they are one finger of 1.00 um.
-proc ::ashground::size::periphery {spec} {
+# The precharge and the write driver are sized for their time_ns at the slowest point by
+#   t = integral of C_BL(V) dV / I(V) over the bitline's swing
+# precharge: V_BL from 0 to VDDA - 50 mV through the pfet at V_SG = VDDA, V_SD = VDDA - V_BL;
+# write driver: V_BL from VDDA to 0.1 VDDA through its two nfets in series, both at V_GS = VDDP = VDDA.
+# I(V) comes from the kit's output curves of the part's type at its finger width (::ashground::kit::idrive),
+# C_BL(V) from the bitline's wiring (lines.tcl) and the kit capacitance of every device on the bitline at its
+# own bias. Left out: the equaliser's help, the selected cell during a write and the driving devices' own
+# channel charge. Each part takes the fewest fingers of at most 2.00 um that meet its time, then the least
+# width on the 0.01 um grid. The two parts load each other's bitline, so they are sized in turn until
+# neither changes.
+
+# Every part of the periphery as a device dict {type w l nf}, and the line printed with each sized part:
+# {parts why}. sa is the sense amplifier's sizes (sense_amp of a sized spec when not given).
+proc ::ashground::size::periphery {spec {sa ""}} {
+    variable finger
+    if {$sa eq "" && [dict exists $spec sense_amp offset]} { lassign [sense_amp $spec] sa }
+    if {$sa eq ""} { set sa [dict get $spec sense_amp] }
     set out [dict create]
     dict for {part dev} [dict get $spec periphery] {
-        if {[dict exists $dev time_ns]} { set dev [dict merge [dict remove $dev time_ns] {w 1.00 nf 1}] }
-        dict set out $part [dict create type [dict get $dev type] w [dict get $dev w] l [dict get $dev l] nf [dict get $dev nf]]
+        if {[dict exists $dev time_ns]} {
+            set dev [dict merge [dict remove $dev time_ns] [list w [format %.2f [lindex $finger 0]] nf 1]]
+        }
+        dict set out $part [dict create type [dict get $dev type] w [dict get $dev w] l [dict get $dev l] \
+            nf [dict get $dev nf]]
+    }
+    set why [dict create]
+    for {set round 0} {$round < 10} {incr round} {
+        set before $out
+        foreach part {precharge write_driver} {
+            set r [sizepart $spec [dict merge $out [dict create sense_amp $sa]] $part]
+            dict set out $part [dict get $r dev]
+            dict set why $part [dict get $r why]
+        }
+        if {$out eq $before} { return [list $out $why] }
+    }
+    error "size: precharge and write driver still change after 10 rounds of sizing each for the other's drains"
+}
+
+proc ::ashground::size::load_caps {} {
+    variable caps
+    variable fixture
+    if {$caps eq ""} { set caps [::ashground::kit::loadcaps $fixture] }
+    return $caps
+}
+
+proc ::ashground::size::load_drive {} {
+    variable drive
+    variable fixture
+    variable currents
+    if {$drive eq ""} {
+        set drive [::ashground::kit::loaddrive $fixture]
+        array unset currents
+    }
+    return $drive
+}
+
+# fit and drive points {p nodes} of a sized part at the slowest point, nodes a list of {width point}
+proc ::ashground::size::device {spec dev} {
+    variable slow
+    lassign $slow process temp
+    lassign [::ashground::kit::reference $dev] type l w
+    set nodes {}
+    foreach width [::ashground::kit::drivewidths [dict get $spec model] $type $l] {
+        lappend nodes [list $width [::ashground::kit::get [load_drive] $type $l $width $process $temp "kit drive"]]
+    }
+    list [::ashground::kit::get [load_fits] $type $l $w $process $temp] $nodes
+}
+
+# Wiring capacitance (F) of one bitline from views/netlist/<spec>/lines.tcl; a missing file or a key that is
+# missing or not a positive number is an error naming the file.
+proc ::ashground::size::wiring {spec} {
+    set file [::ashground::edp::fixture [dict get $spec name]]
+    if {![file isfile $file]} {
+        error "size: no bitline wiring '$file' (make lines SPEC=... after a sign-off extraction)"
+    }
+    if {[catch {::ashground::spec::read $file} d]} { error "size: bitline wiring '$file': $d" }
+    if {![dict exists $d bl]} { error "size: bitline wiring '$file': no key bl" }
+    set c [dict get $d bl]
+    if {![::ashground::spec::isnumber $c] || !($c > 0 && $c < 1e-11)} {
+        error "size: bitline wiring '$file': bl = '$c' is not a capacitance in F (0 to 10 pF)"
+    }
+    return $c
+}
+
+# Drains of a part on BL, from the finger stack the tool draws: {AD sum(PD - W) W}, um^2, um, um
+proc ::ashground::size::drains {dev} {
+    set ad 0.0; set edge 0.0; set width 0.0
+    foreach line [::ashground::netlist::stack_devices m part [dict create part $dev] OTHER BL G B] {
+        lassign [::ashground::leakage::fetline $line] name d g s b a p
+        set ad [expr {$ad + $a}]
+        set edge [expr {$edge + $p - [dict get $dev w]}]
+        set width [expr {$width + [dict get $dev w]}]
+    }
+    list $ad $edge $width
+}
+
+# The loads on one bitline: list of {name count kind fit geometry}, kind n (an n+ drain, reverse bias V_BL),
+# p (a p+ drain in an nwell on VDDA, reverse bias VDDA - V_BL) or gate (|V_GS| = V_BL), geometry
+# {AD sum(PD - W) W} of a drain or {area} of a gate, fit the capacitance point {type l w}. sizes holds the
+# periphery's parts and sense_amp.
+proc ::ashground::size::loads {spec sizes} {
+    set g [::ag::bitcell::geometry $spec]
+    set ma1 [lindex [::ashground::netlist::bitcell_devices $spec $g "" BL BLB WL VDD VX VSS Q QB] 0]
+    lassign [::ashground::leakage::fetline $ma1] name d gate s b ad pd
+    set a [dict get $spec access]
+    set out [list [list access [dict get $spec rows] n [list [dict get $a type] [dict get $a l] [dict get $a w]] \
+        [list $ad [expr {$pd - [dict get $a w]}] [dict get $a w]]]]
+    foreach part {precharge equaliser write_driver} kind {p p n} {
+        set dev [dict get $sizes $part]
+        lappend out [list $part 1 $kind [::ashground::kit::reference $dev] [drains $dev]]
+    }
+    set in [dict get $sizes sense_amp input]
+    lappend out [list sense_amp 1 gate [::ashground::kit::reference $in] \
+        [list [expr {[dict get $in nf] * [dict get $in w] * [dict get $in l]}]]]
+    return $out
+}
+
+# Capacitance (F) of one load at V_BL v, VDDA vdda
+proc ::ashground::size::cload {caps pt load vdda v} {
+    lassign $pt process temp
+    lassign $load name count kind fit geo
+    set c [::ashground::kit::get $caps {*}$fit $process $temp "kit capacitance"]
+    switch -- $kind {
+        n { set bias $v }
+        p { set bias [expr {$vdda - $v}] }
+        gate { return [expr {$count * [::ashground::kit::cgate $c [lindex $geo 0] $v]}] }
+    }
+    lassign $geo ad edge width
+    expr {$count * [::ashground::kit::cdrain $c $ad [expr {$edge + $width}] $width $bias]}
+}
+
+# Current (A a um of each device's width) of two equal nfets in series at V_G vg with the stack across vds:
+# the node between them by bisection, so that the upper device (V_GS vg - V_M, V_DS vds - V_M, V_SB V_M)
+# carries what the lower one (V_GS vg, V_DS V_M) does
+proc ::ashground::size::istack {p d vg vds} {
+    set lo 0.0; set hi $vds
+    for {set k 0} {$k < 30} {incr k} {
+        set m [expr {($lo + $hi) / 2.0}]
+        set upper [::ashground::kit::idrain $p $d [expr {$vg - $m}] [expr {$vds - $m}] $m]
+        if {$upper > [::ashground::kit::idrain $p $d $vg $m 0.0]} { set lo $m } else { set hi $m }
+    }
+    ::ashground::kit::idrain $p $d $vg [expr {($lo + $hi) / 2.0}] 0.0
+}
+
+# The swing of one part at the slowest point, with every load but the part's own drains fixed, in steps of
+# V_BL (midpoints): dict dv, widths (of the drive decks), i (A a um of the part at each step, one a drive
+# width), fixed (F of the other loads at each step), own (the part's drain tables {CJ_A CJ_P CJ_W} at each
+# step), parts (name -> F at each step, for the report), vdda, from, to.
+proc ::ashground::size::swing {spec sizes part} {
+    variable slow
+    variable precharge_end
+    variable write_end
+    variable steps
+    lassign $slow process temp frac
+    set vdda [expr {round(100 * $frac * [dict get $spec vdd]) / 100.0}]
+    set caps [load_caps]
+    lassign [device $spec [dict get $sizes $part]] p nodes
+    if {$part eq "precharge"} {
+        set from 0.0; set to [expr {$vdda - $precharge_end}]
+    } else {
+        set from $vdda; set to [expr {$write_end * $vdda}]
+    }
+    set dv [expr {abs($to - $from) / double($steps)}]
+    set lo [expr {min($from, $to)}]
+    set wire [wiring $spec]
+    set loads [loads $spec $sizes]
+    set own [lsearch -inline -index 0 $loads $part]
+    set c [::ashground::kit::get $caps {*}[lindex $own 3] $process $temp "kit capacitance"]
+    set out [dict create dv $dv widths [lmap n $nodes { lindex $n 0 }] i {} fixed {} own {} parts {} \
+        vdda $vdda from $from to $to]
+
+    # the currents depend on the part's type and the point alone, so they are kept until the fixture reloads
+    variable currents
+    set key [list $part {*}[::ashground::kit::reference [dict get $sizes $part]] $slow $vdda $steps]
+    if {![info exists currents($key)]} {
+        set table {}
+        for {set k 0} {$k < $steps} {incr k} {
+            set v [expr {$lo + ($k + 0.5) * $dv}]
+            if {$part eq "precharge"} {
+                lappend table [lmap n $nodes { ::ashground::kit::idrain $p [lindex $n 1] $vdda [expr {$vdda - $v}] 0.0 }]
+            } else {
+                lappend table [lmap n $nodes { istack $p [lindex $n 1] $vdda $v }]
+            }
+        }
+        set currents($key) $table
+    }
+    dict set out i $currents($key)
+
+    for {set k 0} {$k < $steps} {incr k} {
+        set v [expr {$lo + ($k + 0.5) * $dv}]
+        set bias [expr {$part eq "precharge" ? $vdda - $v : $v}]
+        set fixed $wire
+        dict lappend out parts wiring $wire
+        foreach load $loads {
+            if {[lindex $load 0] eq $part} { continue }
+            set x [cload $caps [list $process $temp] $load $vdda $v]
+            set fixed [expr {$fixed + $x}]
+            dict lappend out parts [lindex $load 0] $x
+        }
+        dict lappend out fixed $fixed
+        dict lappend out own [lmap key {CJ_A CJ_P CJ_W} { ::ashground::kit::captable $c $key $bias }]
     }
     return $out
+}
+
+# Time (s) of a swing for the part dev {type w l nf}; with its name part, the mean capacitance of each load
+# over the swing (dict name -> F, the part's own drains under its name) as well, {t means}
+proc ::ashground::size::swingtime {sw dev {part ""}} {
+    lassign [drains $dev] ad edge width
+    set total [expr {[dict get $dev nf] * [dict get $dev w]}]
+    lassign [::ashground::kit::between [dict get $sw widths] [dict get $dev w]] k x
+    set t 0.0
+    set own 0.0
+    foreach currents [dict get $sw i] fixed [dict get $sw fixed] tables [dict get $sw own] {
+        set i [expr {$x * [lindex $currents $k] + (1.0 - $x) * [lindex $currents [expr {$k + 1}]]}]
+        lassign $tables ja jp jw
+        set c [expr {$ja * $ad + $jp * $edge + $jw * $width}]
+        set own [expr {$own + $c}]
+        set t [expr {$t + ($fixed + $c) / ($total * $i)}]
+    }
+    set t [expr {$t * [dict get $sw dv]}]
+    if {$part eq ""} { return $t }
+    set n [llength [dict get $sw i]]
+    set mean [dict create]
+    foreach {name x} [dict get $sw parts] {
+        if {![dict exists $mean $name]} { dict set mean $name 0.0 }
+        dict set mean $name [expr {[dict get $mean $name] + $x / $n}]
+    }
+    dict set mean $part [expr {$own / $n}]
+    set order [dict create]
+    foreach name {wiring access precharge equaliser write_driver sense_amp} {
+        if {[dict exists $mean $name]} { dict set order $name [dict get $mean $name] }
+    }
+    list $t $order
+}
+
+# The fewest fingers, then the least width on the grid, that meet the part's time_ns at the slowest point.
+# Returns dict dev {type w l nf}, why (the line printed with it, with the total width that meets the time
+# exactly at that count), t (s), means (F, mean capacitance of each load) and closed (s, the closed form at
+# the same size).
+proc ::ashground::size::sizepart {spec sizes part} {
+    variable finger
+    variable slow
+    set time_ns [dict get $spec periphery $part time_ns]
+    set target [expr {$time_ns * 1e-9}]
+    set sw [swing $spec $sizes $part]
+    set dev [dict get $sizes $part]
+    lassign $finger wmin wmax
+    set kmin [expr {int(round(100 * $wmin))}]
+    set kmax [expr {int(round(100 * $wmax))}]
+    set at {apply {{dev nf k} { dict replace $dev nf $nf w [format %.2f [expr {$k / 100.0}]] }}}
+    for {set nf 1} {$nf <= 64} {incr nf} {
+        if {[swingtime $sw [{*}$at $dev $nf $kmax]] > $target} { continue }
+        if {[swingtime $sw [{*}$at $dev $nf $kmin]] <= $target} {
+            set k $kmin
+        } else {
+            set lo $kmin; set hi $kmax
+            while {$hi - $lo > 1} {
+                set mid [expr {($lo + $hi) / 2}]
+                if {[swingtime $sw [{*}$at $dev $nf $mid]] <= $target} { set hi $mid } else { set lo $mid }
+            }
+            set k $hi
+        }
+        set dev [{*}$at $dev $nf $k]
+        break
+    }
+    if {$nf > 64} {
+        error [format "size: periphery.%s misses %g ns with 64 fingers of %.2f um (%.3g ns)" $part $time_ns $wmax \
+            [expr {1e9 * [swingtime $sw [{*}$at $dev 64 $kmax]]}]]
+    }
+    set type [dict get $dev type]; set w [dict get $dev w]; set l [dict get $dev l]
+    if {![::ashground::spec::covers [dict get $spec model] $type $w $l]} {
+        error "size: periphery.$part at $nf x $w/$l um is off the model bins of $type"
+    }
+    lassign [swingtime $sw $dev $part] t means
+
+    # the total width that meets the time exactly at this count, and the finger 0.01 um narrower
+    if {$k > $kmin} {
+        set a [expr {($k - 1) / 100.0}]; set b [expr {$k / 100.0}]
+        for {set i 0} {$i < 30} {incr i} {
+            set m [expr {($a + $b) / 2.0}]
+            if {[swingtime $sw [dict replace $dev w $m]] <= $target} { set b $m } else { set a $m }
+        }
+        set needed [format "W %.3f um needed" [expr {$nf * $b}]]
+        set narrower [format ", %.2f um misses (%.4g ns)" [expr {($k - 1) / 100.0}] \
+            [expr {1e9 * [swingtime $sw [{*}$at $dev $nf [expr {$k - 1}]]]}]]
+    } else {
+        set needed "the least finger meets it"
+        set narrower ""
+    }
+
+    # the closed form with the mean C_BL and the current at the start of the swing
+    lassign $slow process temp
+    lassign [device $spec $dev] p nodes
+    set vdda [dict get $sw vdda]
+    set vdsat [expr {$vdda - [dict get $p V_TH0]}]
+    set cbl 0.0
+    dict for {name c} $means { set cbl [expr {$cbl + $c}] }
+    if {$part eq "precharge"} {
+        set ion [::ashground::kit::idrive $p $nodes $w $vdda $vdda 0.0]
+        set end [expr {$vdda - [dict get $sw to]}]
+        set how "I_D %.1f uA/um at V_SD %.2f V"
+    } else {
+        lassign [::ashground::kit::between [dict get $sw widths] $w] k x
+        set lower [istack $p [lindex $nodes $k 1] $vdda $vdda]
+        set upper [istack $p [lindex $nodes [expr {$k + 1}] 1] $vdda $vdda]
+        set ion [expr {$x * $lower + (1.0 - $x) * $upper}]
+        set end [dict get $sw to]
+        set how "I_stack %.1f uA/um at V_DS %.2f V"
+    }
+    set bracket [expr {$vdda - $vdsat}]
+    if {$vdsat > $end} { set bracket [expr {$bracket + $vdsat / 2.0 * log(2.0 * $vdsat / $end - 1.0)}] }
+    set closed [expr {$cbl / ($nf * $w * $ion) * $bracket}]
+
+    set parts [lmap {name c} $means { format "%s %.2f" [string map {_ " "} $name] [expr {1e15 * $c}] }]
+    set why [format "%d x %.2f/%.2f um (%s%s): t = %.4g ns <= %g ns at %s C %.2f V; C_BL %.1f fF (%s);\
+        $how, V_dsat %.2f V; closed form with the mean C_BL and the first I: %.4g ns" \
+        $nf $w $l $needed $narrower [expr {1e9 * $t}] $time_ns "$process $temp" $vdda [expr {1e15 * $cbl}] \
+        [join $parts ", "] [expr {1e6 * $ion}] $vdda $vdsat [expr {1e9 * $closed}]]
+    dict create dev $dev why $why t $t means $means closed $closed
 }
 
 # EQUATIONS
@@ -204,6 +530,15 @@ proc ::ashground::size::equation {role} {
         }
         clamp {
             return "M_y: nf I_My(V_XGND) + I_MX(V_XGND) = 2 cols I_cell(V_XGND), V_XGND inside the standby window"
+        }
+        precharge {
+            return "precharge: t = integral of C_BL(V) dV / I_D(V) from V_BL 0 to VDDA - 50 mV, the pfet at\
+                V_SG = VDDA (kit output curves), C_BL = wiring + drains + sense amplifier gates (kit capacitance),\
+                without the equaliser"
+        }
+        write_driver {
+            return "write_driver: t = integral of C_BL(V) dV / I_stack(V) from V_BL VDDA to 0.1 VDDA, both nfets at\
+                V_GS = VDDP, the node between them where both carry the same current"
         }
         default { return "" }
     }
@@ -228,19 +563,21 @@ proc ::ashground::stage_size {spec dir} {
     close $f
     puts [format "sizes of %s (%d rows x %d cols, vdd %s V):" [dict get $spec name] \
         [dict get $spec rows] [dict get $spec cols] [dict get $spec vdd]]
-    puts [format "  %-10s %-14s %8s %8s %3s %12s  %s" role type "W/um" "L/um" nf "total W/um" source]
+    puts [format "  %-12s %-14s %8s %8s %3s %12s  %s" role type "W/um" "L/um" nf "total W/um" source]
     dict for {role dev} $sizes {
         if {$role eq "sense_amp"} { continue }
-        set source [expr {[dict exists $::ashground::size::why $role] ? "leakage model" : "spec"}]
+        set source spec
+        if {$role in {footswitch clamp}} { set source "leakage model" }
+        if {$role in {precharge write_driver}} { set source "time equation" }
         dict with dev {
-            puts [format "  %-10s %-14s %8.3f %8.3f %3d %12.3f  %s" $role $type $w $l $nf \
+            puts [format "  %-12s %-14s %8.3f %8.3f %3d %12.3f  %s" $role $type $w $l $nf \
                 [expr {$w * $nf}] $source]
         }
     }
     dict for {part dev} [dict get $sizes sense_amp] {
         set source [expr {$part in {input latchn} ? "Pelgrom" : "spec"}]
         dict with dev {
-            puts [format "  %-12s %-12s %8.3f %8.3f %3d %12.3f  %s" sa.$part $type $w $l $nf [expr {$w * $nf}] $source]
+            puts [format "  %-12s %-14s %8.3f %8.3f %3d %12.3f  %s" sa.$part $type $w $l $nf [expr {$w * $nf}] $source]
         }
     }
     dict for {role line} $::ashground::size::why {

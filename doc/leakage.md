@@ -5,7 +5,8 @@ simulation. It follows the reference design ("Low Power-High Performance Embedde
 Enhanced Array Ground Potential", section III, eq. 11 to 13) and takes it to every device that leaks in a
 SKY130 cell, where the pull-up dominates (DR-1). The code is lib/ashground/leakage.tcl, the device model is
 `::ashground::kit::ioff` in lib/ashground/kit.tcl, and the fits are the committed fixture
-views/kit/sky130A_fits.tcl (`make kit`, 78.7 s for 75 points of 5 devices, 4 ngspice runs at once).
+views/kit/sky130A_fits.tcl (`make kit`, 318 s for 150 points of 10 devices with the capacitance and drive decks
+of the column periphery, 3 ngspice runs at once).
 
 ## Device model
 Every device is taken in weak inversion, in magnitudes (V_SG, V_SD, V_BS for a pfet):
@@ -64,26 +65,54 @@ Raised, I_ch + J_pu + J_feed reach the ground, where the balance sends them on t
 clamp channels (I_sink) and through J_ground (n+ of the cells' grounds, the footswitch drains and an nfet
 clamp) and J_low (n+ of the low nodes), both at reverse bias V, to VSS. So
 
-    I_raised   = I_sink + J_ground(V) + J_low(V) + J_high + J_feed,VSSA
-    I_grounded = I_ch(0) + J_pu(VDD) + J_high + J_feed(0)
+    I_raised   = I_sink + J_ground(V) + J_low(V) + J_high + J_feed,VSSA + I_wd
+    I_grounded = I_ch(0) + J_pu(VDD) + J_high + J_feed(0) + I_wd
 
-and I(VSSA) is I_sink (plus J_feed,VSSA) raised and I_ch(0) + J_pu(VDD) grounded. The raised ground cuts I_ch
-and I_sink, but none of the junction terms, so with I_sink >= 0
+where I_wd is the write drivers' off current from the bitlines (next section). I(VSSA) is I_sink (plus
+J_feed,VSSA) raised and I_ch(0) + J_pu(VDD) grounded. The raised ground cuts I_ch and I_sink, but none of the
+junction terms and not I_wd, so with I_sink >= 0
 
-    ratio = I_grounded / I_raised <= bound = I_grounded / (J_high + J_ground(V) + J_low(V) + J_feed,VSSA)
+    ratio = I_grounded / I_raised <= bound = I_grounded / (J_high + J_ground(V) + J_low(V) + J_feed,VSSA + I_wd)
 
 The post script prints the bound as `leak_ratio_bound` beside the ratio. With the specified parts the lvt
-pull-ups' channel current is 10^2 to 10^4 times the junctions at every point, so the bound lies above 40 x and
+pull-ups' channel current is 10^2 to 10^4 times the junctions at every point, so the bound lies above 36 x and
 the supply ratio equals the I(VSSA) ratio within 4 %. On the pull-up study at 125 C the cells' channel current
-is a few times the junctions, and the bound is 2.10 to 3.85 x at ss, fs and tt, under the 4 x limit, so there the
-row is out of reach whatever the footswitch and clamp do. At ff and sf, 125 C it is 7.6 to 10.8 x, and the
-row is met.
+is a few times the junctions, and the bound is 2.07 to 3.69 x at ss, fs and tt, under the 4 x limit, so there the
+row is out of reach whatever the footswitch and clamp do. At ff and sf, 125 C it is 6.8 to 9.7 x, and the
+row is met. Without the write drivers these bounds were 2.10 to 3.85 x and 7.6 to 10.8 x.
 
 The post script of the standby bench runs the model at the run's process, temperature and VDD for the spec
 that the deck names (`ashground spec NAME` in the log), with the finger counts that the sizer picks, and
 prints `leak_model_error` = 100 (model - sim) / sim of the supply ratio, `leak_ratio_model`,
 `leak_ratio_bound` and `vxgnd_model`. A model that can't run prints no error, so leakage_model fails at that
 point. One corner point takes 4.7 ms (30 points in 140 ms, fixture load 2 ms, package load 40 ms).
+
+## Write drivers
+In standby the bench holds PRE_B, WEN, DIN and SAE low, so both bitlines of every column sit at VDDA and DINB
+is high. The write driver's stack on BL then has its lower nfet on, and the upper one sees V_GS = 0 and
+V_DS = VDDA. On BLB both nfets are off, and the node between them settles where the upper one carries what the
+lower one and the node's own diffusions take to VSS (about 55 mV). For each of the 16 columns the model adds
+both stacks' channel currents and the junctions of both upper drains at reverse bias VDDA
+(`::ashground::leakage::write_driver`, `write_driver` in the model's dict, A for the tile). The term flows from
+VDDA to VSS in both states, so it is added to i_raised, i_grounded and the floor alike, which now stand for
+I(VDDA). The periphery on VDDP (sense amplifiers, latches, the DIN inverter) is not in I(VDDA), and the
+precharge and equaliser pfets are on with no voltage across them.
+
+The driver is the sizer's (1 x 1.35/0.15 um on both specs, doc/periphery_sizing.md). Its current a um is
+log-linear in 1 / W between the fits at both ends of the model bin of 2.00 um (1.00 and 2.00 um), because the
+bin's threshold is linear in 1 / W. nfet_01v8 leaks 142, 209 and 292 fA/um at W 1.00, 1.35 and 2.00 um (tt,
+27 C, 1.2 V), so the fit at 2.00 um alone read 42 % high. The model against an operating point of both stacks
+in ngspice, with the drawn diffusions (tests/leakage.test leakage-7.1, 7.2):
+
+| point | BL stack, model / ngspice | BLB stack, model / ngspice | node between BLB's nfets | I_wd of the tile | share of I_raised |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 268 / 274 fA | 39.9 / 40.3 fA | 56.2 / 57.9 mV | 4.93 pA | 9.4e-6 |
+| ff, 125 C, 1.2 V | 186.3 / 187.7 pA | 63.9 / 65.6 pA | 52.5 / 53.1 mV | 4.00 nA | 2.7e-5 |
+
+On the default spec I_wd is under 4e-4 of the raised current except at sf, where the cells leak least, and the
+ratio falls by at most 2.9 % (13.89 to 13.49 x at sf, -40 C, 1.2 V). On the pull-up study it is 0.3 to 9.4 % of
+the raised current, and the ratio falls by up to 8.3 % (8.67 to 7.95 x at ff, 27 C, 1.2 V). The standby bench
+must carry the write drivers in this state for leakage_model to compare like with like.
 
 ## Attempts on leakage_model
 | attempt | model | default spec | pull-up study | run |
@@ -140,6 +169,7 @@ study). On the default spec the model's ground sits up to 33 mV above the simula
 | the raised supply equals the footswitch and clamp channels plus the floor (both specs, two points); ratio under the bound, and within 10 % of it at the study's ss 125 C 1.08 V; supply currents and bound by hand from the diffusions; high-node and bitline diffusions against the committed schematic; a pfet clamp's drains on VSSA | tests/leakage.test leakage-6.1 to 6.5 |
 | the model's bound printed by the post script against the model run in the test | tests/standby.test standby-script-3 |
 | J_A and J_P at 0.6 V against j.dat by hand (a factor of 2 fails); garbled, short and empty junction sweeps | tests/kit.test kit-1.13, kit-3.7 |
+| write drivers against an operating point of both stacks in ngspice at tt 27 C and ff 125 C (30 %, a factor of 2 fails, the node between BLB's nfets within 20 mV); I_wd in both supply currents and the floor by hand; a spec without the sizer's write driver | tests/leakage.test leakage-7.1 to 7.4 |
 
 ## Pull-up study, model only
 Before the study's simulations (doc/study_pullup.md) we ran attempt 2 of the model over pull-up and clamp
@@ -178,6 +208,7 @@ equation and the figures that set it:
 | spec | M_X | M_y |
 |---|---|---|
 | default | 4 x 2.00/0.15 um: 4 x not reached (best 1.16 x) | 29 x 0.70/0.45 um: ground 0.287 to 0.339 V, margin 61 mV, still growing at 29 |
-| pull-up study | 4 x 2.00/0.15 um: 4 x not reached by the supply current (best 1.82 x at one finger, fs 125 C 1.08 V; by I(VSSA) it read 4.23 x) | 1 x 0.42/8.00 um: ground 0.199 to 0.325 V, 1 mV under the window at one finger |
+| pull-up study | 4 x 2.00/0.15 um: 4 x not reached by the supply current (best 1.80 x at one finger, fs 125 C 1.08 V, 1.82 x without the write drivers; by I(VSSA) it read 4.23 x) | 1 x 0.42/8.00 um: ground 0.199 to 0.325 V, 1 mV under the window at one finger |
 
-One sizing takes 0.8 s (default) to 1.1 s (study), 5 ms a corner point.
+One sizing of M_X and M_y takes 0.8 s (default) to 1.1 s (study), 5 ms a corner point; the column periphery's
+equations add about 0.5 s.
