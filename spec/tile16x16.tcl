@@ -26,5 +26,5 @@ dict create \
                 latchp {type pfet_01v8_lvt w 1.00 l 0.35 nf 2} tail {type nfet_01v8 w 2.00 l 0.30 nf 2}
                 precharge {type pfet_01v8 w 0.42 l 0.15 nf 1}} \
     periphery  {precharge {type pfet_01v8 l 0.15 time_ns 1.0} equaliser {type pfet_01v8 w 0.42 l 0.15 nf 1}
-                write_driver {type nfet_01v8 l 0.15 time_ns 1.0} logic_n {type nfet_01v8 w 0.42 l 0.15 nf 1}
-                logic_p {type pfet_01v8 w 0.84 l 0.15 nf 1}}
+                write_driver {type nfet_01v8 l 0.15 time_ns 1.0} logic_n {type nfet_01v8 w 0.84 l 0.15 nf 1}
+                logic_p {type pfet_01v8 w 1.68 l 0.15 nf 1}}

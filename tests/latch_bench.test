@@ -35,6 +35,6 @@ test latch-bench-2 {a latch without its hold (D's NAND sees VDDP for DB) loses t
 
 test latch-bench-3 {an inverted output puts every sample on the wrong side} -body {
     bench_run inverted {{Xout_n DOUT DB VSS} {Xout_n DOUT D VSS} {Xout_p DOUT DB VDDP} {Xout_p DOUT D VDDP}}
-} -result 4
+} -result 3
 
 finish

@@ -137,24 +137,26 @@ proc ::ashground::benches::write {spec dir} {
 }
 
 # latch (ag_output_latch): the sense amplifier's outputs from sources, both high between strobes as the
-# amplifier leaves them; reset by OUTP, set by OUTN, hold, reset again, hold. The first reset puts the latch
-# in a known state whatever the operating point chose. DOUT drives 10 fF, about a pin and a short wire.
+# amplifier leaves them; reset by OUTP, set by OUTN, reset again, each strobe 1 ns and each hold 2 ns. The first
+# reset puts the latch in a known state whatever the operating point chose. DOUT drives 10 fF, about a pin and
+# a short wire. DOUT is judged at the end of each hold, so a latch that captures and holds passes however
+# slowly its output swings; t_set and t_reset are printed for the read timing.
 proc ::ashground::benches::latch {spec} {
-    set l [header $spec latch "ag_output_latch reset, set, hold, reset and hold from the sense amplifier's outputs"]
+    set l [header $spec latch "ag_output_latch reset, set, reset, each held, from the sense amplifier's outputs"]
     lappend l \
         "* OUTP low 1 to 2 ns and 7 to 8 ns resets DOUT, OUTN low 4 to 5 ns sets it (a stored 1); 50 ps edges." \
-        "* latch_errors counts the samples (1 ns after each strobe, and at the end of each hold) on the wrong side" \
-        "* of VDD / 2; t_set and t_reset run from the second strobe's 50 % to DOUT's."
+        "* latch_errors counts the samples at the end of each hold (3.95, 6.95 and 10 ns) on the wrong side of" \
+        "* VDD / 2; t_set and t_reset run from the strobe's 50 % (the second for the reset) to DOUT's."
     lappend l ".option klu" "Xdut outp outn dout VDDP 0 ag_output_latch" "Vdd VDDP 0 {vdd}" "Cload dout 0 10f" \
         "Voutp outp 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 8n 0 8.05n {vdd})" \
         "Voutn outn 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 5n 0 5.05n {vdd})"
-    lappend l ".control" "tran 5p 11n" \
-        "meas tran v_reset find v(dout) at=3n" "meas tran v_set find v(dout) at=6n" \
-        "meas tran v_set_hold find v(dout) at=6.95n" "meas tran v_reset_hold find v(dout) at=11n" \
+    lappend l ".control" "tran 5p 10n" \
+        "meas tran v_reset find v(dout) at=3.95n" "meas tran v_set find v(dout) at=6.95n" \
+        "meas tran v_reset_again find v(dout) at=10n" \
         "let half = v(VDDP)\[0\] / 2" \
         {meas tran t_set trig v(outn) val=$&half fall=1 targ v(dout) val=$&half rise=LAST} \
         {meas tran t_reset trig v(outp) val=$&half fall=2 targ v(dout) val=$&half fall=LAST} \
-        "let latch_errors = (v_reset gt half) + (v_set lt half) + (v_set_hold lt half) + (v_reset_hold gt half)" \
+        "let latch_errors = (v_reset gt half) + (v_set lt half) + (v_reset_again gt half)" \
         "let t_set_ps = t_set * 1e12" "let t_reset_ps = t_reset * 1e12" \
         {echo "latch_errors = $&latch_errors"} {echo "t_set_ps = $&t_set_ps"} {echo "t_reset_ps = $&t_reset_ps"} \
         ".endc" ".end"
