@@ -4,7 +4,7 @@ namespace eval ::write {}
 
 # the figures from the measures: dict with write_errors, lost (the cells counted, as r<row>c<col>@<write> or
 # p<pair>), t_write and t_restore (s, the worse of the two cycles, or "" with the reason in why_write and
-# why_restore). A cell of row 0 counts once for each write it missed; a probed cell of another pair counts
+# why_restore; each must lie within write_window or restore_window of its cycle). A cell of row 0 counts once for each write it missed; a probed cell of another pair counts
 # once when it lost its data at either read-out.
 proc ::write::figures {m} {
     set vdd [::standby::get $m vdd_run]
@@ -39,10 +39,13 @@ proc ::write::figures {m} {
     set out [dict create write_errors $errors lost $lost]
     foreach {key names} {write {t_write_1 t_write_2} restore {t_restore_1 t_restore_2}} {
         if {[catch {
+            set window [::standby::get $m ${key}_window]
             set worst ""
             foreach n $names {
                 set t [::standby::get $m $n]
                 if {$t <= 0} { error "'$n' is $t s" }
+                # a crossing past its own cycle belongs to the next one
+                if {$t > $window} { error "'$n' is $t s, past its cycle's $window s" }
                 if {$worst eq "" || $t > $worst} { set worst $t }
             }
             set worst

@@ -5,7 +5,8 @@ source [file join $::repo benches write_post.tcl]
 # VDD 1.2 V, VXGND0 10 mV, every row 0 cell written (high node 1.2 V, low node 10 mV), the raised pairs at
 # 0.35 V keeping their data; t_write 0.5 and 0.6 ns, t_restore 0.9 and 0.8 ns.
 proc mklog {args} {
-    set m [dict create vdd_run 1.2 t_write_1 5e-10 t_write_2 6e-10 t_restore_1 9e-10 t_restore_2 8e-10]
+    set m [dict create vdd_run 1.2 t_write_1 5e-10 t_write_2 6e-10 t_restore_1 9e-10 t_restore_2 8e-10 \
+        write_window 3.15e-09 restore_window 1.9e-09]
     foreach k {1 2} {
         dict set m vx0_$k 0.01
         for {set c 0} {$c < 4} {incr c} {
@@ -57,6 +58,18 @@ test write-5 {a just-written cell at half swing: 0.60 V apart is kept, 0.59 V is
     list [dict get [figs q1_c1 0.70 qb1_c1 0.10] write_errors] [dict get [figs q1_c1 0.69 qb1_c1 0.10] write_errors] \
         [dict get [figs q1_c0 0.10 qb1_c0 0.70] write_errors] [dict get [figs q1_c0 0.10 qb1_c0 0.69] write_errors]
 } -result {0 1 0 1}
+
+test write-12 {a crossing past its cycle's window withholds the time: 3.14 ns is taken, 3.16 ns is not} -body {
+    set a [::write::report [figs t_write_1 3.14e-09]]
+    set b [::write::report [figs t_write_1 3.16e-09]]
+    set c [::write::report [figs t_restore_2 1.91e-09]]
+    list [regexp -line {^t_write_ns = 3\.14$} $a] [regexp -line {^t_write_ns} $b] [regexp {past its cycle} $b] \
+        [regexp -line {^t_restore_ns} $c] [regexp -line {^write_errors = 0$} $b]
+} -result {1 0 1 0 1}
+
+test write-13 {a missing window fails its time} -body {
+    regexp {withheld: the run printed no 'restore_window'} [::write::report [figs restore_window -unset]]
+} -result 1
 
 # 0.49 V over VXGND0 0.1 V at 1.08 V
 test write-6 {the half swing follows the run's VDD and VXGND0} -body {

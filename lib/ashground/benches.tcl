@@ -188,7 +188,9 @@ proc ::ashground::benches::write_deck {spec} {
         "* the whole checkerboard took 6 s of operating point. The other cells start where it leaves them." \
         "* benches/write_post.tcl counts write_errors and prints t_write_ns and t_restore_ns of the far cell" \
         "* (row 0, column $far: q_p0, qb_p0), the farthest from the write drivers."
-    lappend l ".option gmin=1e-18 klu"
+    # gmin stays at ngspice's 1e-12 S: with the standby's 1e-18 S the operating point failed at -40 C (tt,
+    # ss, fs), and the cells came out of the transient fallback holding the wrong values
+    lappend l ".option klu"
     set nodes {}
     foreach port [::ashground::netlist::tile_ports $spec] {
         switch -regexp -- $port {
@@ -234,6 +236,8 @@ proc ::ashground::benches::write_deck {spec} {
     # MEASURES
     lappend l ".control" [format "tran %gp %gn 0 %gp" $step [expr {$t2 + $period}] $step]
     lappend l "let npts = length(time)" "let vdd_run = v(vdda)\[npts-1\]" "echo \"vdd_run = \$&vdd_run\"" \
+        [format "echo \"write_window = %g\"" [expr {1e-9 * ($period - $wl_on - $edge / 2.0)}]] \
+        [format "echo \"restore_window = %g\"" [expr {1e-9 * ($period - $precharge - $edge / 2.0)}]] \
         "let wl_mid = v(wl0) - v(vdda) / 2" "let pre_mid = v(pre_b) - v(vdda) / 2" \
         "let q_far = v(xdut.q_p0) - v(xdut.qb_p0)" \
         "let bl_far = v(xdut.bl$far) - v(vdda)" "let blb_far = v(xdut.blb$far) - v(vdda)"
