@@ -74,6 +74,28 @@ leak_model_error 4.98 %. At fs, 125 C, 1.08 V: 1.147 x, I(VDDP) 1.48 uA. The sup
 output latches' metastable start, before their `.ic`: on a flat copy of the tile's schematic at sf, -40 C,
 I(VDDP) read 152 nA while the returns a microsecond later read 76 pA.
 
+## Operating point with the column periphery
+On the tile with its drawn and sized column periphery (`signoff sim signoff/ashground.toml standby -j 3`, 30
+points) the operating point fails at six of the ten -40 C points: fs, ss and tt at both supplies. gmin and
+source stepping fail there and ngspice falls back on its transient operating point, which at fs and tt leaves
+2 to 6 probed cells lost (and at tt the grounds unsettled, settle_pct about 100 %), and at ss fails itself.
+ff and sf converge by gmin stepping, as every point did before the periphery. The same holds with the
+sources on node 0, so it is not the moving frame. On a flat copy of the tile's schematic at ss, -40 C,
+1.08 V, leaving out any one of the sense amplifiers, the output latches or the write drivers lets gmin
+stepping converge. What we tried at ss, -40 C, 1.08 V:
+
+| change | result |
+|---|---|
+| without the output latches' `.ic`; the default operating-point path | fails alike |
+| gmin 1e-16 S; `.nodeset` of the write drivers' floating stack nodes | fails alike |
+| itl2 200; 48 gmin steps | fails alike |
+| `.ic` of the weakly driven nodes (sense-amplifier tail, latch and write-driver stacks) | converges, but they relax for microseconds after the release and I(VDDA) reads -0.3 nA; not taken |
+
+The standby rows have no trustworthy figure at those six points until the operating point converges there.
+A launch alone took 18.4 s at sf, -40 C and 14.6 s at ss, 125 C (9.4 s before the periphery), 8.4 s of it the
+operating point: ngspice clears the row of every `.ic` node against all the circuit's nodes at each
+iteration, and the tile now has 12,775 equations.
+
 ## Checks of the measurements (tests/)
 | what | test | result (run) |
 |---|---|---|

@@ -43,14 +43,30 @@ u x VDD is swept from u = 1 down to 0 in steps of 0.0005. The sweep stays on the
 ends, and `trip_margin` is V(BL) in mV where Q falls through QB: the larger, the easier the write.
 
 ## Figures
-| what | run | result |
-|---|---|---|
-| write bench, extracted tile with the drawn column cells, ss 125 C 1.08 V | `signoff sim signoff/ashground.toml write --corner ss --at temp=125 --at vdd=1.08` | write_errors 16: no cell of row 0 takes the first write; t_write withheld, t_restore 1.41 ns |
-| the same deck on a flat copy of the tile's schematic with a write driver that also pulls the other bitline up and 30 fF a bitline (by hand) | ngspice, ss 125 C 1.08 V and sf -40 C 1.08 V | 0 errors at both; t_write 0.686 and 0.293 ns; t_restore 1.66 ns, withheld at sf -40 C (the 1 um precharge does not restore within 50 mV in 2 ns) |
-| trip margin, 30 points | `signoff sim signoff/ashground.toml trip -j 3` | 139.1 mV (fs -40 C 1.08 V) to 491.2 mV (sf 125 C 1.2 V); 357.4 mV at tt 27 C 1.2 V |
-| trip margin against a 10 us ramp of BL from Q = 1, tt 27 C 1.2 V | tests/trip.test | 357.39 mV by the sweep, 356.01 mV by the ramp; bound 2 % (a 1 us ramp lags by 7 mV) |
+On the extracted tile with the sized column periphery (precharge 2 x 1.21 um, write driver 1.57 um), `signoff
+sim signoff/ashground.toml write -j 3` (30 points, 130 s wall with the extraction): write_errors 0 at 29
+points and 16 at fs, 125 C, 1.08 V.
 
-On the drawn tile the write driver pulls one bitline low through two stacked 1.00/0.15 um nfets and leaves
-the other floating. At ss, 125 C, 1.08 V the written bitline is at 0.45 V when WL0 rises, and the cell's own
-read current then discharges the floating one from 1.0 V to 0.35 V, so both bitlines are low and the cell
-falls back when WL0 closes.
+| figure | least | greatest | withheld |
+|---|---|---|---|
+| t_write_ns | 0.2553 (sf -40 C 1.2 V) | 0.9146 (fs 27 C 1.08 V) | fs 125 C 1.08 V (the far cell was not written) |
+| t_restore_ns | 0.3932 (ff 125 C 1.2 V) | 1.48 (tt -40 C 1.08 V) | sf -40 C 1.08 V (not within 50 mV in the 2 ns window), ss -40 C 1.08 V (first precharge past its window) |
+
+At fs, 125 C, 1.08 V no cell of row 0 takes the first write. The write driver pulls one bitline low and
+leaves the other floating, and the cell's own read current discharges the floating one (the far column's BL
+from 1.08 V to 0.59 V while WL0 is open), so the access device holds Q near it. WL0 closes with Q at 0.42 V
+and QB at 0.44 V, and the cell falls back. A driver that also holds the other bitline high, or a longer
+wordline pulse, would have to be tried.
+
+A launch alone on the extracted tile took 9.35 s wall (8.7 s user) at ss, 125 C, 1.08 V: 4.1 s reading the
+netlist, 0.7 s operating point and 4.5 s transient (130 time points, 421 iterations). That is over the 8 s a
+launch of the bench's share (4 core-min for 30 points). With trtol 14 the transient took 371 iterations.
+
+With the standby's gmin of 1e-18 S the operating point failed at tt, ss and fs, -40 C, and ngspice's
+transient fallback left the far cell and the probed cells of pairs 1, 3, 5 and 7 holding the wrong values
+(4 to 19 errors); at 1e-12 S every point converges.
+
+| trip margin | run | result |
+|---|---|---|
+| 30 points | `signoff sim signoff/ashground.toml trip -j 3` | 139.1 mV (fs -40 C 1.08 V) to 491.2 mV (sf 125 C 1.2 V); 357.4 mV at tt 27 C 1.2 V; 0.2 s a launch |
+| against a 10 us ramp of BL from Q = 1, tt 27 C 1.2 V | tests/trip.test | 357.39 mV by the sweep, 356.01 mV by the ramp; bound 2 % (a 1 us ramp lagged by 7 mV) |
