@@ -25,10 +25,11 @@ proc span {xs} { lmap x $xs { um $x } }
 
 # NETLISTS
 # AD/AS/PD/PS below are the values Magic's extraction of the drawn cells reported (signoff run --only drc,lvs
-# of the default sizes and of precharge 3 x 0.84 um, write driver 3 x 1.37 um), rounded as the writer prints.
+# of one finger of 1.00 um each, the default sizes when the cells were drawn, and of precharge 3 x 0.84 um,
+# write driver 3 x 1.37 um), rounded as the writer prints.
 
 test column-precharge-1 {ag_precharge: equaliser and one finger each to BL and BLB, all gates on PRE_B} -body {
-    body [::ashground::netlist::precharge $::spec1 $::sizes0 $::g0]
+    body [::ashground::netlist::precharge $::spec1 [sized {precharge nf} 1 {precharge w} 1.00] $::g0]
 } -result [list \
     {.subckt ag_precharge BL BLB PRE_B VDDA} \
     {Xeq BL PRE_B BLB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41} \
@@ -50,7 +51,7 @@ test column-precharge-2 {ag_precharge with 3 fingers of 0.84 um: end rows on BL 
     {.ends ag_precharge}]
 
 test column-write-1 {ag_write_driver: WEN over DINB from BL, WEN over DIN from BLB, DINB from the inverter} -body {
-    body [::ashground::netlist::write_driver $::spec1 $::sizes0 $::g0]
+    body [::ashground::netlist::write_driver $::spec1 [sized {write_driver nf} 1 {write_driver w} 1.00] $::g0]
 } -result [list \
     {.subckt ag_write_driver BL BLB WEN DIN VDDP VSS} \
     {Xbl_dinb0 STACK_BL DINB VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.14 pd=1.28 as=0.285 ps=2.57} \

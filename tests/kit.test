@@ -380,6 +380,41 @@ test kit-6.7 {drive: the kit's output curves between drive widths against a dc s
     set out
 } -result {1 1 1 1 1 1}
 
+# The same at sf, -40 C, where the precharge is slowest: pfet_01v8 1.84/0.15 um at V_SG 1.08 V, near its
+# threshold, and nfet_01v8 1.81/0.15 um at V_GS 1.08 V
+set cold [list "* output curves at sf, -40 C" ".lib \"$model\" sf" ".temp -40" \
+    "vdn dn 0 0" "vgn gn 0 1.08" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1.81 l=0.15 nf=1" \
+    "vdp dp 0 0" "vgp gp 0 -1.08" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 nf=1" \
+    ".control" "dc vdn 0 1.2 0.01" "wrdata n.dat i(vdn)" "dc vdp 0 -1.2 -0.01" "wrdata p.dat i(vdp)" ".endc" ".end"]
+set colddir [::ashground::kit::rundeck [file join $::ashground::kit::builddir outsweep_cold] [join $cold \n]]
+exec {*}[::ashground::kit::ngcmd $colddir]
+
+test kit-6.9 {drive at sf, -40 C: the output curves between drive widths against a dc sweep (3 %); every drive width at 15 points} -body {
+    set drive [::ashground::kit::loaddrive $fixture]
+    set fits [::ashground::kit::load $fixture]
+    set keep $::sweepdir
+    set ::sweepdir $colddir
+    set out {}
+    foreach {type w name} {nfet_01v8 1.81 n pfet_01v8 1.84 p} {
+        set p [::ashground::kit::get $fits $type 0.15 2.00 sf -40]
+        set nodes [lmap x [::ashground::kit::drivewidths $model $type 0.15] {
+            list $x [::ashground::kit::get $drive $type 0.15 $x sf -40 "kit drive"] }]
+        foreach v {1.08 0.5 0.1} {
+            lappend out [near [::ashground::kit::idrive $p $nodes $w 1.08 $v 0.0] [swept $name $v $w] 0.03]
+        }
+    }
+    set ::sweepdir $keep
+    set points {}
+    foreach dev [::ashground::kit::drivedevices [::ashground::spec::load $::defaultspec]] {
+        foreach process {tt ss ff sf fs} {
+            foreach temp {-40 27 125} {
+                if {![catch {::ashground::kit::get $drive {*}$dev $process $temp "kit drive"}]} { lappend points $dev }
+            }
+        }
+    }
+    list $out [llength $points] [dict size $drive]
+} -result {{1 1 1 1 1 1} 180 180}
+
 test kit-6.8 {drive: a current against the channel, a short table or a width off the decks is an error} -body {
     set rows [lrepeat 175 "0.5 1e-5"]
     list [catch {::ashground::kit::parsedrive [join [lreplace $rows 3 3 "0.15 -2e-9"] \n] nfet_01v8 1.0} m1] \

@@ -142,12 +142,12 @@ proc timed {part ns} {
 test sizer-6.1 {default spec: precharge and write driver by their equations, each printed with its time} -body {
     set dir [makeDirectory pe]
     set out [exec [file join $::repo bin ashground-sizer] $::defaultspec --out $dir --stage size]
-    list [regexp -line {^  precharge +pfet_01v8 .* 2 +2\.020  time equation$} $out] \
-        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.350  time equation$} $out] \
+    list [regexp -line {^  precharge +pfet_01v8 .* 2 +2\.540  time equation$} $out] \
+        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.630  time equation$} $out] \
         [regexp {precharge: t = integral of C_BL\(V\) dV / I_D\(V\) from V_BL 0 to VDDA - 50 mV} $out] \
         [regexp {write_driver: t = integral of C_BL\(V\) dV / I_stack\(V\) from V_BL VDDA to 0.1 VDDA} $out] \
-        [regexp {nf = 2: 2 x 1.01/0.15 um \(W 2.0[0-9]+ um needed, 1.00 um misses \(1.00[0-9]* ns\)\): t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V} $out] \
-        [regexp {nf = 1: 1 x 1.35/0.15 um .*: t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V; C_BL 4[0-9.]+ fF \(wiring 19.43, access} $out]
+        [regexp {nf = 2: 2 x 1.27/0.15 um \(W 2.5[0-9]+ um needed, 1.26 um misses \(1.00[0-9]* ns\)\): t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V} $out] \
+        [regexp {nf = 1: 1 x 1.63/0.15 um .*: t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V; C_BL 5[0-9.]+ fF \(wiring 31.16, access} $out]
 } -result {1 1 1 1 1 1}
 
 test sizer-6.2 {just met and just missed: each part meets its time, a finger 0.01 um narrower misses it} -body {
@@ -213,16 +213,19 @@ test sizer-6.6 {a missing or garbled lines.tcl, or a fixture without caps, drive
     file mkdir [file join $root views netlist tile16x16]
     set f [file join $root views netlist tile16x16 lines.tcl]
     set ::ashground::edp::root $root
-    foreach text {"dict create bl 1.94e-14x bl_count 16" "dict create blb 1.9e-14" "file delete x"} {
+    foreach text {"dict create bl 2.9e-14 bl_max 3.1e-14x bl_count 16" "dict create blb 1.9e-14 blb_max 2e-14" "file delete x"} {
         set fh [open $f w]; puts $fh $text; close $fh
         lappend out [catch {::ashground::size::periphery $::spec1} m] [string match "*bitline wiring '$f'*" $m]
     }
+    set fh [open $f w]; puts $fh "dict create bl 2.86e-14 bl_count 16 blb 2.82e-14 blb_count 16"; close $fh
+    lappend out [catch {::ashground::size::wiring $::spec1} m] [string equal $m "size: bitline wiring '$f': no key bl_max (make lines)"]
     set ::ashground::edp::root $keep
 
     set whole [::ashground::spec::read $::ashground::size::fixture]
     set keepfix $::ashground::size::fixture
     set cases [list nocaps [dict remove $whole caps] nodrive [dict remove $whole drive] \
-        nopoint [dict replace $whole caps [dict remove [dict get $whole caps] {pfet_01v8 0.15 2.00 ss 125}]]]
+        nopoint [dict replace $whole caps [dict remove [dict get $whole caps] {pfet_01v8 0.15 2.00 ss 125}]] \
+        nodrive125 [dict replace $whole drive [dict remove [dict get $whole drive] {nfet_01v8 0.15 1.00 ss 125}]]]
     foreach {name d} $cases {
         set ::ashground::size::fixture [makeFile "dict create $d" $name.tcl]
         set ::ashground::size::caps ""; set ::ashground::size::drive ""
@@ -231,13 +234,14 @@ test sizer-6.6 {a missing or garbled lines.tcl, or a fixture without caps, drive
     set ::ashground::size::fixture $keepfix
     set ::ashground::size::caps ""; set ::ashground::size::drive ""
     lappend out [string match "*nocaps.tcl': no key caps*" $mnocaps] [string match "*nodrive.tcl': no key drive*" $mnodrive] \
-        [string match "kit capacitance: no point pfet_01v8 L 0.15 um W 2.00 um ss 125 C" $mnopoint]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [string match "kit capacitance: no point pfet_01v8 L 0.15 um W 2.00 um ss 125 C" $mnopoint] \
+        [string match "kit drive: no point nfet_01v8 L 0.15 um W 1.00 um ss 125 C" $mnodrive125]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
-# A direct transient of both bitlines of a column at ss, 125 C, VDDA 1.08 V in ngspice, with the sized parts
-# and the devices the equations load the bitline with: 16 access drains, the equaliser (off), the precharge
-# or the write driver (off), the sense amplifier's input gates (drain, source and body at 0, as in the
-# capacitance decks) and the extracted wiring. One bitline is precharged from 0 V, the other written from VDDA.
+# A direct transient of both bitlines of a column in ngspice, with the sized parts and the devices the
+# equations load the bitline with: 16 access drains, the equaliser (off), the precharge or the write driver
+# (off), the sense amplifier's input gates (drain, source and body at 0, as in the capacitance decks) and the
+# longest bitline's wiring. One bitline is precharged from 0 V, the other written from VDDA.
 proc column {spec sizes tag bl pre wen din} {
     set l {}
     lappend l {*}[::ashground::netlist::stack_devices pre$tag precharge $sizes VDDA $bl $pre VDDA]
@@ -254,23 +258,51 @@ proc column {spec sizes tag bl pre wen din} {
     lappend l "Cw$tag $bl 0 [::ashground::size::wiring $spec]"
 }
 
-test sizer-7.1 {both equations against a transient of the column's bitlines in ngspice at the slowest point (10 %)} -body {
-    set sizes [periphery_sizes $::spec1]
-    set d [list "* bitlines of one column: precharge of BLP from 0 V, write of BLW from VDDA" \
-        ".lib \"[dict get $::spec1 model]\" ss" ".temp 125" "VDDA VDDA 0 1.08"]
+# The column at the point pt {process temp VDDA}: dict tpre twrite (s). The bitlines start from an operating
+# point with their initial voltages held (no uic), because uic leaves the devices' charge out of step with
+# their nodes: with uic a written bitline with 9 x 1.84 um of precharge drains rose from 1.08 to 1.33 V in its
+# first 30 ps, and the write took 1.244 ns instead of 0.968 ns (fs, 125 C).
+proc simulate {sizes pt stop} {
+    lassign $pt process temp vdda
+    set d [list "* bitlines of one column at [::ashground::size::pointname $pt]: precharge of BLP from 0 V,\
+        write of BLW from VDDA" ".lib \"[dict get $::spec1 model]\" $process" ".temp $temp" "VDDA VDDA 0 $vdda"]
     lappend d {*}[column $::spec1 $sizes p blp 0 0 0] {*}[column $::spec1 $sizes w blw VDDA VDDA VDDA]
-    lappend d ".ic v(blp)=0 v(blw)=1.08 v(midp)=0 v(midw)=0" ".tran 1p 3n uic" \
-        ".meas tran tpre when v(blp)=1.03 rise=1" ".meas tran twrite when v(blw)=0.108 fall=1" ".end"
-    set dir [::ashground::kit::rundeck [file join [makeDirectory column] run] [join $d \n]]
+    lappend d ".ic v(blp)=0 v(blw)=$vdda" ".tran 1p $stop" \
+        ".meas tran tpre when v(blp)=[expr {$vdda - 0.05}] rise=1" \
+        ".meas tran twrite when v(blw)=[expr {0.1 * $vdda}] fall=1" ".end"
+    set dir [::ashground::kit::rundeck [file join [makeDirectory column_[join $pt _]] run] [join $d \n]]
     exec {*}[::ashground::kit::ngcmd $dir]
     set f [open [file join $dir ngspice.log] r]; set log [read $f]; close $f
-    set out {}
-    foreach part {precharge write_driver} name {tpre twrite} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> sim]} { error "no $name in the column's ngspice.log" }
-        set t [::ashground::size::swingtime [::ashground::size::swing $::spec1 $sizes $part] [dict get $sizes $part]]
-        lappend out [expr {abs($sim / $t - 1) < 0.10}] [expr {abs($sim / (2 * $t) - 1) < 0.10}]
+    set out [dict create]
+    foreach name {tpre twrite} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> sim]} { error "no $name in the column's ngspice.log ($dir)" }
+        dict set out $name $sim
     }
-    set out
+    return $out
+}
+
+# a part's time at pt against the column's: within 10 %, and twice the equation not
+proc against {sizes pt part sim} {
+    set t [::ashground::size::swingtime [::ashground::size::swing $::spec1 $sizes $part $pt] [dict get $sizes $part]]
+    puts [format "%s at %s: equation %.4g ns, column %.4g ns" $part [::ashground::size::pointname $pt] [expr {1e9 * $t}] \
+        [expr {1e9 * $sim}]]
+    list [expr {abs($sim / $t - 1) < 0.10}] [expr {abs($sim / (2 * $t) - 1) < 0.10}]
+}
+
+test sizer-7.1 {both equations against a transient of the column's bitlines in ngspice at ss, 125 C, 1.08 V (10 %)} -body {
+    set sizes [periphery_sizes $::spec1]
+    set sim [simulate $sizes {ss 125 1.08} 3n]
+    concat [against $sizes {ss 125 1.08} precharge [dict get $sim tpre]] \
+        [against $sizes {ss 125 1.08} write_driver [dict get $sim twrite]]
+} -result {1 0 1 0}
+
+# the slowest point of each part at the sizes of the default spec (doc/periphery_sizing.md)
+test sizer-7.2 {the precharge at sf, -40 C and the write driver at fs, 125 C (1.08 V): equation against the column (10 %)} -body {
+    set sizes [periphery_sizes $::spec1]
+    set cold [simulate $sizes {sf -40 1.08} 10n]
+    set hot [simulate $sizes {fs 125 1.08} 3n]
+    concat [against $sizes {sf -40 1.08} precharge [dict get $cold tpre]] \
+        [against $sizes {fs 125 1.08} write_driver [dict get $hot twrite]]
 } -result {1 0 1 0}
 
 finish

@@ -36,11 +36,9 @@ namespace eval ::ashground::kit {
     variable cbias {0.0 1.2 0.1}
     variable cfreq 1e6
     # drive decks of the sized parts: |I_D| / W over |V_DS| (drivedrain) at each |V_GS| of drivegate, whose
-    # grid holds both supplies of the rows, 1.08 and 1.2 V (V: start stop step), at drivepoint alone, the
-    # slowest point, where the periphery's equations are taken
+    # grid holds both supplies of the rows, 1.08 and 1.2 V (V: start stop step), at every process and temp
     variable drivegate {0.48 1.2 0.12}
     variable drivedrain {0.0 1.2 0.05}
-    variable drivepoint {ss 125}
 }
 
 # DEVICE MODEL AND SWEEPS
@@ -815,14 +813,20 @@ proc ::ashground::kit::drivedir {type l w process temp} {
     file join $builddir [format drive_%s_%sC_%s_%gx%g $process $temp $type $w $l]
 }
 
-# Output curves of every device of drivedevices (or the list devs) at drivepoint, maxjobs ngspice at once.
+# Output curves of every device of drivedevices (or the list devs) at 15 points, maxjobs ngspice at once.
 # Returns dict {type l w process temp} -> dict OUT.
 proc ::ashground::kit::driveall {spec {devs ""}} {
-    variable drivepoint
+    variable processes
+    variable temps
     variable maxjobs
     set model [dict get $spec model]
     if {$devs eq ""} { set devs [drivedevices $spec] }
-    set jobs [lmap dev $devs { list {*}$dev {*}$drivepoint }]
+    set jobs {}
+    foreach dev $devs {
+        foreach p $processes {
+            foreach t $temps { lappend jobs [list {*}$dev $p $t] }
+        }
+    }
     runall $jobs $maxjobs \
         [list apply {{model job} {
             lassign $job type l w p t

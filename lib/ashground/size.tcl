@@ -11,11 +11,12 @@ namespace eval ::ashground::size {
     variable why {}
     variable caps ""
     variable drive ""
-    # currents({part type l slow vdda steps}): a part's current table over its swing, one column a drive width
+    # currents({part type l w pt steps}): a part's current table over its swing, one column a drive width
     variable currents
     array set currents {}
-    # column periphery's equations: the slowest point {process temp supply}, the supply a fraction of vdd
-    variable slow [list {*}$::ashground::kit::drivepoint 0.9]
+    # column periphery's equations: the point they are taken at {process temp supply}, the supply a fraction
+    # of vdd. It is not the slowest point (doc/periphery_sizing.md).
+    variable slow {ss 125 0.9}
     variable finger {0.42 2.00}               ;# least and widest finger of a sized part (um), w by 0.01 um
     variable precharge_end 0.05               ;# V under VDDA where a precharge ends
     variable write_end 0.1                    ;# fraction of VDDA where a write ends
@@ -198,16 +199,16 @@ proc ::ashground::size::sizes {spec} {
 }
 
 # COLUMN PERIPHERY
-# The precharge and the write driver are sized for their time_ns at the slowest point by
+# The precharge and the write driver are sized for their time_ns at the point of slow by
 #   t = integral of C_BL(V) dV / I(V) over the bitline's swing
 # precharge: V_BL from 0 to VDDA - 50 mV through the pfet at V_SG = VDDA, V_SD = VDDA - V_BL;
 # write driver: V_BL from VDDA to 0.1 VDDA through its two nfets in series, both at V_GS = VDDP = VDDA.
 # I(V) comes from the kit's output curves of the part's type at its finger width (::ashground::kit::idrive),
-# C_BL(V) from the bitline's wiring (lines.tcl) and the kit capacitance of every device on the bitline at its
-# own bias. Left out: the equaliser's help, the selected cell during a write and the driving devices' own
-# channel charge. Each part takes the fewest fingers of at most 2.00 um that meet its time, then the least
-# width on the 0.01 um grid. The two parts load each other's bitline, so they are sized in turn until
-# neither changes.
+# C_BL(V) from the longest bitline's wiring (lines.tcl) and the kit capacitance of every device on the bitline
+# at its own bias. Left out: the equaliser's help, the selected cell during a write and the driving devices'
+# own channel charge. Each part takes the fewest fingers of at most 2.00 um that meet its time, then the least
+# width on the 0.01 um grid. The two parts load each other's bitline, so they are sized in turn until neither
+# changes.
 
 # Every part of the periphery as a device dict {type w l nf}, and the line printed with each sized part:
 # {parts why}. sa is the sense amplifier's sizes (sense_amp of a sized spec when not given).
@@ -254,10 +255,8 @@ proc ::ashground::size::load_drive {} {
     return $drive
 }
 
-# fit and drive points {p nodes} of a sized part at the slowest point, nodes a list of {width point}
-proc ::ashground::size::device {spec dev} {
-    variable slow
-    lassign $slow process temp
+# fit and drive points {p nodes} of a sized part at process and temp, nodes a list of {width point}
+proc ::ashground::size::device {spec dev process temp} {
     lassign [::ashground::kit::reference $dev] type l w
     set nodes {}
     foreach width [::ashground::kit::drivewidths [dict get $spec model] $type $l] {
@@ -266,20 +265,28 @@ proc ::ashground::size::device {spec dev} {
     list [::ashground::kit::get [load_fits] $type $l $w $process $temp] $nodes
 }
 
-# Wiring capacitance (F) of one bitline from views/netlist/<spec>/lines.tcl; a missing file or a key that is
-# missing or not a positive number is an error naming the file.
+# Wiring capacitance (F) of the longest bitline (bl_max of views/netlist/<spec>/lines.tcl). The odd columns'
+# bitlines also cross the sense amplifiers' row, so the mean would understate them. A missing file, or a key
+# that is missing or not a positive number, is an error naming the file.
 proc ::ashground::size::wiring {spec} {
     set file [::ashground::edp::fixture [dict get $spec name]]
     if {![file isfile $file]} {
         error "size: no bitline wiring '$file' (make lines SPEC=... after a sign-off extraction)"
     }
     if {[catch {::ashground::spec::read $file} d]} { error "size: bitline wiring '$file': $d" }
-    if {![dict exists $d bl]} { error "size: bitline wiring '$file': no key bl" }
-    set c [dict get $d bl]
+    if {![dict exists $d bl_max]} { error "size: bitline wiring '$file': no key bl_max (make lines)" }
+    set c [dict get $d bl_max]
     if {![::ashground::spec::isnumber $c] || !($c > 0 && $c < 1e-11)} {
-        error "size: bitline wiring '$file': bl = '$c' is not a capacitance in F (0 to 10 pF)"
+        error "size: bitline wiring '$file': bl_max = '$c' is not a capacitance in F (0 to 10 pF)"
     }
     return $c
+}
+
+# the point of slow {process temp VDDA}, VDDA on the 0.01 V grid
+proc ::ashground::size::slowpoint {spec} {
+    variable slow
+    lassign $slow process temp frac
+    list $process $temp [expr {round(100 * $frac * [dict get $spec vdd]) / 100.0}]
 }
 
 # Drains of a part on BL, from the finger stack the tool draws: {AD sum(PD - W) W}, um^2, um, um
@@ -342,19 +349,18 @@ proc ::ashground::size::istack {p d vg vds} {
     ::ashground::kit::idrain $p $d $vg [expr {($lo + $hi) / 2.0}] 0.0
 }
 
-# The swing of one part at the slowest point, with every load but the part's own drains fixed, in steps of
-# V_BL (midpoints): dict dv, widths (of the drive decks), i (A a um of the part at each step, one a drive
-# width), fixed (F of the other loads at each step), own (the part's drain tables {CJ_A CJ_P CJ_W} at each
-# step), parts (name -> F at each step, for the report), vdda, from, to.
-proc ::ashground::size::swing {spec sizes part} {
-    variable slow
+# The swing of one part at the point pt {process temp VDDA} (the point of slow if not given), with every load
+# but the part's own drains fixed, in steps of V_BL (midpoints): dict dv, widths (of the drive decks), i (A a
+# um of the part at each step, one a drive width), fixed (F of the other loads at each step), own (the part's
+# drain tables {CJ_A CJ_P CJ_W} at each step), parts (name -> F at each step, for the report), vdda, from, to.
+proc ::ashground::size::swing {spec sizes part {pt ""}} {
     variable precharge_end
     variable write_end
     variable steps
-    lassign $slow process temp frac
-    set vdda [expr {round(100 * $frac * [dict get $spec vdd]) / 100.0}]
+    if {$pt eq ""} { set pt [slowpoint $spec] }
+    lassign $pt process temp vdda
     set caps [load_caps]
-    lassign [device $spec [dict get $sizes $part]] p nodes
+    lassign [device $spec [dict get $sizes $part] $process $temp] p nodes
     if {$part eq "precharge"} {
         set from 0.0; set to [expr {$vdda - $precharge_end}]
     } else {
@@ -371,7 +377,7 @@ proc ::ashground::size::swing {spec sizes part} {
 
     # the currents depend on the part's type and the point alone, so they are kept until the fixture reloads
     variable currents
-    set key [list $part {*}[::ashground::kit::reference [dict get $sizes $part]] $slow $vdda $steps]
+    set key [list $part {*}[::ashground::kit::reference [dict get $sizes $part]] $pt $steps]
     if {![info exists currents($key)]} {
         set table {}
         for {set k 0} {$k < $steps} {incr k} {
@@ -393,7 +399,7 @@ proc ::ashground::size::swing {spec sizes part} {
         dict lappend out parts wiring $wire
         foreach load $loads {
             if {[lindex $load 0] eq $part} { continue }
-            set x [cload $caps [list $process $temp] $load $vdda $v]
+            set x [cload $caps $pt $load $vdda $v]
             set fixed [expr {$fixed + $x}]
             dict lappend out parts [lindex $load 0] $x
         }
@@ -434,13 +440,12 @@ proc ::ashground::size::swingtime {sw dev {part ""}} {
     list $t $order
 }
 
-# The fewest fingers, then the least width on the grid, that meet the part's time_ns at the slowest point.
+# The fewest fingers, then the least width on the grid, that meet the part's time_ns at the point of slow.
 # Returns dict dev {type w l nf}, why (the line printed with it, with the total width that meets the time
 # exactly at that count), t (s), means (F, mean capacitance of each load) and closed (s, the closed form at
 # the same size).
 proc ::ashground::size::sizepart {spec sizes part} {
     variable finger
-    variable slow
     set time_ns [dict get $spec periphery $part time_ns]
     set target [expr {$time_ns * 1e-9}]
     set sw [swing $spec $sizes $part]
@@ -490,8 +495,8 @@ proc ::ashground::size::sizepart {spec sizes part} {
     }
 
     # the closed form with the mean C_BL and the current at the start of the swing
-    lassign $slow process temp
-    lassign [device $spec $dev] p nodes
+    lassign [slowpoint $spec] process temp
+    lassign [device $spec $dev $process $temp] p nodes
     set vdda [dict get $sw vdda]
     set vdsat [expr {$vdda - [dict get $p V_TH0]}]
     set cbl 0.0

@@ -98,11 +98,11 @@ VDDA to VSS in both states, so it is added to i_raised, i_grounded and the floor
 I(VDDA). The periphery on VDDP (sense amplifiers, latches, the DIN inverter) is not in I(VDDA), and the
 precharge and equaliser pfets are on with no voltage across them.
 
-The driver is the sizer's (1 x 1.35/0.15 um on both specs, doc/periphery_sizing.md). Its current a um is
-log-linear in 1 / W between the fits at both ends of the model bin of 2.00 um (1.00 and 2.00 um), because the
-bin's threshold is linear in 1 / W. nfet_01v8 leaks 142, 209 and 292 fA/um at W 1.00, 1.35 and 2.00 um (tt,
-27 C, 1.2 V), so the fit at 2.00 um alone read 42 % high. The model against an operating point of both stacks
-in ngspice, with the drawn diffusions (tests/leakage.test leakage-7.1, 7.2):
+The driver is the sizer's (doc/periphery_sizing.md), and the figures below are of 1 x 1.35/0.15 um. Its
+current a um is log-linear in 1 / W between the fits at both ends of the model bin of 2.00 um (1.00 and
+2.00 um), because the bin's threshold is linear in 1 / W. nfet_01v8 leaks 142, 209 and 292 fA/um at W 1.00,
+1.35 and 2.00 um (tt, 27 C, 1.2 V), so the fit at 2.00 um alone read 42 % high. The model against an operating
+point of both stacks in ngspice, with the drawn diffusions (tests/leakage.test leakage-7.1, 7.2):
 
 | point | BL stack, model / ngspice | BLB stack, model / ngspice | node between BLB's nfets | I_wd of the tile | share of I_raised |
 |---|---|---|---|---|---|
