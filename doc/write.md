@@ -43,23 +43,24 @@ u x VDD is swept from u = 1 down to 0 in steps of 0.0005. The sweep stays on the
 ends, and `trip_margin` is V(BL) in mV where Q falls through QB: the larger, the easier the write.
 
 ## Figures
-On the extracted tile with the sized column periphery (precharge 2 x 1.21 um, write driver 1.57 um), `signoff
-sim signoff/ashground.toml write -j 3` (30 points, 130 s wall with the extraction): write_errors 0 at 29
-points and 16 at fs, 125 C, 1.08 V.
+On the extracted tile with the sized column periphery (precharge 2 x 1.27 um, write driver 1.63 um), `signoff
+sim signoff/ashground.toml write -j 3` (30 points, 136 s wall with the extraction): write_errors 0 at 29
+points and 7 at fs, 125 C, 1.08 V (the second write missed in columns 2 to 14 of even number).
 
 | figure | least | greatest | withheld |
 |---|---|---|---|
-| t_write_ns | 0.2553 (sf -40 C 1.2 V) | 0.9146 (fs 27 C 1.08 V) | fs 125 C 1.08 V (the far cell was not written) |
-| t_restore_ns | 0.3932 (ff 125 C 1.2 V) | 1.48 (tt -40 C 1.08 V) | sf -40 C 1.08 V (not within 50 mV in the 2 ns window), ss -40 C 1.08 V (first precharge past its window) |
+| t_write_ns | 0.2497 (sf -40 C 1.2 V) | 0.9404 (fs 125 C 1.08 V) | none |
+| t_restore_ns | 0.3794 (ff 125 C 1.2 V) | 1.425 (tt -40 C 1.08 V) | sf -40 C 1.08 V (not within 50 mV in the 2 ns window), ss -40 C 1.08 V (first precharge past its window) |
 
-At fs, 125 C, 1.08 V no cell of row 0 takes the first write. The write driver pulls one bitline low and
-leaves the other floating, and the cell's own read current discharges the floating one (the far column's BL
-from 1.08 V to 0.59 V while WL0 is open), so the access device holds Q near it. WL0 closes with Q at 0.42 V
-and QB at 0.44 V, and the cell falls back. A driver that also holds the other bitline high, or a longer
-wordline pulse, would have to be tried.
+The write driver pulls one bitline low and leaves the other floating, and the cell's own read current
+discharges the floating one while WL0 is open. With the 1.57 um driver of the sizer's first pass, no cell of
+row 0 took the first write at fs, 125 C, 1.08 V: the far column's BL fell from 1.08 V to 0.59 V, the access
+device held Q near it, and WL0 closed with Q at 0.42 V and QB at 0.44 V, so the cell fell back. A driver that
+also holds the other bitline high, or a longer wordline pulse, would have to be tried.
 
-A launch alone on the extracted tile took 9.35 s wall (8.7 s user) at ss, 125 C, 1.08 V: 4.1 s reading the
-netlist, 0.7 s operating point and 4.5 s transient (130 time points, 421 iterations). That is over the 8 s a
+A launch alone on the extracted tile took 9.35 s wall (8.7 s user) at ss, 125 C, 1.08 V with the 1.57 um
+driver: 4.1 s reading the netlist, 0.7 s operating point and 4.5 s transient (130 time points, 421
+iterations); 10.4 s wall (9.7 s user) with the 1.63 um driver. That is over the 8 s a
 launch of the bench's share (4 core-min for 30 points). With trtol 14 the transient took 371 iterations.
 
 With the standby's gmin of 1e-18 S the operating point failed at tt, ss and fs, -40 C, and ngspice's
