@@ -8,7 +8,7 @@ simulated. The third (DR-14 to DR-21, the second review of ../shared/design-revi
 built at 2695561 against second simulations written apart from its benches, and read the changed plan. This
 table gives, for each finding and case, the failing case, its severity, the fix taken or the reason for none,
 and the test or run that covers it. Where nothing covers it yet, the entry says "open" and names the step of
-the plan's order of work or the issue that will build the cover. The entries below stand as of issue 17. The
+the plan's order of work or the issue that will build the cover. The entries below stand as of issue 18. The
 table is read by people and used by no command.
 
 The reference design is "Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array
@@ -358,9 +358,18 @@ Third review: DR-14 to DR-21
      - From step 6 one VDD pin would feed the periphery too, whose leakage is the same in both states: about
        39 pA of it moves leak_model_error by 25 % on the study.
      - High
-     - Open: step 6 (VDDA for the cells, precharge and replica; VDDP for the rest; standby figures on
-       I(VDDA)).
-     - Open: issue 18.
+     - Closed in issue 18. VDDA feeds the cells, the clamps' nwells and the precharge; VDDP the write drivers,
+       sense amplifiers and output latches (doc/periphery.md). The standby figures are I(VDDA), read with
+       every source moved down by VDD so that the supply nodes sit at 0 V, where the branch current is
+       free of the picoampere rounding that it carries at VDD (doc/standby.md). I(VDDP) is printed beside
+       them, and a supply check (I(VDDA) + I(VDDP) against the returns, within 5 %) withholds the figures
+       otherwise. The leakage model carries the write drivers' off current on the bitlines (doc/leakage.md).
+     - tests/standby_supply.test: one pair with the 16 columns of periphery and the periphery alone, flat
+       from the committed schematics, DC operating points, study fs, 125 C, 1.08 V: 1.857 x flat against
+       1.845 x on the bench deck (bound 10 %), I(VDDP) 1.479 uA in both. tests/standby.test standby-check-1
+       and 2 (the supply check just past 5 % in both orders). Extracted tile, default sf, -40 C, 1.08 V:
+       I(VDDA) 2.364 pA raised against returns of 2.500 pA less I(VDDP) 0.150 pA (supply check +0.57 %);
+       the VDDA branch read at VDD gave -0.144 pA there.
    * - DR-18
      - A replica grounded by the last access against a pair still raised gives 10 to 30 mV less bitline
        differential on a quick second read.
