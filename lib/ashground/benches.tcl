@@ -13,7 +13,9 @@ namespace eval ::ashground::benches {
     # stays high for wl_width, then WEN falls as the precharge turns on for twice its time_ns; the cells are
     # read settle ns before the next cycle. Edges and the fixed max step (ps) are few on purpose: every
     # corner of a source is a breakpoint, after which ngspice restarts with a tenth of the gap to the next.
-    variable write_cycle {start 0.2 wl_width 1.0 wen_hold 0.25 settle 0.1 edge 0.2 step 200}
+    # WL0 is 1.5 ns wide because the cell's own write took 0.94 ns at fs, 125 C, 1.08 V, where a 1.0 ns pulse
+    # closed with Q and QB 15 mV apart and left 7 cells of row 0 unwritten.
+    variable write_cycle {start 0.2 wl_width 1.5 wen_hold 0.25 settle 0.1 edge 0.2 step 200}
     # the raised grounds of the pairs not written start here (V), the top of standby_vxgnd's window
     variable write_vx 0.40
 }
