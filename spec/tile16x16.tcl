@@ -9,6 +9,8 @@
 # latch_gain the input-referred weight of the latch nfets' threshold mismatch (1.82 mV a mV in a sensitivity
 # run of the saoffset deck on the first sizes, doc/sense_amp.md). The input pair and the latch nfets are sized
 # by the tool; the latch pfets are lvt because pfet_01v8 latches took 1.65 us to resolve 20 uV at ss -40 C 1.08 V.
+# The precharge is pfet_01v8_lvt at L 0.35 um because pfet_01v8 at L 0.15 um is barely on at sf, -40 C, 1.08 V
+# (V_TH0 1.03 V) and needed 9 x 1.84 um there, more than the column cell's 8 fingers (doc/periphery_sizing.md).
 dict create \
     name       tile16x16 \
     kit        sky130A \
@@ -25,6 +27,6 @@ dict create \
     sense_amp  {offset 18 latch_gain 2.0 input {type nfet_01v8 l 0.50 nf 2} latchn {type nfet_01v8 l 0.39 nf 2}
                 latchp {type pfet_01v8_lvt w 1.00 l 0.35 nf 2} tail {type nfet_01v8 w 2.00 l 0.30 nf 2}
                 precharge {type pfet_01v8 w 0.42 l 0.15 nf 1}} \
-    periphery  {precharge {type pfet_01v8 l 0.15 time_ns 1.0} equaliser {type pfet_01v8 w 0.42 l 0.15 nf 1}
+    periphery  {precharge {type pfet_01v8_lvt l 0.35 time_ns 1.0} equaliser {type pfet_01v8 w 0.42 l 0.15 nf 1}
                 write_driver {type nfet_01v8 l 0.15 time_ns 1.0} logic_n {type nfet_01v8 w 0.84 l 0.15 nf 1}
                 logic_p {type pfet_01v8 w 1.68 l 0.15 nf 1}}

@@ -345,15 +345,34 @@ test kit-6.5 {a fixture without caps, a point without C_G, or a short table, fai
 test kit-6.6 {the periphery's sized parts are fitted at both ends of the bin of 2.00 um, and driven at both ends of each bin in 0.42 to 2.00 um} -body {
     set s [::ashground::spec::load $::defaultspec]
     list [lrange [::ashground::kit::devices $s] end-2 end] [::ashground::kit::drivewidths $model nfet_01v8 0.15] \
+        [::ashground::kit::drivewidths $model pfet_01v8_lvt 0.35] \
         [llength [::ashground::kit::drivedevices $s]] [lrange [::ashground::kit::capdevices $s] 0 end]
-} -result {{{pfet_01v8 0.15 2.00} {pfet_01v8 0.15 1.00} {nfet_01v8 0.15 1.00}} {0.42 0.54 0.55 0.99 1.00 2.00} 12 {{nfet_01v8_lvt 0.15 0.42} {pfet_01v8 0.15 2.00} {nfet_01v8 0.15 2.00} {nfet_01v8 0.50 2.00}}}
+} -result {{{pfet_01v8_lvt 0.35 2.00} {pfet_01v8_lvt 0.35 1.00} {nfet_01v8 0.15 1.00}} {0.42 0.54 0.55 0.99 1.00 2.00} {0.42 0.54 0.55 0.99 1.00 2.00} 12 {{nfet_01v8_lvt 0.15 0.42} {pfet_01v8_lvt 0.35 2.00} {pfet_01v8 0.15 2.00} {nfet_01v8 0.15 2.00} {nfet_01v8 0.50 2.00}}}
 
-# A second simulation: dc sweeps of nfet_01v8 1.35/0.15 um and pfet_01v8 1.01/0.15 um at ss, 125 C, V_GS 1.08 V
-# (the sizes of the default spec), against the drive decks at 1.00 and 2.00 um, linear in 1 / W between them
+test kit-6.10 {the pfet_01v8 precharge that no spec names is kept: fitted at 1.00 and 2.00 um, driven at every drive width, at 15 points} -body {
+    set fits [::ashground::kit::load $fixture]
+    set drive [::ashground::kit::loaddrive $fixture]
+    set n 0; set m 0
+    foreach process {tt ss ff sf fs} {
+        foreach temp {-40 27 125} {
+            foreach w {1.00 2.00} { incr n [expr {![catch {::ashground::kit::get $fits pfet_01v8 0.15 $w $process $temp}]}] }
+            foreach w [::ashground::kit::drivewidths $model pfet_01v8 0.15] {
+                incr m [expr {![catch {::ashground::kit::get $drive pfet_01v8 0.15 $w $process $temp "kit drive"}]}]
+            }
+        }
+    }
+    list $::ashground::kit::kept $n $m
+} -result {{{pfet_01v8 0.15}} 30 90}
+
+# A second simulation: dc sweeps of nfet_01v8 1.35/0.15 um and pfet_01v8 1.01/0.15 um (the first sizes) and of
+# the lvt precharge's finger, pfet_01v8_lvt 1.58/0.35 um, at ss, 125 C, V_GS 1.08 V, against the drive decks
+# around each width, linear in 1 / W between them
 set sweep [list "* output curves of two finger widths between drive decks" ".lib \"$model\" ss" ".temp 125" \
     "vdn dn 0 0" "vgn gn 0 1.08" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1" \
     "vdp dp 0 0" "vgp gp 0 -1.08" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 nf=1" \
-    ".control" "dc vdn 0 1.2 0.01" "wrdata n.dat i(vdn)" "dc vdp 0 -1.2 -0.01" "wrdata p.dat i(vdp)" ".endc" ".end"]
+    "vdl dl 0 0" "vgl gl 0 -1.08" "xl dl gl 0 0 sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35 nf=1" \
+    ".control" "dc vdn 0 1.2 0.01" "wrdata n.dat i(vdn)" "dc vdp 0 -1.2 -0.01" "wrdata p.dat i(vdp)" \
+    "dc vdl 0 -1.2 -0.01" "wrdata l.dat i(vdl)" ".endc" ".end"]
 set sweepdir [::ashground::kit::rundeck [file join $::ashground::kit::builddir outsweep] [join $sweep \n]]
 exec {*}[::ashground::kit::ngcmd $sweepdir]
 proc swept {name v w} {
@@ -369,23 +388,25 @@ proc swept {name v w} {
 test kit-6.7 {drive: the kit's output curves between drive widths against a dc sweep at the sized width (3 %)} -body {
     set drive [::ashground::kit::loaddrive $fixture]
     set out {}
-    foreach {type w name} {nfet_01v8 1.35 n pfet_01v8 1.01 p} {
-        set p [::ashground::kit::get [::ashground::kit::load $fixture] $type 0.15 2.00 ss 125]
-        set nodes [lmap x [::ashground::kit::drivewidths $model $type 0.15] {
-            list $x [::ashground::kit::get $drive $type 0.15 $x ss 125 "kit drive"] }]
+    foreach {type l w name} {nfet_01v8 0.15 1.35 n pfet_01v8 0.15 1.01 p pfet_01v8_lvt 0.35 1.58 l} {
+        set p [::ashground::kit::get [::ashground::kit::load $fixture] $type $l 2.00 ss 125]
+        set nodes [lmap x [::ashground::kit::drivewidths $model $type $l] {
+            list $x [::ashground::kit::get $drive $type $l $x ss 125 "kit drive"] }]
         foreach v {1.08 0.5 0.1} {
             lappend out [near [::ashground::kit::idrive $p $nodes $w 1.08 $v 0.0] [swept $name $v $w] 0.03]
         }
     }
     set out
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 # The same at sf, -40 C, where the precharge is slowest: pfet_01v8 1.84/0.15 um at V_SG 1.08 V, near its
-# threshold, and nfet_01v8 1.81/0.15 um at V_GS 1.08 V
+# threshold, the lvt precharge's 1.58/0.35 um and nfet_01v8 1.81/0.15 um at V_GS 1.08 V
 set cold [list "* output curves at sf, -40 C" ".lib \"$model\" sf" ".temp -40" \
     "vdn dn 0 0" "vgn gn 0 1.08" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1.81 l=0.15 nf=1" \
     "vdp dp 0 0" "vgp gp 0 -1.08" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 nf=1" \
-    ".control" "dc vdn 0 1.2 0.01" "wrdata n.dat i(vdn)" "dc vdp 0 -1.2 -0.01" "wrdata p.dat i(vdp)" ".endc" ".end"]
+    "vdl dl 0 0" "vgl gl 0 -1.08" "xl dl gl 0 0 sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35 nf=1" \
+    ".control" "dc vdn 0 1.2 0.01" "wrdata n.dat i(vdn)" "dc vdp 0 -1.2 -0.01" "wrdata p.dat i(vdp)" \
+    "dc vdl 0 -1.2 -0.01" "wrdata l.dat i(vdl)" ".endc" ".end"]
 set colddir [::ashground::kit::rundeck [file join $::ashground::kit::builddir outsweep_cold] [join $cold \n]]
 exec {*}[::ashground::kit::ngcmd $colddir]
 
@@ -395,10 +416,10 @@ test kit-6.9 {drive at sf, -40 C: the output curves between drive widths against
     set keep $::sweepdir
     set ::sweepdir $colddir
     set out {}
-    foreach {type w name} {nfet_01v8 1.81 n pfet_01v8 1.84 p} {
-        set p [::ashground::kit::get $fits $type 0.15 2.00 sf -40]
-        set nodes [lmap x [::ashground::kit::drivewidths $model $type 0.15] {
-            list $x [::ashground::kit::get $drive $type 0.15 $x sf -40 "kit drive"] }]
+    foreach {type l w name} {nfet_01v8 0.15 1.81 n pfet_01v8 0.15 1.84 p pfet_01v8_lvt 0.35 1.58 l} {
+        set p [::ashground::kit::get $fits $type $l 2.00 sf -40]
+        set nodes [lmap x [::ashground::kit::drivewidths $model $type $l] {
+            list $x [::ashground::kit::get $drive $type $l $x sf -40 "kit drive"] }]
         foreach v {1.08 0.5 0.1} {
             lappend out [near [::ashground::kit::idrive $p $nodes $w 1.08 $v 0.0] [swept $name $v $w] 0.03]
         }
@@ -413,7 +434,7 @@ test kit-6.9 {drive at sf, -40 C: the output curves between drive widths against
         }
     }
     list $out [llength $points] [dict size $drive]
-} -result {{1 1 1 1 1 1} 180 180}
+} -result {{1 1 1 1 1 1 1 1 1} 180 270}
 
 test kit-6.8 {drive: a current against the channel, a short table or a width off the decks is an error} -body {
     set rows [lrepeat 175 "0.5 1e-5"]

@@ -71,9 +71,11 @@ test sizer-3.2 {footswitch: a target out of reach keeps the spec's count and say
 } -cleanup stub_off -result {4 1}
 
 # COMMITTED FITS
+# one run of the tool's size stage on the default spec, read by sizer-4.1 and sizer-6.1
+catch {exec [file join $::repo bin ashground-sizer] $::defaultspec --out [makeDirectory sz] --stage size} ::sizeout
+
 test sizer-4.1 {default spec: M_X and M_y from the model, each printed with its equation} -body {
-    set dir [makeDirectory sz]
-    set out [exec [file join $::repo bin ashground-sizer] $::defaultspec --out $dir --stage size]
+    set out $::sizeout
     list [regexp -line {^  footswitch .* 4 .* leakage model$} $out] [regexp -line {^  clamp .* 29 .* leakage model$} $out] \
         [regexp {M_X: ratio = I_supply\(0\) / I_supply\(V_XGND\)} $out] [regexp {nf = 4: target 4 x not reached} $out] \
         [regexp {nf = 29: V_XGND 0.28[0-9] to 0.33[0-9] V} $out]
@@ -138,40 +140,63 @@ proc timed {part ns} {
     dict set s periphery $part time_ns $ns
     return $s
 }
+set ::sizes1 [periphery_sizes $::spec1]
+foreach part {precharge write_driver} {
+    set ::swings1($part) [::ashground::size::swings $::spec1 $::sizes1 $part]
+    set ::worst1($part) [::ashground::size::worst $::swings1($part) [dict get $::sizes1 $part]]
+}
 
-test sizer-6.1 {default spec: precharge and write driver by their equations, each printed with its time} -body {
-    set dir [makeDirectory pe]
-    set out [exec [file join $::repo bin ashground-sizer] $::defaultspec --out $dir --stage size]
-    list [regexp -line {^  precharge +pfet_01v8 .* 2 +2\.540  time equation$} $out] \
-        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.630  time equation$} $out] \
+test sizer-6.1 {default spec: precharge and write driver by their equations, each printed with its worst point} -body {
+    set out $::sizeout
+    list [regexp -line {^  precharge +pfet_01v8_lvt .* 2 +3\.160  time equation$} $out] \
+        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.690  time equation$} $out] \
         [regexp {precharge: t = integral of C_BL\(V\) dV / I_D\(V\) from V_BL 0 to VDDA - 50 mV} $out] \
         [regexp {write_driver: t = integral of C_BL\(V\) dV / I_stack\(V\) from V_BL VDDA to 0.1 VDDA} $out] \
-        [regexp {nf = 2: 2 x 1.27/0.15 um \(W 2.5[0-9]+ um needed, 1.26 um misses \(1.00[0-9]* ns\)\): t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V} $out] \
-        [regexp {nf = 1: 1 x 1.63/0.15 um .*: t = 0.99[0-9]* ns <= 1 ns at ss 125 C 1.08 V; C_BL 5[0-9.]+ fF \(wiring 31.16, access} $out]
+        [regexp {nf = 2: 2 x 1\.58/0.35 um \(W 3\.15[0-9] um needed, 1\.57 um misses \(1\.00[0-9]* ns\)\): worst t = 0\.99[0-9]* ns <= 1 ns at sf -40 C 1.08 V of 30 points \(0\.8[0-9]+ ns at ss 125 C 1.08 V\); there C_BL 5[0-9.]+ fF \(wiring 31.16, access} $out] \
+        [regexp {nf = 1: 1 x 1\.69/0.15 um .*: worst t = 0\.99[0-9]* ns <= 1 ns at fs 125 C 1.08 V of 30 points \(0\.9[0-9]+ ns at ss 125 C 1.08 V\)} $out]
 } -result {1 1 1 1 1 1}
 
-test sizer-6.2 {just met and just missed: each part meets its time, a finger 0.01 um narrower misses it} -body {
-    set sizes [periphery_sizes $::spec1]
+# Made-up swings of a constant 45 fF and a constant current a um, 1 V in 200 steps: t = 45 fF x 1 V / I
+proc madeup {pt i} {
+    set zero [lrepeat 200 0.0]
+    set sw [dict create pt $pt dv 0.005 widths {0.42 2.00} i [list [lrepeat 200 $i] [lrepeat 200 $i]] \
+        fixed [lrepeat 200 45e-15] ja $zero jp $zero jw $zero means {}]
+    list $pt $sw
+}
+
+test sizer-6.7 {the worst point is the longest time, before or after the shorter ones} -body {
+    set dev {type pfet_01v8 w 1.00 l 0.15 nf 1}
+    set slow [madeup {sf -40 1.08} 20e-6]
+    set fast [madeup {ss 125 1.08} 40e-6]
+    set middle [madeup {fs 27 1.2} 30e-6]
     set out {}
-    foreach part {precharge write_driver} {
-        set sw [::ashground::size::swing $::spec1 $sizes $part]
-        set dev [dict get $sizes $part]
-        set narrower [dict replace $dev w [format %.2f [expr {[dict get $dev w] - 0.01}]]]
-        lappend out [expr {[::ashground::size::swingtime $sw $dev] <= 1e-9}] [expr {[::ashground::size::swingtime $sw $narrower] > 1e-9}]
+    foreach order [list [list $slow $fast $middle] [list $fast $middle $slow] [list $middle $slow $fast]] {
+        lassign [::ashground::size::worst $order $dev] t pt
+        lappend out $pt [format %.4g [expr {1e9 * $t}]]
     }
     set out
-} -result {1 1 1 1}
+} -result {{sf -40 1.08} 2.25 {sf -40 1.08} 2.25 {sf -40 1.08} 2.25}
 
-# The time of one finger of 2.00 um, with the other parts as sized, set as time_ns: met by that finger, and
-# 0.1 % less needs a second one
-test sizer-6.3 {around the finger rule: one finger of 2.00 um just meets a time, 0.1 % less takes two} -body {
-    set sizes [periphery_sizes $::spec1]
+test sizer-6.2 {just met and just missed: each part meets its time at its worst point, a finger 0.01 um narrower misses it there} -body {
     set out {}
     foreach part {precharge write_driver} {
-        set sw [::ashground::size::swing $::spec1 $sizes $part]
-        set t [::ashground::size::swingtime $sw [dict replace [dict get $sizes $part] nf 1 w 2.00]]
-        set a [::ashground::size::sizepart [timed $part [expr {1.000001e9 * $t}]] $sizes $part]
-        set b [::ashground::size::sizepart [timed $part [expr {0.999e9 * $t}]] $sizes $part]
+        set dev [dict get $::sizes1 $part]
+        set narrower [dict replace $dev w [format %.2f [expr {[dict get $dev w] - 0.01}]]]
+        lassign $::worst1($part) t pt
+        lassign [::ashground::size::worst $::swings1($part) $narrower] tn ptn
+        lappend out [expr {$t <= 1e-9}] [expr {$tn > 1e-9}] [expr {$pt eq $ptn}] [expr {$pt ne {ss 125 1.08}}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
+
+# The worst time of one finger of 2.00 um, with the other parts as sized, set as time_ns: met by that finger,
+# and 0.1 % less needs a second one
+test sizer-6.3 {around the finger rule: one finger of 2.00 um just meets a time, 0.1 % less takes two} -body {
+    set out {}
+    foreach part {precharge write_driver} {
+        set t [lindex [::ashground::size::worst $::swings1($part) [dict replace [dict get $::sizes1 $part] nf 1 w 2.00]] 0]
+        set a [::ashground::size::sizepart [timed $part [expr {1.000001e9 * $t}]] $::sizes1 $part]
+        set b [::ashground::size::sizepart [timed $part [expr {0.999e9 * $t}]] $::sizes1 $part]
         lappend out [dict get $a dev nf] [dict get $a dev w] [dict get $b dev nf] [expr {[dict get $b t] <= 0.999 * $t}]
     }
     set out
@@ -179,10 +204,10 @@ test sizer-6.3 {around the finger rule: one finger of 2.00 um just meets a time,
 
 test sizer-6.4 {one finger suffices for a slow part, a fast one needs several of at most 2.00 um, the least is 0.42 um} -body {
     set slow [lindex [::ashground::size::periphery [timed write_driver 5.0]] 0]
-    set fast [lindex [::ashground::size::periphery [timed precharge 0.25]] 0]
+    set fast [lindex [::ashground::size::periphery [timed write_driver 0.4]] 0]
     set least [lindex [::ashground::size::periphery [timed write_driver 100.0]] 0]
-    list [dict get $slow write_driver nf] [expr {[dict get $fast precharge nf] >= 4}] \
-        [expr {[dict get $fast precharge w] <= 2.00 && [dict get $fast precharge w] > 1.5}] \
+    list [dict get $slow write_driver nf] [expr {[dict get $fast write_driver nf] >= 3}] \
+        [expr {[dict get $fast write_driver w] <= 2.00 && [dict get $fast write_driver w] > 1.0}] \
         [dict get $least write_driver nf] [dict get $least write_driver w]
 } -result {1 1 1 1 0.42}
 
@@ -191,19 +216,50 @@ test sizer-6.4 {one finger suffices for a slow part, a fast one needs several of
 #   t = C / I_on [(V_DD - V_dsat) + V_dsat / 2 ln(2 V_dsat / dV - 1)]
 # gives 45 fF / 40 uA x [0.58 + 0.25 ln 19] = 1.4806 ns at V_dsat 0.5 V.
 test sizer-6.5 {the integral against the closed form on a made-up swing (0.5 %)} -body {
-    set sw [dict create dv [expr {1.03 / 200.0}] widths {0.42 2.00} i {} fixed {} own {} parts {}]
+    set zero [lrepeat 200 0.0]
+    set i {}
     for {set k 0} {$k < 200} {incr k} {
         set v [expr {0.05 + ($k + 0.5) * 1.03 / 200.0}]
         set x [expr {min($v / 0.5, 1.0)}]
-        set i [expr {40e-6 * (2 * $x - $x * $x)}]
-        dict lappend sw i [list $i $i]
-        dict lappend sw fixed 45e-15
-        dict lappend sw own {0 0 0}
+        lappend i [expr {40e-6 * (2 * $x - $x * $x)}]
     }
+    set sw [dict create dv [expr {1.03 / 200.0}] widths {0.42 2.00} i [list $i $i] fixed [lrepeat 200 45e-15] \
+        ja $zero jp $zero jw $zero means {}]
     set t [::ashground::size::swingtime $sw {type pfet_01v8 w 1.00 l 0.15 nf 1}]
     set closed [expr {45e-15 / 40e-6 * (0.58 + 0.25 * log(19.0))}]
     list [format %.4g $closed] [expr {abs($t / $closed - 1) < 0.005}]
 } -result {1.481e-09 1}
+
+# The node of the write driver's stack by bisection of the kit's currents (60 halvings), against the
+# solver of the sizer and against its tables, which start each step's search at the last step's node
+test sizer-6.8 {the write driver's stack current: the solver and its tables against a bisection (1 ppm); half the upper current shows} -body {
+    set fits [::ashground::size::load_fits]
+    set drive [::ashground::size::load_drive]
+    set out {}
+    foreach {process temp vg w} {fs 125 1.08 1.00 sf -40 1.2 0.42 ss 27 1.08 2.00} {
+        set p [::ashground::kit::get $fits nfet_01v8 0.15 2.00 $process $temp]
+        set d [::ashground::kit::get $drive nfet_01v8 0.15 $w $process $temp "kit drive"]
+        set tables [::ashground::size::stepcurrents $::spec1 [dict get $::sizes1 write_driver] write_driver \
+            [list $process $temp $vg]]
+        set column [lindex $tables [lsearch [::ashground::kit::drivewidths [dict get $::spec1 model] nfet_01v8 0.15] $w]]
+        set volts [lindex [::ashground::size::steps write_driver $vg] 3]
+        foreach k {0 57 199} {
+            set vds [lindex $volts $k]
+            foreach scale {1.0 0.5} {
+                set lo 0.0; set hi $vds
+                for {set n 0} {$n < 60} {incr n} {
+                    set m [expr {($lo + $hi) / 2.0}]
+                    set upper [expr {$scale * [::ashground::kit::idrain $p $d [expr {$vg - $m}] [expr {$vds - $m}] $m]}]
+                    if {$upper > [::ashground::kit::idrain $p $d $vg $m 0.0]} { set lo $m } else { set hi $m }
+                }
+                set want [::ashground::kit::idrain $p $d $vg $lo 0.0]
+                lappend out [expr {abs([::ashground::size::istack $p $d $vg $vds] / $want - 1) < 1e-6}] \
+                    [expr {abs([lindex $column $k] / $want - 1) < 1e-6}]
+            }
+        }
+    }
+    set out
+} -result [lrepeat 9 1 1 0 0]
 
 test sizer-6.6 {a missing or garbled lines.tcl, or a fixture without caps, drive or a point, fails naming it} -body {
     set out {}
@@ -225,7 +281,7 @@ test sizer-6.6 {a missing or garbled lines.tcl, or a fixture without caps, drive
     set keepfix $::ashground::size::fixture
     set cases [list nocaps [dict remove $whole caps] nodrive [dict remove $whole drive] \
         nopoint [dict replace $whole caps [dict remove [dict get $whole caps] {pfet_01v8 0.15 2.00 ss 125}]] \
-        nodrive125 [dict replace $whole drive [dict remove [dict get $whole drive] {nfet_01v8 0.15 1.00 ss 125}]]]
+        nocold [dict replace $whole drive [dict remove [dict get $whole drive] {nfet_01v8 0.15 1.00 sf -40}]]]
     foreach {name d} $cases {
         set ::ashground::size::fixture [makeFile "dict create $d" $name.tcl]
         set ::ashground::size::caps ""; set ::ashground::size::drive ""
@@ -235,7 +291,7 @@ test sizer-6.6 {a missing or garbled lines.tcl, or a fixture without caps, drive
     set ::ashground::size::caps ""; set ::ashground::size::drive ""
     lappend out [string match "*nocaps.tcl': no key caps*" $mnocaps] [string match "*nodrive.tcl': no key drive*" $mnodrive] \
         [string match "kit capacitance: no point pfet_01v8 L 0.15 um W 2.00 um ss 125 C" $mnopoint] \
-        [string match "kit drive: no point nfet_01v8 L 0.15 um W 1.00 um ss 125 C" $mnodrive125]
+        [string match "kit drive: no point nfet_01v8 L 0.15 um W 1.00 um sf -40 C" $mnocold]
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # A direct transient of both bitlines of a column in ngspice, with the sized parts and the devices the
@@ -262,47 +318,43 @@ proc column {spec sizes tag bl pre wen din} {
 # point with their initial voltages held (no uic), because uic leaves the devices' charge out of step with
 # their nodes: with uic a written bitline with 9 x 1.84 um of precharge drains rose from 1.08 to 1.33 V in its
 # first 30 ps, and the write took 1.244 ns instead of 0.968 ns (fs, 125 C).
-proc simulate {sizes pt stop} {
+proc simulate {pt} {
     lassign $pt process temp vdda
-    set d [list "* bitlines of one column at [::ashground::size::pointname $pt]: precharge of BLP from 0 V,\
-        write of BLW from VDDA" ".lib \"[dict get $::spec1 model]\" $process" ".temp $temp" "VDDA VDDA 0 $vdda"]
-    lappend d {*}[column $::spec1 $sizes p blp 0 0 0] {*}[column $::spec1 $sizes w blw VDDA VDDA VDDA]
-    lappend d ".ic v(blp)=0 v(blw)=$vdda" ".tran 1p $stop" \
-        ".meas tran tpre when v(blp)=[expr {$vdda - 0.05}] rise=1" \
-        ".meas tran twrite when v(blw)=[expr {0.1 * $vdda}] fall=1" ".end"
+    set d [list "* bitlines of one column at [::ashground::size::pointname $pt]: precharge of BLP from 0 V, write of BLW from VDDA" \
+        ".lib \"[dict get $::spec1 model]\" $process" ".temp $temp" "VDDA VDDA 0 $vdda"]
+    lappend d {*}[column $::spec1 $::sizes1 p blp 0 0 0] {*}[column $::spec1 $::sizes1 w blw VDDA VDDA VDDA]
+    lappend d ".ic v(blp)=0 v(blw)=$vdda" ".tran 1p 4n" \
+        ".meas tran tpre when v(blp)=[expr {$vdda - 0.05}] rise=1" ".meas tran twrite when v(blw)=[expr {0.1 * $vdda}] fall=1" ".end"
     set dir [::ashground::kit::rundeck [file join [makeDirectory column_[join $pt _]] run] [join $d \n]]
     exec {*}[::ashground::kit::ngcmd $dir]
     set f [open [file join $dir ngspice.log] r]; set log [read $f]; close $f
     set out [dict create]
     foreach name {tpre twrite} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> sim]} { error "no $name in the column's ngspice.log ($dir)" }
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> sim]} { error "no $name in the column's ngspice.log at $pt" }
         dict set out $name $sim
     }
     return $out
 }
 
-# a part's time at pt against the column's: within 10 %, and twice the equation not
-proc against {sizes pt part sim} {
-    set t [::ashground::size::swingtime [::ashground::size::swing $::spec1 $sizes $part $pt] [dict get $sizes $part]]
+# The equation's time of a part at one point against the column's, and twice the equation (10 %)
+proc against {pt part sim} {
+    set sw [lindex [lsearch -inline -index 0 $::swings1($part) $pt] 1]
+    set t [::ashground::size::swingtime $sw [dict get $::sizes1 $part]]
     puts [format "%s at %s: equation %.4g ns, column %.4g ns" $part [::ashground::size::pointname $pt] [expr {1e9 * $t}] \
         [expr {1e9 * $sim}]]
     list [expr {abs($sim / $t - 1) < 0.10}] [expr {abs($sim / (2 * $t) - 1) < 0.10}]
 }
 
 test sizer-7.1 {both equations against a transient of the column's bitlines in ngspice at ss, 125 C, 1.08 V (10 %)} -body {
-    set sizes [periphery_sizes $::spec1]
-    set sim [simulate $sizes {ss 125 1.08} 3n]
-    concat [against $sizes {ss 125 1.08} precharge [dict get $sim tpre]] \
-        [against $sizes {ss 125 1.08} write_driver [dict get $sim twrite]]
+    set sim [simulate {ss 125 1.08}]
+    concat [against {ss 125 1.08} precharge [dict get $sim tpre]] [against {ss 125 1.08} write_driver [dict get $sim twrite]]
 } -result {1 0 1 0}
 
-# the slowest point of each part at the sizes of the default spec (doc/periphery_sizing.md)
-test sizer-7.2 {the precharge at sf, -40 C and the write driver at fs, 125 C (1.08 V): equation against the column (10 %)} -body {
-    set sizes [periphery_sizes $::spec1]
-    set cold [simulate $sizes {sf -40 1.08} 10n]
-    set hot [simulate $sizes {fs 125 1.08} 3n]
-    concat [against $sizes {sf -40 1.08} precharge [dict get $cold tpre]] \
-        [against $sizes {fs 125 1.08} write_driver [dict get $hot twrite]]
-} -result {1 0 1 0}
+test sizer-7.2 {each part's equation against the column in ngspice at its worst point, sf -40 C and fs 125 C at 1.08 V (10 %)} -body {
+    set pre [lindex $::worst1(precharge) 1]
+    set write [lindex $::worst1(write_driver) 1]
+    list $pre [against $pre precharge [dict get [simulate $pre] tpre]] \
+        $write [against $write write_driver [dict get [simulate $write] twrite]]
+} -result {{sf -40 1.08} {1 0} {fs 125 1.08} {1 0}}
 
 finish

@@ -54,10 +54,11 @@ set cases {
     2.40 {precharge given a width}    {{periphery precharge w} 1.0}         periphery.precharge.w {1.0}
     2.41 {write time of zero}         {{periphery write_driver time_ns} 0}  periphery.write_driver.time_ns {0}
     2.42 {write time garbled}         {{periphery write_driver time_ns} 1ns} periphery.write_driver.time_ns {1ns}
-    2.43 {lvt precharge}              {{periphery precharge type} pfet_01v8_lvt} periphery.precharge.type {pfet_01v8_lvt}
+    2.43 {hvt precharge}              {{periphery precharge type} pfet_01v8_hvt} periphery.precharge.type {pfet_01v8_hvt}
     2.44 {equaliser off the bins}     {{periphery equaliser w} 0.30}        periphery.equaliser.w {0.30}
     2.45 {logic pfet without nf}      {{periphery logic_p nf} -unset}       periphery.logic_p.nf {missing}
     2.46 {periphery with extra part}  {{periphery latch} {type nfet_01v8}}  periphery.latch {unknown}
+    2.47 {lvt equaliser}              {{periphery equaliser type} pfet_01v8_lvt} periphery.equaliser.type {pfet_01v8_lvt}
 }
 foreach {id what change key value} $cases {
     test spec-$id "bad spec fails naming its key: $what" -body {
@@ -65,6 +66,11 @@ foreach {id what change key value} $cases {
         list [string match "spec key '$key':*" $msg] [expr {[string first $value $msg] >= 0}] $msg
     } -match glob -result {1 1 *}
 }
+
+test spec-2.48 {the precharge takes pfet_01v8 at L 0.15 um as well as the specs' pfet_01v8_lvt at L 0.35 um} -body {
+    set d [::ashground::spec::load [specfile std_precharge {periphery precharge} {type pfet_01v8 l 0.15 time_ns 1.0}]]
+    list [dict get $d periphery precharge type] [dict get [::ashground::spec::load $::defaultspec] periphery precharge type]
+} -result {pfet_01v8 pfet_01v8_lvt}
 
 # bin edges, W and L per finger in um (see the probe comment in spec.tcl)
 set edges {

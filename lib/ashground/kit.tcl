@@ -39,6 +39,9 @@ namespace eval ::ashground::kit {
     # grid holds both supplies of the rows, 1.08 and 1.2 V (V: start stop step), at every process and temp
     variable drivegate {0.48 1.2 0.12}
     variable drivedrain {0.0 1.2 0.05}
+    # {type l} of sized parts that no spec names any more, still fitted and driven like one: the pfet_01v8
+    # precharge that the lvt one replaced, for the comparison of doc/periphery_sizing.md and kit.test
+    variable kept {{pfet_01v8 0.15}}
 }
 
 # DEVICE MODEL AND SWEEPS
@@ -1051,7 +1054,7 @@ proc ::ashground::kit::get {fits type l w process temp {what "kit fits"}} {
 }
 
 # Fit the devices of every spec file, the capacitance of their bitline devices and the output curves of their
-# sized periphery parts at 15 points and write one fixture; prints the fit time. Run by the make rule of
+# sized periphery parts (and of the parts of kept) at 15 points and write one fixture; prints the fit time. Run by the make rule of
 # views/kit/sky130A_fits.tcl. The specs must name the same model file.
 proc ::ashground::kit::generate {specfiles file} {
     set devs {}
@@ -1067,6 +1070,16 @@ proc ::ashground::kit::generate {specfiles file} {
         foreach dev [devices $spec] { if {$dev ni $devs} { lappend devs $dev } }
         foreach dev [capdevices $spec] { if {$dev ni $capdevs} { lappend capdevs $dev } }
         foreach dev [drivedevices $spec] { if {$dev ni $drivedevs} { lappend drivedevs $dev } }
+    }
+    variable kept
+    foreach part $kept {
+        lassign $part type l
+        foreach w [lreverse [fitwidths $model $type $l]] {
+            if {[list $type $l $w] ni $devs} { lappend devs [list $type $l $w] }
+        }
+        foreach w [drivewidths $model $type $l] {
+            if {[list $type $l $w] ni $drivedevs} { lappend drivedevs [list $type $l $w] }
+        }
     }
     set t0 [clock milliseconds]
     set fits [fitall $spec $devs]

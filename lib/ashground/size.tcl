@@ -11,12 +11,18 @@ namespace eval ::ashground::size {
     variable why {}
     variable caps ""
     variable drive ""
-    # currents({part type l w pt steps}): a part's current table over its swing, one column a drive width
+    # tables over a bitline's swing, each under the fixture file it came from {file mtime size}:
+    # currents({from part type l w pt steps}), capsteps({from fit kind part pt steps}); drainsof({type w l nf})
     variable currents
     array set currents {}
-    # column periphery's equations: the point they are taken at {process temp supply}, the supply a fraction
-    # of vdd. It is not the slowest point (doc/periphery_sizing.md).
-    variable slow {ss 125 0.9}
+    variable capsteps
+    array set capsteps {}
+    variable drainsof
+    array set drainsof {}
+    variable caps_from ""
+    variable drive_from ""
+    # column periphery's equations: the point whose time is printed beside the worst {process temp supply}
+    variable shown {ss 125 0.9}
     variable finger {0.42 2.00}               ;# least and widest finger of a sized part (um), w by 0.01 um
     variable precharge_end 0.05               ;# V under VDDA where a precharge ends
     variable write_end 0.1                    ;# fraction of VDDA where a write ends
@@ -199,16 +205,16 @@ proc ::ashground::size::sizes {spec} {
 }
 
 # COLUMN PERIPHERY
-# The precharge and the write driver are sized for their time_ns at the point of slow by
+# The precharge and the write driver are sized for their time_ns at the worst of the 30 points by
 #   t = integral of C_BL(V) dV / I(V) over the bitline's swing
 # precharge: V_BL from 0 to VDDA - 50 mV through the pfet at V_SG = VDDA, V_SD = VDDA - V_BL;
 # write driver: V_BL from VDDA to 0.1 VDDA through its two nfets in series, both at V_GS = VDDP = VDDA.
 # I(V) comes from the kit's output curves of the part's type at its finger width (::ashground::kit::idrive),
 # C_BL(V) from the longest bitline's wiring (lines.tcl) and the kit capacitance of every device on the bitline
 # at its own bias. Left out: the equaliser's help, the selected cell during a write and the driving devices'
-# own channel charge. Each part takes the fewest fingers of at most 2.00 um that meet its time, then the least
-# width on the 0.01 um grid. The two parts load each other's bitline, so they are sized in turn until neither
-# changes.
+# own channel charge. Each part takes the fewest fingers of at most 2.00 um whose worst time meets time_ns,
+# then the least width on the 0.01 um grid. The two parts load each other's bitline, so they are sized in
+# turn until neither changes.
 
 # Every part of the periphery as a device dict {type w l nf}, and the line printed with each sized part:
 # {parts why}. sa is the sense amplifier's sizes (sense_amp of a sized spec when not given).
@@ -240,17 +246,21 @@ proc ::ashground::size::periphery {spec {sa ""}} {
 proc ::ashground::size::load_caps {} {
     variable caps
     variable fixture
-    if {$caps eq ""} { set caps [::ashground::kit::loadcaps $fixture] }
+    variable caps_from
+    if {$caps eq ""} {
+        set caps [::ashground::kit::loadcaps $fixture]
+        set caps_from [list $fixture [file mtime $fixture] [file size $fixture]]
+    }
     return $caps
 }
 
 proc ::ashground::size::load_drive {} {
     variable drive
     variable fixture
-    variable currents
+    variable drive_from
     if {$drive eq ""} {
         set drive [::ashground::kit::loaddrive $fixture]
-        array unset currents
+        set drive_from [list $fixture [file mtime $fixture] [file size $fixture]]
     }
     return $drive
 }
@@ -282,15 +292,11 @@ proc ::ashground::size::wiring {spec} {
     return $c
 }
 
-# the point of slow {process temp VDDA}, VDDA on the 0.01 V grid
-proc ::ashground::size::slowpoint {spec} {
-    variable slow
-    lassign $slow process temp frac
-    list $process $temp [expr {round(100 * $frac * [dict get $spec vdd]) / 100.0}]
-}
-
 # Drains of a part on BL, from the finger stack the tool draws: {AD sum(PD - W) W}, um^2, um, um
 proc ::ashground::size::drains {dev} {
+    variable drainsof
+    set key [list [dict get $dev type] [dict get $dev w] [dict get $dev l] [dict get $dev nf]]
+    if {[info exists drainsof($key)]} { return $drainsof($key) }
     set ad 0.0; set edge 0.0; set width 0.0
     foreach line [::ashground::netlist::stack_devices m part [dict create part $dev] OTHER BL G B] {
         lassign [::ashground::leakage::fetline $line] name d g s b a p
@@ -298,7 +304,7 @@ proc ::ashground::size::drains {dev} {
         set edge [expr {$edge + $p - [dict get $dev w]}]
         set width [expr {$width + [dict get $dev w]}]
     }
-    list $ad $edge $width
+    set drainsof($key) [list $ad $edge $width]
 }
 
 # The loads on one bitline: list of {name count kind fit geometry}, kind n (an n+ drain, reverse bias V_BL),
@@ -322,45 +328,53 @@ proc ::ashground::size::loads {spec sizes} {
     return $out
 }
 
-# Capacitance (F) of one load at V_BL v, VDDA vdda
-proc ::ashground::size::cload {caps pt load vdda v} {
-    lassign $pt process temp
-    lassign $load name count kind fit geo
-    set c [::ashground::kit::get $caps {*}$fit $process $temp "kit capacitance"]
-    switch -- $kind {
-        n { set bias $v }
-        p { set bias [expr {$vdda - $v}] }
-        gate { return [expr {$count * [::ashground::kit::cgate $c [lindex $geo 0] $v]}] }
-    }
-    lassign $geo ad edge width
-    expr {$count * [::ashground::kit::cdrain $c $ad [expr {$edge + $width}] $width $bias]}
-}
-
 # Current (A a um of each device's width) of two equal nfets in series at V_G vg with the stack across vds:
-# the node between them by bisection, so that the upper device (V_GS vg - V_M, V_DS vds - V_M, V_SB V_M)
-# carries what the lower one (V_GS vg, V_DS V_M) does
+# the node V_M between them where the upper device (V_GS vg - V_M, V_DS vds - V_M, V_SB V_M) carries what
+# the lower one (V_GS vg, V_DS V_M) does
 proc ::ashground::size::istack {p d vg vds} {
-    set lo 0.0; set hi $vds
-    for {set k 0} {$k < 30} {incr k} {
-        set m [expr {($lo + $hi) / 2.0}]
-        set upper [::ashground::kit::idrain $p $d [expr {$vg - $m}] [expr {$vds - $m}] $m]
-        if {$upper > [::ashground::kit::idrain $p $d $vg $m 0.0]} { set lo $m } else { set hi $m }
-    }
-    ::ashground::kit::idrain $p $d $vg [expr {($lo + $hi) / 2.0}] 0.0
+    lindex [stacknode $p $d $vg $vds] 1
 }
 
-# The swing of one part at the point pt {process temp VDDA} (the point of slow if not given), with every load
-# but the part's own drains fixed, in steps of V_BL (midpoints): dict dv, widths (of the drive decks), i (A a
-# um of the part at each step, one a drive width), fixed (F of the other loads at each step), own (the part's
-# drain tables {CJ_A CJ_P CJ_W} at each step), parts (name -> F at each step, for the report), vdda, from, to.
-proc ::ashground::size::swing {spec sizes part {pt ""}} {
+# {V_M I} of the stack above, by regula falsi (Illinois) to 0.1 ppm of the current, V_M searched in a to b
+# (0 to vds when not given). A bracket that does not hold the node is widened to 0 to vds.
+proc ::ashground::size::stacknode {p d vg vds {a 0.0} {b ""}} {
+    if {$b eq "" || $b > $vds} { set b $vds }
+    set f {apply {{p d vg vds m} {
+        expr {[::ashground::kit::idrain $p $d [expr {$vg - $m}] [expr {$vds - $m}] $m] \
+            - [::ashground::kit::idrain $p $d $vg $m 0.0]}
+    }}}
+    set fa [{*}$f $p $d $vg $vds $a]
+    set fb [{*}$f $p $d $vg $vds $b]
+    if {!($fa > 0 && $fb <= 0)} {
+        set a 0.0; set b $vds
+        set fa [{*}$f $p $d $vg $vds $a]
+        set fb [{*}$f $p $d $vg $vds $b]
+        if {!($fa > 0)} { return [list 0.0 0.0] }
+    }
+    set side 0
+    for {set n 0} {$n < 100} {incr n} {
+        set m [expr {($a * $fb - $b * $fa) / ($fb - $fa)}]
+        set low [::ashground::kit::idrain $p $d $vg $m 0.0]
+        set fm [expr {[::ashground::kit::idrain $p $d [expr {$vg - $m}] [expr {$vds - $m}] $m] - $low}]
+        if {abs($fm) <= 1e-7 * $low || $b - $a < 1e-12} { break }
+        if {$fm > 0} {
+            set a $m; set fa $fm
+            if {$side > 0} { set fb [expr {$fb / 2.0}] }
+            set side 1
+        } else {
+            set b $m; set fb $fm
+            if {$side < 0} { set fa [expr {$fa / 2.0}] }
+            set side -1
+        }
+    }
+    list $m $low
+}
+
+# V_BL at the midpoint of each step of a part's swing at VDDA vdda: {from to dv volts}
+proc ::ashground::size::steps {part vdda} {
     variable precharge_end
     variable write_end
     variable steps
-    if {$pt eq ""} { set pt [slowpoint $spec] }
-    lassign $pt process temp vdda
-    set caps [load_caps]
-    lassign [device $spec [dict get $sizes $part] $process $temp] p nodes
     if {$part eq "precharge"} {
         set from 0.0; set to [expr {$vdda - $precharge_end}]
     } else {
@@ -368,71 +382,137 @@ proc ::ashground::size::swing {spec sizes part {pt ""}} {
     }
     set dv [expr {abs($to - $from) / double($steps)}]
     set lo [expr {min($from, $to)}]
+    set volts {}
+    for {set k 0} {$k < $steps} {incr k} { lappend volts [expr {$lo + ($k + 0.5) * $dv}] }
+    list $from $to $dv $volts
+}
+
+# Capacitance tables of a load's fit {type l w} and kind (n, p or gate) over the steps of a part's swing at pt:
+# {CJ_A CJ_P CJ_W} a step, or {C_G} for a gate
+proc ::ashground::size::stepcaps {fit kind part pt} {
+    variable capsteps
+    variable caps_from
+    variable steps
+    set caps [load_caps]
+    set key [list $caps_from $fit $kind $part $pt $steps]
+    if {[info exists capsteps($key)]} { return $capsteps($key) }
+    lassign $pt process temp vdda
+    set c [::ashground::kit::get $caps {*}$fit $process $temp "kit capacitance"]
+    set out {}
+    foreach v [lindex [steps $part $vdda] 3] {
+        switch -- $kind {
+            n { set bias $v }
+            p { set bias [expr {$vdda - $v}] }
+            gate { lappend out [list [::ashground::kit::captable $c C_G $v]]; continue }
+        }
+        lappend out [lmap name {CJ_A CJ_P CJ_W} { ::ashground::kit::captable $c $name $bias }]
+    }
+    set capsteps($key) $out
+}
+
+# Current tables of a part over its swing at pt, one list over the steps a drive width (A a um). They depend
+# on the part's type and the point alone, so they are kept, because the write driver's take seconds.
+proc ::ashground::size::stepcurrents {spec dev part pt} {
+    variable currents
+    variable drive_from
+    variable steps
+    load_drive
+    set key [list $drive_from $part {*}[::ashground::kit::reference $dev] $pt $steps]
+    if {[info exists currents($key)]} { return $currents($key) }
+    lassign $pt process temp vdda
+    lassign [device $spec $dev $process $temp] p nodes
+    set volts [lindex [steps $part $vdda] 3]
+    set out {}
+    foreach n $nodes {
+        set d [lindex $n 1]
+        if {$part eq "precharge"} {
+            lappend out [lmap v $volts { ::ashground::kit::idrain $p $d $vdda [expr {$vdda - $v}] 0.0 }]
+        } else {
+            # V_M rises with the stack's voltage, by no more than it does, so each step's node brackets the next
+            set m 0.0; set last 0.0; set column {}
+            foreach v $volts {
+                lassign [stacknode $p $d $vdda $v $m [expr {$m + $v - $last}]] m i
+                lappend column $i
+                set last $v
+            }
+            lappend out $column
+        }
+    }
+    set currents($key) $out
+}
+
+# The swing of one part at the point pt {process temp VDDA} in steps of V_BL, with every load but the part's
+# own drains fixed: dict pt, vdda, from, to, dv, widths (of the drive decks), i (the part's current tables,
+# one list over the steps a drive width, A a um), fixed (F of the other loads and the wiring at each step),
+# ja, jp, jw (the part's own CJ_A, CJ_P and CJ_W at each step) and means (name -> F over the swing of the
+# wiring and every other load). wire (F) and loads (of loads) are taken from spec and sizes when not given.
+proc ::ashground::size::swing {spec sizes part pt {wire ""} {loads ""}} {
+    variable steps
+    lassign $pt process temp vdda
+    if {$wire eq ""} { set wire [wiring $spec] }
+    if {$loads eq ""} { set loads [loads $spec $sizes] }
+    set dev [dict get $sizes $part]
+    lassign [steps $part $vdda] from to dv
+    set out [dict create pt $pt vdda $vdda from $from to $to dv $dv \
+        widths [::ashground::kit::drivewidths [dict get $spec model] {*}[lrange [::ashground::kit::reference $dev] 0 1]] \
+        i [stepcurrents $spec $dev $part $pt]]
+
+    set fixed [lrepeat $steps $wire]
+    set means [dict create wiring $wire]
+    foreach load $loads {
+        lassign $load name count kind fit geo
+        set tables [stepcaps $fit $kind $part $pt]
+        if {$name eq $part} {
+            foreach name {ja jp jw} k {0 1 2} { dict set out $name [lmap row $tables { lindex $row $k }] }
+            continue
+        }
+        if {$kind eq "gate"} {
+            set area [lindex $geo 0]
+            set c [lmap row $tables { expr {$count * [lindex $row 0] * $area} }]
+        } else {
+            lassign $geo ad edge width
+            set c [lmap row $tables {
+                lassign $row ja jp jw
+                expr {$count * ($ja * $ad + $jp * $edge + $jw * $width)}
+            }]
+        }
+        set fixed [lmap f $fixed x $c { expr {$f + $x} }]
+        dict set means $name [expr {[::tcl::mathop::+ {*}$c] / $steps}]
+    }
+    dict set out fixed $fixed
+    dict set out means $means
+    return $out
+}
+
+# The swings of a part at every point of points: list of {pt swing}
+proc ::ashground::size::swings {spec sizes part} {
     set wire [wiring $spec]
     set loads [loads $spec $sizes]
-    set own [lsearch -inline -index 0 $loads $part]
-    set c [::ashground::kit::get $caps {*}[lindex $own 3] $process $temp "kit capacitance"]
-    set out [dict create dv $dv widths [lmap n $nodes { lindex $n 0 }] i {} fixed {} own {} parts {} \
-        vdda $vdda from $from to $to]
 
-    # the currents depend on the part's type and the point alone, so they are kept until the fixture reloads
-    variable currents
-    set key [list $part {*}[::ashground::kit::reference [dict get $sizes $part]] $pt $steps]
-    if {![info exists currents($key)]} {
-        set table {}
-        for {set k 0} {$k < $steps} {incr k} {
-            set v [expr {$lo + ($k + 0.5) * $dv}]
-            if {$part eq "precharge"} {
-                lappend table [lmap n $nodes { ::ashground::kit::idrain $p [lindex $n 1] $vdda [expr {$vdda - $v}] 0.0 }]
-            } else {
-                lappend table [lmap n $nodes { istack $p [lindex $n 1] $vdda $v }]
-            }
-        }
-        set currents($key) $table
-    }
-    dict set out i $currents($key)
-
-    for {set k 0} {$k < $steps} {incr k} {
-        set v [expr {$lo + ($k + 0.5) * $dv}]
-        set bias [expr {$part eq "precharge" ? $vdda - $v : $v}]
-        set fixed $wire
-        dict lappend out parts wiring $wire
-        foreach load $loads {
-            if {[lindex $load 0] eq $part} { continue }
-            set x [cload $caps $pt $load $vdda $v]
-            set fixed [expr {$fixed + $x}]
-            dict lappend out parts [lindex $load 0] $x
-        }
-        dict lappend out fixed $fixed
-        dict lappend out own [lmap key {CJ_A CJ_P CJ_W} { ::ashground::kit::captable $c $key $bias }]
-    }
-    return $out
+    # a point missing from the fixture fails before any current table is built
+    foreach pt [points $spec] { device $spec [dict get $sizes $part] {*}[lrange $pt 0 1] }
+    lmap pt [points $spec] { list $pt [swing $spec $sizes $part $pt $wire $loads] }
 }
 
 # Time (s) of a swing for the part dev {type w l nf}; with its name part, the mean capacitance of each load
 # over the swing (dict name -> F, the part's own drains under its name) as well, {t means}
 proc ::ashground::size::swingtime {sw dev {part ""}} {
     lassign [drains $dev] ad edge width
-    set total [expr {[dict get $dev nf] * [dict get $dev w]}]
     lassign [::ashground::kit::between [dict get $sw widths] [dict get $dev w]] k x
+    set y [expr {1.0 - $x}]
+    set i [dict get $sw i]
     set t 0.0
-    set own 0.0
-    foreach currents [dict get $sw i] fixed [dict get $sw fixed] tables [dict get $sw own] {
-        set i [expr {$x * [lindex $currents $k] + (1.0 - $x) * [lindex $currents [expr {$k + 1}]]}]
-        lassign $tables ja jp jw
-        set c [expr {$ja * $ad + $jp * $edge + $jw * $width}]
-        set own [expr {$own + $c}]
-        set t [expr {$t + ($fixed + $c) / ($total * $i)}]
+    foreach a [lindex $i $k] b [lindex $i $k+1] f [dict get $sw fixed] \
+        ja [dict get $sw ja] jp [dict get $sw jp] jw [dict get $sw jw] {
+        set t [expr {$t + ($f + $ja * $ad + $jp * $edge + $jw * $width) / ($x * $a + $y * $b)}]
     }
-    set t [expr {$t * [dict get $sw dv]}]
+    set t [expr {$t * [dict get $sw dv] / ([dict get $dev nf] * [dict get $dev w])}]
     if {$part eq ""} { return $t }
-    set n [llength [dict get $sw i]]
-    set mean [dict create]
-    foreach {name x} [dict get $sw parts] {
-        if {![dict exists $mean $name]} { dict set mean $name 0.0 }
-        dict set mean $name [expr {[dict get $mean $name] + $x / $n}]
+    set own 0.0
+    foreach ja [dict get $sw ja] jp [dict get $sw jp] jw [dict get $sw jw] {
+        set own [expr {$own + $ja * $ad + $jp * $edge + $jw * $width}]
     }
-    dict set mean $part [expr {$own / $n}]
+    set mean [dict merge [dict get $sw means] [dict create $part [expr {$own / [llength [dict get $sw ja]]}]]]
     set order [dict create]
     foreach name {wiring access precharge equaliser write_driver sense_amp} {
         if {[dict exists $mean $name]} { dict set order $name [dict get $mean $name] }
@@ -440,29 +520,57 @@ proc ::ashground::size::swingtime {sw dev {part ""}} {
     list $t $order
 }
 
-# The fewest fingers, then the least width on the grid, that meet the part's time_ns at the point of slow.
-# Returns dict dev {type w l nf}, why (the line printed with it, with the total width that meets the time
-# exactly at that count), t (s), means (F, mean capacitance of each load) and closed (s, the closed form at
-# the same size).
+# The longest time (s) of the part dev over swings (list of {pt swing}) and its point: {t pt}. Of equal
+# times the first is kept.
+proc ::ashground::size::worst {sws dev} {
+    set t ""
+    foreach s $sws {
+        lassign $s pt sw
+        set x [swingtime $sw $dev]
+        if {$t eq "" || $x > $t} { set t $x; set at $pt }
+    }
+    list $t $at
+}
+
+# Does the part dev meet target (s) at every swing of sws? The search puts the slowest points first, so that
+# a miss is found at the first swing.
+proc ::ashground::size::meets {sws dev target} {
+    foreach s $sws {
+        if {[swingtime [lindex $s 1] $dev] > $target} { return 0 }
+    }
+    return 1
+}
+
+# The fewest fingers, then the least width on the grid, whose worst time over the 30 points meets the part's
+# time_ns. Returns dict dev {type w l nf}, why (the line printed with it, with the total width that meets the
+# time exactly at that count), t (s, the worst time), at (its point), shown (s, the time at the point of
+# the variable shown), means (F, mean capacitance of each load at the worst point) and closed (s, the closed
+# form there at the same size).
 proc ::ashground::size::sizepart {spec sizes part} {
     variable finger
+    variable shown
     set time_ns [dict get $spec periphery $part time_ns]
     set target [expr {$time_ns * 1e-9}]
-    set sw [swing $spec $sizes $part]
+    set sws [swings $spec $sizes $part]
     set dev [dict get $sizes $part]
     lassign $finger wmin wmax
     set kmin [expr {int(round(100 * $wmin))}]
     set kmax [expr {int(round(100 * $wmax))}]
     set at {apply {{dev nf k} { dict replace $dev nf $nf w [format %.2f [expr {$k / 100.0}]] }}}
+
+    # slowest points first, by their times at one widest finger
+    set times [lmap s $sws { swingtime [lindex $s 1] [{*}$at $dev 1 $kmax] }]
+    set slow [lmap j [lsort -real -decreasing -indices $times] { lindex $sws $j }]
+
     for {set nf 1} {$nf <= 64} {incr nf} {
-        if {[swingtime $sw [{*}$at $dev $nf $kmax]] > $target} { continue }
-        if {[swingtime $sw [{*}$at $dev $nf $kmin]] <= $target} {
+        if {![meets $slow [{*}$at $dev $nf $kmax] $target]} { continue }
+        if {[meets $slow [{*}$at $dev $nf $kmin] $target]} {
             set k $kmin
         } else {
             set lo $kmin; set hi $kmax
             while {$hi - $lo > 1} {
                 set mid [expr {($lo + $hi) / 2}]
-                if {[swingtime $sw [{*}$at $dev $nf $mid]] <= $target} { set hi $mid } else { set lo $mid }
+                if {[meets $slow [{*}$at $dev $nf $mid] $target]} { set hi $mid } else { set lo $mid }
             }
             set k $hi
         }
@@ -470,34 +578,38 @@ proc ::ashground::size::sizepart {spec sizes part} {
         break
     }
     if {$nf > 64} {
-        error [format "size: periphery.%s misses %g ns with 64 fingers of %.2f um (%.3g ns)" $part $time_ns $wmax \
-            [expr {1e9 * [swingtime $sw [{*}$at $dev 64 $kmax]]}]]
+        lassign [worst $sws [{*}$at $dev 64 $kmax]] t pt
+        error [format "size: periphery.%s misses %g ns with 64 fingers of %.2f um (%.3g ns at %s)" $part $time_ns \
+            $wmax [expr {1e9 * $t}] [pointname $pt]]
     }
     set type [dict get $dev type]; set w [dict get $dev w]; set l [dict get $dev l]
     if {![::ashground::spec::covers [dict get $spec model] $type $w $l]} {
         error "size: periphery.$part at $nf x $w/$l um is off the model bins of $type"
     }
-    lassign [swingtime $sw $dev $part] t means
+    lassign [worst $sws $dev] t pt
+    set sw [lindex [lsearch -inline -index 0 $sws $pt] 1]
+    lassign [swingtime $sw $dev $part] - means
+    set ref [list {*}[lrange $shown 0 1] [expr {round(100 * [lindex $shown 2] * [dict get $spec vdd]) / 100.0}]]
+    set tshown [swingtime [lindex [lsearch -inline -index 0 $sws $ref] 1] $dev]
 
     # the total width that meets the time exactly at this count, and the finger 0.01 um narrower
     if {$k > $kmin} {
         set a [expr {($k - 1) / 100.0}]; set b [expr {$k / 100.0}]
-        for {set i 0} {$i < 30} {incr i} {
+        for {set i 0} {$i < 14} {incr i} {
             set m [expr {($a + $b) / 2.0}]
-            if {[swingtime $sw [dict replace $dev w $m]] <= $target} { set b $m } else { set a $m }
+            if {[meets $slow [dict replace $dev w $m] $target]} { set b $m } else { set a $m }
         }
         set needed [format "W %.3f um needed" [expr {$nf * $b}]]
         set narrower [format ", %.2f um misses (%.4g ns)" [expr {($k - 1) / 100.0}] \
-            [expr {1e9 * [swingtime $sw [{*}$at $dev $nf [expr {$k - 1}]]]}]]
+            [expr {1e9 * [lindex [worst $sws [{*}$at $dev $nf [expr {$k - 1}]]] 0]}]]
     } else {
         set needed "the least finger meets it"
         set narrower ""
     }
 
-    # the closed form with the mean C_BL and the current at the start of the swing
-    lassign [slowpoint $spec] process temp
+    # the closed form at the worst point with the mean C_BL and the current at the start of the swing
+    lassign $pt process temp vdda
     lassign [device $spec $dev $process $temp] p nodes
-    set vdda [dict get $sw vdda]
     set vdsat [expr {$vdda - [dict get $p V_TH0]}]
     set cbl 0.0
     dict for {name c} $means { set cbl [expr {$cbl + $c}] }
@@ -518,11 +630,12 @@ proc ::ashground::size::sizepart {spec sizes part} {
     set closed [expr {$cbl / ($nf * $w * $ion) * $bracket}]
 
     set parts [lmap {name c} $means { format "%s %.2f" [string map {_ " "} $name] [expr {1e15 * $c}] }]
-    set why [format "%d x %.2f/%.2f um (%s%s): t = %.4g ns <= %g ns at %s C %.2f V; C_BL %.1f fF (%s);\
-        $how, V_dsat %.2f V; closed form with the mean C_BL and the first I: %.4g ns" \
-        $nf $w $l $needed $narrower [expr {1e9 * $t}] $time_ns "$process $temp" $vdda [expr {1e15 * $cbl}] \
-        [join $parts ", "] [expr {1e6 * $ion}] $vdda $vdsat [expr {1e9 * $closed}]]
-    dict create dev $dev why $why t $t means $means closed $closed
+    set why [format "%d x %.2f/%.2f um (%s%s): worst t = %.4g ns <= %g ns at %s of %d points (%.4g ns at %s);\
+        there C_BL %.1f fF (%s); $how, V_dsat %.2f V; closed form with the mean C_BL and the first I: %.4g ns" \
+        $nf $w $l $needed $narrower [expr {1e9 * $t}] $time_ns [pointname $pt] [llength $sws] \
+        [expr {1e9 * $tshown}] [pointname $ref] [expr {1e15 * $cbl}] [join $parts ", "] [expr {1e6 * $ion}] $vdda \
+        $vdsat [expr {1e9 * $closed}]]
+    dict create dev $dev why $why t $t at $pt shown $tshown means $means closed $closed
 }
 
 # EQUATIONS
@@ -538,12 +651,12 @@ proc ::ashground::size::equation {role} {
         }
         precharge {
             return "precharge: t = integral of C_BL(V) dV / I_D(V) from V_BL 0 to VDDA - 50 mV, the pfet at\
-                V_SG = VDDA (kit output curves), C_BL = wiring + drains + sense amplifier gates (kit capacitance),\
-                without the equaliser"
+                V_SG = VDDA (kit output curves), C_BL = longest bitline's wiring + drains + sense amplifier gates\
+                (kit capacitance), without the equaliser; the worst of the 30 points"
         }
         write_driver {
             return "write_driver: t = integral of C_BL(V) dV / I_stack(V) from V_BL VDDA to 0.1 VDDA, both nfets at\
-                V_GS = VDDP, the node between them where both carry the same current"
+                V_GS = VDDP, the node between them where both carry the same current; the worst of the 30 points"
         }
         default { return "" }
     }

@@ -15,7 +15,7 @@ namespace eval ::ashground::spec {
     variable pe_parts {precharge equaliser write_driver logic_n logic_p}
     variable pe_sized {precharge write_driver}
     variable pe_types {
-        precharge    {pfet_01v8}
+        precharge    {pfet_01v8 pfet_01v8_lvt}
         equaliser    {pfet_01v8}
         write_driver {nfet_01v8}
         logic_n      {nfet_01v8}
