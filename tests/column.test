@@ -28,8 +28,11 @@ proc span {xs} { lmap x $xs { um $x } }
 # of one finger of 1.00 um each, the default sizes when the cells were drawn, and of precharge 3 x 0.84 um,
 # write driver 3 x 1.37 um), rounded as the writer prints.
 
+# The precharge cells were drawn and extracted with pfet_01v8 fingers at L 0.15 um, so these two keep that
+# device. The diffusion between the gates does not depend on L.
 test column-precharge-1 {ag_precharge: equaliser and one finger each to BL and BLB, all gates on PRE_B} -body {
-    body [::ashground::netlist::precharge $::spec1 [sized {precharge nf} 1 {precharge w} 1.00] $::g0]
+    body [::ashground::netlist::precharge $::spec1 [sized {precharge nf} 1 {precharge w} 1.00 {precharge type} pfet_01v8 \
+        {precharge l} 0.15] $::g0]
 } -result [list \
     {.subckt ag_precharge BL BLB PRE_B VDDA} \
     {Xeq BL PRE_B BLB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41} \
@@ -38,7 +41,8 @@ test column-precharge-1 {ag_precharge: equaliser and one finger each to BL and B
     {.ends ag_precharge}]
 
 test column-precharge-2 {ag_precharge with 3 fingers of 0.84 um: end rows on BL and BLB, shared rows halved} -body {
-    body [::ashground::netlist::precharge $::spec1 [sized {precharge nf} 3 {precharge w} 0.84] $::g0]
+    body [::ashground::netlist::precharge $::spec1 [sized {precharge nf} 3 {precharge w} 0.84 {precharge type} pfet_01v8 \
+        {precharge l} 0.15] $::g0]
 } -result [list \
     {.subckt ag_precharge BL BLB PRE_B VDDA} \
     {Xeq BL PRE_B BLB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41} \
@@ -49,6 +53,14 @@ test column-precharge-2 {ag_precharge with 3 fingers of 0.84 um: end rows on BL 
     {Xpre_blb1 BLB PRE_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 pd=1.12 as=0.1176 ps=1.12} \
     {Xpre_blb2 BLB PRE_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 pd=2.25 as=0.1176 ps=1.12} \
     {.ends ag_precharge}]
+
+test column-precharge-3 {ag_precharge of the default sizes: 2 lvt fingers of 1.58/0.35 um a side, drains as pfet_01v8 0.15 at the same width} -body {
+    set lvt [body [::ashground::netlist::precharge $::spec1 $::sizes0 $::g0]]
+    set std [body [::ashground::netlist::precharge $::spec1 [sized {precharge type} pfet_01v8 {precharge l} 0.15] $::g0]]
+    set fingers [lsearch -all -inline $lvt {Xpre_*}]
+    list [llength $fingers] [llength [lsearch -all $fingers {* sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35 *}]] \
+        [expr {[string map {pfet_01v8_lvt pfet_01v8 l=0.35 l=0.15} $lvt] eq $std}]
+} -result {4 4 1}
 
 test column-write-1 {ag_write_driver: WEN over DINB from BL, WEN over DIN from BLB, DINB from the inverter} -body {
     body [::ashground::netlist::write_driver $::spec1 [sized {write_driver nf} 1 {write_driver w} 1.00] $::g0]
