@@ -239,9 +239,8 @@ test sizer-6.8 {the write driver's stack current: the solver and its tables agai
     foreach {process temp vg w} {fs 125 1.08 1.00 sf -40 1.2 0.42 ss 27 1.08 2.00} {
         set p [::ashground::kit::get $fits nfet_01v8 0.15 2.00 $process $temp]
         set d [::ashground::kit::get $drive nfet_01v8 0.15 $w $process $temp "kit drive"]
-        set tables [::ashground::size::stepcurrents $::spec1 [dict get $::sizes1 write_driver] write_driver \
-            [list $process $temp $vg]]
-        set column [lindex $tables [lsearch [::ashground::kit::drivewidths [dict get $::spec1 model] nfet_01v8 0.15] $w]]
+        set sw [::ashground::size::swing $::spec1 $::sizes1 write_driver [list $process $temp $vg]]
+        set column [::ashground::size::column $sw [lsearch [dict get $sw widths] $w]]
         set volts [lindex [::ashground::size::steps write_driver $vg] 3]
         foreach k {0 57 199} {
             set vds [lindex $volts $k]

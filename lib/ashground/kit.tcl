@@ -429,6 +429,21 @@ proc ::ashground::kit::captable {c key v} {
     expr {$a + ($x - $k) * ([lindex $t [expr {$k + 1}]] - $a)}
 }
 
+# captable at every bias of the list biases: a list of values
+proc ::ashground::kit::captables {c key biases} {
+    variable cbias
+    lassign $cbias v0 v1 dv
+    set t [dict get $c $key]
+    set last [expr {[llength $t] - 2}]
+    lmap v $biases {
+        if {$v < $v0 - 1e-9 || $v > $v1 + 1e-9} { error "capacitance: bias $v V is off the table ($v0 to $v1 V)" }
+        set x [expr {($v - $v0) / $dv}]
+        set k [expr {max(0, min(int(floor($x)), $last))}]
+        set a [lindex $t $k]
+        expr {$a + ($x - $k) * ([lindex $t $k+1] - $a)}
+    }
+}
+
 # Capacitance (F) of a drain of area ad (um^2), perimeter pd (um, gate edge included) and gate width w (um)
 # at reverse bias v, and of a gate of area (um^2) at |V_GS| v, from a capacitance point c
 proc ::ashground::kit::cdrain {c ad pd w v} {
@@ -1044,6 +1059,8 @@ proc ::ashground::kit::loaddrive {file} {
 # The fit of one device at one point from a fits dict (or a capacitance point from a caps dict, what
 # "kit capacitance"); an absent point is an error naming it.
 proc ::ashground::kit::get {fits type l w process temp {what "kit fits"}} {
+    set k [list $type $l $w $process $temp]
+    if {[dict exists $fits $k]} { return [dict get $fits $k] }
     foreach k [dict keys $fits] {
         lassign $k t1 l1 w1 p1 c1
         if {$t1 eq $type && $l1 == $l && $w1 == $w && $p1 eq $process && $c1 == $temp} {

@@ -12,7 +12,8 @@ namespace eval ::ashground::size {
     variable caps ""
     variable drive ""
     # tables over a bitline's swing, each under the fixture file it came from {file mtime size}:
-    # currents({from part type l w pt steps}), capsteps({from fit kind part pt steps}); drainsof({type w l nf})
+    # currents({from part type l w pt steps k}), capsteps({from fit kind part pt steps}); drainsof({type w l nf})
+    # and swingsof (the last swings)
     variable currents
     array set currents {}
     variable capsteps
@@ -21,6 +22,7 @@ namespace eval ::ashground::size {
     array set drainsof {}
     variable caps_from ""
     variable drive_from ""
+    variable swingsof {}
     # column periphery's equations: the point whose time is printed beside the worst {process temp supply}
     variable shown {ss 125 0.9}
     variable finger {0.42 2.00}               ;# least and widest finger of a sized part (um), w by 0.01 um
@@ -388,7 +390,7 @@ proc ::ashground::size::steps {part vdda} {
 }
 
 # Capacitance tables of a load's fit {type l w} and kind (n, p or gate) over the steps of a part's swing at pt:
-# {CJ_A CJ_P CJ_W} a step, or {C_G} for a gate
+# {CJ_A CJ_P CJ_W} of a drain or {C_G} of a gate, each a list over the steps
 proc ::ashground::size::stepcaps {fit kind part pt} {
     variable capsteps
     variable caps_from
@@ -398,64 +400,63 @@ proc ::ashground::size::stepcaps {fit kind part pt} {
     if {[info exists capsteps($key)]} { return $capsteps($key) }
     lassign $pt process temp vdda
     set c [::ashground::kit::get $caps {*}$fit $process $temp "kit capacitance"]
-    set out {}
-    foreach v [lindex [steps $part $vdda] 3] {
-        switch -- $kind {
-            n { set bias $v }
-            p { set bias [expr {$vdda - $v}] }
-            gate { lappend out [list [::ashground::kit::captable $c C_G $v]]; continue }
+    set volts [lindex [steps $part $vdda] 3]
+    switch -- $kind {
+        n { set out [lmap name {CJ_A CJ_P CJ_W} { ::ashground::kit::captables $c $name $volts }] }
+        p {
+            set biases [lmap v $volts { expr {$vdda - $v} }]
+            set out [lmap name {CJ_A CJ_P CJ_W} { ::ashground::kit::captables $c $name $biases }]
         }
-        lappend out [lmap name {CJ_A CJ_P CJ_W} { ::ashground::kit::captable $c $name $bias }]
+        gate { set out [list [::ashground::kit::captables $c C_G $volts]] }
     }
     set capsteps($key) $out
 }
 
-# Current tables of a part over its swing at pt, one list over the steps a drive width (A a um). They depend
-# on the part's type and the point alone, so they are kept, because the write driver's take seconds.
-proc ::ashground::size::stepcurrents {spec dev part pt} {
+# The current table of a swing's part at its drive width k, one value a step (A a um). A table depends on
+# the part's type and the point alone, so it is built on first use and kept, because the write driver's
+# take seconds at 30 points and the search needs few of them at most points.
+proc ::ashground::size::column {sw k} {
     variable currents
-    variable drive_from
-    variable steps
-    load_drive
-    set key [list $drive_from $part {*}[::ashground::kit::reference $dev] $pt $steps]
+    if {[dict exists $sw i]} { return [lindex [dict get $sw i] $k] }
+    set key [list {*}[dict get $sw key] $k]
     if {[info exists currents($key)]} { return $currents($key) }
-    lassign $pt process temp vdda
-    lassign [device $spec $dev $process $temp] p nodes
-    set volts [lindex [steps $part $vdda] 3]
-    set out {}
-    foreach n $nodes {
-        set d [lindex $n 1]
-        if {$part eq "precharge"} {
-            lappend out [lmap v $volts { ::ashground::kit::idrain $p $d $vdda [expr {$vdda - $v}] 0.0 }]
-        } else {
-            # V_M rises with the stack's voltage, by no more than it does, so each step's node brackets the next
-            set m 0.0; set last 0.0; set column {}
-            foreach v $volts {
-                lassign [stacknode $p $d $vdda $v $m [expr {$m + $v - $last}]] m i
-                lappend column $i
-                set last $v
-            }
-            lappend out $column
+    set p [dict get $sw p]
+    set d [lindex [dict get $sw nodes] $k 1]
+    set vdda [dict get $sw vdda]
+    set volts [lindex [steps [dict get $sw part] $vdda] 3]
+    if {[dict get $sw part] eq "precharge"} {
+        set out [lmap v $volts { ::ashground::kit::idrain $p $d $vdda [expr {$vdda - $v}] 0.0 }]
+    } else {
+        # V_M rises with the stack's voltage, by no more than it does, so each step's node brackets the next
+        set m 0.0; set last 0.0; set out {}
+        foreach v $volts {
+            lassign [stacknode $p $d $vdda $v $m [expr {$m + $v - $last}]] m i
+            lappend out $i
+            set last $v
         }
     }
     set currents($key) $out
 }
 
 # The swing of one part at the point pt {process temp VDDA} in steps of V_BL, with every load but the part's
-# own drains fixed: dict pt, vdda, from, to, dv, widths (of the drive decks), i (the part's current tables,
-# one list over the steps a drive width, A a um), fixed (F of the other loads and the wiring at each step),
-# ja, jp, jw (the part's own CJ_A, CJ_P and CJ_W at each step) and means (name -> F over the swing of the
-# wiring and every other load). wire (F) and loads (of loads) are taken from spec and sizes when not given.
+# own drains fixed: dict pt, part, vdda, from, to, dv, widths (of the drive decks), p and nodes (the part's fit
+# and drive points, of device), key (of its current tables, see column), fixed (F of the other loads and the
+# wiring at each step), ja, jp, jw (the part's own CJ_A, CJ_P and CJ_W at each step) and means (name -> F
+# over the swing of the wiring and every other load). A made-up swing can hold its current tables as i, one
+# list over the steps a drive width, instead of p, nodes and key. wire (F) and loads (of loads) are taken
+# from spec and sizes when not given.
 proc ::ashground::size::swing {spec sizes part pt {wire ""} {loads ""}} {
     variable steps
+    variable drive_from
     lassign $pt process temp vdda
     if {$wire eq ""} { set wire [wiring $spec] }
     if {$loads eq ""} { set loads [loads $spec $sizes] }
     set dev [dict get $sizes $part]
     lassign [steps $part $vdda] from to dv
-    set out [dict create pt $pt vdda $vdda from $from to $to dv $dv \
-        widths [::ashground::kit::drivewidths [dict get $spec model] {*}[lrange [::ashground::kit::reference $dev] 0 1]] \
-        i [stepcurrents $spec $dev $part $pt]]
+    lassign [device $spec $dev $process $temp] p nodes
+    set out [dict create pt $pt part $part vdda $vdda from $from to $to dv $dv \
+        widths [lmap n $nodes { lindex $n 0 }] p $p nodes $nodes \
+        key [list $drive_from $part {*}[::ashground::kit::reference $dev] $pt $steps]]
 
     set fixed [lrepeat $steps $wire]
     set means [dict create wiring $wire]
@@ -463,18 +464,16 @@ proc ::ashground::size::swing {spec sizes part pt {wire ""} {loads ""}} {
         lassign $load name count kind fit geo
         set tables [stepcaps $fit $kind $part $pt]
         if {$name eq $part} {
-            foreach name {ja jp jw} k {0 1 2} { dict set out $name [lmap row $tables { lindex $row $k }] }
+            foreach name {ja jp jw} table $tables { dict set out $name $table }
             continue
         }
         if {$kind eq "gate"} {
             set area [lindex $geo 0]
-            set c [lmap row $tables { expr {$count * [lindex $row 0] * $area} }]
+            set c [lmap cg [lindex $tables 0] { expr {$count * $cg * $area} }]
         } else {
             lassign $geo ad edge width
-            set c [lmap row $tables {
-                lassign $row ja jp jw
-                expr {$count * ($ja * $ad + $jp * $edge + $jw * $width)}
-            }]
+            lassign $tables jas jps jws
+            set c [lmap ja $jas jp $jps jw $jws { expr {$count * ($ja * $ad + $jp * $edge + $jw * $width)} }]
         }
         set fixed [lmap f $fixed x $c { expr {$f + $x} }]
         dict set means $name [expr {[::tcl::mathop::+ {*}$c] / $steps}]
@@ -485,13 +484,26 @@ proc ::ashground::size::swing {spec sizes part pt {wire ""} {loads ""}} {
 }
 
 # The swings of a part at every point of points: list of {pt swing}
+# The swings of a part at every point of points: list of {pt swing}. The last 16 are kept, because the rounds
+# of periphery size each part again for loads that often have not changed.
 proc ::ashground::size::swings {spec sizes part} {
+    variable swingsof
+    variable steps
+    variable precharge_end
+    variable write_end
+    variable drive_from
+    variable caps_from
     set wire [wiring $spec]
     set loads [loads $spec $sizes]
-
-    # a point missing from the fixture fails before any current table is built
-    foreach pt [points $spec] { device $spec [dict get $sizes $part] {*}[lrange $pt 0 1] }
-    lmap pt [points $spec] { list $pt [swing $spec $sizes $part $pt $wire $loads] }
+    load_caps
+    load_drive
+    set key [list $part [dict get $spec model] [::ashground::kit::reference [dict get $sizes $part]] $loads $wire \
+        [points $spec] $steps $precharge_end $write_end $drive_from $caps_from]
+    if {[dict exists $swingsof $key]} { return [dict get $swingsof $key] }
+    if {[dict size $swingsof] >= 16} { set swingsof [dict create] }
+    set out [lmap pt [points $spec] { list $pt [swing $spec $sizes $part $pt $wire $loads] }]
+    dict set swingsof $key $out
+    return $out
 }
 
 # Time (s) of a swing for the part dev {type w l nf}; with its name part, the mean capacitance of each load
@@ -500,9 +512,8 @@ proc ::ashground::size::swingtime {sw dev {part ""}} {
     lassign [drains $dev] ad edge width
     lassign [::ashground::kit::between [dict get $sw widths] [dict get $dev w]] k x
     set y [expr {1.0 - $x}]
-    set i [dict get $sw i]
     set t 0.0
-    foreach a [lindex $i $k] b [lindex $i $k+1] f [dict get $sw fixed] \
+    foreach a [column $sw $k] b [column $sw [expr {$k + 1}]] f [dict get $sw fixed] \
         ja [dict get $sw ja] jp [dict get $sw jp] jw [dict get $sw jw] {
         set t [expr {$t + ($f + $ja * $ad + $jp * $edge + $jw * $width) / ($x * $a + $y * $b)}]
     }

@@ -42,10 +42,11 @@ or are small:
 - the selected cell during a write, which fights the driver through its access device,
 - the driving nfets' own channel charge.
 
-The current tables of a part over its swing depend only on its type and the point, so the sizer builds them
-once a process and fixture (about 2 s for the write driver's 30 points, whose stack is solved at every step)
-and keeps the capacitance tables of every load the same way. The search tries the slowest points first, so
-that a width that misses is rejected after one integral.
+The current table of a part at one drive width and point depends only on its type, so the sizer builds it on
+first use and keeps it, and it keeps the capacitance tables of every load the same way. The search tries the
+slowest points first, so a width that misses is rejected after one integral, and at most points only the
+tables of the final width's bin are built. A first sizing of the default spec takes about 2 s, most of it in
+the write driver's stack, whose node is solved at every step.
 
 ## Bitline capacitance
 C_BL is the extracted wiring of the longest bitline and the kit capacitance of every device on it at its own
