@@ -1071,8 +1071,8 @@ proc ::ashground::kit::get {fits type l w process temp {what "kit fits"}} {
 }
 
 # Fit the devices of every spec file, the capacitance of their bitline devices and the output curves of their
-# sized periphery parts (and of the parts of kept) at 15 points and write one fixture; prints the fit time. Run by the make rule of
-# views/kit/sky130A_fits.tcl. The specs must name the same model file.
+# sized periphery parts (and of the parts of kept) at 15 points and write one fixture; prints the fit time.
+# Run by the make rule of views/kit/sky130A_fits.tcl. The specs must name the same model file.
 proc ::ashground::kit::generate {specfiles file} {
     set devs {}
     set capdevs {}
