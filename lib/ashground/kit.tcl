@@ -39,6 +39,9 @@ namespace eval ::ashground::kit {
     # grid holds both supplies of the rows, 1.08 and 1.2 V (V: start stop step), at every process and temp
     variable drivegate {0.48 1.2 0.12}
     variable drivedrain {0.0 1.2 0.05}
+    # {type l} of sized parts that no spec names any more, still fitted and driven like one: the pfet_01v8
+    # precharge that the lvt one replaced, for the comparison of doc/periphery_sizing.md and kit.test
+    variable kept {{pfet_01v8 0.15}}
 }
 
 # DEVICE MODEL AND SWEEPS
@@ -424,6 +427,21 @@ proc ::ashground::kit::captable {c key v} {
     set k [expr {max(0, min(int(floor($x)), [llength $t] - 2))}]
     set a [lindex $t $k]
     expr {$a + ($x - $k) * ([lindex $t [expr {$k + 1}]] - $a)}
+}
+
+# captable at every bias of the list biases: a list of values
+proc ::ashground::kit::captables {c key biases} {
+    variable cbias
+    lassign $cbias v0 v1 dv
+    set t [dict get $c $key]
+    set last [expr {[llength $t] - 2}]
+    lmap v $biases {
+        if {$v < $v0 - 1e-9 || $v > $v1 + 1e-9} { error "capacitance: bias $v V is off the table ($v0 to $v1 V)" }
+        set x [expr {($v - $v0) / $dv}]
+        set k [expr {max(0, min(int(floor($x)), $last))}]
+        set a [lindex $t $k]
+        expr {$a + ($x - $k) * ([lindex $t $k+1] - $a)}
+    }
 }
 
 # Capacitance (F) of a drain of area ad (um^2), perimeter pd (um, gate edge included) and gate width w (um)
@@ -1041,6 +1059,8 @@ proc ::ashground::kit::loaddrive {file} {
 # The fit of one device at one point from a fits dict (or a capacitance point from a caps dict, what
 # "kit capacitance"); an absent point is an error naming it.
 proc ::ashground::kit::get {fits type l w process temp {what "kit fits"}} {
+    set k [list $type $l $w $process $temp]
+    if {[dict exists $fits $k]} { return [dict get $fits $k] }
     foreach k [dict keys $fits] {
         lassign $k t1 l1 w1 p1 c1
         if {$t1 eq $type && $l1 == $l && $w1 == $w && $p1 eq $process && $c1 == $temp} {
@@ -1051,8 +1071,8 @@ proc ::ashground::kit::get {fits type l w process temp {what "kit fits"}} {
 }
 
 # Fit the devices of every spec file, the capacitance of their bitline devices and the output curves of their
-# sized periphery parts at 15 points and write one fixture; prints the fit time. Run by the make rule of
-# views/kit/sky130A_fits.tcl. The specs must name the same model file.
+# sized periphery parts (and of the parts of kept) at 15 points and write one fixture; prints the fit time.
+# Run by the make rule of views/kit/sky130A_fits.tcl. The specs must name the same model file.
 proc ::ashground::kit::generate {specfiles file} {
     set devs {}
     set capdevs {}
@@ -1067,6 +1087,16 @@ proc ::ashground::kit::generate {specfiles file} {
         foreach dev [devices $spec] { if {$dev ni $devs} { lappend devs $dev } }
         foreach dev [capdevices $spec] { if {$dev ni $capdevs} { lappend capdevs $dev } }
         foreach dev [drivedevices $spec] { if {$dev ni $drivedevs} { lappend drivedevs $dev } }
+    }
+    variable kept
+    foreach part $kept {
+        lassign $part type l
+        foreach w [lreverse [fitwidths $model $type $l]] {
+            if {[list $type $l $w] ni $devs} { lappend devs [list $type $l $w] }
+        }
+        foreach w [drivewidths $model $type $l] {
+            if {[list $type $l $w] ni $drivedevs} { lappend drivedevs [list $type $l $w] }
+        }
     }
     set t0 [clock milliseconds]
     set fits [fitall $spec $devs]
