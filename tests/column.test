@@ -62,8 +62,9 @@ test column-precharge-3 {ag_precharge of the default sizes: 2 lvt fingers of 1.5
         [expr {[string map {pfet_01v8_lvt pfet_01v8 l=0.35 l=0.15} $lvt] eq $std}]
 } -result {4 4 1}
 
+# the logic devices pinned at 0.42/0.84 um, the sizes at which the expected diffusion was read off Magic
 test column-write-1 {ag_write_driver: WEN over DINB from BL, WEN over DIN from BLB, DINB from the inverter} -body {
-    body [::ashground::netlist::write_driver $::spec1 [sized {write_driver nf} 1 {write_driver w} 1.00] $::g0]
+    body [::ashground::netlist::write_driver $::spec1 [sized {write_driver nf} 1 {write_driver w} 1.00 {logic_n w} 0.42 {logic_p w} 0.84] $::g0]
 } -result [list \
     {.subckt ag_write_driver BL BLB WEN DIN VDDP VSS} \
     {Xbl_dinb0 STACK_BL DINB VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.14 pd=1.28 as=0.285 ps=2.57} \
@@ -90,7 +91,7 @@ test column-write-2 {ag_write_driver with 3 fingers of 1.37 um: three of each de
     3 3 3 3]
 
 test column-latch-1 {ag_output_latch: DB = NAND(OUTP, D), D = NAND(OUTN, DB), DOUT = NOT DB} -body {
-    body [::ashground::netlist::output_latch $::spec1 $::sizes0 $::g0]
+    body [::ashground::netlist::output_latch $::spec1 [sized {logic_n w} 0.42 {logic_p w} 0.84] $::g0]
 } -result [list \
     {.subckt ag_output_latch OUTP OUTN DOUT VDDP VSS} \
     {Xout_n DOUT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.1197 ps=1.41} \
