@@ -11,8 +11,9 @@ that covers each finding, is doc/design_review.rst.
 - `make` : the main job on the default spec `spec/tile16x16.tcl`: prints the sizes, writes the SPICE netlists
   and draws the layout (Magic) into `build/tile16x16/` (`netlist/`, `mag/`, `gds/`).
 - `make test` : the tool on both specs (the default and the pull-up study, spec/tile16x16_study_pullup.tcl),
-  the unit tests (tcltest, closing on "N passed, N failed"), then for each spec the tool and `signoff run
-  signoff/ashground.toml -D spec=NAME`, then prints `signoff/pending`. `.ci/run` installs what is missing, sets HOME to an empty
+  the unit tests (tcltest, closing on "N passed, N failed"), then `signoff run signoff/ashground.toml -D
+  spec=tile16x16` (the default, whole) and `signoff run signoff/study_pullup.toml` (the study's own
+  configuration, its array only), then prints `signoff/pending`. `.ci/run` installs what is missing, sets HOME to an empty
   folder and calls it.
 
 The tool itself: `bin/ashground-sizer SPEC [--out DIR] [--stage size|netlist|layout ...]` (stages fit and views
@@ -28,25 +29,33 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
   specification's rows on the extracted netlists, planted faults, the lock). Only a last line of
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## What is built (issues 2, 3, 4, 8, 9, 10, 11, 16 and 17)
+## What is built (issues 2, 3, 4, 8, 9, 10, 11, 16, 17 and 18)
 | cell | what | sizes |
 |---|---|---|
 | ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
 | ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD, six columns of fingers; in the study, a diode-connected nfet on its side (gate and drain on VXGND<p>, body on VSS) | pfet_01v8_lvt 29 x 0.70/0.45 um; study nfet_01v8 1 x 0.42/8.00 um |
-| ag_sense_amp | StrongARM latch for one column (INP, INN, SAE, OUTP, OUTN, VDD, VSS), input pair and latch nfets common-centroid with dummies as poly over field, so X1/X2 and OUTP/OUTN carry equal extracted diffusion, and SAE routed alike to both outputs; two bit-cell pitches wide (doc/sense_amp.md); not placed in the tile yet | input nfet_01v8 2 x 3.11/0.50 um and latch nfets 2 x 15.90/0.39 um by Pelgrom (A_VT from views/kit/sky130A_mismatch.tcl), latch pfets pfet_01v8_lvt 2 x 1.00/0.35 um |
-| ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, VDD and VSS met2 straps; VSSA has no substrate tap | pins BL0..15, BLB0..15, WL0..15, FS0..7, VDD, VSS, VSSA; top-cell labels vxgnd0..7, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
+| ag_sense_amp | StrongARM latch for one column (INP, INN, SAE, OUTP, OUTN, VDD, VSS), input pair and latch nfets common-centroid with dummies as poly over field, so X1/X2 and OUTP/OUTN carry equal extracted diffusion, and SAE routed alike to both outputs; two bit-cell pitches wide (doc/sense_amp.md); 16 in the tile, in two staggered rows under the array | input nfet_01v8 2 x 3.11/0.50 um and latch nfets 2 x 15.90/0.39 um by Pelgrom (A_VT from views/kit/sky130A_mismatch.tcl), latch pfets pfet_01v8_lvt 2 x 1.00/0.35 um |
+| ag_precharge | per column on VDDA: pfets from BL and BLB to VDDA and the equaliser, gates on PRE_B (low precharges); over the array | pfet_01v8_lvt 2 x 1.58/0.35 um a side, sized by the tool for 1.0 ns at the worst of 30 points (sf, -40 C, 1.08 V); equaliser pfet_01v8 0.42/0.15 um |
+| ag_write_driver | per column on VDDP: BL - WEN - DINB - VSS and BLB - WEN - DIN - VSS, and the DIN inverter; WEN high writes Q = DIN<c> | nfet_01v8 1 x 1.69/0.15 um, sized for 1.0 ns at the worst point (fs, 125 C, 1.08 V); inverter 0.84/1.68 um |
+| ag_output_latch | per bit on VDDP: NAND2 SR latch of the sense amplifier's outputs and an output inverter on DOUT<c>, holding from one SAE to the next | nfet_01v8 0.84/0.15 um, pfet_01v8 1.68/0.15 um |
+| ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, the column periphery over and under the array (doc/periphery.md), VDDA and VSS met2 straps left of the array and a VDDP strap right of it; VSSA has no substrate tap | pins DIN0..15, DOUT0..15, WL0..15, FS0..7, PRE_B, WEN, SAE, VDDA, VDDP, VSS, VSSA; top-cell labels vxgnd0..7, bl<c>, blb<c>, outp<c>, outn<c>, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
 
 The spec table (spec/tile16x16.tcl) gives the cell's sizes, the standby targets and the most fingers of
 M_X and M_y; the tool sizes their finger counts from the leakage model and prints each with its equation
-(doc/leakage.md). The footswitch control is one gate pin per pair (FS<p>); the retention logic (RET, row
-selects) comes with the row periphery. Benches: benches/<spec>/standby.sp (rows standby_leakage_ratio, the
-project's standby_ratio_cool, standby_vxgnd, standby_data_kept, leakage_model) and benches/<spec>/snm.sp
-(hold_snm), written by the tool, with post scripts benches/*_post.tcl. The standby figures are the supply
-current (what VDD and the bitlines deliver, measured by its returns through VSSA, VSS and the wordlines), with
-I(VSSA) printed beside it; figures and the three attempts on standby_leakage_ratio in doc/standby.md. Nothing of the column periphery, replica, controller
-or views is built: `signoff/pending` lists every row, cell, fault, check, crossing run and review
-case not built or not met.
+(doc/leakage.md). It sizes the precharge and the write driver by the integral of the bitline's capacitance
+over the device's current from the kit's output curves, at the worst of the 30 points (doc/periphery_sizing.md).
+The footswitch control is one gate pin per pair (FS<p>) and the wordlines are pins; the retention logic (RET,
+row selects) and the wordline drivers come with the row periphery. Benches: benches/<spec>/standby.sp (rows
+standby_leakage_ratio, the project's standby_ratio_cool, standby_vxgnd, standby_data_kept, leakage_model),
+benches/<spec>/snm.sp (hold_snm), benches/<spec>/write.sp (the project's write_through_ports, both values
+into row 0 through DIN and WEN), benches/<spec>/trip.sp (the stretch row write_trip_margin) and
+benches/<spec>/latch.sp (the project's output_latch_holds), written by the tool, with post scripts
+benches/*_post.tcl. The standby figures are I(VDDA), what the array's supply delivers, read with every source
+moved down by VDD so that the supply nodes sit at 0 V (doc/standby.md), with I(VDDP) and I(VSSA) printed beside
+it; figures and the three attempts on standby_leakage_ratio in doc/standby.md, the write in doc/write.md.
+Nothing of the row periphery, replica, controller or views is built: `signoff/pending` lists every row, cell,
+fault, check, crossing run and review case not built or not met.
 
 Planted faults (signoff's faults check, patches in tests/faults/):
 
@@ -57,13 +66,16 @@ Planted faults (signoff's faults check, patches in tests/faults/):
 | footswitch_wide_cool | the same patch | `make layout netlist SPEC=spec/$spec.tcl` | standby_ratio_cool, the project's row at -40 and 27 C (pending on both specs: the row is unmet on the default and has no figure at four cold points of the study) |
 | bitcell_pullup_open | the drain contact of the pull-up on Q left out of ag_bitcell's layout | `make layout SPEC=spec/$spec.tcl` | lvs |
 | bitcell_access_spacing | pull-down diffusion 0.05 um from an access gate's poly (poly.4 asks 0.075 um) | `make layout SPEC=spec/$spec.tcl` | drc |
-| sa_half_width | one of the sense amplifier's input devices keeps one working finger of two (layout and schematic) | `make layout netlist SPEC=spec/$spec.tcl` | sa_offset |
+| sa_half_width | one of the sense amplifier's input devices keeps one working finger of two (layout and schematic) | `make layout netlist SPEC=spec/$spec.tcl` | sa_offset (default spec only: the study's configuration signs off its array, and its sense amplifier is the default's) |
+
+The study's configuration (signoff/study_pullup.toml) runs the first five, on its own array.
 
 The leakage model (lib/ashground/leakage.tcl, doc/leakage.md) predicts VXGND and the standby ratio from the kit
 fits (lib/ashground/kit.tcl, fixture views/kit/sky130A_fits.tcl, `make kit` over every spec in spec/); the
 standby bench's post script prints its error against the simulated supply ratio (row leakage_model, met on
 the default spec and at the study's 26 converged points) and the model's hot-corner bound on the ratio. The
-pull-up study (doc/study_pullup.md) is a second spec with pfet_01v8 pull-ups and an nfet diode clamp: it
+pull-up study (doc/study_pullup.md) is a second spec with pfet_01v8 pull-ups and an nfet diode clamp, signed off
+by its own configuration on what differs from the default (its bit cell and array in ag_tile): it
 meets standby_leakage_ratio at -40 and 27 C and hold_snm wherever its bench converges, but at ss, fs and tt,
 125 C junction leakage to the substrate bounds its ratio under 4 x, and it misses standby_vxgnd at ss, 125 C. The benches are written per spec into benches/<spec>/.
 

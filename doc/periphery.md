@@ -46,3 +46,57 @@ own leakage is the same with the ground raised or tied low, so on VDDA it would 
   strap right of row B, from the latches up to the write drivers. SAE is row A's metal1 strap, joined to row
   B's left of the array, and its pin is at the left edge with PRE_B and WEN.
 - The tile's inner nets bl<c>, blb<c>, outp<c> and outn<c> are labelled in its top cell.
+
+## Sizes
+The tool sizes the precharge and the write driver for the spec's 1.0 ns at the worst of the 30 points, by the
+integral of the bitline's capacitance over the device's current (doc/periphery_sizing.md). The logic devices
+and the equaliser are the spec's.
+
+| part | size | worst point | time there (equation, ngspice of one column) |
+|---|---|---|---|
+| precharge | pfet_01v8_lvt 2 x 1.58/0.35 um a side | sf, -40 C, 1.08 V | 0.999 ns, 1.014 ns |
+| write driver | nfet_01v8 1 x 1.69/0.15 um, two in series | fs, 125 C, 1.08 V | 0.998 ns, 1.012 ns |
+| DIN inverter, latch gates | nfet_01v8 0.84/0.15 um, pfet_01v8 1.68/0.15 um | | |
+
+- The precharge is lvt because pfet_01v8 at L 0.15 um is barely on at sf, -40 C, 1.08 V. Sized there it would
+  need 9 x 1.84 um, more than the cell holds, and sized at ss, 125 C it took 5.6 ns at sf, -40 C. The lvt
+  device is on in standby, so it adds no standby leakage. Its off current (about 2.4 uA at ff, 125 C, V_SD
+  1.2 V) feeds a bitline only while a read or write holds PRE_B high.
+- The latch's gates were 0.42/0.84 um at first, and a set took 2.23 ns at ss, -40 C, 1.08 V on the extracted
+  cell. At 0.84/1.68 um it takes 1.60 ns.
+
+## Benches and figures
+signoff run of 2026-12-25 09:00 on the extracted tile (default spec, 30 points):
+
+| row or figure | bench | result |
+|---|---|---|
+| write_through_ports (project, gating) | benches/<spec>/write.sp, doc/write.md | 0 errors at 30 points |
+| t_write_ns, the far cell | write | 0.247 (sf -40 C 1.2 V) to 0.964 ns (fs 125 C 1.08 V) |
+| t_restore_ns, within 50 mV of VDDA | write | 0.347 (ff -40 C 1.2 V) to 0.737 ns (sf -40 C 1.08 V) |
+| output_latch_holds (project, gating) | benches/<spec>/latch.sp | 0 errors at 30 points |
+| t_set_ps of the latch, 10 fF on DOUT | latch | 331 (ff 125 C 1.2 V) to 1643 ps (sf -40 C 1.08 V) |
+| write_trip_margin (stretch) | benches/<spec>/trip.sp | 139 (fs -40 C 1.08 V) to 491 mV (sf 125 C 1.2 V); study 257 to 615 mV |
+| I(VDDP) in standby, raised | standby | 0.225 pA (sf -40 C 1.08 V) to 3.63 uA (ff 125 C 1.2 V) |
+
+- The write bench first used a 1.0 ns wordline. At fs, 125 C, 1.08 V the cell's own write took 0.94 ns there,
+  and WL0 closed with Q and QB 15 mV apart, so 7 cells of row 0 fell back. A cross-coupled pfet keeper in the
+  precharge cell (each bitline held at VDDA by a pfet gated by the other) kept the undriven bitline at
+  0.93 V instead of 0.58 V, but the write still missed (9 cells, with keepers of 0.42 to 1.66 um, and with an
+  ideal source holding the bitline). The cell is slower than the pulse there, whatever holds the bitline, so
+  we left the keeper out and widened WL0 to 1.5 ns. The controller's write wordline (step 8) must be at least
+  that wide.
+- The latch is judged at the end of each 2 ns hold after a 1 ns strobe. Its t_set is printed for the read
+  timing of a later issue.
+
+## Crossings
+signoff's res and cap corners include the kit's passive parameter sets and leave the extracted wiring at its
+nominal values, and the tile holds no kit resistor or capacitor. The latch bench at ss with low R and C and ff
+with high R and C (signoff/crossings.toml, 12 points) gave the same figures as at ss and ff, to the digit. The
+crossings of transistors against wiring are therefore not covered, and signoff/pending says so.
+
+## Open points
+- The odd columns' bitlines run on metal3 over row A's amplifiers, and row A's outputs on metal4 over row B.
+  The coupling of a neighbour's bitline into an amplifier is not in the sense amplifier's own bench, which
+  runs on the cell alone. The read bench of issue 20 will see it.
+- The standby deck's operating point fails at tt, -40 C and falls to a wrong state at ss, -40 C since the
+  periphery is in the tile (doc/standby.md, signoff/pending).

@@ -12,7 +12,7 @@ checkerboard and then back, with a precharge after each write, in one transient.
 |---|---|---|---|---|
 | 0 | high (precharge off) | high | low | the value to write |
 | time_ns of the write driver (1.0) | | | high | |
-| + 1.0 | | | low | |
+| + 1.5 | | | low | |
 | + 0.25 | low (precharge on) | low | | the next value |
 | + 2 x time_ns of the precharge | next cycle | | | |
 
@@ -43,20 +43,28 @@ u x VDD is swept from u = 1 down to 0 in steps of 0.0005. The sweep stays on the
 ends, and `trip_margin` is V(BL) in mV where Q falls through QB: the larger, the easier the write.
 
 ## Figures
-On the extracted tile with the sized column periphery (precharge 2 x 1.27 um, write driver 1.63 um), `signoff
-sim signoff/ashground.toml write -j 3` (30 points, 136 s wall with the extraction): write_errors 0 at 29
-points and 7 at fs, 125 C, 1.08 V (the second write missed in columns 2 to 14 of even number).
+On the extracted tile with the column periphery sized at the worst of 30 points (precharge pfet_01v8_lvt 2 x
+1.58/0.35 um, write driver 1.69/0.15 um) and WL0 1.5 ns wide, signoff run of 2026-12-25 09:00: write_errors 0 at
+all 30 points.
 
 | figure | least | greatest | withheld |
 |---|---|---|---|
-| t_write_ns | 0.2497 (sf -40 C 1.2 V) | 0.9404 (fs 125 C 1.08 V) | none |
-| t_restore_ns | 0.3794 (ff 125 C 1.2 V) | 1.425 (tt -40 C 1.08 V) | sf -40 C 1.08 V (not within 50 mV in the 2 ns window), ss -40 C 1.08 V (first precharge past its window) |
+| t_write_ns | 0.247 (sf -40 C 1.2 V) | 0.964 (fs 125 C 1.08 V) | none |
+| t_restore_ns | 0.347 (ff -40 C 1.2 V) | 0.737 (sf -40 C 1.08 V) | none |
 
-The write driver pulls one bitline low and leaves the other floating, and the cell's own read current
-discharges the floating one while WL0 is open. With the 1.57 um driver of the sizer's first pass, no cell of
-row 0 took the first write at fs, 125 C, 1.08 V: the far column's BL fell from 1.08 V to 0.59 V, the access
-device held Q near it, and WL0 closed with Q at 0.42 V and QB at 0.44 V, so the cell fell back. A driver that
-also holds the other bitline high, or a longer wordline pulse, would have to be tried.
+Earlier runs, for the record:
+- With pfet_01v8 precharges of 2 x 1.27 um (sized at ss, 125 C alone) and a 1.0 ns WL0, 7 cells of row 0 missed
+  at fs, 125 C, 1.08 V, and t_restore_ns was withheld at sf and ss, -40 C, 1.08 V (the bitline was not within
+  50 mV of VDDA in its 2 ns window), up to 1.425 ns elsewhere.
+- The write driver pulls one bitline low and leaves the other floating, and the cell's own read current
+  discharges the floating one while WL0 is open. With the 1.57 um driver of the sizer's first pass no cell of
+  row 0 took the first write at fs, 125 C, 1.08 V: the far column's BL fell from 1.08 V to 0.59 V, and WL0
+  closed with Q at 0.42 V and QB at 0.44 V.
+- A cross-coupled pfet keeper in the precharge cell (keepers of 0.42, 0.84, 1.26 and 1.66 um at L 0.15 um,
+  branch `keeper`, not merged) held the undriven bitline at 0.93 V instead of 0.58 V, but 9 cells still
+  missed there, and so did an ideal source holding the bitline at VDDA: Q and QB were within 15 mV of each
+  other when WL0 closed, whatever held the bitline. A WL0 0.25 ns longer wrote every cell, with or without the
+  keeper, so the bench's WL0 is 1.5 ns and the keeper was left out.
 
 A launch alone on the extracted tile took 9.35 s wall (8.7 s user) at ss, 125 C, 1.08 V with the 1.57 um
 driver: 4.1 s reading the netlist, 0.7 s operating point and 4.5 s transient (130 time points, 421
