@@ -34,15 +34,19 @@ test: specs unit
 
 # signoff judges the layout and netlists that `make` writes; it prints signoff/pending whatever its verdict.
 # The default spec is signed off whole by signoff/ashground.toml, the pull-up study by its own configuration
-# on what differs from the default (its array).
+# on what differs from the default (its array). The two runs are independent and run side by side, each
+# into its own log, printed when both are done.
 signoff:
 	@rc=0; for s in $(SPECS); do $(TOOL) spec/$$s.tcl --out build/$$s || exit 1; done; \
 	echo "$(PYTHON_EXE) checks/sa_symmetry.py build/tile16x16/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN"; \
 	$(PYTHON_EXE) checks/sa_symmetry.py build/tile16x16/gds/ag_sense_amp.gds --pair INP INN --nodes X1 X2 --nodes OUTP OUTN || rc=1; \
-	echo "signoff run signoff/ashground.toml -D spec=tile16x16"; \
-	signoff run signoff/ashground.toml -D spec=tile16x16 || rc=1; \
-	echo "signoff run signoff/study_pullup.toml"; \
-	signoff run signoff/study_pullup.toml || rc=1; \
+	mkdir -p build/logs; \
+	echo "signoff run signoff/ashground.toml -D spec=tile16x16 and signoff run signoff/study_pullup.toml, side by side"; \
+	( signoff run signoff/ashground.toml -D spec=tile16x16 > build/logs/signoff_default.log 2>&1; echo $$? > build/logs/signoff_default.rc ) & \
+	( signoff run signoff/study_pullup.toml > build/logs/signoff_study.log 2>&1; echo $$? > build/logs/signoff_study.rc ) & \
+	wait; \
+	for r in default study; do echo "---- signoff ($$r) ----"; cat build/logs/signoff_$$r.log; \
+	  test "$$(cat build/logs/signoff_$$r.rc)" = 0 || rc=1; done; \
 	echo "---- signoff/pending (not built or not met) ----"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$rc
 
 # kit fits: single-device sweeps at 5 processes x 3 temperatures for every device of every spec in spec/,
