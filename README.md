@@ -114,6 +114,20 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
 
+### Issue 18, column periphery (2026-12-25, branches merged up to commit 82bc119)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| drc, lvs, pex of both specs, the tile with its column periphery (2456 devices on the default) | `signoff run signoff/ashground.toml --only drc,lvs,pex -D spec=tile16x16 -j 4` and `signoff/study_pullup.toml` | 18 s, 11 s and 10 s a spec (every item clean) | - |
+| write, one launch alone, extracted tile | `signoff sim signoff/ashground.toml write --corner ss --at temp=125 --at vdd=1.08` | 10.4 s wall (9.7 s user): 4.1 s netlist, 0.7 s operating point, 4.5 s transient (1.0 ns WL0, 1.63 um driver) | - |
+| write, 30 points | `signoff sim signoff/ashground.toml write -j 3` | 136 s wall, 387 core-s (6.5 core-min) with the extraction | - |
+| standby, one launch alone | `signoff sim signoff/ashground.toml standby --corner sf --at temp=-40 --at vdd=1.08` | 18.4 s (8.4 s of operating point), 14.6 s at ss 125 C (9.4 s before the periphery) | - |
+| standby, 30 points | `signoff sim signoff/ashground.toml standby -j 3` | 290 s wall, 837 core-s (14.0 core-min) | - |
+| latch, 30 points | `signoff sim signoff/ashground.toml latch` | about 2 s a corner (6 launches) | - |
+| trip, one launch | `signoff sim signoff/ashground.toml trip` | 0.2 s | - |
+| kit fixture with the drive curves at 15 points and the lvt precharge | the Makefile's generate command with maxjobs 3 | 863 s wall, 30.4 core-min (859 kB fixture) | - |
+| whole sign-off of the study, side by side with the default's | `/usr/bin/time signoff run signoff/study_pullup.toml -j 4` (08:58) | 21 min 13 s wall, 2697 s user, 131 s sys (47.1 core-min): spec 428 s, faults 844 s (clamp_removed's patch did not apply, since mended) | - |
+| unit tests (455) | `tclsh tests/all.tcl` | 334 to 395 s wall | - |
+
 ### Issue 17, sense amplifier without the extraction's systematic offset, and resolved qcrit decisions (2026-12-25, branches merged after commit 387e69f)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|

@@ -48,8 +48,17 @@ own leakage is the same with the ground raised or tied low, so on VDDA it would 
 - The tile's inner nets bl<c>, blb<c>, outp<c> and outn<c> are labelled in its top cell.
 
 ## Sizes
-The tool sizes the precharge and the write driver for the spec's 1.0 ns at the worst of the 30 points, by the
-integral of the bitline's capacitance over the device's current (doc/periphery_sizing.md). The logic devices
+The tool sizes the precharge and the write driver for the spec's time_ns (1.0 ns) at the worst of the 30
+points, and prints each with its equation:
+
+    t = integral of C_BL(V) dV / I(V)
+
+- precharge: V_BL from 0 to VDDA - 50 mV, the pfet at V_SG = VDDA;
+- write driver: V_BL from VDDA to 0.1 VDDA, both nfets at V_GS = VDDP, the node between them solved so that
+  both carry the same current.
+
+I(V) comes from the kit's output curves and C_BL from the longest extracted bitline plus the kit capacitance
+of every device on it (doc/periphery_sizing.md has the terms and the second simulations). The logic devices
 and the equaliser are the spec's.
 
 | part | size | worst point | time there (equation, ngspice of one column) |
