@@ -11,7 +11,8 @@ that covers each finding, is doc/design_review.rst.
 - `make` : the main job on the default spec `spec/tile16x16.tcl`: prints the sizes, writes the SPICE netlists
   and draws the layout (Magic) into `build/tile16x16/` (`netlist/`, `mag/`, `gds/`).
 - `make test` : the tool on both specs (the default and the pull-up study, spec/tile16x16_study_pullup.tcl),
-  the unit tests (tcltest, closing on "N passed, N failed"), then `signoff run signoff/ashground.toml -D
+  the unit tests (tcltest, closing on "N passed, N failed, N listed misses"; the listed misses, tests/misses,
+  are failing cases kept with their reasons and do not fail the run), then `signoff run signoff/ashground.toml -D
   spec=tile16x16` (the default, whole) and `signoff run signoff/study_pullup.toml` (the study's own
   configuration, its array only), then prints `signoff/pending`. `.ci/run` installs what is missing, sets HOME to an empty
   folder and calls it.
