@@ -128,6 +128,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | kit fixture with the drive curves at 15 points and the lvt precharge | the Makefile's generate command with maxjobs 3 | 863 s wall, 30.4 core-min (859 kB fixture) | - |
 | whole sign-off of the study, side by side with the default's | `/usr/bin/time signoff run signoff/study_pullup.toml -j 4` (08:58) | 21 min 13 s wall, 2697 s user, 131 s sys (47.1 core-min): spec 428 s, faults 844 s (clamp_removed's patch did not apply, since mended) | - |
 | unit tests (455) | `tclsh tests/all.tcl` | 334 to 395 s wall | - |
+| whole `.ci/run` on a clean clone of f2ccb5e | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 37 min 56 s wall (11334 s user, 385 s sys: 195.3 core-min; 456 unit tests passed, 3 listed misses; both spec checks OPEN). FAIL: the default's faults check found clamp_removed catching nothing (standby_vxgnd has no figure at ss and tt -40 C without it), which no pending row named; the row was added after the run, and CI was not run again in this session | 1.36 GB |
 
 ### Issue 17, sense amplifier without the extraction's systematic offset, and resolved qcrit decisions (2026-12-25, branches merged after commit 387e69f)
 | stage | command | time | peak memory (largest process) |
@@ -219,26 +220,24 @@ iterations, is skipped.
 ### CI budget
 CI must end within 60 min on 2 cores as well as on 8, so the budget is counted in core-minutes (user plus sys):
 at most 110 in all, and no chain of runs that must follow one another longer than 25 min. Each bench's share
-is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 16: each bench alone
-by `/usr/bin/time signoff sim signoff/ashground.toml BENCH -D spec=NAME -j 8` (its extraction included), the
-faults from the faults checks of 02:13 and 02:34 less their clean spec runs, and the whole from the CI run of
-d355002 on a clean clone.
+is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 18: each bench by
+`signoff sim signoff/ashground.toml BENCH -j 3` (its extraction included), the study from its own sign-off
+beside the default's (08:58), and the whole from the CI run named below.
 
 | bench or check | share (core-min) | measured, default; study (core-min) | state |
 |---|---|---|---|
-| unit tests | 2 | 1.75 (342 tests, 100.7 s user, 4.4 s sys) | within |
-| drc, lvs, pex | 2 | 0.4 for both specs | within |
-| standby (30 launches) | 4 | 7.2; 7.1 (9.4 s a launch alone: 3.8 s netlist loading and expansion, 3.1 s operating point, 2.9 s transient) | over: listed in signoff/pending (ag:budget:standby) |
-| snm (30 launches) | 1 | 0.35; 0.33 | within |
-| qcrit (30 points) | 6 | 5.5; 5.4 (issue 17, resolved decisions: 4.6; 3.8) | within |
-| saoffset (40 samples) | 5 | 6.6; 6.2 (issue 17, with the five runs without mismatch: 5.8 on the default) | over: listed (ag:budget:saoffset) |
-| write, read, pattern, Liberty | 4, 10, 12, 10 | not built | steps 6 to 10 |
-| faults of the default | 35 | about 19.5 (clamp 340 s, M_X 298 s, M_X on the cool row 207 s, sense amplifier 296 s, the two layout faults 17 s; each on one job) | within |
-| the study's array | 19 | 32.5 (issue 17: 30.9 with qcrit at 3.8): standby 7.1, snm 0.33, qcrit 5.4, and the faults on its array 19.7 (clamp 454 s, M_X 407 s, M_X on the cool row 318 s); it also runs saoffset (6.2) and the sense amplifier's fault (5.8 core-min), which the study's own configuration of step 6 drops | over: listed (ag:budget:study_array) |
-| whole `.ci/run` | 110 | 80.8 (19 min 23 s wall on 8 cores); issue 17: 78.1 (20 min 7 s) | within |
-
-The longest chain is the study's clamp fault, 30 standby points on one job in 454 s (7.6 min). The two
-specs' sign-offs do not depend on each other, although `make test` runs them one after the other.
+| unit tests | 2 | about 7 min wall (456 tests; standby_sim.test alone 2.4 min wall, 3.4 core-min) | over: listed in signoff/pending (ag:budget:unit_tests) |
+| drc, lvs, pex | 2 | under 1 for both specs | within |
+| standby (30 launches) | 4 | 14.0 (18.4 s a launch at sf -40 C, 8.4 s of it the operating point with 256 .ic nodes in 12,775 equations; 9.4 s before the periphery) | over: listed (ag:budget:standby) |
+| snm (30 launches) | 1 | 0.35; 0.33 (issue 17) | within |
+| qcrit (30 points) | 6 | 4.6; 3.8 (issue 17) | within |
+| saoffset (40 samples) | 5 | 5.8 (default only since the study's own configuration) | over: listed (ag:budget:saoffset) |
+| write (30 launches) | 4 | 6.5 (10.4 s a launch) | over: listed (ag:budget:write) |
+| latch, trip | part of write's | under 0.5 together | within |
+| read, pattern, Liberty | 10, 12, 10 | not built | steps 7 to 10 |
+| faults of the default | 35 | in the whole below (the standby faults run 80 standby launches) | - |
+| the study's array | 19 | 47.1 (whole sign-off of signoff/study_pullup.toml: standby 14, the three standby faults about 27) | over: listed (ag:budget:study_array) |
+| whole `.ci/run` | 110 | 195.3 (37 min 56 s wall on 8 cores, 11334 s user, 385 s sys; CI run of 09:50 on a clean clone of f2ccb5e): the default's sign-off spec 787 s and faults 1068 s, the study's 591 s and 1057 s wall, side by side | over: listed (ag:budget:ci); on 2 cores it would pass 60 min |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
