@@ -103,6 +103,23 @@ proc ::ashground::netlist::clamp {spec sizes {g ""}} {
     return [join $l \n]\n
 }
 
+# Area and perimeter of each diffusion region of an island from x0 to x1 between gates {g1 g2 ...}, W wide:
+# a region between two gates is split evenly between them, an end region belongs to its finger
+proc ::ashground::netlist::shares {w x0 gates x1} {
+    set n [llength $gates]
+    set edges [list $x0]
+    foreach gate $gates { lappend edges {*}[lrange $gate 0 1] }
+    lappend edges $x1
+    set area {}; set perim {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set len [expr {round(1e4 * ([lindex $edges [expr {2 * $k + 1}]] - [lindex $edges [expr {2 * $k}]])) / 1e4}]
+        set share [expr {$k == 0 || $k == $n ? 1.0 : 2.0}]
+        lappend area [expr {$w * $len / $share}]
+        lappend perim [expr {2 * ($w + $len) / $share}]
+    }
+    list $area $perim
+}
+
 # sense amplifier: one line a finger, from the rows that layout/ag_sense_amp.tcl draws; its dummies are poly
 # over field and no devices.
 # Each diffusion region between two gates is split evenly between them; an end region belongs to its finger.
@@ -114,16 +131,7 @@ proc ::ashground::netlist::sense_amp_devices {row} {
     foreach isl [dict get $row islands] {
         set gates [dict get $isl gates]
         set n [llength $gates]
-        set edges [list [dict get $isl x0]]
-        foreach gate $gates { lappend edges {*}[lrange $gate 0 1] }
-        lappend edges [dict get $isl x1]
-        set area {}; set perim {}
-        for {set k 0} {$k <= $n} {incr k} {
-            set len [expr {round(1e4 * ([lindex $edges [expr {2 * $k + 1}]] - [lindex $edges [expr {2 * $k}]])) / 1e4}]
-            set share [expr {$k == 0 || $k == $n ? 1.0 : 2.0}]
-            lappend area [expr {$w * $len / $share}]
-            lappend perim [expr {2 * ($w + $len) / $share}]
-        }
+        lassign [shares $w [dict get $isl x0] $gates [dict get $isl x1]] area perim
         set nets [dict get $isl nets]
         set k 0
         foreach gate $gates {
@@ -157,17 +165,8 @@ proc ::ashground::netlist::sense_amp {spec sizes {g ""}} {
 # as for the sense amplifier.
 proc ::ashground::netlist::island_devices {isl} {
     set w [dict get $isl w]; set l [dict get $isl l]
-    set edges [list [dict get $isl lo]]
-    foreach gate [dict get $isl gates] { lappend edges {*}[lrange $gate 0 1] }
-    lappend edges [dict get $isl hi]
     set n [llength [dict get $isl gates]]
-    set area {}; set perim {}
-    for {set k 0} {$k <= $n} {incr k} {
-        set len [expr {round(1e4 * ([lindex $edges [expr {2 * $k + 1}]] - [lindex $edges [expr {2 * $k}]])) / 1e4}]
-        set share [expr {$k == 0 || $k == $n ? 1.0 : 2.0}]
-        lappend area [expr {$w * $len / $share}]
-        lappend perim [expr {2 * ($w + $len) / $share}]
-    }
+    lassign [shares $w [dict get $isl lo] [dict get $isl gates] [dict get $isl hi]] area perim
     set nets [dict get $isl nets]
     set out {}
     set k 0
