@@ -8,8 +8,9 @@ simulated. The third (DR-14 to DR-21, the second review of ../shared/design-revi
 built at 2695561 against second simulations written apart from its benches, and read the changed plan. This
 table gives, for each finding and case, the failing case, its severity, the fix taken or the reason for none,
 and the test or run that covers it. Where nothing covers it yet, the entry says "open" and names the step of
-the plan's order of work or the issue that will build the cover. The entries below stand as of issue 18. The
-table is read by people and used by no command.
+the plan's order of work or the issue that will build the cover. The entries below stand as of issue 18, and
+issue 26, a report filed from transients on the extracted cells, adds one. The table is read by people and
+used by no command.
 
 The reference design is "Low Power-High Performance Embedded SRAM Circuit Techniques with Enhanced Array
 Ground Potential", cited by section and equation. The standby figures and the three attempts on
@@ -408,3 +409,22 @@ Third review: DR-14 to DR-21
        where the operating point converges.
 
        Open: ag:survivor:access_wide against the read rows (issue 20).
+
+Report of issue 26
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I-26
+     - The documents said the outputs stay high while SAE is low and gave no SAE or WEN timing; a short SAE
+       pulse, or a wordline raised with WEN, reads or writes wrong.
+     - Medium
+     - doc/periphery.md, doc/sense_amp.md corrected
+     - Open: ag:timing:sense_amp

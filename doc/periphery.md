@@ -18,8 +18,12 @@ on its own and in the tile.
   VDDA and the write drivers' off current is the only bitline leakage that the array's supply sees.
 - A write raises PRE_B, sets DIN<c> on every column and raises WEN. DIN = 0 pulls BL to VSS through two nfets
   in series, DIN = 1 pulls BLB, so the cell stores Q = DIN. WEN is common to the word, so every column of the
-  selected row is written.
-- The sense amplifier resolves when SAE rises and leaves both outputs high while SAE is low. The output latch
+  selected row is written. WEN must rise at least the write driver's time_ns (1.0 ns) before the wordline,
+  which stays high at least 1.5 ns. A wordline raised together with WEN fails writes of 0 over 1 at ss and fs,
+  1.08 V.
+- The sense amplifier resolves while SAE is high, and SAE low precharges its outputs back to VDD. SAE must stay
+  high until the amplifier has resolved and low until its outputs are back at VDD, or DOUT keeps the previous
+  value. Both times are longest at cold points at 1.08 V and are not yet characterised. The output latch
   takes OUTN low as a stored 1 and OUTP low as a 0, and holds DOUT while both outputs are high, which is from
   one SAE to the next.
 
@@ -92,8 +96,7 @@ signoff run of 2026-12-25 09:00 on the extracted tile (default spec, 30 points):
   precharge cell (each bitline held at VDDA by a pfet gated by the other) kept the undriven bitline at
   0.93 V instead of 0.58 V, but the write still missed (9 cells, with keepers of 0.42 to 1.66 um, and with an
   ideal source holding the bitline). The cell is slower than the pulse there, whatever holds the bitline, so
-  we left the keeper out and widened WL0 to 1.5 ns. The controller's write wordline (step 8) must be at least
-  that wide.
+  we left the keeper out and widened WL0 to 1.5 ns.
 - The latch is judged at the end of each 2 ns hold after a 1 ns strobe. Its t_set is printed for the read
   timing of a later issue.
 

@@ -1,9 +1,9 @@
 # Sense amplifier ag_sense_amp
 
 One StrongARM latch senses one column. SAE low precharges the outputs and the internal nodes X1, X2 to
-VDD; SAE high turns on the tail and the input pair discharges X1 and X2 at rates set by BL and BLB, and the
-cross-coupled latch resolves. OUTP ends high when INP > INN. The outputs go to the output latch that a later
-step adds.
+VDD slowly, through the 0.42/0.15 um pfet_01v8 precharge devices; SAE high turns on the tail and the input pair
+discharges X1 and X2 at rates set by BL and BLB, and the cross-coupled latch resolves. OUTP ends high when
+INP > INN. The outputs go to the output latch ag_output_latch (doc/periphery.md).
 
 | port | direction | meaning |
 |---|---|---|
