@@ -115,6 +115,11 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
 
+### Issue 26, documents of the sense amplifier's reset and the write order (2026-12-25, commit b3b7cc5)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| whole `.ci/run` on a clean clone of b3b7cc5 | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 44 min 24 s wall (13644 s user, 435 s sys: 234.6 core-min; 456 unit tests passed, 3 listed misses; both sign-offs OPEN on listed rows only: default spec 809 s and faults 1321 s, study spec 604 s and faults 1428 s, side by side). Exit 0 | 1.36 GB |
+
 ### Issue 18, column periphery (2026-12-25, branches merged up to commit 82bc119)
 | stage | command | time | peak memory (largest process) |
 |---|---|---|---|
@@ -220,7 +225,7 @@ iterations, is skipped.
 ### CI budget
 CI must end within 60 min on 2 cores as well as on 8, so the budget is counted in core-minutes (user plus sys):
 at most 110 in all, and no chain of runs that must follow one another longer than 25 min. Each bench's share
-is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 18: each bench by
+is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 18 (the whole from issue 26's CI run): each bench by
 `signoff sim signoff/ashground.toml BENCH -j 3` (its extraction included), the study from its own sign-off
 beside the default's (08:58), and the whole from the CI run named below.
 
@@ -237,7 +242,7 @@ beside the default's (08:58), and the whole from the CI run named below.
 | read, pattern, Liberty | 10, 12, 10 | not built | steps 7 to 10 |
 | faults of the default | 35 | in the whole below (the standby faults run 80 standby launches) | - |
 | the study's array | 19 | 47.1 (whole sign-off of signoff/study_pullup.toml: standby 14, the three standby faults about 27) | over: listed (ag:budget:study_array) |
-| whole `.ci/run` | 110 | 195.3 (37 min 56 s wall on 8 cores, 11334 s user, 385 s sys; CI run of 09:50 on a clean clone of f2ccb5e): the default's sign-off spec 787 s and faults 1068 s, the study's 591 s and 1057 s wall, side by side | over: listed (ag:budget:ci); on 2 cores it would pass 60 min |
+| whole `.ci/run` | 110 | 234.6 (44 min 24 s wall on 8 cores, 13644 s user, 435 s sys; CI run of 18:38 on a clean clone of b3b7cc5, the same benches as issue 18's run of f2ccb5e, which took 195.3): the default's sign-off spec 809 s and faults 1321 s, the study's 604 s and 1428 s wall, side by side | over: listed (ag:budget:ci); on 2 cores it would pass 60 min, and each sign-off's spec and faults checks, which run one after the other, make a chain of 34 to 36 min against 25 |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
