@@ -225,7 +225,7 @@ iterations, is skipped.
 ### CI budget
 CI must end within 60 min on 2 cores as well as on 8, so the budget is counted in core-minutes (user plus sys):
 at most 110 in all, and no chain of runs that must follow one another longer than 25 min. Each bench's share
-is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 18 (the whole from issue 26's CI run): each bench by
+is the plan's (../shared/architecture.md, "Budgets"). The measured column is from issue 18: each bench by
 `signoff sim signoff/ashground.toml BENCH -j 3` (its extraction included), the study from its own sign-off
 beside the default's (08:58), and the whole from the CI run named below.
 
