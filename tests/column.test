@@ -123,7 +123,7 @@ foreach {name cell args pattern} {
     wd_lp     write_driver {{logic_p l} 0.20}                  {*'periphery.logic_p.l'*'0.20'*}
     wd_ln_nf2 write_driver {{logic_n nf} 2}                    {*'periphery.logic_n.nf'*'2'*}
     la_lp     output_latch {{logic_p l} 0.25}                  {*'periphery.logic_p.l'*'0.25'*}
-    la_long   output_latch {{logic_n l} 0.40 {logic_p l} 0.40} {*'periphery.logic_n.l'*'0.40'*}
+    la_long   output_latch {{logic_n l} 0.41 {logic_p l} 0.41} {*'periphery.logic_n.l'*'0.41'*}
     la_w      output_latch {{logic_p w} 0.30}                  {*'periphery.logic_p.w'*'0.30'*}
 } {
     test column-refuse-$name "$cell refuses $args with an error naming the key" -body {
@@ -160,7 +160,7 @@ test column-contract-bitlines {precharge and write driver carry BL and BLB on me
         }
     }
     list [span [dict get $::g0 bl_x]] [span [dict get $::g0 blb_x]] $out
-} -result {{0.145 0.425} {2.765 3.045} {}}
+} -result {{0.145 0.425} {2.855 3.135} {}}
 
 test column-contract-precharge {the precharge keeps nwell 0.50 um and metal1 0.20 um off its bottom edge} -body {
     set out {}
@@ -173,7 +173,7 @@ test column-contract-precharge {the precharge keeps nwell 0.50 um and metal1 0.2
     set out
 } -result {1 1 1 1 1}
 
-test column-contract-din {DIN on metal2 centred at 1.595 um up to the top edge, nothing else there between the bitlines} -body {
+test column-contract-din {DIN on metal2 centred at 1.640 um up to the top edge, nothing else there between the bitlines} -body {
     set out {}
     foreach c $::cases {
         lassign $c nf w
@@ -183,12 +183,12 @@ test column-contract-din {DIN on metal2 centred at 1.595 um up to the top edge, 
         set near {}
         foreach r [dict get $g m2] {
             lassign $r net a - b top
-            if {$net ni {DIN BL BLB} && $b > 0.425 && $a < 2.765 && $top > $h - 0.30} { lappend near $net }
+            if {$net ni {DIN BL BLB} && $b > 0.425 && $a < 2.855 && $top > $h - 0.30} { lappend near $net }
         }
         lappend out [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {$x2 - $x1}]] [expr {[um $y2] eq [um $h]}] $near]
     }
     lsort -unique $out
-} -result {{1.595 0.280 1 {}}}
+} -result {{1.640 0.280 1 {}}}
 
 test column-contract-latch {latch pins: OUTP at 2.00 and OUTN at 1.20 up to the top, DOUT at 1.60 down to the bottom, 0.28 um wide} -body {
     set g [::ag::column::output_latch $::sizes0 $::g0]

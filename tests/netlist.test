@@ -14,16 +14,17 @@ proc body {text} {
     return $out
 }
 
-# AD/AS/PD/PS expected here are the values Magic's extraction of the drawn cells reported (signoff extract
-# ag_bitcell, default spec of issue 3), not the writer's own arithmetic.
+# AD/AS/PD/PS expected here are the values Magic's extraction of the drawn cell reported (signoff run --only
+# drc,lvs,pex on the default spec; the Q and QB regions 0.43575 um2 and 3.685 um), rounded as the writer
+# prints, not the writer's own arithmetic.
 test netlist-bitcell-1 {ag_bitcell: ports, devices, sizes and diffusion as drawn} -body {
     body [::ashground::netlist::bitcell $::spec1 $::sizes0 $::g0]
 } -result [list \
     {.subckt ag_bitcell BL BLB WL VDD VXGND VSS} \
-    {Xma1 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.3602 ps=3.64} \
-    {Xma2 BLB WL QB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.3602 ps=3.64} \
-    {Xmn1 Q QB VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.50 ad=0.3602 pd=3.64 as=0.8064 ps=3.84} \
-    {Xmn2 QB Q VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.50 ad=0.3602 pd=3.64 as=0.8064 ps=3.84} \
+    {Xma1 BL WL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.4357 ps=3.685} \
+    {Xma2 BLB WL QB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 pd=1.41 as=0.4357 ps=3.685} \
+    {Xmn1 Q QB VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.50 ad=0.4357 pd=3.685 as=0.8064 ps=3.84} \
+    {Xmn2 QB Q VXGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.50 ad=0.4357 pd=3.685 as=0.8064 ps=3.84} \
     {Xmp1 Q QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1197 pd=1.41 as=0.1008 ps=0.9} \
     {Xmp2 QB Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1197 pd=1.41 as=0.1008 ps=0.9} \
     {.ends ag_bitcell}]
@@ -96,5 +97,30 @@ test netlist-geometry-3 {two fingers in a cell device stop with the key named} -
     dict set s pulldown nf 2
     ::ag::bitcell::geometry $s
 } -returnCodes error -match glob -result {*pulldown.nf*2*}
+
+# source/drain lengths of the bit cell's strips as ag_bitcell.tcl draws them: the NMOS strip's diffusion
+# from 0.14 um to w - 0.14 um, its step to pull-down width 0.075 um clear of the access gates, and the
+# PMOS strip's ends 0.145 um past its contacts' centres
+proc sd_lengths {g} {
+    dict with g {}
+    list [expr {$xa1 - 0.14}] [expr {$xg1 - ($xa2 + 0.075)}] [expr {$xg2 - $xg1 - $Ld}] \
+        [expr {($xb1 - 0.075) - ($xg2 + $Ld)}] [expr {($w - 0.14) - $xb2}] \
+        [expr {($xg1 + $Ld - $Lu) - ($xpq - 0.145)}] [expr {($xpqb + 0.145) - ($xg2 + $Lu)}]
+}
+
+test netlist-geometry-4 {every source/drain region of the bit cell is at least 0.25 um long (poly.7), in both specs and with a longer access gate} -body {
+    set out {}
+    foreach s [list $::sizes0 \
+        [::ashground::size::sizes [::ashground::spec::load [file join $::repo spec tile16x16_study_pullup.tcl]]] \
+        [dict replace $::sizes0 access [dict replace [dict get $::sizes0 access] l 0.30]]] {
+        set short [tcl::mathfunc::min {*}[sd_lengths [::ag::bitcell::geometry $s]]]
+        lappend out [expr {$short >= 0.25 - 1e-9}]
+    }
+    set out
+} -result {1 1 1}
+
+test netlist-geometry-5 {the pull-down's source/drain beside the access gate is 0.25 um long, so the cell is no wider than poly.7 asks} -body {
+    format %.3f [lindex [sd_lengths $::g0] 1]
+} -result 0.250
 
 finish

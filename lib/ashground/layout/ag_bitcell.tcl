@@ -13,17 +13,19 @@ proc ::ag::bitcell::geometry {sizes} {
     if {$Wa > $Wd} { error "spec key 'access.w': value '$Wa' is wider than pulldown.w '$Wd' (one NMOS strip)" }
     set e 0.14; set ec 0.06; set c 0.17; set s 0.055
     set g [dict create]
-    # x along the NMOS strip
+    # x along the NMOS strip; between an access gate and a pull-down gate the pull-down's source/drain, which
+    # starts 0.075 um (poly.4) clear of the access gate, is 0.25 um long (poly.7)
+    set gapq  [expr {max($s + $c + $s, 0.075 + 0.25)}]
     set xbl   [expr {$e + $ec + $c / 2.0}]
     set xa1   [expr {$e + $ec + $c + $s}]
     set xa2   [expr {$xa1 + $La}]
     set xq    [expr {$xa2 + $s + $c / 2.0}]
-    set xg1   [expr {$xa2 + $s + $c + $s}]
+    set xg1   [expr {$xa2 + $gapq}]
     set gap   0.48
     set xm    [expr {$xg1 + $Ld + $gap / 2.0}]
     set xg2   [expr {$xg1 + $Ld + $gap}]
-    set xqb   [expr {$xg2 + $Ld + $s + $c / 2.0}]
-    set xb1   [expr {$xg2 + $Ld + $s + $c + $s}]
+    set xb1   [expr {$xg2 + $Ld + $gapq}]
+    set xqb   [expr {$xb1 - $s - $c / 2.0}]
     set xb2   [expr {$xb1 + $La}]
     set xblb  [expr {$xb2 + $s + $c / 2.0}]
     set w     [expr {$xblb + $c / 2.0 + $ec + $e}]
