@@ -54,11 +54,11 @@ test column-precharge-2 {ag_precharge with 3 fingers of 0.84 um: end rows on BL 
     {Xpre_blb2 BLB PRE_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 pd=2.25 as=0.1176 ps=1.12} \
     {.ends ag_precharge}]
 
-test column-precharge-3 {ag_precharge of the default sizes: 2 lvt fingers of 1.58/0.35 um a side, drains as pfet_01v8 0.15 at the same width} -body {
+test column-precharge-3 {ag_precharge of the default sizes: 2 lvt fingers of 1.61/0.35 um a side, drains as pfet_01v8 0.15 at the same width} -body {
     set lvt [body [::ashground::netlist::precharge $::spec1 $::sizes0 $::g0]]
     set std [body [::ashground::netlist::precharge $::spec1 [sized {precharge type} pfet_01v8 {precharge l} 0.15] $::g0]]
     set fingers [lsearch -all -inline $lvt {Xpre_*}]
-    list [llength $fingers] [llength [lsearch -all $fingers {* sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35 *}]] \
+    list [llength $fingers] [llength [lsearch -all $fingers {* sky130_fd_pr__pfet_01v8_lvt w=1.61 l=0.35 *}]] \
         [expr {[string map {pfet_01v8_lvt pfet_01v8 l=0.35 l=0.15} $lvt] eq $std}]
 } -result {4 4 1}
 

@@ -148,12 +148,12 @@ foreach part {precharge write_driver} {
 
 test sizer-6.1 {default spec: precharge and write driver by their equations, each printed with its worst point} -body {
     set out $::sizeout
-    list [regexp -line {^  precharge +pfet_01v8_lvt .* 2 +3\.160  time equation$} $out] \
-        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.690  time equation$} $out] \
+    list [regexp -line {^  precharge +pfet_01v8_lvt .* 2 +3\.220  time equation$} $out] \
+        [regexp -line {^  write_driver nfet_01v8 .* 1 +1\.710  time equation$} $out] \
         [regexp {precharge: t = integral of C_BL\(V\) dV / I_D\(V\) from V_BL 0 to VDDA - 50 mV} $out] \
         [regexp {write_driver: t = integral of C_BL\(V\) dV / I_stack\(V\) from V_BL VDDA to 0.1 VDDA} $out] \
-        [regexp {nf = 2: 2 x 1\.58/0.35 um \(W 3\.15[0-9] um needed, 1\.57 um misses \(1\.00[0-9]* ns\)\): worst t = 0\.99[0-9]* ns <= 1 ns at sf -40 C 1.08 V of 30 points \(0\.8[0-9]+ ns at ss 125 C 1.08 V\); there C_BL 5[0-9.]+ fF \(wiring 31.16, access} $out] \
-        [regexp {nf = 1: 1 x 1\.69/0.15 um .*: worst t = 0\.99[0-9]* ns <= 1 ns at fs 125 C 1.08 V of 30 points \(0\.9[0-9]+ ns at ss 125 C 1.08 V\)} $out]
+        [regexp {nf = 2: 2 x 1\.61/0.35 um \(W 3\.20[0-9] um needed, 1\.60 um misses \(1\.00[0-9]* ns\)\): worst t = 0\.99[0-9]* ns <= 1 ns at sf -40 C 1.08 V of 30 points \(0\.8[0-9]+ ns at ss 125 C 1.08 V\); there C_BL 5[0-9.]+ fF \(wiring 32.02, access} $out] \
+        [regexp {nf = 1: 1 x 1\.71/0.15 um .*: worst t = 0\.99[0-9]* ns <= 1 ns at fs 125 C 1.08 V of 30 points \(0\.9[0-9]+ ns at ss 125 C 1.08 V\)} $out]
 } -result {1 1 1 1 1 1}
 
 # Made-up swings of a constant 45 fF and a constant current a um, 1 V in 200 steps: t = 45 fF x 1 V / I
