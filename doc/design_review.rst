@@ -428,3 +428,26 @@ Report of issue 26
      - Medium
      - doc/periphery.md, doc/sense_amp.md corrected
      - Open: ag:timing:sense_amp
+
+Report of issue 29
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I-29
+     - Issue 29 reports poly.7 (source/drain under 0.25 um) twice in ag_bitcell and 512 times in ag_tile on
+       both specs, from KLayout; the kit's sky130A.lydrc with its FEOL rules on found the same two regions
+       here (0.205 um between the pull-down diffusion's step and each pull-down gate). signoff's DRC (Magic
+       and sky130A_mr.drc) reports none.
+     - High
+     - ag_bitcell: 0.325 um between each access gate and pull-down gate, cell 3.28 um wide; the sizer redrew
+       the precharge (2 x 1.61 um) and write driver (1.71 um) for the new bitline
+     - tests/netlist.test netlist-geometry-4 and -5; the same deck, run once outside CI on ag_bitcell and
+       ag_tile of both specs (2026-12-26), reports nothing

@@ -365,8 +365,8 @@ test kit-6.10 {the pfet_01v8 precharge that no spec names is kept: fitted at 1.0
 } -result {{{pfet_01v8 0.15}} 30 90}
 
 # A second simulation: dc sweeps of nfet_01v8 1.35/0.15 um and pfet_01v8 1.01/0.15 um (the first sizes) and of
-# the lvt precharge's finger, pfet_01v8_lvt 1.58/0.35 um, at ss, 125 C, V_GS 1.08 V, against the drive decks
-# around each width, linear in 1 / W between them
+# pfet_01v8_lvt 1.58/0.35 um (the lvt precharge's L, 0.03 um under its finger), at ss, 125 C, V_GS 1.08 V,
+# against the drive decks around each width, linear in 1 / W between them
 set sweep [list "* output curves of two finger widths between drive decks" ".lib \"$model\" ss" ".temp 125" \
     "vdn dn 0 0" "vgn gn 0 1.08" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1" \
     "vdp dp 0 0" "vgp gp 0 -1.08" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 nf=1" \
@@ -400,7 +400,7 @@ test kit-6.7 {drive: the kit's output curves between drive widths against a dc s
 } -result {1 1 1 1 1 1 1 1 1}
 
 # The same at sf, -40 C, where the precharge is slowest: pfet_01v8 1.84/0.15 um at V_SG 1.08 V, near its
-# threshold, the lvt precharge's 1.58/0.35 um and nfet_01v8 1.81/0.15 um at V_GS 1.08 V
+# threshold, pfet_01v8_lvt 1.58/0.35 um and nfet_01v8 1.81/0.15 um at V_GS 1.08 V
 set cold [list "* output curves at sf, -40 C" ".lib \"$model\" sf" ".temp -40" \
     "vdn dn 0 0" "vgn gn 0 1.08" "xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1.81 l=0.15 nf=1" \
     "vdp dp 0 0" "vgp gp 0 -1.08" "xp dp gp 0 0 sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 nf=1" \

@@ -33,12 +33,12 @@ DIR only when every stage succeeded; a failed run leaves the last good DIR untou
 ## What is built (issues 2, 3, 4, 8, 9, 10, 11, 16, 17 and 18)
 | cell | what | sizes |
 |---|---|---|
-| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
+| ag_bitcell | 6T, one NMOS strip bl,acc,q,pd,vxgnd,pd,qb,acc,blb and one PMOS strip; q/qb cross-coupled on li1; ptap (VSS) and ntap (VDD) in the cell; rows mirror in pairs; 3.28 x 6.695 um, every source/drain 0.25 um long or more (poly.7) | access nfet_01v8_lvt 0.42/0.15 um, pull-down nfet_01v8_lvt 3.36/0.50 um (for hold_snm, doc/standby.md), pull-up pfet_01v8_lvt 0.42/0.35 um |
 | ag_footswitch | M_X, nfet from VXGND<p> to VSSA, gate FS<p>, ptap on VSS | nfet_01v8 4 x 2.00/0.15 um |
 | ag_clamp | M_y, diode-connected pfets from VXGND<p> to VSSA (gate on VSSA), nwell on VDD, six columns of fingers; in the study, a diode-connected nfet on its side (gate and drain on VXGND<p>, body on VSS) | pfet_01v8_lvt 29 x 0.70/0.45 um; study nfet_01v8 1 x 0.42/8.00 um |
 | ag_sense_amp | StrongARM latch for one column (INP, INN, SAE, OUTP, OUTN, VDD, VSS), input pair and latch nfets common-centroid with dummies as poly over field, so X1/X2 and OUTP/OUTN carry equal extracted diffusion, and SAE routed alike to both outputs; two bit-cell pitches wide (doc/sense_amp.md); 16 in the tile, in two staggered rows under the array | input nfet_01v8 2 x 3.11/0.50 um and latch nfets 2 x 15.90/0.39 um by Pelgrom (A_VT from views/kit/sky130A_mismatch.tcl), latch pfets pfet_01v8_lvt 2 x 1.00/0.35 um |
-| ag_precharge | per column on VDDA: pfets from BL and BLB to VDDA and the equaliser, gates on PRE_B (low precharges); over the array | pfet_01v8_lvt 2 x 1.58/0.35 um a side, sized by the tool for 1.0 ns at the worst of 30 points (sf, -40 C, 1.08 V); equaliser pfet_01v8 0.42/0.15 um |
-| ag_write_driver | per column on VDDP: BL - WEN - DINB - VSS and BLB - WEN - DIN - VSS, and the DIN inverter; WEN high writes Q = DIN<c> | nfet_01v8 1 x 1.69/0.15 um, sized for 1.0 ns at the worst point (fs, 125 C, 1.08 V); inverter 0.84/1.68 um |
+| ag_precharge | per column on VDDA: pfets from BL and BLB to VDDA and the equaliser, gates on PRE_B (low precharges); over the array | pfet_01v8_lvt 2 x 1.61/0.35 um a side, sized by the tool for 1.0 ns at the worst of 30 points (sf, -40 C, 1.08 V); equaliser pfet_01v8 0.42/0.15 um |
+| ag_write_driver | per column on VDDP: BL - WEN - DINB - VSS and BLB - WEN - DIN - VSS, and the DIN inverter; WEN high writes Q = DIN<c> | nfet_01v8 1 x 1.71/0.15 um, sized for 1.0 ns at the worst point (fs, 125 C, 1.08 V); inverter 0.84/1.68 um |
 | ag_output_latch | per bit on VDDP: NAND2 SR latch of the sense amplifier's outputs and an output inverter on DOUT<c>, holding from one SAE to the next | nfet_01v8 0.84/0.15 um, pfet_01v8 1.68/0.15 um |
 | ag_tile | 16 x 16 cells, 8 footswitches and 8 clamps in the left column, the column periphery over and under the array (doc/periphery.md), VDDA and VSS met2 straps left of the array and a VDDP strap right of it; VSSA has no substrate tap | pins DIN0..15, DOUT0..15, WL0..15, FS0..7, PRE_B, WEN, SAE, VDDA, VDDP, VSS, VSSA; top-cell labels vxgnd0..7, bl<c>, blb<c>, outp<c>, outn<c>, every storage node (xr<r>c<c>_q/_qb, q_p<p>/qb_p<p> for the probed cell of each pair) |
 
@@ -114,6 +114,14 @@ files and tests/faults/ the planted faults; `doc/` the review table and the engi
 ## Run log
 Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its command; times are wall clock
 (`/usr/bin/time`). A benchmark, not a timed test.
+
+### Issue 29, poly.7 in the bit cell (2026-12-26, commits 8f52719 and 0b84bb0)
+| stage | command | time | peak memory (largest process) |
+|---|---|---|---|
+| the kit's sky130A.lydrc with FEOL on (a copy outside the repository), ag_bitcell and ag_tile of each spec | `klayout -b -r COPY -rd input=GDS -rd report=FILE` | 2.9 s and 5.7 s a spec on one thread (2 poly.7 items in each cell before, none after) | - |
+| drc, lvs, pex, rebuilt of both specs, twice (the second after `make lines`) | `signoff run signoff/ashground.toml -D spec=tile16x16 --only drc,lvs,pex,rebuilt` and `signoff/study_pullup.toml` | 6 s a spec (every item clean) | - |
+| unit tests (458) | `tclsh tests/all.tcl` | 7 min 13 s wall (8 min 54 s user) | - |
+| whole `.ci/run` on a clean clone of 0b84bb0 | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 35 min 49 s wall (10544 s user, 221 s sys: 179.4 core-min; 458 unit tests passed, 3 listed misses; both sign-offs OPEN on listed rows only: default spec 628 s and faults 963 s, study spec 437 s and faults 998 s, side by side). Exit 0 | 1.36 GB |
 
 ### Issue 26, documents of the sense amplifier's reset and the write order (2026-12-25, commit b3b7cc5)
 | stage | command | time | peak memory (largest process) |
@@ -242,7 +250,7 @@ beside the default's (08:58), and the whole from the CI run named below.
 | read, pattern, Liberty | 10, 12, 10 | not built | steps 7 to 10 |
 | faults of the default | 35 | in the whole below (the standby faults run 80 standby launches) | - |
 | the study's array | 19 | 47.1 (whole sign-off of signoff/study_pullup.toml: standby 14, the three standby faults about 27) | over: listed (ag:budget:study_array) |
-| whole `.ci/run` | 110 | 234.6 (44 min 24 s wall on 8 cores, 13644 s user, 435 s sys; CI run of 18:38 on a clean clone of b3b7cc5, the same benches as issue 18's run of f2ccb5e, which took 195.3): the default's sign-off spec 809 s and faults 1321 s, the study's 604 s and 1428 s wall, side by side | over: listed (ag:budget:ci); on 2 cores it would pass 60 min, and each sign-off's spec and faults checks, which run one after the other, make a chain of 34 to 36 min against 25 |
+| whole `.ci/run` | 110 | 179.4 (35 min 49 s wall on 8 cores, 10544 s user, 221 s sys; CI run of 2026-12-26 on a clean clone of 0b84bb0, the same benches as issue 26's run of b3b7cc5, which took 234.6, and issue 18's of f2ccb5e, 195.3): the default's sign-off spec 628 s and faults 963 s, the study's 437 s and 998 s wall, side by side | over: listed (ag:budget:ci); on 2 cores it would pass 60 min, and each sign-off's spec and faults checks, which run one after the other, make a chain of 24 to 27 min against 25 |
 
 ### Issue 3 (2026-12-24; commit 2460853 for the CI run, the later rows on the working tree after it)
 | stage | command | time | peak memory (largest process) |
@@ -259,12 +267,11 @@ beside the default's (08:58), and the whole from the CI run named below.
 With rc parasitics on ag_tile the standby launch took about 2 min (the operating point alone 75 to 105 s);
 signoff/ashground.toml extracts ag_tile with capacitance only (doc/standby.md).
 
-Areas (run of `signoff run --only drc,lvs,pex,spec,rebuilt`, 2026-12-24 05:50, and the drawn pitch in
-build/tile16x16/geometry.tcl):
+Areas (the CI run of 0b84bb0, 2026-12-26, and the drawn pitch in build/tile16x16/geometry.tcl):
 | cell | drawn pitch | signoff figure |
 |---|---|---|
-| ag_bitcell | 3.19 x 6.695 um = 21.36 um^2 | ag_bitcell.area_um2 = 23.461 |
-| ag_tile | 63.24 x 107.12 um = 6774 um^2 | ag_tile.area_um2 = 6816.9 |
+| ag_bitcell | 3.28 x 6.695 um = 21.96 um^2 | ag_bitcell.area_um2 = 24.075 |
+| ag_tile, with its column periphery | 69.36 x 198.17 um = 13745 um^2 | ag_tile.area_um2 = 13779 (area_per_bit_um2 53.822; the study's tile 13802) |
 
 ### Issue 2 (2026-12-24, commit 0c97597 plus the working tree of that session)
 | stage | command | time | peak memory (largest process) |

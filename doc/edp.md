@@ -45,26 +45,26 @@ The same optimiser with the kit's devices. For each flavour we take I_S (the cur
 and S from its fit at the corner point, and its own threshold as V_TH0 less its DIBL at V_DD, where the fit
 leaks exactly W I_S. The leaking width is every cell's pull-down (3.36 um) for an nfet flavour and every
 pull-up (0.42 um) for a pfet flavour, 256 cells. The switched capacitance of one access is one wordline and
-every bitline at full swing, 0.648 pF from the extracted tile's wiring (views/netlist/<spec>/lines.tcl,
+every bitline at full swing, 0.964 pF from the extracted tile's wiring (views/netlist/<spec>/lines.tcl,
 `make lines`; a read swings the bitlines less, and the access devices' junctions are not counted). The clock
 is the reference's 160 MHz; a slower clock raises every optimum by about S per decade of f. nfet_01v8 stands
 in with the footswitch's fit (2.00/0.15 um), and pfet_01v8_hvt has no fit in the fixture, so it is left out.
 The cut is the leakage model's standby ratio at the point (1.31 x for the default spec at tt, 27 C, 1.2 V,
-6.58 x for the pull-up study).
+6.16 x for the pull-up study).
 
 At tt, 27 C, 1.2 V (`bin/ashground-sizer SPEC --stage size`, which prints this table):
 
 | eta (a sensor node accessing once in) | cut | nfet_01v8_lvt opt / own | nfet_01v8 | pfet_01v8_lvt | pfet_01v8 | nearest |
 |---|---|---|---|---|---|---|
-| 1e-2 (100 clocks) | none | 286 / 464 | 352 / 594 | 299 / 229 | 401 / 824 | pfet_01v8_lvt, 70 mV under |
-| 1e-2 | default, 1/1.31 | 276 / 464 | 342 / 594 | 288 / 229 | 392 / 824 | pfet_01v8_lvt, 60 mV under |
-| 1e-2 | study, 1/6.58 | 221 / 464 | 282 / 594 | 224 / 229 | 338 / 824 | pfet_01v8_lvt, 4 mV over |
-| 1e-4 (10^4 clocks) | none | 443 / 464 | 521 / 594 | 480 / 229 | 554 / 824 | nfet_01v8_lvt, 21 mV over |
-| 1e-4 | default | 434 / 464 | 511 / 594 | 470 / 229 | 545 / 824 | nfet_01v8_lvt, 30 mV over |
-| 1e-4 | study | 379 / 464 | 452 / 594 | 406 / 229 | 492 / 824 | nfet_01v8_lvt, 85 mV over |
-| 1e-6 (10^6 clocks) | none | 599 / 464 | 688 / 594 | 658 / 229 | 706 / 824 | nfet_01v8, 94 mV under |
-| 1e-6 | default | 590 / 464 | 678 / 594 | 648 / 229 | 697 / 824 | nfet_01v8, 84 mV under |
-| 1e-6 | study | 535 / 464 | 620 / 594 | 586 / 229 | 644 / 824 | nfet_01v8, 26 mV under |
+| 1e-2 (100 clocks) | none | 272 / 464 | 337 / 594 | 283 / 229 | 388 / 824 | pfet_01v8_lvt, 55 mV under |
+| 1e-2 | default, 1/1.31 | 263 / 464 | 327 / 594 | 273 / 229 | 378 / 824 | pfet_01v8_lvt, 44 mV under |
+| 1e-2 | study, 1/6.16 | 209 / 464 | 270 / 594 | 211 / 229 | 326 / 824 | pfet_01v8_lvt, 18 mV over |
+| 1e-4 (10^4 clocks) | none | 429 / 464 | 507 / 594 | 465 / 229 | 541 / 824 | nfet_01v8_lvt, 34 mV over |
+| 1e-4 | default | 420 / 464 | 497 / 594 | 454 / 229 | 532 / 824 | nfet_01v8_lvt, 43 mV over |
+| 1e-4 | study | 367 / 464 | 440 / 594 | 393 / 229 | 481 / 824 | nfet_01v8_lvt, 96 mV over |
+| 1e-6 (10^6 clocks) | none | 585 / 464 | 673 / 594 | 643 / 229 | 693 / 824 | nfet_01v8, 79 mV under |
+| 1e-6 | default | 576 / 464 | 664 / 594 | 633 / 229 | 684 / 824 | nfet_01v8, 70 mV under |
+| 1e-6 | study | 524 / 464 | 608 / 594 | 573 / 229 | 633 / 824 | nfet_01v8, 14 mV under |
 
 (all in mV; opt is the flavour's optimum, own its threshold.)
 
@@ -73,21 +73,21 @@ committed), the flavour nearest its optimum:
 
 | eta | cut | nearest flavour (points) | own V_TH less the optimum |
 |---|---|---|---|
-| 1e-2 | none | nfet_01v8_lvt 18, pfet_01v8_lvt 12 | -142 to +243 mV |
-| 1e-2 | default spec's ratio | nfet_01v8_lvt 18, pfet_01v8_lvt 12 | -129 to +312 mV |
-| 1e-2 | study's ratio | nfet_01v8_lvt 8, pfet_01v8_lvt 22 | -247 to +309 mV |
-| 1e-4 | none | nfet_01v8_lvt 15, pfet_01v8 10, pfet_01v8_lvt 5 | -78 to +192 mV |
-| 1e-4 | default spec's ratio | nfet_01v8_lvt 15, pfet_01v8 9, pfet_01v8_lvt 5, nfet_01v8 1 | -72 to +201 mV |
-| 1e-4 | study's ratio | nfet_01v8_lvt 15, pfet_01v8_lvt 9, nfet_01v8 6 | -122 to +241 mV |
-| 1e-6 | none | pfet_01v8 13, nfet_01v8_lvt 8, nfet_01v8 7, pfet_01v8_lvt 2 | -279 to +98 mV |
-| 1e-6 | default spec's ratio | pfet_01v8 13, nfet_01v8_lvt 8, nfet_01v8 7, pfet_01v8_lvt 2 | -273 to +108 mV |
-| 1e-6 | study's ratio | nfet_01v8 10, pfet_01v8 10, nfet_01v8_lvt 8, pfet_01v8_lvt 2 | -175 to +118 mV |
+| 1e-2 | none | nfet_01v8_lvt 18, pfet_01v8_lvt 12 | -125 to +254 mV |
+| 1e-2 | default spec's ratio | nfet_01v8_lvt 17, pfet_01v8_lvt 13 | -113 to +321 mV |
+| 1e-2 | study's ratio | pfet_01v8_lvt 20, nfet_01v8_lvt 10 | -227 to +318 mV |
+| 1e-4 | none | nfet_01v8_lvt 16, pfet_01v8 9, pfet_01v8_lvt 4, nfet_01v8 1 | -60 to +203 mV |
+| 1e-4 | default spec's ratio | nfet_01v8_lvt 14, pfet_01v8 7, pfet_01v8_lvt 6, nfet_01v8 3 | -132 to +211 mV |
+| 1e-4 | study's ratio | pfet_01v8_lvt 10, nfet_01v8_lvt 10, nfet_01v8 6, pfet_01v8 4 | -242 to +195 mV |
+| 1e-6 | none | pfet_01v8 12, nfet_01v8_lvt 8, nfet_01v8 8, pfet_01v8_lvt 2 | -263 to +110 mV |
+| 1e-6 | default spec's ratio | pfet_01v8 11, nfet_01v8 9, nfet_01v8_lvt 8, pfet_01v8_lvt 2 | -256 to +111 mV |
+| 1e-6 | study's ratio | nfet_01v8_lvt 10, pfet_01v8 10, nfet_01v8 8, pfet_01v8_lvt 2 | -235 to +128 mV |
 
-For a memory accessed once in 10^4 clocks the lvt nfet sits within 21 to 30 mV of its optimum at tt, 27 C.
-Accessed once in 10^6 clocks, every optimum lies near or above the standard flavours' thresholds, and the
-lvt pfet (229 mV at tt, 27 C) lies 400 mV or more under its optimum. The default spec's raised ground cuts
-the leakage by only 1.3 x, so it moves the optima by about 10 mV; the study's 6.6 x moves them by 60 to 70
-mV.
+For a memory accessed once in 10^4 clocks the lvt nfet sits within 34 to 43 mV of its optimum at tt, 27 C
+(no cut and the default spec's). Accessed once in 10^6 clocks, every optimum lies near or above the standard
+flavours' thresholds, and the lvt pfet (229 mV at tt, 27 C) lies 400 mV or more under its optimum (344 mV
+with the study's cut). The default spec's raised ground cuts the leakage by only 1.3 x, so it moves the
+optima by about 10 mV; the study's 6.2 x moves them by 60 to 72 mV.
 
 ## Tests
 | what | test |

@@ -67,8 +67,8 @@ and the equaliser are the spec's.
 
 | part | size | worst point | time there (equation, ngspice of one column) |
 |---|---|---|---|
-| precharge | pfet_01v8_lvt 2 x 1.58/0.35 um a side | sf, -40 C, 1.08 V | 0.999 ns, 1.014 ns |
-| write driver | nfet_01v8 1 x 1.69/0.15 um, two in series | fs, 125 C, 1.08 V | 0.998 ns, 1.012 ns |
+| precharge | pfet_01v8_lvt 2 x 1.61/0.35 um a side | sf, -40 C, 1.08 V | 0.995 ns, 1.009 ns |
+| write driver | nfet_01v8 1 x 1.71/0.15 um, two in series | fs, 125 C, 1.08 V | 0.999 ns, 1.013 ns |
 | DIN inverter, latch gates | nfet_01v8 0.84/0.15 um, pfet_01v8 1.68/0.15 um | | |
 
 - The precharge is lvt because pfet_01v8 at L 0.15 um is barely on at sf, -40 C, 1.08 V. Sized there it would

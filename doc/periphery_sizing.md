@@ -50,8 +50,8 @@ the write driver's stack, whose node is solved at every step.
 
 ## Bitline capacitance
 C_BL is the extracted wiring of the longest bitline and the kit capacitance of every device on it at its own
-bias. The wiring is `bl_max` of views/netlist/<spec>/lines.tcl (from `make lines`), 31.16 fF, where the mean
-of the 16 bitlines is 28.61 fF and the longest BLB 30.94 fF. The odd columns' bitlines run down over the row
+bias. The wiring is `bl_max` of views/netlist/<spec>/lines.tcl (from `make lines`), 32.02 fF, where the mean
+of the 16 bitlines is 29.49 fF and the longest BLB 31.62 fF. The odd columns' bitlines run down over the row
 of even sense amplifiers (doc/periphery.md), so they are the longer ones. A lines.tcl without `bl_max` is an
 error naming the file and the key.
 
@@ -62,13 +62,13 @@ over each part's swing at its worst point, with the sizes of the next section:
 
 | load | devices | precharge swing, sf, -40 C, 1.08 V (fF) | write swing, fs, 125 C, 1.08 V (fF) |
 |---|---|---|---|
-| wiring | extracted ag_tile with its column periphery, longest BL | 31.16 | 31.16 |
+| wiring | extracted ag_tile with its column periphery, longest BL | 32.02 | 32.02 |
 | access drains | 16 x nfet_01v8_lvt, AD 0.1197 um^2, PD 1.41 um | 3.88 | 5.31 |
-| precharge | pfet_01v8_lvt 2 x 1.58/0.35 um, one shared drain | 1.02 | 1.14 |
+| precharge | pfet_01v8_lvt 2 x 1.61/0.35 um, one shared drain | 1.04 | 1.16 |
 | equaliser | pfet_01v8 0.42 um | 0.28 | 0.25 |
-| write driver | upper nfet_01v8 1.69 um | 1.10 | 1.50 |
+| write driver | upper nfet_01v8 1.71 um | 1.11 | 1.52 |
 | sense amplifier | gates of nfet_01v8 2 x 3.11/0.50 um | 16.98 | 18.78 |
-| C_BL | | 54.4 | 58.1 |
+| C_BL | | 55.3 | 59.0 |
 
 The sense amplifier's gates are taken with drain, source and body at 0, which gives them the most channel
 charge. In the amplifier the tail is off and the source floats, so this is an upper bound.
@@ -114,17 +114,16 @@ Checks of the kit data:
 | pfet_01v8_lvt 1.58/0.35 um at sf, -40 C, the same | 28.5, 22.6, 8.22 / 28.4, 22.5, 8.23 uA/um | kit-6.9 |
 
 ## Figures
-Both specs give the same sizes, because their bitlines are the same (longest BL 31.157 fF on both):
+Both specs give the same sizes, because their bitlines are the same (longest BL 32.02 fF on both):
 
 | part | size | W that meets 1.0 ns exactly | worst point | equation there | 0.01 um narrower | at ss, 125 C, 1.08 V |
 |---|---|---|---|---|---|---|
-| precharge | pfet_01v8_lvt 2 x 1.58/0.35 um | 3.157 um | sf, -40 C, 1.08 V | 0.999 ns | 1.006 ns | 0.846 ns |
-| write driver | nfet_01v8 1 x 1.69/0.15 um | 1.687 um | fs, 125 C, 1.08 V | 0.998 ns | 1.005 ns | 0.961 ns |
+| precharge | pfet_01v8_lvt 2 x 1.61/0.35 um | 3.204 um | sf, -40 C, 1.08 V | 0.995 ns | 1.001 ns | 0.843 ns |
+| write driver | nfet_01v8 1 x 1.71/0.15 um | 1.708 um | fs, 125 C, 1.08 V | 0.999 ns | 1.006 ns | 0.962 ns |
 
-The worst points are the same on both specs, and the times agree to 0.1 ps (the study's write driver reads
-0.9977 ns where the default's reads 0.9978 ns, from the cells' drains). The next slowest points are ss, -40 C
-(0.917 ns) and sf, 27 C (0.913 ns) for the precharge, and fs, -40 C (0.974 ns) and fs, 27 C (0.973 ns) for the
-write driver, all at 1.08 V. At 1.2 V neither part takes more than 0.77 ns.
+The worst points are the same on both specs, and the times agree to 0.1 ps (both write drivers read 0.9987 ns
+and both precharges 0.9948 ns). The next slowest points are ss, -40 C (0.912 ns) and sf, 27 C (0.910 ns) for
+the precharge, and fs, -40 C (0.975 ns) and fs, 27 C (0.974 ns) for the write driver, all at 1.08 V. At 1.2 V neither part takes more than 0.77 ns.
 
 The second simulation is a transient of both bitlines of one column in ngspice with the sized parts and every
 load of the table above (tests/size.test sizer-7.1 and sizer-7.2, which allow 10 %, and in which twice the
@@ -132,9 +131,9 @@ equation fails):
 
 | point (1.08 V) | precharge, equation / ngspice | write driver, equation / ngspice |
 |---|---|---|
-| sf, -40 C (the precharge's worst) | 0.999 / 1.014 ns | |
-| fs, 125 C (the write driver's worst) | | 0.998 / 1.012 ns |
-| ss, 125 C | 0.846 / 0.876 ns | 0.961 / 0.945 ns |
+| sf, -40 C (the precharge's worst) | 0.995 / 1.009 ns | |
+| fs, 125 C (the write driver's worst) | | 0.999 / 1.013 ns |
+| ss, 125 C | 0.843 / 0.872 ns | 0.962 / 0.947 ns |
 
 The transient starts from an operating point with the bitlines held at their initial voltages. It must not use
 uic: with uic the devices' charge starts out of step with their nodes, and a written bitline carrying the
@@ -149,9 +148,9 @@ worst of the 30 points it needs 9 x 1.84 um (16.497 um), more than the 8 fingers
 cell (lib/ashground/layout/ag_column.tcl) draws.
 
 The lvt pfet at L 0.35 um has V_TH0 0.63 V at sf, -40 C and carries 28.5 uA/um there, so its current varies
-far less over the corners, and it needs 3.16 um in all. The precharge is on (PRE_B low) in standby, so it adds
+far less over the corners, and it needs 3.22 um in all. The precharge is on (PRE_B low) in standby, so it adds
 no standby leakage. Its off current matters only while a read or a write holds PRE_B high, and from the kit
-fits it is about 0.75 uA/um at ff, 125 C and V_SD 1.2 V (2.4 uA for 3.16 um), against 0.06 uA/um for
+fits it is about 0.75 uA/um at ff, 125 C and V_SD 1.2 V (2.4 uA for 3.22 um), against 0.06 uA/um for
 pfet_01v8 at L 0.15 um.
 
 ## Tests

@@ -55,7 +55,7 @@ sigma = offset / 3, with the spec's offset of 18 mV (half the specification's 36
 | tail | 2 x 2.00/0.30 um, nfet_01v8 | spec |
 | precharge | 0.42/0.15 um, pfet_01v8 | spec |
 
-The latch rows below fit two pitches up to a latch length of 0.43 um.
+The latch rows below fit two pitches up to a latch length of 0.45 um.
 
 By hand, Pelgrom puts the input-referred sigma at sqrt(4.16^2 + 4.38^2 + 2.06^2) = 6.4 mV, with A_VT at
 the drawn geometries. We ran the fixture's Monte Carlo deck (lib/ashground/mismatch.tcl, section tt_mm,
@@ -76,7 +76,7 @@ hand estimate reads 13 to 30 % low. The weights come from sensitivity runs on th
 repeated on this drawing.
 
 ## Floor plan
-The cell is exactly two bit-cell pitches wide (6.38 um, centred on the pair of columns), so the column
+The cell is exactly two bit-cell pitches wide (6.56 um, centred on the pair of columns), so the column
 periphery places one amplifier for every two columns, and 31.0 um tall. Rows from the bottom: VDD rail,
 precharge row, latch pfets, latch nfets, input pair, tail, SAE and VSS rails.
 
@@ -246,7 +246,7 @@ compares them (`make test` passes `--nodes X1 X2 --nodes OUTP OUTN`):
 | diffusion | drawn area and perimeter of the nets' regions are equal for nfets and for pfets, and no gate has one of the nets on both sides | exact |
 
 A check that can't run (a missing or garbled GDS, a missing cell or label, a net without gates or without
-diffusion) fails. On ag_sense_amp every check passes (INP and INN at (3.190, 25.020) um, route 30.796 um
+diffusion) fails. On ag_sense_amp every check passes (INP and INN at (3.280, 25.020) um, route 32.245 um
 each, dummies 0.855 um from the end fingers, diffusion as in the table above). The latch pair is not
 checked for route length, because OUTP and OUTN are drain nets as well as gate nets.
 

@@ -132,8 +132,9 @@ points):
 | 2.52/0.50, 2.52/1.0, 3.0/0.35, 3.0/0.50 | 0.42 | 121.0, 123.3, 121.7, 126.1 |
 | **3.36/0.50** (taken) | 0.42 | **130.3** |
 
-On the extracted cell: 130.6 mV at fs, 27 C, 1.08 V, 349.7 mV at most (run "spec3" below). The cell grows
-from 2.49 x 4.175 um to 3.19 x 6.695 um.
+On the extracted cell: 130.6 mV at fs, 27 C, 1.08 V, 349.7 mV at most (run "spec3" below). The pull-down of
+3.36/0.50 um made the cell 3.19 x 6.695 um, against 2.49 x 4.175 um before; with 0.25 um of source/drain
+between each access gate and pull-down gate (poly.7) it is 3.28 x 6.695 um.
 
 ## VXGND and the clamp
 The clamp must carry the array's standby current at 0.2 to 0.4 V: from 3.1e-13 A (sf, -40 C) to 2.2e-5 A
