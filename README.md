@@ -122,6 +122,7 @@ Machine: this project's chip machine, 8 cores, 23 GiB. Each row names its comman
 | drc, lvs, pex, rebuilt of both specs, twice (the second after `make lines`) | `signoff run signoff/ashground.toml -D spec=tile16x16 --only drc,lvs,pex,rebuilt` and `signoff/study_pullup.toml` | 6 s a spec (every item clean) | - |
 | unit tests (458) | `tclsh tests/all.tcl` | 7 min 13 s wall (8 min 54 s user) | - |
 | whole `.ci/run` on a clean clone of 0b84bb0 | `CI=true bash .ci/run` with PATH, PDK_ROOT and PYTHON_EXE only | 35 min 49 s wall (10544 s user, 221 s sys: 179.4 core-min; 458 unit tests passed, 3 listed misses; both sign-offs OPEN on listed rows only: default spec 628 s and faults 963 s, study spec 437 s and faults 998 s, side by side). Exit 0 | 1.36 GB |
+| whole `.ci/run` on a clean clone of 65c96c1 (documents, pending rows and misses since 0b84bb0) | the same | 35 min 18 s wall (10603 s user, 215 s sys: 180.3 core-min; 458 unit tests passed, 3 listed misses; both sign-offs OPEN on listed rows only: default spec 535 s and faults 1142 s, study spec 348 s and faults 1132 s; the standby figures at the -40 C points and at ss 125 C, the least onesided_weaker and the study's least charge_model_onesided as in the run of 0b84bb0 (the other figures not compared)). Exit 0 | 1.36 GB |
 
 ### Issue 26, documents of the sense amplifier's reset and the write order (2026-12-25, commit b3b7cc5)
 | stage | command | time | peak memory (largest process) |
