@@ -99,12 +99,12 @@ test netlist-geometry-3 {two fingers in a cell device stop with the key named} -
 } -returnCodes error -match glob -result {*pulldown.nf*2*}
 
 # source/drain lengths of the bit cell's strips as ag_bitcell.tcl draws them: the NMOS strip's diffusion
-# from 0.14 um to w - 0.14 um, its step to pull-down width 0.075 um clear of the access gates, and the
-# PMOS strip's ends 0.145 um past its contacts' centres
+# from 0.14 um to w - 0.14 um, its step to pull-down width the geometry's step clear of the access gates,
+# and the PMOS strip's ends 0.145 um past its contacts' centres
 proc sd_lengths {g} {
     dict with g {}
-    list [expr {$xa1 - 0.14}] [expr {$xg1 - ($xa2 + 0.075)}] [expr {$xg2 - $xg1 - $Ld}] \
-        [expr {($xb1 - 0.075) - ($xg2 + $Ld)}] [expr {($w - 0.14) - $xb2}] \
+    list [expr {$xa1 - 0.14}] [expr {$xg1 - ($xa2 + $step)}] [expr {$xg2 - $xg1 - $Ld}] \
+        [expr {($xb1 - $step) - ($xg2 + $Ld)}] [expr {($w - 0.14) - $xb2}] \
         [expr {($xg1 + $Ld - $Lu) - ($xpq - 0.145)}] [expr {($xpqb + 0.145) - ($xg2 + $Lu)}]
 }
 

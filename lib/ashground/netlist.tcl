@@ -16,7 +16,7 @@ proc ::ashground::netlist::bitcell_devices {sizes g prefix bl blb wl vdd vx vss 
     set lend  [expr {$xa1 - 0.14}]
     set aend  [expr {$Wa * $lend}];             set pend [expr {2 * ($Wa + $lend)}]
     set lq    [expr {$xg1 - $xa2}]
-    set aq    [expr {($Wa * $lq + ($Wd - $Wa) * ($xg1 - $xa2 - 0.075)) / 2.0}]
+    set aq    [expr {($Wa * $lq + ($Wd - $Wa) * ($xg1 - $xa2 - $step)) / 2.0}]
     # the L-shaped q region's outline is 2 lq + 2 Wd, half to each of its two devices
     set pq    [expr {$lq + $Wd}]
     set lm    [expr {$xg2 - $xg1 - $Ld}]

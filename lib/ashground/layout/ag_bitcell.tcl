@@ -13,9 +13,10 @@ proc ::ag::bitcell::geometry {sizes} {
     if {$Wa > $Wd} { error "spec key 'access.w': value '$Wa' is wider than pulldown.w '$Wd' (one NMOS strip)" }
     set e 0.14; set ec 0.06; set c 0.17; set s 0.055
     set g [dict create]
-    # x along the NMOS strip; between an access gate and a pull-down gate the pull-down's source/drain, which
-    # starts 0.075 um (poly.4) clear of the access gate, is 0.25 um long (poly.7)
-    set gapq  [expr {max($s + $c + $s, 0.075 + 0.25)}]
+    # x along the NMOS strip; the step to pull-down width sits 0.075 um (poly.4) clear of the access gates, and
+    # from it to the pull-down gate the source/drain is 0.25 um long (poly.7)
+    set step  0.075
+    set gapq  [expr {max($s + $c + $s, $step + 0.25)}]
     set xbl   [expr {$e + $ec + $c / 2.0}]
     set xa1   [expr {$e + $ec + $c + $s}]
     set xa2   [expr {$xa1 + $La}]
@@ -43,7 +44,7 @@ proc ::ag::bitcell::geometry {sizes} {
     set yt1 [expr {$yPt + 0.30}]
     set yt2 [expr {$yt1 + 0.30}]
     set h   [expr {$yt2 + 0.18}]
-    foreach v {La Wa Ld Wd Lu Wu xbl xa1 xa2 xq xg1 xm xg2 xqb xb1 xb2 xblb w xpq xpqb yB yN y1 y2 yP yPt yt1 yt2 h} {
+    foreach v {La Wa Ld Wd Lu Wu step xbl xa1 xa2 xq xg1 xm xg2 xqb xb1 xb2 xblb w xpq xpqb yB yN y1 y2 yP yPt yt1 yt2 h} {
         dict set g $v [set $v]
     }
     dict set g wl_y   {0.49 0.75}
@@ -68,9 +69,9 @@ proc ::ag::bitcell::draw {sizes} {
     set fu [fettype [dict get $sizes pullup type]]
     set c2 0.085
     # -- NMOS strip: end parts at access width, middle at pull-down width
-    # the step to pull-down width sits 0.075 um (poly.4) clear of the access gates
+    # the step to pull-down width sits step, 0.075 um (poly.4), clear of the access gates
     rect ndiff 0.14 [expr {$yN - $Wa}] [expr {$w - 0.14}] $yN
-    rect ndiff [expr {$xa2 + 0.075}] $yB [expr {$xb1 - 0.075}] $yN
+    rect ndiff [expr {$xa2 + $step}] $yB [expr {$xb1 - $step}] $yN
     # -- PMOS strip
     set xp1 [expr {$xpq - $c2 - 0.06}]
     set xp2 [expr {$xpqb + $c2 + 0.06}]
